@@ -1,0 +1,23 @@
+"""Characterisation of DDPL cells: ngspice transients of the extracted netlist -> Liberty figures.
+
+Method (the kit's own conventions, see shared/notes/kit-facts.md):
+  * delay 50 % (input) to 50 % (output); transition 20-80 % of VDD, slew_derate_from_library 1;
+  * the input edge is a linear ramp whose 20-80 % time is the table's input transition
+    (0-100 % in transition/0.6);
+  * internal energy per output edge = 1/2*VDD*(Q_VDD + Q_VSS) - 1/2*C_load*VDD^2, with the
+    quiescent (leakage) current of the state before the edge and of the state after it
+    subtracted before and after the output's 50 % crossing;
+  * pin capacitance = charge drawn from the input's source over the edge / VDD (mean and range
+    over the table);
+  * leakage power = VDD-source power (plus input sources) averaged over the second half of a
+    LEAK_HOLD_NS hold in each state.
+
+One transient per table point exercises both rails of the cell in turn (CK rise, rail rise,
+rail fall, CK fall): evaluation arcs rail -> output (rise) and precharge arcs CK -> output (fall).
+"""
+from .cells import DDPL_CELLS, ddpl_cell
+from .netlist import Netlist, NetlistMissing, choose_netlist
+from .run import characterise, characterise_all
+
+__all__ = ["DDPL_CELLS", "ddpl_cell", "Netlist", "NetlistMissing", "choose_netlist",
+           "characterise", "characterise_all"]

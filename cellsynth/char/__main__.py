@@ -1,0 +1,59 @@
+"""Characterise cells and write their Liberty.
+
+    python3 -m cellsynth.char [CELL ...]                  # extracted netlists -> views/lib/
+    python3 -m cellsynth.char --out build/char/regen      # same, into another folder
+    python3 -m cellsynth.char --schematic                 # DEVELOPMENT ONLY: the hand-written
+                                                          # schematic, into build/char/schematic/
+
+Without --schematic the extracted netlist (build/extract/<cell>/<cell>.pex.spice) is required:
+nothing is written when it is missing.  With --schematic the files carry a 'not for commit'
+mark and go to build/char/schematic/lib unless --out is given; never commit them.
+"""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from .. import BUILD, VIEWS
+from ..views import liberty
+from .cells import DDPL_CELLS
+from .netlist import choose_netlist
+from .run import MAX_JOBS, characterise_all, corners
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m cellsynth.char", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*", default=sorted(DDPL_CELLS))
+    ap.add_argument("--corners", nargs="+", default=None, help="default: every spec corner")
+    ap.add_argument("--schematic", action="store_true",
+                    help="characterise the hand-written schematic (development only)")
+    ap.add_argument("--netlist", type=Path, default=None,
+                    help="an extracted netlist to use instead of build/extract/<cell>/ (one cell)")
+    ap.add_argument("--out", type=Path, default=None, help="folder of the .lib files")
+    ap.add_argument("--runs", type=Path, default=None, help="folder of the ngspice run folders")
+    ap.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel ngspice runs (<= {MAX_JOBS})")
+    a = ap.parse_args(argv)
+    if a.netlist and len(a.cells) != 1:
+        ap.error("--netlist needs exactly one cell")
+    if a.schematic and a.netlist:
+        ap.error("--schematic and --netlist exclude each other")
+    out = a.out or (BUILD / "char" / "schematic" / "lib" if a.schematic else VIEWS / "lib")
+    runs = a.runs or (BUILD / "runs" / ("char_schematic" if a.schematic else "char"))
+    names = a.corners or corners()
+    t0 = time.time()
+    nets = [choose_netlist(c, a.schematic, a.netlist) for c in a.cells]   # all or nothing
+    by_corner = {c: [] for c in names}
+    for nl in nets:
+        res = characterise_all(nl, names, runs, a.jobs,
+                               log=lambda m: print(f"{m} ({time.time() - t0:.1f} s)", flush=True))
+        for c in names:
+            by_corner[c].append(res[c])
+    for p in liberty.write(by_corner, out):
+        print(f"char: wrote {p}")
+    print(f"char: {len(nets)} cell(s), {len(names)} corner(s) in {time.time() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,287 @@
+"""Liberty views: views/lib/udpl_cellsynth_<corner>.lib from the characteriser's results.
+
+    python3 -m cellsynth.char                 # characterise and write (see cellsynth/char/__main__.py)
+
+The header copies the kit's own units, thresholds and defaults for the same corner
+(sg13g2_stdcell_<corner>_*.lib); nom_voltage and nom_temperature come from the spec's corner.
+The output is deterministic: fixed attribute order, figures with FIG significant digits.
+
+Also a small reader (`read`) of Liberty group/attribute syntax, enough for our own files and
+the kit's, used by the Verilog writer.
+"""
+import re
+from pathlib import Path
+
+from .. import VIEWS, paths
+from ..char import grid
+
+FIG = 6                               # significant digits of every figure
+DELAY_TEMPLATE = "udpl_delay_4x4"
+POWER_TEMPLATE = "udpl_power_4x4"
+DEV_MARK = "SCHEMATIC NETLIST, DEVELOPMENT ONLY: NOT FOR COMMIT"
+
+
+def fmt(x):
+    s = f"{float(x):.{FIG}g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def library_name(corner):
+    return f"{paths.LIBRARY}_{corner}"
+
+
+def _cell_area(cell):
+    """Area (um^2) from the cell's LEF SIZE, when the LEF exists; None otherwise."""
+    p = paths.lef(cell)
+    if not p.is_file():
+        return None
+    m = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", p.read_text(), re.M)
+    return float(m.group(1)) * float(m.group(2)) if m else None
+
+
+def _values(rows, ind):
+    body = ", \\\n".join(f'{ind}  "' + ", ".join(fmt(v) for v in row) + '"' for row in rows)
+    return f"{ind}values ( \\\n{body} \\\n{ind});"
+
+
+def _table(kind, template, r, rows, ind):
+    i1, i2 = r["index_text"]
+    return "\n".join([
+        f"{ind}{kind} ({template}) {{",
+        f'{ind}  index_1 ("{", ".join(i1)}");',
+        f'{ind}  index_2 ("{", ".join(i2)}");',
+        _values(rows, ind + "  "),
+        f"{ind}}}",
+    ])
+
+
+def cell_text(r):
+    """The cell group of one characterised cell (results dict of cellsynth.char)."""
+    L = [f"  cell ({r['cell']}) {{"]
+    area = _cell_area(r["cell"])
+    if area is not None:
+        L.append(f"    area : {fmt(area)};")
+    L.append("    dont_use : true;")
+    L.append(f"    cell_leakage_power : {fmt(r['cell_leakage'])};")
+    for when, v in r["leakage"].items():
+        L += ["    leakage_power () {", f"      value : {fmt(v)};", f'      when : "{when}";', "    }"]
+    max_tr = r["index_text"][0][-1]
+    for pin in r["inputs"] + [r["clock"]]:
+        c = r["pins"][pin]
+        L += [f"    pin ({pin}) {{",
+              "      direction : input;",
+              f"      capacitance : {fmt((c['rise']['mean'] + c['fall']['mean']) / 2)};",
+              f"      rise_capacitance : {fmt(c['rise']['mean'])};",
+              f"      rise_capacitance_range ({fmt(c['rise']['min'])}, {fmt(c['rise']['max'])});",
+              f"      fall_capacitance : {fmt(c['fall']['mean'])};",
+              f"      fall_capacitance_range ({fmt(c['fall']['min'])}, {fmt(c['fall']['max'])});",
+              f"      max_transition : {max_tr};",
+              "    }"]
+    for out in r["outputs"]:
+        arcs = [a for a in r["arcs"] if a["pin"] == out]
+        L += [f"    pin ({out}) {{",
+              "      direction : output;",
+              f"      min_capacitance : {r['index_text'][1][0]};",
+              f"      max_capacitance : {r['index_text'][1][-1]};"]
+        for a in arcs:
+            d = a["edge"]
+            L += ["      timing () {",
+                  f'        related_pin : "{a["related_pin"]}";',
+                  f"        timing_sense : {a['timing_sense']};",
+                  f"        timing_type : {a['timing_type']};",
+                  _table(f"cell_{d}", DELAY_TEMPLATE, r, a["delay"], "        "),
+                  _table(f"{d}_transition", DELAY_TEMPLATE, r, a["transition"], "        "),
+                  "      }"]
+        for a in arcs:
+            d = a["edge"]
+            L += ["      internal_power () {",
+                  f'        related_pin : "{a["related_pin"]}";',
+                  _table(f"{d}_power", POWER_TEMPLATE, r, a["energy"], "        "),
+                  "      }"]
+        L.append("    }")
+    L.append("  }")
+    return "\n".join(L)
+
+
+def library_text(corner, results):
+    """The whole Liberty file of one corner; results: list of per-cell results dicts."""
+    if not results:
+        raise ValueError("no cells")
+    for r in results:
+        if r["corner"] != corner:
+            raise ValueError(f"{r['cell']}: results are for corner {r['corner']}, not {corner}")
+    r0 = results[0]
+    name = library_name(corner)
+    head = grid.kit_header(corner)
+    dev = any(r["netlist"]["kind"] != "extracted" for r in results)
+    i1, i2 = r0["index_text"]
+    for r in results[1:]:
+        if r["index_text"] != r0["index_text"]:
+            raise ValueError("cells with different table axes in one library")
+    L = ["/*",
+         f" {name}: udpl-cellsynth DDPL cells for IHP SG13G2, corner {corner}",
+         f" ({r0['section']}, {fmt(r0['vdd_v'])} V, {fmt(r0['temp_c'])} C).",
+         " Generated by `make liberty` (python3 -m cellsynth.char): do not edit.",
+         " Delay 50 %-50 %, transition 20-80 % (kit thresholds), linear input ramps;",
+         " internal energy 1/2*VDD*(Q_VDD+Q_VSS) - 1/2*C_load*VDD^2 per output edge;",
+         " leakage: operating points of the static states (precharge, end of evaluation).",
+         " DDPL: the outputs are precharged low while CK is low; in evaluation (CK high) an",
+         " output rises after its input rail rises.  Arcs: rail -> output (rise),",
+         " CK -> output (fall).  No function: DDPL is not boolean in the voltage domain.",
+         " Netlists:"]
+    for r in results:
+        n = r["netlist"]
+        L.append(f"   {r['cell']}: {n['kind']} {n['source']} sha256 {n['sha256']}")
+    if dev:
+        L.append(f" {DEV_MARK}")
+    L += ["*/", "", f"library ({name}) {{"]
+    comment = "udpl-cellsynth DDPL cells" + (f" -- {DEV_MARK}" if dev else "")
+    L.append(f'  comment : "{comment}";')
+    for k in grid.HEADER_ATTRS:
+        v = head[k]
+        if k == "nom_process":
+            continue
+        L.append(f"  {k} {v};" if v.startswith("(") else f"  {k} : {v};")
+    L += [f"  nom_process : {head['nom_process']};",
+          f"  nom_temperature : {fmt(r0['temp_c'])};",
+          f"  nom_voltage : {fmt(r0['vdd_v'])};",
+          f"  operating_conditions ({name}) {{",
+          f"    process : {head['nom_process']};",
+          f"    temperature : {fmt(r0['temp_c'])};",
+          f"    voltage : {fmt(r0['vdd_v'])};",
+          "  }",
+          f"  default_operating_conditions : {name};",
+          f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+          "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{", ".join(i1)}");',
+          f'    index_2 ("{", ".join(i2)}");',
+          "  }",
+          f"  power_lut_template ({POWER_TEMPLATE}) {{",
+          "    variable_1 : input_transition_time;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{", ".join(i1)}");',
+          f'    index_2 ("{", ".join(i2)}");',
+          "  }"]
+    for r in sorted(results, key=lambda r: r["cell"]):
+        L.append(cell_text(r))
+    L += ["}", ""]
+    return "\n".join(L)
+
+
+def write(results_by_corner, out_dir=None):
+    """results_by_corner: {corner: [results, ...]}.  Returns the paths written."""
+    out_dir = Path(out_dir) if out_dir else VIEWS / "lib"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner, results in results_by_corner.items():
+        p = out_dir / f"{library_name(corner)}.lib"
+        p.write_text(library_text(corner, results))
+        written.append(p)
+    return written
+
+
+# ----------------------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------------------
+
+_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\[ \t]*\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+class Group:
+    def __init__(self, kind, args):
+        self.kind, self.args = kind, args
+        self.attrs = {}          # simple attribute -> value text (last wins)
+        self.complex = {}        # complex attribute -> list of argument lists
+        self.groups = []
+
+    @property
+    def name(self):
+        return self.args[0] if self.args else ""
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+
+    def one(self, kind, name=None):
+        g = self.find(kind, name)
+        if len(g) != 1:
+            raise KeyError(f"{self.kind}({self.name}): {len(g)} groups {kind}({name})")
+        return g[0]
+
+    def floats(self, attr):
+        """A complex attribute's quoted, comma-separated numbers as a list of rows."""
+        rows = []
+        for args in self.complex[attr]:
+            for a in args:
+                rows.append([float(x) for x in a.strip('"').split(",") if x.strip()])
+        return rows
+
+
+def _tokens(text):
+    pos = 0
+    n = len(text)
+    while pos < n:
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip() == "":
+                return
+            raise ValueError(f"liberty: cannot read at offset {pos}: {text[pos:pos + 40]!r}")
+        pos = m.end()
+        if m.group(1) or m.group(3):
+            continue
+        tok = m.group(2) or m.group(4) or m.group(5)
+        if tok:
+            yield tok
+
+
+def read(path_or_text):
+    """The top group (library) of a Liberty file or text."""
+    text = path_or_text
+    if isinstance(path_or_text, Path) or (isinstance(path_or_text, str) and "\n" not in path_or_text
+                                          and Path(path_or_text).is_file()):
+        text = Path(path_or_text).read_text()
+    toks = list(_tokens(text))
+    i = 0
+
+    def parse_group(kind, args):
+        nonlocal i
+        g = Group(kind, args)
+        while i < len(toks):
+            t = toks[i]
+            if t == "}":
+                i += 1
+                return g
+            name = t
+            i += 1
+            if toks[i] == ":":
+                i += 1
+                val = []
+                while toks[i] != ";":
+                    val.append(toks[i])
+                    i += 1
+                i += 1
+                g.attrs[name] = " ".join(v.strip('"') for v in val)
+            elif toks[i] == "(":
+                i += 1
+                a = []
+                while toks[i] != ")":
+                    if toks[i] != ",":
+                        a.append(toks[i])
+                    i += 1
+                i += 1
+                if i < len(toks) and toks[i] == "{":
+                    i += 1
+                    g.groups.append(parse_group(name, [x.strip('"') for x in a]))
+                else:
+                    if i < len(toks) and toks[i] == ";":
+                        i += 1
+                    g.complex.setdefault(name, []).append(a)
+            else:
+                raise ValueError(f"liberty: unexpected {toks[i]!r} after {name!r}")
+        return g
+
+    top = parse_group("<top>", [])
+    libs = top.find("library")
+    if len(libs) != 1:
+        raise ValueError("liberty: expected one library group")
+    return libs[0]

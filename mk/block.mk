@@ -1,0 +1,20 @@
+# The routed block blocks/ddpl_chain (cellsynth/block.py): ORFS flow to 6_final.gds, the kit's
+# DRC (full deck, --no_density) and LVS (deep), OpenSTA at the spec's corners.  Each gate fails
+# the target.  Runs in build/block/ddpl_chain/; the summary goes to reports/block_ddpl_chain.md.
+#   make block                  four ddpl_buf_x1 (needs views/lef, views/lib, build/gds of the cell)
+#   make block BLOCK_VARIANT=standin   the same block of kit cells (no library views needed)
+#   make block-gen              rewrite blocks/ddpl_chain/{constraint.sdc,sta.tcl} from the spec
+#   make block-check            compare SDC, config.mk and sta.tcl with the spec
+BLOCK_VARIANT ?= base
+
+.PHONY: block block-gen block-check
+block:
+	$(PY) -m cellsynth.block all --variant $(BLOCK_VARIANT)
+
+block-gen:
+	$(PY) -m cellsynth.block gen
+
+block-check:
+	$(PY) -m cellsynth.block check
+
+signoff: block
