@@ -1,19 +1,31 @@
-# udpl-cellsynth: build and sign off the library.  `make all` is the main job, `make test` the tests.
+# udpl-cellsynth: build and sign off the library.
+#   make all    the main job: layout, views, kit DRC/LVS sign-off and every stage's own target
+#   make test   the tests (they read what `make all` wrote and rebuild their own damaged copies)
 PY      ?= python3
 CELLS   ?= ddpl_buf_x1
 export PYTHONPATH := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout signoff test clean
-all: layout signoff
+.PHONY: all layout lef signoff test clean
+all: signoff
 
 layout:
 	$(PY) -m cellsynth.layout $(CELLS)
 
-test:
-	$(PY) -m pytest -q tests
+# regenerate the committed LEF (tests compare it with a fresh one)
+lef: layout
+	for c in $(CELLS); do $(PY) -m cellsynth.views.lef $$c || exit 1; done
+
+signoff: layout
+	$(PY) -m cellsynth.signoff $(CELLS)
+
+test: all
+	$(PY) -m pytest -q -n $(TEST_JOBS) tests
+
+TEST_JOBS ?= 4
 
 clean:
 	rm -rf build
 
-# Each stage adds its own targets (mk/<stage>.mk) and appends to `signoff`.
+# Each stage adds its own targets (mk/<stage>.mk) and makes `all` depend on them.
 -include mk/*.mk

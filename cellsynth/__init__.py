@@ -5,9 +5,10 @@ cdl (hand-written schematics), devices, place, route, layout (GDS), views (LEF, 
 Verilog), signoff (kit DRC/LVS, XOR against the kit), extract, char (characterisation),
 balance (power-balance metrics).
 """
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
+BUILD = Path(os.environ.get("UDPL_BUILD") or ROOT / "build")   # everything regenerated goes here
 CELLS = ROOT / "cells"
 VIEWS = ROOT / "views"

@@ -147,8 +147,9 @@ def _check(c, path, ln):
 
 def load(cell, path=None):
     from . import CELLS
+    from .tech import tech
     path = path or CELLS / f"{cell}.cdl"
-    cells = parse(path)
+    cells = parse(path, grid_um=tech().rules["grid"].um)
     if cell not in cells:
         raise CdlError(str(path), 1, f"no .SUBCKT {cell}")
     return cells[cell]

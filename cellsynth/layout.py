@@ -15,7 +15,7 @@ from .place import place
 from .route import route
 from .tech import tech
 
-EPOCH = datetime.datetime(2000, 1, 1)
+EPOCH = datetime.datetime.fromtimestamp(0, datetime.timezone.utc)   # fixed GDS timestamp
 
 
 @dataclass
@@ -73,10 +73,16 @@ def to_gds(c, path):
 
 
 def main(argv):
-    for cell in argv or ["ddpl_buf_x1"]:
-        c = build(cell)
-        p = to_gds(c, paths.gds(cell))
-        print(f"{cell}: {c.width / 1000:.2f} x {c.height / 1000:.2f} um -> {p}")
+    """python3 -m cellsynth.layout [--cdl FILE] CELL ...  (everything is checked before a byte is written)"""
+    cdl_path = None
+    if argv[:1] == ["--cdl"]:
+        cdl_path, argv = argv[1], argv[2:]
+    from . import kit
+    kit.kit_root()
+    cells = [build(c, cdl_path) for c in (argv or ["ddpl_buf_x1"])]
+    for c in cells:
+        p = to_gds(c, paths.gds(c.name))
+        print(f"{c.name}: {c.width / 1000:.2f} x {c.height / 1000:.2f} um -> {p}")
 
 
 if __name__ == "__main__":

@@ -150,7 +150,7 @@ class Router:
         y0..y1, keeps M1.b from every rect in `others` of another net."""
         t = self.t
         step = t.grid
-        for k in range(0, 400):
+        for k in range(0, self.pl.width // step):
             for sgn in ((1,) if k == 0 else (1, -1)):
                 x = x_want + sgn * k * step
                 r = Rect("Metal1", x - half_w, y0, x + half_w, y1, net)

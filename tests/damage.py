@@ -1,0 +1,66 @@
+"""Deliberately broken copies of a generated cell (negative controls).  Each takes a freshly
+built cellsynth.layout.Cell, breaks one thing and returns it; the tests write it to a GDS of
+their own and expect the gate that guards that thing to fail."""
+import copy
+
+from cellsynth.tech import tech
+
+
+def _fresh(c):
+    return copy.deepcopy(c)
+
+
+def metal1_space(c, below_nm):
+    """The A pin's Metal1 stretched towards the Y strap until their space is M1.b - below_nm."""
+    c = _fresh(c)
+    t = tech()
+    a = c.shapes.pins["A"][0]
+    y = next(r for r in c.shapes.pins["Y"] if r.layer == "Metal1")
+    assert y.x1 < a.x0
+    a.x0 = y.x1 + t("M1.b") - below_nm
+    return c
+
+
+def precharge_removed(c):
+    """The gate of MPA (precharge of rail A) deleted: no device, its source and drain merge."""
+    c = _fresh(c)
+    col = next(col for col in c.placement.cols if getattr(col, "devs", {}).get("p") and col.devs["p"].name == "MPA")
+    top = c.placement.rail_edge["p"]
+    c.shapes.rects = [r for r in c.shapes.rects if not (
+        r.layer == "GatPoly" and r.x0 == col.x0 and r.x1 == col.x0 + col.l and r.y1 > top)]
+    return c
+
+
+def only_contact_removed(c, net="XA"):
+    """The only contact of the inverter gate node XA (Cont on GatPoly) removed."""
+    c = _fresh(c)
+    poly = [r for r in c.shapes.rects if r.layer == "GatPoly" and r.net == net]
+    conts = [r for r in c.shapes.rects if r.layer == "Cont" and r.net == net and
+             any(p.x0 <= r.x0 and r.x1 <= p.x1 and p.y0 <= r.y0 and r.y1 <= p.y1 for p in poly)]
+    assert len(conts) == 1, conts
+    c.shapes.rects.remove(conts[0])
+    return c
+
+
+def inputs_swapped(c, a="A", b="A_N"):
+    c = _fresh(c)
+    p = c.shapes.pins
+    p[a], p[b] = p[b], p[a]
+    return c
+
+
+def rail_detour(c, net="VSS"):
+    """The rail cut in the middle and joined again through a loop outside the row."""
+    c = _fresh(c)
+    t = tech()
+    h = t.r("rail", "width") // 2
+    y = 0 if net == "VSS" else c.height
+    rail = next(r for r in c.shapes.rects if r.layer == "Metal1" and r.net == net and r.y0 == y - h and r.x0 == 0)
+    mid, gap = c.width // 2, t.r("site_width")
+    c.shapes.rects.remove(rail)
+    left = c.shapes.add("Metal1", 0, y - h, mid - gap // 2, y + h, net)
+    c.shapes.add("Metal1", mid + gap // 2, y - h, c.width, y + h, net)
+    off = -1 if net == "VSS" else 1
+    c.shapes.add("Metal1", mid - gap, y + off * h, mid + gap, y + off * (2 * h + t("M1.b")), net)
+    c.shapes.pins[net] = [left]
+    return c
