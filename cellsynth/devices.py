@@ -74,10 +74,12 @@ def tie_strip(s, kind, x0, x1, net):
 
 
 def dantenna(s, x0, y0, w, h, net):
-    """Antenna diode (N+ Activ in PWell, no pSD) with a contact column and its Metal1 pad."""
+    """Antenna diode (N+ Activ in PWell, no pSD, under the kit's diode recognition layer, which
+    its LVS deck reads as 'dantenna') with a contact column and its Metal1 pad."""
     t = tech()
     assert w >= t("Act.a") and h >= t("Act.a")
     s.add("Activ", x0, y0, x0 + w, y0 + h, net)
+    s.add("Recog.diode", x0, y0, x0 + w, y0 + h, net)
     cs = contact_column(s, x0 + w // 2, y0 + t("Cnt.c"), y0 + h - t("Cnt.c"), net)
     s.add("Metal1", cs[0].x0, cs[0].y0 - t("M1.c1"), cs[-1].x1, cs[-1].y1 + t("M1.c1"), net)
     return cs
