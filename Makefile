@@ -9,8 +9,11 @@ export PDK_ROOT ?= /opt/pdk
 .PHONY: all layout lef signoff test clean
 all: signoff
 
-layout:
-	$(PY) -m cellsynth.layout $(CELLS)
+GEN_SRC := $(wildcard cellsynth/*.py cellsynth/tech/*)
+layout: $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+build/gds/%.gds: cells/%.cdl cells/%.yaml $(GEN_SRC)
+	$(PY) -m cellsynth.layout $*
 
 # regenerate the committed LEF (tests compare it with a fresh one)
 lef: layout

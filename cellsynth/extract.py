@@ -10,9 +10,12 @@ subcells into the one subcircuit.  Magic orders the ports as it finds the labels
 .subckt line is rewritten here in the schematic's pin order (cells/<cell>.cdl, or the kit's
 CDL for a kit cell): others instantiate it by position.  The result is checked before it is
 written: the ports are exactly the schematic's pins, every device is an X-prefixed
-sg13_lv_nmos / sg13_lv_pmos, at least one parasitic capacitor is present.
+sg13_lv_nmos / sg13_lv_pmos, at least one parasitic capacitor is present.  Devices and
+capacitors are sorted and renumbered (Magic's own order changes between runs), so one GDS
+always gives the same file.
 """
 import argparse
+import fcntl
 import os
 import re
 import shutil
@@ -101,12 +104,13 @@ def reorder(raw_text, cell, pins):
         raise ExtractError(f"{cell}: extracted ports {ports} differ from the schematic's {pins}"
                            f" (missing {missing}, extra {extra}): check the pin labels")
     lines[i] = f".subckt {cell} {' '.join(pins)}"
-    ndev = ncap = 0
-    for l in lines[i + 1:]:
-        t = l.split()
+    devs, caps, end = [], [], None
+    for j in range(i + 1, len(lines)):
+        t = lines[j].split()
         if not t or t[0].startswith("*"):
             continue
         if t[0].lower().startswith(".ends"):
+            end = j
             break
         c = t[0][0].upper()
         if c == "X":
@@ -114,22 +118,34 @@ def reorder(raw_text, cell, pins):
             if model not in MAGIC_MODELS:
                 raise ExtractError(f"{cell}: device {t[0]} has model '{model}', "
                                    f"expected one of {MAGIC_MODELS}")
-            ndev += 1
-        elif c == "C":
-            ncap += 1
+            devs.append(lines[j])
+        elif c == "C" and len(t) == 4:
+            a, b = sorted(t[1:3])
+            caps.append((a, b, t[3]))
         else:
-            raise ExtractError(f"{cell}: unexpected element '{l.strip()}'")
+            raise ExtractError(f"{cell}: unexpected element '{lines[j].strip()}'")
+    if end is None:
+        raise ExtractError(f"{cell}: no .ends")
+    ndev, ncap = len(devs), len(caps)
     if ndev == 0:
         raise ExtractError(f"{cell}: no devices extracted")
     if ncap == 0:
         raise ExtractError(f"{cell}: no parasitic capacitors (is cthresh 0 set?)")
+    # Magic writes the capacitors in hash order, which changes from run to run: sort them by
+    # node pair, the devices by their connections, and renumber, so that the same layout
+    # always gives the same netlist.
+    caps = [f"C{n} {a} {b} {v}" for n, (a, b, v) in enumerate(sorted(caps))]
+    devs = [f"X{n} " + rest for n, rest in enumerate(sorted(d.split(None, 1)[1] for d in devs))]
     head = [f"* {cell}: Magic extraction with parasitic capacitances (cellsynth.extract);",
-            f"* ports in schematic order; {ndev} devices, {ncap} capacitors"]
-    return "\n".join(head + lines) + "\n"
+            f"* ports in schematic order; {ndev} devices, {ncap} capacitors (sorted by nodes)"]
+    body = [l for l in lines[:i + 1] if l.strip()] + devs + caps + [lines[end]]
+    return "\n".join(head + body) + "\n"
 
 
 def extract(cell, gds_path=None, pins=None, out=None):
-    """Extract `cell` from `gds_path` into `out` (default paths.extracted(cell)).  Returns out."""
+    """Extract `cell` from `gds_path` into `out` (default paths.extracted(cell)).  Returns out.
+    One extraction per run folder at a time (a lock file), the result replaced atomically, so
+    that concurrent test workers never read a half-written netlist."""
     gds_path = Path(gds_path or paths.gds(cell)).resolve()
     if not gds_path.exists():
         raise ExtractError(f"{cell}: no GDS at {gds_path} (run `make layout`)")
@@ -138,10 +154,19 @@ def extract(cell, gds_path=None, pins=None, out=None):
     out = Path(out or paths.extracted(cell))
     run = out.parent
     run.mkdir(parents=True, exist_ok=True)
-    for old in list(run.glob("*.ext")) + [out]:
-        if old.exists():
-            old.unlink()
+    with open(run / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        _extract_locked(cell, gds_path, pins, out, run)
+    return out
+
+
+def _extract_locked(cell, gds_path, pins, out, run):
+    for old in run.glob("*.ext"):
+        old.unlink()
     raw_name = f"{cell}.magic.spice"
+    raw = run / raw_name
+    if raw.exists():
+        raw.unlink()
     (run / "extract.tcl").write_text(tcl_script(cell, gds_path, raw_name))
     env = dict(os.environ, PDK="ihp-sg13g2")
     t0 = time.time()
@@ -150,15 +175,16 @@ def extract(cell, gds_path=None, pins=None, out=None):
                        timeout=300)
     log = p.stdout + p.stderr
     (run / "magic.out").write_text(log)
-    raw = run / raw_name
     if p.returncode != 0 or not raw.exists():
         raise ExtractError(f"{cell}: magic failed (rc {p.returncode}), see {run}/magic.out:\n"
                            + log[-2000:])
     if f'Reading "{cell}"' not in log:
         raise ExtractError(f"{cell}: no cell {cell} in {gds_path}, see {run}/magic.out")
-    out.write_text(reorder(raw.read_text(), cell, pins))
+    text = reorder(raw.read_text(), cell, pins)
+    tmp = out.with_name(out.name + f".tmp{os.getpid()}")
+    tmp.write_text(text)
+    os.replace(tmp, out)
     (run / "seconds").write_text(f"{time.time() - t0:.2f}\n")
-    return out
 
 
 def extract_kit(cell, out=None):

@@ -17,7 +17,6 @@ CK fall -> Y / Y_N fall (precharge), and the output gap delta_o between the two 
 """
 import argparse
 import json
-import os
 import re
 import subprocess
 import sys
@@ -129,7 +128,7 @@ def run_verilog(cell, vdd, model=None, run_dir=None, bits=st.BITS):
     d.mkdir(parents=True, exist_ok=True)
     tm = st.timing(vdd)
     (d / "tb.v").write_text(testbench(cell, tm, bits))
-    p = subprocess.run(["iverilog", "-g2012", "-o", "sim.vvp", "tb.v", str(model.resolve())],
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "sim.vvp", "tb.v", str(model.resolve())],
                        cwd=d, capture_output=True, text=True)
     if p.returncode:
         raise RuntimeError(f"iverilog failed in {d}:\n{p.stdout}{p.stderr}")
@@ -218,6 +217,9 @@ def main(argv=None):
     ap.add_argument("--model")
     a = ap.parse_args(argv)
     res = postsim(a.cell, a.netlist, model=a.model)
+    out = paths.run_dir("postsim", a.cell) / "postsim.json"
+    out.write_text(json.dumps(res, indent=1, default=str))
+    print(f"results {out}")
     bad = 0
     for c, r in res.items():
         print(f"{c}: {json.dumps(r['delays'])}")

@@ -1,0 +1,83 @@
+# udpl-cellsynth
+
+Power-balanced **DDPL** (delay-based dual-rail precharge logic) standard cells for the IHP
+SG13G2 130 nm open kit, and the Python layout synthesiser that draws them from hand-written CDL.
+A DDPL bit is the order in which two rails rise after CK rises, Δ apart; both rails precharge
+and evaluate every cycle, so the energy per cycle does not depend on the data, even with unequal
+rail loads (papers: `../shared/references`).
+
+Cells so far: `ddpl_buf_x1` (DDPL NOT/BUFFER; the NOT is the same cell with its output rails
+swapped).  Binding numbers (corners, SDC, derates, limits, gates) are in
+`../shared/spec/library.yaml`; what is not yet met is in [UNMET.md](UNMET.md).
+
+## Set-up and use (a fresh machine of the `chip` kind: tools and kit in the image)
+
+Build and sign off the library (the main job):
+
+```
+python3 -m venv .venv && .venv/bin/pip install -q -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make all
+```
+
+Run the tests (CI runs exactly this after the same install, see `.ci/run`):
+
+<!-- test-command -->
+```
+make test
+```
+<!-- /test-command -->
+
+(`make test` first runs `make all`, then `pytest -n 4 tests`.)  Outputs go to `build/`
+(never committed).  Committed views: `views/lef`, `views/lib`, `views/verilog`; short
+reports in `reports/`.
+
+## The tree
+
+| stage | module | data |
+|---|---|---|
+| technology | `cellsynth/tech/` | `sg13g2_rules.yaml` (every rule with kit ID, value, deck file), `sg13g2_layers.yaml`, `sg13g2_row.yaml` |
+| schematic | `cellsynth/cdl.py` | `cells/<cell>.cdl` (hand-written), `cells/<cell>.yaml` (placement: columns, mirror map) |
+| devices | `cellsynth/devices.py` | MOS gates, Cont/Via1 stacks, ntap/ptap strips, dantenna |
+| place | `cellsynth/place.py` | two rows, PMOS over NMOS, shared diffusions, one half mirrored |
+| route | `cellsynth/route.py` | channel tracks on Metal1/GatPoly, one half routed and mirrored onto its complement |
+| layout | `cellsynth/layout.py` | rails, ties, wells, implants, GDS (gdstk, fixed timestamp) |
+| sign-off | `cellsynth/signoff/` | kit DRC and LVS, abutment array, row conventions, XOR vs kit, LEF vs GDS |
+| extraction | `cellsynth/extract.py` | Magic, `ext2spice cthresh 0` |
+| post-layout sim | `cellsynth/postsim.py` | ngspice vs the Verilog model |
+| views | `cellsynth/views/` | LEF, Liberty, Verilog |
+| characterisation | `cellsynth/char/` | ngspice on the extracted netlist |
+| independent bench | `bench/indep/` | its own decks and parser: shares no code with `cellsynth/char` |
+| routed block | `cellsynth/block.py`, `blocks/` | Yosys + OpenROAD (ORFS), kit DRC/LVS, OpenSTA |
+| power balance | `cellsynth/balance/` | E, NED, NSD, CV(t); numpy recomputation from raw traces |
+
+Tests are numbered from primitives up (`tests/test_00_devices.py` … `test_11_balance.py`);
+test inputs written here are in `tests/cases/`, broken layouts are made by `tests/damage.py`.
+
+## Row conventions (in numbers, um; compared with the kit's cells by `tests/test_01_rules.py`)
+
+- Row height **3.78**, site **CoreSite 0.48**; widths are whole sites (mirrored DDPL cells use an
+  even number, so the mirror axis lies on the Metal1 x-grid).  Origin at the lower-left corner.
+- **Rails** on Metal1, **0.44** wide, centred on the cell edges, full width: VSS y −0.22…0.22,
+  VDD y 3.56…4.00.  Mirrored rows share a rail.
+- **Ties** (every cell ties itself, full width, no tap cells needed; LU.a/LU.b 20 um hold in any
+  row): ptap Activ y −0.15…0.15 under pSD y −0.18…0.18; ntap Activ y 3.63…3.93 (N+, no pSD);
+  Cont 0.16 at x = 0.16 + 0.48·k on both.
+- **NWell** y 1.75…4.17, x −0.24…W+0.24 (abutting NWells merge).
+- **pSD** over the PMOS y 1.76…3.60 and over the ptap y −0.18…0.18, x −0.07…W+0.07.
+- Device bands (derived from the rules, not typed in): NMOS Activ from y 0.48 (pSD.j from the
+  ptap's pSD), PMOS Activ up to y 3.30 (pSD.i inside the PMOS pSD); gate end caps Gat.c.
+- **Pins** on Metal1 (shape on Metal1.pin 8/2 inside the drawing, label on Metal1.text 8/25);
+  each signal pin covers a vertical line x = 0.48·k (the ORFS Metal1 x-tracks) with room for a
+  Via1 (0.19 + 2·0.01).  Internal Metal1 is OBS in the LEF; Metal2 only inside a cell, as OBS.
+- The kit's own cells mostly follow these numbers (72 of 83 logic cells; a few have NWell at
+  1.74 or 1.65 and pSD at 1.66): the conventions are the kit majority, and the abutment array
+  (our cell beside inv_1, buf_1, nand2_1, dfrbp_1, two rows mirrored about a shared rail, both x
+  orientations) passes the kit DRC.
+
+## Sign-off (the kit's)
+
+- DRC: `run_drc.py --no_density` with the full deck (never `--disable_extra_rules`, `--table`
+  or `--precheck_drc`), violations counted from the `.lyrdb`, on each cell and on the abutment
+  array.
+- LVS: `run_lvs.py` against the hand-written CDL, verdict from its log (it exits 0 on a
+  mismatch), never `--ignore_top_ports_mismatch`.
+- No kit cell equals ours on Activ, GatPoly and Metal1 (KLayout XOR, both x orientations).
