@@ -10,6 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 all: signoff
 
 GEN_SRC := $(wildcard cellsynth/*.py cellsynth/tech/*)
+EXTRACTED := $(foreach c,$(CELLS),build/extract/$(c)/$(c).pex.spice)
 layout: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
 build/gds/%.gds: cells/%.cdl cells/%.yaml $(GEN_SRC)

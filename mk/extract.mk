@@ -5,7 +5,6 @@
 #   make postsim        post-layout ngspice at spec signoff_sim_corners vs the Verilog model
 KIT_REF_CELLS ?= sg13g2_buf_1
 
-EXTRACTED     := $(foreach c,$(CELLS),build/extract/$(c)/$(c).pex.spice)
 KIT_EXTRACTED := $(foreach c,$(KIT_REF_CELLS),build/extract/$(c)/$(c).pex.spice)
 
 .PHONY: extract extract-kit postsim

@@ -9,8 +9,9 @@ Method (the kit's own conventions, see shared/notes/kit-facts.md):
     subtracted before and after the output's 50 % crossing;
   * pin capacitance = charge drawn from the input's source over the edge / VDD (mean and range
     over the table);
-  * leakage power = VDD-source power (plus input sources) averaged over the second half of a
-    LEAK_HOLD_NS hold in each state.
+  * leakage power = power drawn from VDD (and the input sources) at the operating point of each
+    static state: precharge (clock and rails low) and end of evaluation (clock and rails high);
+    cell_leakage_power is their mean.
 
 One transient per table point exercises both rails of the cell in turn (CK rise, rail rise,
 rail fall, CK fall): evaluation arcs rail -> output (rise) and precharge arcs CK -> output (fall).

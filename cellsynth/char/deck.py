@@ -2,8 +2,8 @@
 from dataclasses import dataclass, field
 
 from .. import spice
-from . import grid
 from ..spec import corner as spec_corner
+from . import grid
 
 # Time plan of the table-point transient: one edge per window of length
 #   WINDOW_BASE_NS + WINDOW_RAMPS * ramp + WINDOW_NS_PER_PF * load
@@ -14,7 +14,7 @@ WINDOW_RAMPS = 2.0
 WINDOW_NS_PER_PF = 60.0
 MAX_STEP_PS = 10.0                    # kit-facts: 10 ps gives delays within 0.1 ps of 1 ps
 STEPS_PER_RAMP = 20
-
+LEAK_OPTIONS = "abstol=1e-15"         # leakage currents are ~100 pA: resolve them to 0.1 %
 
 
 def ramp_ns(transition_ns, corner):
@@ -135,4 +135,3 @@ def deck(netlist, cell, corner, plan, loads_pf, out_file="wave.txt", extra_opts=
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {out_file} " + " ".join(vecs), ".endc", ".end", ""]
     return "\n".join(lines), ["time"] + vecs
-LEAK_OPTIONS = "abstol=1e-15"          # leakage currents are ~100 pA: resolve them to 0.1 %

@@ -49,7 +49,8 @@ def integral(t, y, t0, t1):
     inside = (t > t0) & (t < t1)
     tt = np.concatenate(([t0], t[inside], [t1]))
     yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
-    return float(np.trapz(yy, tt)) if hasattr(np, "trapz") else float(np.trapezoid(yy, tt))
+    trap = getattr(np, "trapezoid", None) or np.trapz
+    return float(trap(yy, tt))
 
 
 def mean(t, y, t0, t1):

@@ -1,6 +1,5 @@
 """Characterise a cell at the spec's corners: parallel ngspice jobs, measurements, results dict."""
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,8 +9,8 @@ from ..spec import spec
 from . import deck as dk
 from . import grid
 from .cells import ddpl_cell
-from .measure import (SETTLED_FRACTION, MeasureError, at, crossing, edge_charge_dyn, integral,
-                      load_wave, mean)
+from .measure import (BASELINE_FRACTION, SETTLED_FRACTION, MeasureError, at, crossing,
+                      edge_charge_dyn, integral, load_wave)
 
 MAX_JOBS = 3          # at most 3 ngspice processes at a time (one thread each)
 
@@ -66,7 +65,7 @@ def measure_point(w, cell, corner, plan, load_pf):
         else:
             slew = crossing(t, vout, lo, "fall", ts, te) - crossing(t, vout, hi, "fall", ts, te)
         slew /= th["slew_derate"]
-        settle_t = te - 0.1 * plan.window
+        settle_t = te - BASELINE_FRACTION * plan.window
         target = vdd if odir == "rise" else 0.0
         for p in cell.outputs:
             v_end = at(t, w[f"v({dk.node(p)})"], settle_t)

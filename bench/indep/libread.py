@@ -1,0 +1,132 @@
+"""A Liberty reader of its own for bench/indep (no cellsynth code).
+
+Line-oriented: comments dropped, backslash-newlines joined, then statements split on ';', '{'
+and '}'.  A group is a dict {'type', 'name', 'attrs', 'complex', 'groups'}.
+"""
+import re
+
+
+def _statements(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"\\\s*\n", " ", text)
+    buf, quoted = [], False
+    for ch in text:
+        if ch == '"':
+            quoted = not quoted
+        if not quoted and ch in "{};":
+            yield "".join(buf).strip(), ch
+            buf = []
+        else:
+            buf.append(ch)
+    if "".join(buf).strip():
+        raise ValueError("libread: text after the last statement")
+
+
+def parse(text):
+    root = {"type": "<root>", "name": "", "attrs": {}, "complex": {}, "groups": []}
+    stack = [root]
+    for stmt, end in _statements(text):
+        if end == "}":
+            if stmt:
+                raise ValueError(f"libread: '{stmt}' before '}}'")
+            stack.pop()
+            continue
+        if not stmt:
+            continue
+        m = re.fullmatch(r"([A-Za-z_][\w.]*)\s*\((.*)\)", stmt, re.S)
+        if end == "{":
+            if not m:
+                raise ValueError(f"libread: bad group head '{stmt}'")
+            g = {"type": m.group(1), "name": m.group(2).strip().strip('"'), "attrs": {},
+                 "complex": {}, "groups": []}
+            stack[-1]["groups"].append(g)
+            stack.append(g)
+        elif m and ":" not in stmt.split("(")[0]:
+            stack[-1]["complex"].setdefault(m.group(1), []).append(m.group(2))
+        else:
+            k, _, v = stmt.partition(":")
+            stack[-1]["attrs"][k.strip()] = v.strip().strip('"')
+    if len(stack) != 1:
+        raise ValueError("libread: unbalanced braces")
+    libs = [g for g in root["groups"] if g["type"] == "library"]
+    if len(libs) != 1:
+        raise ValueError("libread: expected one library group")
+    return libs[0]
+
+
+def read(path):
+    with open(path) as f:
+        return parse(f.read())
+
+
+def groups(g, typ, name=None):
+    return [x for x in g["groups"] if x["type"] == typ and (name is None or x["name"] == name)]
+
+
+def group(g, typ, name=None):
+    r = groups(g, typ, name)
+    if len(r) != 1:
+        raise KeyError(f"{g['type']}({g['name']}): {len(r)} x {typ}({name})")
+    return r[0]
+
+
+def numbers(arg):
+    """'"1, 2", "3, 4"' -> [[1.0, 2.0], [3.0, 4.0]] ; '1, 2' -> [[1.0, 2.0]]."""
+    parts = re.findall(r'"([^"]*)"', arg) or [arg]
+    return [[float(x) for x in p.split(",") if x.strip()] for p in parts]
+
+
+def table(tgroup):
+    """{'index_1': [...], 'index_2': [...], 'values': [[...]]} of a table group."""
+    c = tgroup["complex"]
+    return {"index_1": numbers(c["index_1"][0])[0], "index_2": numbers(c["index_2"][0])[0],
+            "values": numbers(c["values"][0])}
+
+
+def timing(cell, out, related):
+    pin = group(cell, "pin", out)
+    r = [t for t in groups(pin, "timing") if t["attrs"].get("related_pin") == related]
+    if len(r) != 1:
+        raise KeyError(f"{cell['name']}: {len(r)} timing groups {related} -> {out}")
+    return r[0]
+
+
+def power(cell, out, related):
+    pin = group(cell, "pin", out)
+    r = [t for t in groups(pin, "internal_power") if t["attrs"].get("related_pin") == related]
+    if len(r) != 1:
+        raise KeyError(f"{cell['name']}: {len(r)} internal_power groups {related} -> {out}")
+    return r[0]
+
+
+def time_unit_ns(lib):
+    m = re.fullmatch(r"\s*([0-9.]+)\s*(ps|ns|us)\s*", lib["attrs"]["time_unit"])
+    return float(m.group(1)) * {"ps": 1e-3, "ns": 1.0, "us": 1e3}[m.group(2)]
+
+
+def ddpl_roles(cell):
+    """{'CK','R0','O0','R1','O1','VDD','VSS'} -> pin of a DDPL cell: the clock is the pin
+    related to every output; each output's other related pin is its input rail."""
+    outs = [p for p in groups(cell, "pin") if p["attrs"].get("direction") == "output"]
+    rel = {o["name"]: {t["attrs"]["related_pin"] for t in groups(o, "timing")} for o in outs}
+    if len(outs) != 2:
+        raise ValueError(f"{cell['name']}: expected two output rails, got {len(outs)}")
+    clock = set.intersection(*rel.values())
+    if len(clock) != 1:
+        raise ValueError(f"{cell['name']}: no single clock among {rel}")
+    ck = clock.pop()
+    r = {"CK": ck, "VDD": "VDD", "VSS": "VSS"}
+    for h, o in enumerate(outs):
+        rails = rel[o["name"]] - {ck}
+        if len(rails) != 1:
+            raise ValueError(f"{cell['name']}: {o['name']} has rails {rails}")
+        r[f"R{h}"], r[f"O{h}"] = rails.pop(), o["name"]
+    return r
+
+
+def header_netlists(text):
+    """{cell: (kind, path)} from the 'Netlists:' lines of a udpl Liberty's header comment."""
+    out = {}
+    for m in re.finditer(r"^\s+(\S+): (extracted|schematic) (\S+) sha256 ([0-9a-f]+)", text, re.M):
+        out[m.group(1)] = (m.group(2), m.group(3))
+    return out
