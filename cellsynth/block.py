@@ -10,7 +10,8 @@
 
 `--variant standin` runs the same block made of kit cells only (no library views needed).
 Every step writes under build/block/ddpl_chain/<variant>/ and exits non-zero when its gate
-fails; `all` writes reports/block_ddpl_chain.md (committed) from the steps' JSON results.
+fails; `all` writes reports/block_ddpl_chain.md (committed; the stand-in's summary stays in
+build/) from the steps' JSON results, and result_inputs.json: the digest of every input file.
 """
 import argparse
 import json
@@ -18,12 +19,11 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from pathlib import Path
 
 from . import BUILD, ROOT, kit, paths
-from .spec import spec
+from .spec import spec, spec_path
 
 BLOCK = "ddpl_chain"
 SPEC_KEY = "block_reg4"          # the spec section whose SDC values every routed block uses
@@ -159,6 +159,7 @@ def parse_sdc(text):
                 found["clock_period_ns"] = float(per)
                 found["clock_rise_ns"] = float(rise)
                 found["clock_duty"] = (float(fall) - float(rise)) / float(per)
+                found["clock_duty_fall_ns"] = float(fall)
             elif kind == "clk_period":
                 found["clk_period_var"] = float(g[0])
             elif kind in ("input_delay", "output_delay"):
@@ -184,10 +185,13 @@ def parse_sdc(text):
     return found
 
 
+REL_TOL = 1e-9      # a number in the sources equals the spec's within this (float printing only)
+
+
 def _same(a, b):
     if isinstance(a, str) or isinstance(b, str):
         return str(a) == str(b)
-    return abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(b)))
+    return abs(float(a) - float(b)) <= REL_TOL * max(1.0, abs(float(b)))
 
 
 def compare_sdc(text, sp=None):
@@ -202,7 +206,7 @@ def compare_sdc(text, sp=None):
         "clock_period_ns": e["clock_period_ns"],
         "clk_period_var": e["clock_period_ns"],
         "clock_rise_ns": 0.0,
-        "clock_duty": e["clock_duty"],
+        "clock_duty_fall_ns": float(e["clock_period_ns"]) * float(e["clock_duty"]),
         "input_delay_ns": e["input_delay_ns"],
         "input_delay_clock": ck,
         "output_delay_ns": e["output_delay_ns"],
@@ -267,13 +271,15 @@ report_checks -unconstrained -format end > $out/endpoints.rpt
 foreach {{corner rc}} $udpl_corners {{
   set scene [sta::find_scene $corner]
   puts "UDPL $corner rc $rc"
-  report_checks -scenes $corner -path_delay max -group_path_count 4 \
+  report_checks -scenes $corner -path_delay max -group_path_count 4 \\
     -fields {{slew capacitance fanout input_pin}} -digits 4 > $out/setup_$corner.rpt
-  report_checks -scenes $corner -path_delay min -group_path_count 4 \
+  report_checks -scenes $corner -path_delay min -group_path_count 4 \\
     -fields {{slew capacitance fanout input_pin}} -digits 4 > $out/hold_$corner.rpt
-  report_check_types -scenes $corner -max_slew -max_capacitance -max_fanout -verbose \
+  report_checks -scenes $corner -from [all_inputs -no_clocks] -path_delay min_max \\
+    -fields {{slew capacitance fanout input_pin}} -digits 4 > $out/data_$corner.rpt
+  report_check_types -scenes $corner -max_slew -max_capacitance -max_fanout -verbose \\
     -digits 4 > $out/limits_$corner.rpt
-  report_check_types -scenes $corner -max_slew -max_capacitance -max_fanout -violators \
+  report_check_types -scenes $corner -max_slew -max_capacitance -max_fanout -violators \\
     -digits 4 > $out/violators_$corner.rpt
   puts "UDPL $corner setup_ws [sta::worst_slack_scene $scene max]"
   puts "UDPL $corner hold_ws [sta::worst_slack_scene $scene min]"
@@ -282,14 +288,16 @@ foreach {{corner rc}} $udpl_corners {{
   foreach out_port [get_ports -quiet [all_outputs]] {{
     set o [get_full_name $out_port]
     foreach mm {{max min}} {{
-      set paths [find_timing_paths -to $out_port -path_delay $mm -scenes $corner \
+      set paths [find_timing_paths -to $out_port -path_delay $mm -scenes $corner \\
                    -group_path_count 1000 -endpoint_path_count 1000]
       puts "UDPL $corner endpoint $o $mm [llength $paths]"
       foreach in_port [all_inputs -no_clocks] {{
         set i [get_full_name $in_port]
         set p [find_timing_paths -from $in_port -to $out_port -path_delay $mm -scenes $corner]
         if {{[llength $p]}} {{
-          puts "UDPL $corner path $i $o $mm [get_property [lindex $p 0] slack]"
+          set pts [get_property [lindex $p 0] points]
+          set delay [expr {{[get_property [lindex $pts end] arrival] - [get_property [lindex $pts 0] arrival]}}]
+          puts "UDPL $corner path $i $o $mm [get_property [lindex $p 0] slack] $delay"
         }}
       }}
     }}
@@ -437,7 +445,17 @@ def result_path(variant, step):
 
 
 def summary_path(variant):
-    return REPORTS / (f"block_{BLOCK}.md" if variant == "base" else f"block_{BLOCK}_{variant}.md")
+    """Every run writes its summary into build/; `make block-report` copies the base block's
+    to the committed reports/ (so that a run leaves the tree as it was)."""
+    return work_home() / variant / "summary.md"
+
+
+def committed_report():
+    return REPORTS / f"block_{BLOCK}.md"
+
+
+def spec_path_used():
+    return Path(spec_path())
 
 
 def cell_views():
@@ -447,6 +465,24 @@ def cell_views():
             "cdl": paths.cdl(CELL)}
 
 
+def input_files(variant="base"):
+    """The files whose content the block's results depend on."""
+    files = sorted(f for f in BLOCK_DIR.iterdir() if f.is_file())
+    files += [Path(__file__), spec_path_used()]
+    if variant == "base":
+        files += [Path(p) for p in cell_views().values()]
+    return files
+
+
+def input_digest(variant="base"):
+    """{file: sha256} of input_files(); a missing file reads as None."""
+    import hashlib
+    out = {}
+    for f in input_files(variant):
+        out[str(f)] = hashlib.sha256(f.read_bytes()).hexdigest() if f.is_file() else None
+    return out
+
+
 def missing_views():
     return [f"{k}: {p}" for k, p in cell_views().items() if not Path(p).is_file()]
 
@@ -454,7 +490,7 @@ def missing_views():
 def _write_result(variant, step, data):
     p = result_path(variant, step)
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    p.write_text(json.dumps(data, indent=1) + "\n")
     return data
 
 
@@ -511,6 +547,7 @@ def run_flow(variant):
         raise BlockError("flow", f"ORFS make exited {rc} (see {log})")
     kept = check_netlist(variant)
     res.update(kept)
+    res["antenna_diodes"] = antenna_diodes(results_dir(variant) / "6_final.def")
     res["ok"] = not kept["problems"]
     _write_result(variant, "flow", res)
     if kept["problems"]:
@@ -522,9 +559,6 @@ def run_flow(variant):
 # ----------------------------------------------------------------------------------------
 # The routed netlist keeps the hand-instantiated cells
 # ----------------------------------------------------------------------------------------
-
-_TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?|\(|\)|;|,|\.|\[|\]|:|\d+")
-
 
 def parse_verilog(text):
     """A flat structural Verilog module: {'name', 'ports', 'insts': {name: (master, {pin: net})}}.
@@ -615,6 +649,20 @@ def compare_netlists(src, fin, physical=PHYSICAL_ONLY):
     return problems, inserted
 
 
+def antenna_diodes(def_path):
+    """{net: number of antenna diodes} of a routed DEF (the flow's repair_antennas)."""
+    text = Path(def_path).read_text()
+    diodes = set(re.findall(r"^\s*-\s+(\S+)\s+sg13g2_antennanp\b", text, re.M))
+    out = {}
+    m = re.search(r"^NETS\b.*?^END NETS", text, re.S | re.M)
+    for net in re.split(r"^\s*-\s+", m.group(0), flags=re.M)[1:] if m else []:
+        name = net.split()[0]
+        n = sum(1 for inst in re.findall(r"\(\s*(\S+)\s+\S+\s*\)", net) if inst in diodes)
+        if n:
+            out[name] = n
+    return out
+
+
 def source_verilog(variant):
     return BLOCK_DIR / (f"{BLOCK}.v" if variant == "base" else f"{BLOCK}_standin.v")
 
@@ -637,9 +685,9 @@ def check_netlist(variant):
 FORBIDDEN_DRC_FLAGS = ("--disable_extra_rules", "--precheck_drc", "--table")
 
 
-def drc_command(gds, run_dir):
+def drc_command(gds, run_dir, topcell=BLOCK):
     cmd = [kit.python_exe(), kit.kit_path("libs.tech/klayout/tech/drc/run_drc.py"),
-           f"--path={gds}", f"--topcell={BLOCK}", f"--run_dir={run_dir}", "--no_density",
+           f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density",
            f"--density_thr={NUM_CORES}"]
     assert not any(str(c).startswith(FORBIDDEN_DRC_FLAGS) for c in cmd)
     return cmd
@@ -689,19 +737,34 @@ def gds_pins(gds):
     return out
 
 
-def run_drc(variant):
-    gds = results_dir(variant) / "6_final.gds"
-    if not gds.is_file():
-        raise BlockError("drc", f"no {gds}: run the flow first")
-    run_dir = step_dir(variant, "drc")
-    shutil.rmtree(run_dir)
+def drc_problems(rc, n, per, extra_rules_ran, max_errors=None):
+    """Why a DRC run fails the gate (empty: it passes).  max_errors: spec gates.drc_errors_max."""
+    if max_errors is None:
+        max_errors = spec()["gates"]["drc_errors_max"]
+    problems = []
+    if not extra_rules_ran:
+        problems.append("the extra rules (sg13g2_maximal) did not run")
+    if rc not in (0, 1):
+        problems.append(f"run_drc.py exited {rc}")
+    if n < 0 or n > max_errors:
+        problems.append(f"{n} violation(s) (at most {max_errors}): "
+                        + ", ".join(f"{k} {v}" for k, v in sorted(per.items())))
+    if rc == 1 and n == 0:
+        problems.append("run_drc.py exited 1 but the report has no item")
+    if rc == 0 and n > 0:
+        problems.append("run_drc.py exited 0 but the report has items")
+    return problems
+
+
+def drc_run(gds, run_dir, log, topcell=BLOCK):
+    """run_drc.py on one GDS (full deck, --no_density): the run's figures and its problems."""
+    run_dir, log = Path(run_dir), Path(log)
+    shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    cmd = drc_command(gds, run_dir)
-    log = step_dir(variant) / "drc.log"
+    cmd = drc_command(gds, run_dir, topcell)
     rc, secs = _run(cmd, log, env=_tool_env())
     reports = sorted(run_dir.glob("*_full.lyrdb"))
-    res = {"step": "drc", "variant": variant, "command": [str(c) for c in cmd], "rc": rc,
-           "seconds": secs, "log": str(log)}
+    res = {"command": [str(c) for c in cmd], "rc": rc, "seconds": secs, "log": str(log)}
     problems = []
     if len(reports) != 1:
         problems.append(f"expected one *_full.lyrdb in {run_dir}, found {len(reports)}")
@@ -710,16 +773,19 @@ def run_drc(variant):
         n, per = count_lyrdb(reports[0])
         res["lyrdb"] = str(reports[0])
     res["violations"], res["per_rule"] = n, per
-    logtext = log.read_text()
-    res["extra_rules_ran"] = "Completed running Sg13g2_maximal checks" in logtext
-    if not res["extra_rules_ran"]:
-        problems.append("the extra rules (sg13g2_maximal) did not run")
-    if rc not in (0, 1):
-        problems.append(f"run_drc.py exited {rc}")
-    if n != 0:
-        problems.append(f"{n} violation(s): " + ", ".join(f"{k} {v}" for k, v in sorted(per.items())))
-    if rc == 1 and n == 0:
-        problems.append("run_drc.py exited 1 but the report has no item")
+    res["extra_rules_ran"] = "Completed running Sg13g2_maximal checks" in log.read_text()
+    res["problems"] = problems + drc_problems(rc, n, per, res["extra_rules_ran"])
+    return res
+
+
+def run_drc(variant):
+    gds = results_dir(variant) / "6_final.gds"
+    if not gds.is_file():
+        raise BlockError("drc", f"no {gds}: run the flow first")
+    log = step_dir(variant) / "drc.log"
+    res = {"step": "drc", "variant": variant,
+           **drc_run(gds, step_dir(variant, "drc"), log)}
+    problems = res["problems"]
     pins = gds_pins(gds)
     res["gds_pins"] = pins
     src = parse_verilog(source_verilog(variant).read_text())
@@ -753,6 +819,38 @@ def lvs_verdict(logtext):
     return "unknown"
 
 
+def lvs_problems(logtext, rc=0):
+    """Why an LVS run fails the gate (spec gates.lvs: match).  run_lvs.py exits 0 on a
+    mismatch, so the verdict comes from the log."""
+    problems = []
+    verdict = lvs_verdict(logtext)
+    if verdict != spec()["gates"]["lvs"]:
+        problems.append(f"LVS verdict: {verdict}")
+    if "strict port mode" not in logtext:
+        problems.append("the comparison did not run in strict port mode")
+    if rc != 0:
+        problems.append(f"run_lvs.py exited {rc}")
+    return problems
+
+
+def lvs_command(gds, schematic, run_dir, topcell=BLOCK):
+    cmd = [kit.python_exe(), kit.kit_path("libs.tech/klayout/tech/lvs/run_lvs.py"),
+           f"--layout={gds}", f"--netlist={schematic}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}", "--run_mode=deep"]
+    assert "--ignore_top_ports_mismatch" not in cmd
+    return cmd
+
+
+def lvs_run(gds, schematic, run_dir, log, topcell=BLOCK):
+    """run_lvs.py (deep, strict ports) on one layout and schematic: verdict and problems."""
+    cmd = lvs_command(gds, schematic, run_dir, topcell)
+    rc, secs = _run(cmd, log, env=_tool_env())
+    text = Path(log).read_text()
+    return {"command": [str(c) for c in cmd], "rc": rc, "seconds": secs,
+            "verdict": lvs_verdict(text), "strict_ports": "strict port mode" in text,
+            "problems": lvs_problems(text, rc)}
+
+
 def run_lvs(variant):
     res_dir = results_dir(variant)
     gds, odb = res_dir / "6_final.gds", res_dir / "6_final.odb"
@@ -777,28 +875,16 @@ def run_lvs(variant):
         for m in masters:
             f.write(f"\n* ---- {m}\n")
             f.write(Path(m).read_text())
-    cmd = [kit.python_exe(), kit.kit_path("libs.tech/klayout/tech/lvs/run_lvs.py"),
-           f"--layout={gds}", f"--netlist={schematic}", f"--topcell={BLOCK}",
-           f"--run_dir={d / 'run'}", "--run_mode=deep"]
-    assert "--ignore_top_ports_mismatch" not in cmd
     log = step_dir(variant) / "lvs.log"
-    rc, _ = _run(cmd, log, env=_tool_env())
+    lr = lvs_run(gds, schematic, d / "run", log)
     secs = round(time.monotonic() - t0, 1)
-    text = log.read_text()
-    verdict = lvs_verdict(text)
-    res = {"step": "lvs", "variant": variant, "command": [str(c) for c in cmd], "rc": rc,
-           "seconds": secs, "log": str(log), "verdict": verdict,
-           "strict_ports": "strict port mode" in text, "schematic": str(schematic)}
+    res = {"step": "lvs", "variant": variant, "command": lr["command"], "rc": lr["rc"],
+           "seconds": secs, "log": str(log), "verdict": lr["verdict"],
+           "strict_ports": lr["strict_ports"], "schematic": str(schematic)}
     ext = sorted((d / "run").glob("*_extracted.cir"))
     if ext:
         res["extracted_top_cells"] = _top_cell_counts(ext[0].read_text())
-    problems = []
-    if verdict != "match":
-        problems.append(f"LVS verdict: {verdict}")
-    if not res["strict_ports"]:
-        problems.append("the comparison did not run in strict port mode")
-    if rc != 0:
-        problems.append(f"run_lvs.py exited {rc}")
+    problems = lr["problems"]
     res["problems"], res["ok"] = problems, not problems
     _write_result(variant, "lvs", res)
     if problems:
@@ -864,12 +950,31 @@ def parse_sta_output(text):
         elif t[1] == "endpoint":
             c["endpoints"][f"{t[2]}.{t[3]}"] = int(t[4])
         elif t[1] == "path":
-            c["paths"][f"{t[2]}->{t[3]}.{t[4]}"] = float(t[5])   # ns (user units)
+            c["paths"][f"{t[2]}->{t[3]}.{t[4]}"] = {"slack_ns": float(t[5]),     # user units
+                                                   "delay_ns": float(t[6])}
     return {"corners": out, "done": done}
 
 
 def count_violators(text):
     return len(re.findall(r"\(VIOLATED\)|VIOLATED", text))
+
+
+def sta_corner_problems(c, outputs, rc_name):
+    """Why one corner's STA figures fail the gate: a negative setup or hold slack, a limit
+    violation, an output without a constrained max and min path, the wrong RC corner."""
+    problems = []
+    if c.get("rc") != rc_name:
+        problems.append(f"read rc {c.get('rc')}, spec pairs it with {rc_name}")
+    if c.get("limit_violations") != 0:
+        problems.append(f"{c.get('limit_violations')} limit violation(s)")
+    for k in ("setup_ws_ns", "hold_ws_ns"):
+        if k not in c or not c[k] >= 0:
+            problems.append(f"{k} = {c.get(k)}")
+    for o in outputs:
+        for mm in ("max", "min"):
+            if c.get("endpoints", {}).get(f"{o}.{mm}", 0) < 1:
+                problems.append(f"output {o} has no constrained {mm} path")
+    return problems
 
 
 def run_sta(variant, sp=None):
@@ -880,8 +985,9 @@ def run_sta(variant, sp=None):
     d.mkdir(parents=True)
     env = _tool_env()
     problems = []
-    env.update(UDPL_NETLIST=str(res_dir / "6_final.v"), UDPL_SDC=str(BLOCK_DIR / "constraint.sdc"),
-               UDPL_OUT=str(d))
+    netlist = d / f"{BLOCK}_sta.v"
+    env.update(UDPL_NETLIST=str(netlist), UDPL_SDC=str(BLOCK_DIR / "constraint.sdc"),
+               UDPL_OUT=str(d), UDPL_ODB=str(res_dir / "6_final.odb"), UDPL_STA_NETLIST=str(netlist))
     headers = {}
     for corner, rc in corner_table(sp):
         libs = sta_libs(variant, corner)
@@ -892,6 +998,7 @@ def run_sta(variant, sp=None):
                 problems.append(f"{corner}: no Liberty {lib}")
                 continue
             h = liberty_header(lib)
+            h["dev_only"] = "DEVELOPMENT ONLY" in Path(lib).read_text(errors="replace")[:5000]
             headers[str(lib)] = h
             if h["nom_voltage"] is None or abs(h["nom_voltage"] - want["vdd_v"]) > 1e-9:
                 problems.append(f"{corner}: {Path(lib).name} nom_voltage {h['nom_voltage']}, "
@@ -903,15 +1010,21 @@ def run_sta(variant, sp=None):
             problems.append(f"{corner}: the flow writes no extraction for rc '{rc}'")
         else:
             env[f"UDPL_SPEF_{rc}"] = str(res_dir / FLOW_SPEF[rc])
-    for f in (res_dir / "6_final.v", *[res_dir / v for v in FLOW_SPEF.values()]):
+    for f in (res_dir / "6_final.odb", *[res_dir / v for v in FLOW_SPEF.values()]):
         if not f.is_file():
             problems.append(f"no {f}: run the flow first")
     if problems:
         _write_result(variant, "sta", {"step": "sta", "ok": False, "problems": problems})
         raise BlockError("sta", "; ".join(problems))
+    t0 = time.monotonic()
+    rc0, _ = _run(["openroad", "-no_init", "-no_splash", "-exit", BLOCK_DIR / "sta_netlist.tcl"],
+                  d / "sta_netlist.log", env=env)
+    if rc0 != 0 or not netlist.is_file():
+        raise BlockError("sta", f"writing the STA netlist failed (see {d / 'sta_netlist.log'})")
     log = step_dir(variant) / "sta.log"
     cmd = ["sta", "-no_init", "-no_splash", "-exit", BLOCK_DIR / "sta.tcl"]
-    rc, secs = _run(cmd, log, env=env)
+    rc, _ = _run(cmd, log, env=env)
+    secs = round(time.monotonic() - t0, 1)
     text = log.read_text()
     parsed = parse_sta_output(text)
     res = {"step": "sta", "variant": variant, "command": [str(c) for c in cmd], "rc": rc,
@@ -919,6 +1032,11 @@ def run_sta(variant, sp=None):
            "corners": parsed["corners"]}
     if rc != 0 or not parsed["done"] or re.search(r"^Error", text, re.M):
         problems.append(f"sta exited {rc} or stopped early")
+    # the netlist and the SPEF must describe the same design: no net, pin or instance unknown
+    res["warnings"] = sorted(set(re.findall(r"^Warning.*$", text, re.M)))
+    mism = [w for w in res["warnings"] if "not found" in w]
+    if mism:
+        problems.append(f"{len(mism)} netlist/SPEF mismatch warning(s), e.g. {mism[0]}")
     ann = (d / "annotation.rpt").read_text() if (d / "annotation.rpt").is_file() else ""
     m1 = re.search(r"Found (\d+) unannotated drivers", ann)
     m2 = re.search(r"Found (\d+) partially unannotated drivers", ann)
@@ -927,22 +1045,14 @@ def run_sta(variant, sp=None):
         problems.append(f"parasitics not fully annotated: {res['unannotated']} (annotation.rpt)")
     src = parse_verilog(source_verilog(variant).read_text())
     outputs = [p for p in src["ports"] if p.startswith("Y")]
-    for corner, _ in corner_table(sp):
+    for corner, rc_name in corner_table(sp):
         c = parsed["corners"].get(corner)
         if c is None:
             problems.append(f"{corner}: not reported")
             continue
         vfile = d / f"violators_{corner}.rpt"
         c["limit_violations"] = count_violators(vfile.read_text()) if vfile.is_file() else -1
-        if c["limit_violations"] != 0:
-            problems.append(f"{corner}: {c['limit_violations']} limit violation(s) ({vfile})")
-        for k in ("setup_ws_ns", "hold_ws_ns"):
-            if k not in c or c[k] < 0:
-                problems.append(f"{corner}: {k} = {c.get(k)}")
-        for o in outputs:
-            for mm in ("max", "min"):
-                if c["endpoints"].get(f"{o}.{mm}", 0) < 1:
-                    problems.append(f"{corner}: output {o} has no constrained {mm} path")
+        problems += [f"{corner}: {x}" for x in sta_corner_problems(c, outputs, rc_name)]
     res["problems"], res["ok"] = problems, not problems
     _write_result(variant, "sta", res)
     if problems:
@@ -975,10 +1085,15 @@ def write_summary(variant):
     def row(name, r, text):
         L.append(f"| {name} | {'PASS' if r and r.get('ok') else 'FAIL'}: {text} | "
                  f"{r.get('seconds', '-') if r else '-'} |")
+    if sta and any(h.get("dev_only") for h in sta.get("liberty_headers", {}).values()):
+        L.insert(4, "**The Liberty read here is marked development-only (characterised from the "
+                    "schematic netlist): these STA figures are not sign-off figures.**")
     if flow:
         cells = ", ".join(f"{m} {n}" for m, n in sorted(flow.get("masters", {}).items()))
+        ant = ", ".join(f"{k} {v}" for k, v in sorted(flow.get("antenna_diodes", {}).items()))
         row("flow (to 6_final.gds)", flow,
-            f"cells {cells}; inserted {len(flow.get('inserted', []))} buffer(s)")
+            f"cells {cells}; inserted {len(flow.get('inserted', []))} buffer(s) "
+            f"({', '.join(flow.get('inserted', [])) or 'none'}); antenna diodes: {ant or 'none'}")
     if drc:
         row("DRC (full deck, --no_density)", drc, f"{drc.get('violations')} violation(s)")
     if lvs:
@@ -986,20 +1101,27 @@ def write_summary(variant):
     if sta:
         row("STA", sta, f"{len(sta.get('corners', {}))} corners")
     if sta and sta.get("corners"):
-        L += ["", "| corner | rc | setup WS (ns) | hold WS (ns) | setup TNS | hold TNS | "
-              "limit violations | data paths (slack ns, max/min) |",
+        L += ["", "Worst slacks include the precharge arcs (CK fall -> Y, Y_N fall), which STA "
+              "sees as clock paths through the cells; the data paths are input rail -> output rail "
+              "through the four cells (delay from the input pin to the output pin, derated).",
+              "", "| corner | rc | setup WS (ns) | hold WS (ns) | setup TNS | hold TNS | "
+              "limit violations | data paths: delay max/min (ns), slack max/min (ns) |",
               "|---|---|---|---|---|---|---|---|"]
-        for c, v in sta["corners"].items():
+        for c in [c for c, _ in corner_table()] + sorted(set(sta["corners"]) - {c for c, _ in corner_table()}):
+            v = sta["corners"].get(c, {})
             pp = {}
             for k, s in v.get("paths", {}).items():
                 path, mm = k.rsplit(".", 1)
                 pp.setdefault(path, {})[mm] = s
-            paths_txt = "; ".join(f"{k} {d.get('max', float('nan')):.3f}/{d.get('min', float('nan')):.3f}"
-                                  for k, d in sorted(pp.items()))
+            nan = {"slack_ns": float("nan"), "delay_ns": float("nan")}
+            paths_txt = "; ".join(
+                f"{k} {d.get('max', nan)['delay_ns']:.4f}/{d.get('min', nan)['delay_ns']:.4f}, "
+                f"slack {d.get('max', nan)['slack_ns']:.3f}/{d.get('min', nan)['slack_ns']:.3f}"
+                for k, d in sorted(pp.items()))
             L.append(f"| {c} | {v.get('rc')} | {v.get('setup_ws_ns', float('nan')):.3f} | "
                      f"{v.get('hold_ws_ns', float('nan')):.3f} | {v.get('setup_tns_ns', 0):.3f} | "
                      f"{v.get('hold_tns_ns', 0):.3f} | {v.get('limit_violations')} | {paths_txt} |")
-    REPORTS.mkdir(exist_ok=True)
+    summary_path(variant).parent.mkdir(parents=True, exist_ok=True)
     summary_path(variant).write_text("\n".join(L) + "\n")
     return summary_path(variant)
 
@@ -1021,7 +1143,7 @@ def check():
 
 
 def run_all(variant):
-    for p in (result_path(variant, s) for s in ("flow", "drc", "lvs", "sta")):
+    for p in (result_path(variant, s) for s in ("flow", "drc", "lvs", "sta", "inputs")):
         p.unlink(missing_ok=True)
     check()
     failures = []
@@ -1037,16 +1159,27 @@ def run_all(variant):
                 break
     s = write_summary(variant)
     print(f"block summary: {s}")
+    _write_result(variant, "inputs", {"step": "inputs", "digest": input_digest(variant),
+                                      "failures": failures})
     if failures:
         raise SystemExit(f"block: FAIL in {', '.join(failures)}")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m cellsynth.block", description=__doc__.split("\n")[0])
-    ap.add_argument("step", choices=["gen", "check", "flow", "drc", "lvs", "sta", "summary", "all"])
+    ap.add_argument("step", choices=["gen", "check", "flow", "drc", "lvs", "sta", "summary", "all", "report"])
     ap.add_argument("--variant", choices=VARIANTS, default="base")
     a = ap.parse_args(argv)
-    if a.step == "gen":
+    from cellsynth import kit
+    kit.kit_root()          # an unknown kit is nokit: nothing is read or written
+    if a.step == "report":
+        import shutil
+        src = summary_path("base")
+        if not src.is_file():
+            raise SystemExit(f"block report: {src} missing: run `make block` first")
+        shutil.copyfile(src, committed_report())
+        print(f"block report: {committed_report()}")
+    elif a.step == "gen":
         gen()
     elif a.step == "check":
         check()

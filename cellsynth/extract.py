@@ -214,6 +214,8 @@ def ensure_kit(cell):
 
 
 def main(argv=None):
+    from cellsynth import kit
+    kit.kit_root()          # an unknown kit is nokit: nothing is read or written
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--kit", action="store_true", help="cells of the kit's sg13g2_stdcell GDS")

@@ -211,6 +211,8 @@ def postsim(cell="ddpl_buf_x1", netlist=None, corners=None, model=None):
 
 
 def main(argv=None):
+    from cellsynth import kit
+    kit.kit_root()          # an unknown kit is nokit: nothing is read or written
     ap = argparse.ArgumentParser(description="post-layout simulation vs the Verilog model")
     ap.add_argument("cell", nargs="?", default="ddpl_buf_x1")
     ap.add_argument("--netlist")

@@ -38,10 +38,16 @@ report_checks -unconstrained -format end > $out/endpoints.rpt
 foreach {corner rc} $udpl_corners {
   set scene [sta::find_scene $corner]
   puts "UDPL $corner rc $rc"
-  report_checks -scenes $corner -path_delay max -group_path_count 4     -fields {slew capacitance fanout input_pin} -digits 4 > $out/setup_$corner.rpt
-  report_checks -scenes $corner -path_delay min -group_path_count 4     -fields {slew capacitance fanout input_pin} -digits 4 > $out/hold_$corner.rpt
-  report_check_types -scenes $corner -max_slew -max_capacitance -max_fanout -verbose     -digits 4 > $out/limits_$corner.rpt
-  report_check_types -scenes $corner -max_slew -max_capacitance -max_fanout -violators     -digits 4 > $out/violators_$corner.rpt
+  report_checks -scenes $corner -path_delay max -group_path_count 4 \
+    -fields {slew capacitance fanout input_pin} -digits 4 > $out/setup_$corner.rpt
+  report_checks -scenes $corner -path_delay min -group_path_count 4 \
+    -fields {slew capacitance fanout input_pin} -digits 4 > $out/hold_$corner.rpt
+  report_checks -scenes $corner -from [all_inputs -no_clocks] -path_delay min_max \
+    -fields {slew capacitance fanout input_pin} -digits 4 > $out/data_$corner.rpt
+  report_check_types -scenes $corner -max_slew -max_capacitance -max_fanout -verbose \
+    -digits 4 > $out/limits_$corner.rpt
+  report_check_types -scenes $corner -max_slew -max_capacitance -max_fanout -violators \
+    -digits 4 > $out/violators_$corner.rpt
   puts "UDPL $corner setup_ws [sta::worst_slack_scene $scene max]"
   puts "UDPL $corner hold_ws [sta::worst_slack_scene $scene min]"
   puts "UDPL $corner setup_tns [sta::total_negative_slack_scene_cmd $scene max]"
@@ -49,13 +55,16 @@ foreach {corner rc} $udpl_corners {
   foreach out_port [get_ports -quiet [all_outputs]] {
     set o [get_full_name $out_port]
     foreach mm {max min} {
-      set paths [find_timing_paths -to $out_port -path_delay $mm -scenes $corner                    -group_path_count 1000 -endpoint_path_count 1000]
+      set paths [find_timing_paths -to $out_port -path_delay $mm -scenes $corner \
+                   -group_path_count 1000 -endpoint_path_count 1000]
       puts "UDPL $corner endpoint $o $mm [llength $paths]"
       foreach in_port [all_inputs -no_clocks] {
         set i [get_full_name $in_port]
         set p [find_timing_paths -from $in_port -to $out_port -path_delay $mm -scenes $corner]
         if {[llength $p]} {
-          puts "UDPL $corner path $i $o $mm [get_property [lindex $p 0] slack]"
+          set pts [get_property [lindex $p 0] points]
+          set delay [expr {[get_property [lindex $pts end] arrival] - [get_property [lindex $pts 0] arrival]}]
+          puts "UDPL $corner path $i $o $mm [get_property [lindex $p 0] slack] $delay"
         }
       }
     }

@@ -20,6 +20,8 @@ REFERENCE = "sg13g2_buf_1"
 
 
 def main(argv=None):
+    from cellsynth import kit
+    kit.kit_root()          # an unknown kit is nokit: nothing is read or written
     ap = argparse.ArgumentParser(description="power balance sweep")
     ap.add_argument("cells", nargs="*", default=["ddpl_buf_x1"])
     ap.add_argument("--extended", action="store_true", help="spec balance.extended sweep")

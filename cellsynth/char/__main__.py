@@ -22,6 +22,8 @@ from .run import MAX_JOBS, characterise_all, corners
 
 
 def main(argv=None):
+    from cellsynth import kit
+    kit.kit_root()          # an unknown kit is nokit: nothing is read or written
     ap = argparse.ArgumentParser(prog="python3 -m cellsynth.char", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", default=sorted(DDPL_CELLS))

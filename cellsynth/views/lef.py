@@ -85,6 +85,8 @@ def write(cells, out):
 
 
 def main(argv):
+    from cellsynth import kit
+    kit.kit_root()          # an unknown kit is nokit: nothing is read or written
     from ..layout import build
     from pathlib import Path
     cell = argv[0] if argv else "ddpl_buf_x1"

@@ -124,6 +124,8 @@ def write(lib_path=None, out=None):
 
 
 def main(argv=None):
+    from cellsynth import kit
+    kit.kit_root()          # an unknown kit is nokit: nothing is read or written
     ap = argparse.ArgumentParser(prog="python3 -m cellsynth.views.verilog")
     ap.add_argument("--lib", type=Path, default=None, help="default: views/lib/udpl_cellsynth_typ.lib")
     ap.add_argument("--out", type=Path, default=None, help="default: views/verilog/udpl_cellsynth.v")
