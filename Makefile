@@ -24,7 +24,7 @@ signoff: layout
 	$(PY) -m cellsynth.signoff $(CELLS)
 
 test: all
-	$(PY) -m pytest -q -n $(TEST_JOBS) tests
+	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
 TEST_JOBS ?= 4
 

@@ -64,3 +64,27 @@ def rail_detour(c, net="VSS"):
     c.shapes.add("Metal1", mid - gap, y + off * h, mid + gap, y + off * (2 * h + t("M1.b")), net)
     c.shapes.pins[net] = [left]
     return c
+
+
+def metal1_narrow(c, below_nm):
+    """A Metal1 stub on the VSS rail, on the mirror axis (free space between the evaluation
+    columns), below_nm narrower than M1.a."""
+    c = _fresh(c)
+    t = tech()
+    x = c.placement.axis2 // 2
+    w = t("M1.a") - below_nm
+    h = t.r("rail", "width") // 2
+    x0 = t.snap_down(x - w // 2)
+    c.shapes.add("Metal1", x0, 0, x0 + w, h + t("M1.b") + t("M1.a"), "VSS")
+    return c
+
+
+def endcap_short(c, below_nm, net="XA"):
+    """The NMOS-side end cap of the XA gate (output inverter of rail A) cut by below_nm."""
+    c = _fresh(c)
+    t = tech()
+    pl = c.placement
+    gate = next(r for r in c.shapes.rects if r.layer == "GatPoly" and r.net == net
+                and r.y0 == pl.rail_edge["n"] - t("Gat.c"))
+    gate.y0 += below_nm
+    return c

@@ -6,6 +6,7 @@ import damage
 from cellsynth import spec
 from cellsynth.layout import to_gds
 from cellsynth.signoff import drc
+from cellsynth.tech import tech
 
 
 def drc_gate(count):
@@ -30,16 +31,34 @@ def test_drc_command_is_full_deck():
         assert f not in cmd
 
 
-@pytest.mark.parametrize("below,expect", [(5, "fail"), (0, "pass")])
-def test_metal1_space_at_and_below_rule(tmp_path, buf, below, expect):
-    """Just past the limit (5 nm below M1.b) the gate fails with M1.b; at the rule it passes."""
-    c = damage.metal1_space(buf, below)
-    gds = to_gds(c, tmp_path / "dmg.gds")
+KINDS = {"M1.b": damage.metal1_space,      # a space
+         "M1.a": damage.metal1_narrow,     # a width
+         "Gat.c": damage.endcap_short}     # an extension
+
+
+@pytest.mark.parametrize("rule", sorted(KINDS))
+def test_rule_just_past_limit_fails(tmp_path, buf, rule):
+    """5 nm past the limit: the gate fails with that rule alone, a single violation."""
+    gds = to_gds(KINDS[rule](buf, 5), tmp_path / "dmg.gds")
     v, _, rc = drc.run(gds, "ddpl_buf_x1", tmp_path / "drc")
-    if expect == "fail":
-        assert set(v) == {"M1.b"} and rc == 1 and not drc_gate(sum(v.values())), v
-    else:
-        assert sum(v.values()) == 0 and rc == 0 and drc_gate(0), v
+    assert dict(v) == {rule: 1} and rc == 1 and not drc_gate(sum(v.values())), v
+
+
+def test_space_exactly_at_rule_passes(tmp_path, buf):
+    gds = to_gds(damage.metal1_space(buf, 0), tmp_path / "at.gds")
+    v, _, rc = drc.run(gds, "ddpl_buf_x1", tmp_path / "drc")
+    assert sum(v.values()) == 0 and rc == 0 and drc_gate(0), v
+
+
+def test_width_and_end_cap_sit_exactly_at_rule(buf, signoff_report):
+    """The cell itself draws the XA run at M1.a and the gate end caps at Gat.c, and its DRC is
+    clean: the pass side of those two limits (no second DRC run of the same layout)."""
+    t = tech()
+    run = next(r for r in buf.shapes.rects if r.layer == "Metal1" and r.net == "XA" and r.w > r.h)
+    assert run.h == t("M1.a")
+    assert any(r.layer == "GatPoly" and r.net == "XA" and r.y0 == buf.placement.rail_edge["n"] - t("Gat.c")
+               for r in buf.shapes.rects)
+    assert signoff_report["cells"]["ddpl_buf_x1"]["drc"]["count"] == 0
 
 
 def test_report_counting(tmp_path):

@@ -23,7 +23,7 @@ SECTION = spec()["balance"]["section"]
 @pytest.fixture(scope="module")
 def sweep():
     extract.ensure(CELL)
-    nets = {CELL: extract.extract(CELL), REF: extract.extract_kit(REF)}
+    nets = {CELL: extract.ensure(CELL), REF: extract.ensure_kit(REF)}
     dirs = brun.sweep(nets, [SECTION], TEMPS, spec()["balance"]["vdd_v"])
     return {k: report.collect(d) for k, d in dirs.items()}
 

@@ -14,6 +14,7 @@ maximum step the current spikes of a switching edge are sampled too coarsely and
 (Simpson / trapezoid) and a trapezoid over the same samples differ by 1-3 % on
 sg13g2_buf_1; at 2 ps by about 1e-4, against a 1 ps run within 2e-4.
 """
+import hashlib
 import json
 import os
 import re
@@ -180,6 +181,13 @@ def run_one(cell, netlist, section, temp_c, vdd, cases=None, stage="balance", tm
     cases = cases or balance_load_cases(kind)
     d = spice_run_dir(stage, cell, section, temp_c)
     deck, manifest = build_deck(cell, netlist, section, temp_c, vdd, cases, bits, tmax, title)
+    # the same deck on the same netlist already ran here (e.g. `make all` before the tests):
+    # its traces are reused, never simulated twice
+    sha = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+    deck = f"* netlist sha256 {sha}\n" + deck
+    outs = [d / f for f in ("deck.sp", "trace.txt", "meas.json", "manifest.json")]
+    if all(p.exists() for p in outs) and outs[0].read_text() == deck:
+        return d
     for old in ("trace.txt", "meas.json", "manifest.json"):
         if (d / old).exists():
             (d / old).unlink()
