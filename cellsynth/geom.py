@@ -10,6 +10,7 @@ class Rect:
     x1: int
     y1: int
     net: str = ""
+    channel: bool = False     # drawn by the channel router (pads, bridges, their contacts)
 
     def __post_init__(self):
         if self.x0 > self.x1:
@@ -35,7 +36,7 @@ class Rect:
 
     def mirrored(self, axis2):
         """Mirror about x = axis2/2 (axis2 = twice the axis, to stay in integers)."""
-        return Rect(self.layer, axis2 - self.x1, self.y0, axis2 - self.x0, self.y1, self.net)
+        return Rect(self.layer, axis2 - self.x1, self.y0, axis2 - self.x0, self.y1, self.net, self.channel)
 
 
 @dataclass

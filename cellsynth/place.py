@@ -36,12 +36,16 @@ class Placement:
     cell: str
     cols: list            # left half: DiffCol / GateCol alternating, left to right
     width: int
-    axis2: int            # twice the mirror axis x
     rows: dict            # row -> (y_lo, y_hi) of the rail-side aligned active band (max width)
     rail_edge: dict       # row -> y of the active edge on the rail side
     netmap: dict          # net of the left half -> net of the mirrored half
     devmap: dict
     subckt: object = None
+
+    @property
+    def axis2(self):
+        """Twice the mirror axis x (the axis is the cell's centre line)."""
+        return self.width
 
     def active_y(self, row, w):
         """y-range of a device of width w in a row, aligned to the rail side."""
@@ -189,7 +193,7 @@ def place(subckt, data=None):
     wmax = {r: max(nm(d.w) for col in half for d in [col[r]] if d) for r in ("p", "n")}
     rows = {"n": (n_bot, n_bot + wmax["n"]), "p": (p_top - wmax["p"], p_top)}
     _check_rows(rows)
-    return Placement(subckt.name, cols, width, width, rows, {"n": n_bot, "p": p_top},
+    return Placement(subckt.name, cols, width, rows, {"n": n_bot, "p": p_top},
                      netmap, devmap, subckt)
 
 

@@ -229,11 +229,10 @@ class Router:
     # ---------------------------------------------------------------- all
     def faults(self, rects):
         t = self.t
-        ch = lambda r: getattr(r, "channel", False)
         f = spacing_faults(rects, "GatPoly", "GatPoly", t("Gat.b"))
         f += spacing_faults(rects, "Metal1", "Metal1", t("M1.b"))
-        f += [x for x in spacing_faults(rects, "GatPoly", "Activ", t("Gat.d"), same_net_ok=False, only=ch)]
-        conts = [r for r in rects if r.layer == "Cont" and ch(r)]
+        f += spacing_faults(rects, "GatPoly", "Activ", t("Gat.d"), same_net_ok=False, only=lambda r: r.channel)
+        conts = [r for r in rects if r.layer == "Cont" and r.channel]
         acts = [r for r in rects if r.layer == "Activ"]
         f += [(c, a, _dist(c, a)) for c in conts for a in acts if _dist(c, a) < t("Cnt.e")]
         return f
@@ -292,7 +291,6 @@ class Router:
             put(r)
             m = r.mirrored(pl.axis2)
             m.net = pl.netmap.get(r.net, r.net)
-            m.channel = getattr(r, "channel", False)
             put(m)
         for net, rs in s.pins.items():
             out.pins.setdefault(net, []).extend(rs)
