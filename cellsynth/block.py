@@ -23,6 +23,7 @@ import time
 from pathlib import Path
 
 from . import BUILD, ROOT, kit, paths
+from .signoff import drc, lvs
 from .spec import spec, spec_path
 
 BLOCK = "ddpl_chain"
@@ -682,36 +683,8 @@ def check_netlist(variant):
 # Step: DRC
 # ----------------------------------------------------------------------------------------
 
-FORBIDDEN_DRC_FLAGS = ("--disable_extra_rules", "--precheck_drc", "--table")
-
-
 def drc_command(gds, run_dir, topcell=BLOCK):
-    cmd = [kit.python_exe(), kit.kit_path("libs.tech/klayout/tech/drc/run_drc.py"),
-           f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density",
-           f"--density_thr={NUM_CORES}"]
-    assert not any(str(c).startswith(FORBIDDEN_DRC_FLAGS) for c in cmd)
-    return cmd
-
-
-def count_lyrdb(path):
-    """{rule: number of <item>s} of a KLayout report database, and the total."""
-    import xml.etree.ElementTree as ET
-    root = ET.parse(path).getroot()
-    per = {}
-    items = root.find("items")
-    n = 0
-    for it in (items if items is not None else []):
-        if it.tag != "item":
-            continue
-        n += 1
-        cat = (it.findtext("category") or "?").strip().strip("'")
-        per[cat] = per.get(cat, 0) + 1
-    # an <item> anywhere else would be a format this reader does not know: count it too
-    n_all = sum(1 for e in root.iter("item"))
-    if n_all != n:
-        per["?"] = per.get("?", 0) + n_all - n
-        n = n_all
-    return n, per
+    return drc.command(gds, topcell, run_dir, threads=NUM_CORES)
 
 
 def gds_pins(gds):
@@ -737,25 +710,6 @@ def gds_pins(gds):
     return out
 
 
-def drc_problems(rc, n, per, extra_rules_ran, max_errors=None):
-    """Why a DRC run fails the gate (empty: it passes).  max_errors: spec gates.drc_errors_max."""
-    if max_errors is None:
-        max_errors = spec()["gates"]["drc_errors_max"]
-    problems = []
-    if not extra_rules_ran:
-        problems.append("the extra rules (sg13g2_maximal) did not run")
-    if rc not in (0, 1):
-        problems.append(f"run_drc.py exited {rc}")
-    if n < 0 or n > max_errors:
-        problems.append(f"{n} violation(s) (at most {max_errors}): "
-                        + ", ".join(f"{k} {v}" for k, v in sorted(per.items())))
-    if rc == 1 and n == 0:
-        problems.append("run_drc.py exited 1 but the report has no item")
-    if rc == 0 and n > 0:
-        problems.append("run_drc.py exited 0 but the report has items")
-    return problems
-
-
 def drc_run(gds, run_dir, log, topcell=BLOCK):
     """run_drc.py on one GDS (full deck, --no_density): the run's figures and its problems."""
     run_dir, log = Path(run_dir), Path(log)
@@ -768,13 +722,13 @@ def drc_run(gds, run_dir, log, topcell=BLOCK):
     problems = []
     if len(reports) != 1:
         problems.append(f"expected one *_full.lyrdb in {run_dir}, found {len(reports)}")
-        n, per = -1, {}
+        per = {}
     else:
-        n, per = count_lyrdb(reports[0])
+        per = dict(drc.count(reports[0]))
         res["lyrdb"] = str(reports[0])
-    res["violations"], res["per_rule"] = n, per
-    res["extra_rules_ran"] = "Completed running Sg13g2_maximal checks" in log.read_text()
-    res["problems"] = problems + drc_problems(rc, n, per, res["extra_rules_ran"])
+    res["violations"], res["per_rule"] = sum(per.values()) if reports else -1, per
+    res["extra_rules_ran"] = drc.EXTRA_RAN in log.read_text()
+    res["problems"] = problems + drc.problems(rc, per, log.read_text())
     return res
 
 
@@ -810,35 +764,8 @@ def cdl_masters(variant):
     return m
 
 
-def lvs_verdict(logtext):
-    """'match', 'mismatch' or 'unknown' from run_lvs.py's log."""
-    if "Netlists don't match" in logtext:
-        return "mismatch"
-    if "Congratulations! Netlists match." in logtext:
-        return "match"
-    return "unknown"
-
-
-def lvs_problems(logtext, rc=0):
-    """Why an LVS run fails the gate (spec gates.lvs: match).  run_lvs.py exits 0 on a
-    mismatch, so the verdict comes from the log."""
-    problems = []
-    verdict = lvs_verdict(logtext)
-    if verdict != spec()["gates"]["lvs"]:
-        problems.append(f"LVS verdict: {verdict}")
-    if "strict port mode" not in logtext:
-        problems.append("the comparison did not run in strict port mode")
-    if rc != 0:
-        problems.append(f"run_lvs.py exited {rc}")
-    return problems
-
-
 def lvs_command(gds, schematic, run_dir, topcell=BLOCK):
-    cmd = [kit.python_exe(), kit.kit_path("libs.tech/klayout/tech/lvs/run_lvs.py"),
-           f"--layout={gds}", f"--netlist={schematic}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--run_mode=deep"]
-    assert "--ignore_top_ports_mismatch" not in cmd
-    return cmd
+    return lvs.command(gds, schematic, topcell, run_dir, deep=True)
 
 
 def lvs_run(gds, schematic, run_dir, log, topcell=BLOCK):
@@ -847,8 +774,8 @@ def lvs_run(gds, schematic, run_dir, log, topcell=BLOCK):
     rc, secs = _run(cmd, log, env=_tool_env())
     text = Path(log).read_text()
     return {"command": [str(c) for c in cmd], "rc": rc, "seconds": secs,
-            "verdict": lvs_verdict(text), "strict_ports": "strict port mode" in text,
-            "problems": lvs_problems(text, rc)}
+            "verdict": lvs.verdict_of(text), "strict_ports": lvs.STRICT in text,
+            "problems": lvs.problems(text, rc)}
 
 
 def run_lvs(variant):

@@ -20,8 +20,11 @@ def test_lvs_command_compares_top_ports():
 
 
 @pytest.mark.parametrize("log,ok", [
-    ("... Selected IGNORE_TOP_PORTS_MISMATCH option: false\n INFO : Congratulations! Netlists match.", True),
-    ("... Selected IGNORE_TOP_PORTS_MISMATCH option: true\n INFO : Congratulations! Netlists match.", False),
+    ("... Selected IGNORE_TOP_PORTS_MISMATCH option: false\n strict port mode\n"
+     " INFO : Congratulations! Netlists match.", True),
+    ("... Selected IGNORE_TOP_PORTS_MISMATCH option: true\n strict port mode\n"
+     " INFO : Congratulations! Netlists match.", False),
+    ("... Selected IGNORE_TOP_PORTS_MISMATCH option: false\n INFO : Congratulations! Netlists match.", False),
     ("ERROR : Netlists don't match", False),
     ("", False)])
 def test_verdict_from_log(log, ok):

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import pytest
 
+from cellsynth.signoff import drc, lvs
 from cellsynth import block, kit, paths
 from cellsynth.spec import spec
 
@@ -209,32 +210,32 @@ def test_config_changed_fails(old, new):
 # ----------------------------------------------------------------------------------------
 
 def test_lyrdb_count_zero_and_one():
-    assert block.count_lyrdb(CASES / "block_drc_zero_items.lyrdb.xml") == (0, {})
-    assert block.count_lyrdb(CASES / "block_drc_one_item.lyrdb.xml") == (1, {"M1.b": 1})
+    assert dict(drc.count(CASES / "block_drc_zero_items.lyrdb.xml")) == {}
+    assert dict(drc.count(CASES / "block_drc_one_item.lyrdb.xml")) == {"M1.b": 1}
 
 
 def test_drc_gate_just_past():
-    assert block.drc_problems(0, 0, {}, True) == []
-    assert block.drc_problems(1, 1, {"M1.b": 1}, True)          # one item: fails
-    assert block.drc_problems(0, 0, {}, False)                  # extra rules skipped: fails
-    assert block.drc_problems(1, 0, {}, True)                   # exit 1 without an item: fails
-    assert block.drc_problems(2, 0, {}, True)                   # crashed: fails
+    assert drc.problems(0, {}, drc.EXTRA_RAN) == []
+    assert drc.problems(1, {"M1.b": 1}, drc.EXTRA_RAN)          # one item: fails
+    assert drc.problems(0, {}, "")                                # extra rules skipped: fails
+    assert drc.problems(1, {}, drc.EXTRA_RAN)                     # exit 1 without an item: fails
+    assert drc.problems(2, {}, drc.EXTRA_RAN)                     # crashed: fails
 
 
 def test_drc_command_is_the_full_deck():
     cmd = [str(c) for c in block.drc_command(Path("x.gds"), Path("run"))]
     assert "--no_density" in cmd and f"--topcell={block.BLOCK}" in cmd
-    for flag in block.FORBIDDEN_DRC_FLAGS:
+    for flag in drc.FORBIDDEN:
         assert not any(c.startswith(flag) for c in cmd)
 
 
 def test_lvs_gate_reads_the_log():
     ok = (CASES / "block_lvs_match.txt").read_text()
     bad = (CASES / "block_lvs_mismatch.txt").read_text()
-    assert block.lvs_verdict(ok) == "match" and block.lvs_problems(ok) == []
-    assert block.lvs_verdict(bad) == "mismatch" and block.lvs_problems(bad)
-    assert block.lvs_problems(ok.replace("strict port mode", "relaxed mode"))
-    assert block.lvs_problems("")                               # no verdict at all: fails
+    assert lvs.verdict_of(ok) == "match" and lvs.problems(ok) == []
+    assert lvs.verdict_of(bad) == "mismatch" and lvs.problems(bad)
+    assert lvs.problems(ok.replace("strict port mode", "relaxed mode"))
+    assert lvs.problems("")                                     # no verdict at all: fails
 
 
 def _final():
@@ -342,10 +343,10 @@ def test_flow_kept_the_cells(block_results):
 def test_drc_clean(block_results):
     r = block_results["drc"]
     assert r["ok"], r["problems"]
-    assert block.count_lyrdb(r["lyrdb"])[0] == 0
+    assert sum(drc.count(r["lyrdb"]).values()) == 0
     assert r["extra_rules_ran"]
     assert "--no_density" in r["command"]
-    for flag in block.FORBIDDEN_DRC_FLAGS:
+    for flag in drc.FORBIDDEN:
         assert not any(c.startswith(flag) for c in r["command"])
 
 
@@ -358,7 +359,7 @@ def test_gds_pins_are_where_the_decks_read_them(block_results):
 def test_lvs_match(block_results):
     r = block_results["lvs"]
     assert r["ok"], r["problems"]
-    assert block.lvs_problems(Path(r["log"]).read_text()) == []
+    assert lvs.problems(Path(r["log"]).read_text()) == []
     assert "--run_mode=deep" in r["command"]
     assert "--ignore_top_ports_mismatch" not in r["command"]
     assert r["extracted_top_cells"].get(block.CELL) == 4

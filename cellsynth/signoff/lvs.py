@@ -1,6 +1,6 @@
-"""Kit LVS sign-off: run_lvs.py against the hand-written CDL, never with
+"""Kit LVS sign-off: run_lvs.py against a hand-written CDL, never with
 --ignore_top_ports_mismatch.  run_lvs.py exits 0 on a mismatch, so the verdict is read from
-its log: 'Congratulations! Netlists match.' and nothing that says otherwise.
+its log.  Used for the cells and the routed blocks (there with --run_mode=deep).
 
     python3 -m cellsynth.signoff.lvs GDS CDL TOPCELL RUN_DIR [--deep]
 """
@@ -11,9 +11,11 @@ import time
 from pathlib import Path
 
 from .. import kit
+from ..spec import gate
 
 MATCH = "Congratulations! Netlists match."
-MISMATCH = ("Netlists don't match", "ERROR : Netlists don't match")
+MISMATCH = "Netlists don't match"
+STRICT = "strict port mode"            # the deck's word that top ports were compared
 
 
 def command(gds, cdl, topcell, run_dir, deep=False):
@@ -25,29 +27,46 @@ def command(gds, cdl, topcell, run_dir, deep=False):
     return cmd
 
 
+def verdict_of(log):
+    """'match', 'mismatch' or 'unknown' from the log."""
+    if MISMATCH in log:
+        return "mismatch"
+    if MATCH in log:
+        return "match"
+    return "unknown"
+
+
+def problems(log, rc=0):
+    """Why a run fails the gate (spec gates.lvs); empty when it passes."""
+    out = []
+    v = verdict_of(log)
+    if v != gate("lvs"):
+        out.append(f"LVS verdict: {v}")
+    ports = re.search(r"Selected IGNORE_TOP_PORTS_MISMATCH option: *(\S*)", log)
+    if (ports and ports.group(1).lower() == "true") or STRICT not in log:
+        out.append("the comparison did not run in strict port mode")
+    if rc != 0:
+        out.append(f"run_lvs.py exited {rc}")
+    return out
+
+
 def verdict(log):
     """True only for a clean match with top ports compared."""
-    ports = re.search(r"Selected IGNORE_TOP_PORTS_MISMATCH option: *(\S*)", log)
-    if ports and ports.group(1).lower() == "true":
-        return False
-    if any(m in log for m in MISMATCH):
-        return False
-    return MATCH in log
+    return not problems(log)
 
 
-def run(gds, cdl, topcell, run_dir, deep=False):
+def run(gds, cdl, topcell, run_dir, deep=False, env=None):
     """Returns (match, seconds, log text)."""
     run_dir = Path(run_dir).resolve()
-    gds = Path(gds).resolve()
-    cdl = Path(cdl).resolve()
+    gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     p = subprocess.run(command(gds, cdl, topcell, run_dir, deep), cwd=run_dir,
-                       capture_output=True, text=True)
+                       capture_output=True, text=True, env=env)
     dt = time.time() - t0
     log = p.stdout + p.stderr
     (run_dir / "lvs.out").write_text(log)
-    return verdict(log), dt, log
+    return not problems(log, p.returncode), dt, log
 
 
 def main(argv):
