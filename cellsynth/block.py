@@ -495,6 +495,15 @@ def _write_result(variant, step, data):
     return data
 
 
+def _finish(variant, step, res, problems, log):
+    """Record a step's result, then fail the step on any problem."""
+    res["problems"], res["ok"] = problems, not problems
+    _write_result(variant, step, res)
+    if problems:
+        raise BlockError(step, "; ".join(problems) + f" (see {log})")
+    return res
+
+
 def _run(cmd, log, env=None, cwd=None):
     """Run a command with its output in a log file; (returncode, seconds)."""
     t0 = time.monotonic()
@@ -746,11 +755,7 @@ def run_drc(variant):
     missing = sorted(set(src["ports"]) - set(pins["label_names"]))
     if missing:
         problems.append(f"ports without a pin label on datatype 25: {missing}")
-    res["problems"], res["ok"] = problems, not problems
-    _write_result(variant, "drc", res)
-    if problems:
-        raise BlockError("drc", "; ".join(problems) + f" (see {log})")
-    return res
+    return _finish(variant, "drc", res, problems, log)
 
 
 # ----------------------------------------------------------------------------------------
@@ -812,11 +817,7 @@ def run_lvs(variant):
     if ext:
         res["extracted_top_cells"] = _top_cell_counts(ext[0].read_text())
     problems = lr["problems"]
-    res["problems"], res["ok"] = problems, not problems
-    _write_result(variant, "lvs", res)
-    if problems:
-        raise BlockError("lvs", "; ".join(problems) + f" (see {log})")
-    return res
+    return _finish(variant, "lvs", res, problems, log)
 
 
 def _top_cell_counts(cir):
@@ -980,11 +981,7 @@ def run_sta(variant, sp=None):
         vfile = d / f"violators_{corner}.rpt"
         c["limit_violations"] = count_violators(vfile.read_text()) if vfile.is_file() else -1
         problems += [f"{corner}: {x}" for x in sta_corner_problems(c, outputs, rc_name)]
-    res["problems"], res["ok"] = problems, not problems
-    _write_result(variant, "sta", res)
-    if problems:
-        raise BlockError("sta", "; ".join(problems) + f" (see {log})")
-    return res
+    return _finish(variant, "sta", res, problems, log)
 
 
 # ----------------------------------------------------------------------------------------

@@ -17,6 +17,8 @@ def spec_path():
 
 @lru_cache(maxsize=None)
 def spec():
+    if not spec_path().is_file():
+        raise SystemExit(f"spec: {spec_path()} missing (shared/ beside the checkout, or set $UDPL_SPEC)")
     with open(spec_path()) as f:
         return yaml.safe_load(f)
 
