@@ -29,6 +29,7 @@ class Mos:
     l: float      # um
     m: int = 1
     line: int = 0
+    nf: int = 1      # fingers asked for (nf= or ng=); the layout may use more (folding)
 
     @property
     def kind(self):
@@ -122,13 +123,16 @@ def parse(path, grid_um=0.005):
                 w = si_value(params["w"]) * 1e6
                 l = si_value(params["l"]) * 1e6
                 mult = int(float(params.get("m", "1")))
+                nf = int(float(params.get("nf", params.get("ng", "1"))))
             except ValueError as e:
                 raise CdlError(path, ln, f"device {tok[0]}: bad value {e}")
+            if mult < 1 or nf < 1:
+                raise CdlError(path, ln, f"device {tok[0]}: m and nf must be at least 1")
             for k, v in (("W", w), ("L", l)):
                 if abs(v / grid_um - round(v / grid_um)) > 1e-6:
                     raise CdlError(path, ln, f"device {tok[0]}: {k}={v:g}u is off the {grid_um:g} um grid")
             cur.devices.append(Mos(tok[0], tok[1], tok[2], tok[3], tok[4], model,
-                                   round(w, 4), round(l, 4), mult, ln))
+                                   round(w, 4), round(l, 4), mult, ln, nf))
             continue
         raise CdlError(path, ln, f"unsupported line '{tok[0]}'")
     if cur is not None:

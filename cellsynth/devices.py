@@ -83,3 +83,77 @@ def dantenna(s, x0, y0, w, h, net):
     cs = contact_column(s, x0 + w // 2, y0 + t("Cnt.c"), y0 + h - t("Cnt.c"), net)
     s.add("Metal1", cs[0].x0, cs[0].y0 - t("M1.c1"), cs[-1].x1, cs[-1].y1 + t("M1.c1"), net)
     return cs
+
+
+def mos_rows(pl):
+    """The placed fingers and diffusions of a Placement (cellsynth.place): Activ under every
+    gate and in every diffusion slot (stepped where neighbours differ in width: the wider part
+    stops Gat.d before the narrower gate), GatPoly of every finger (end caps Gat.c), the
+    contact columns and their Metal1 straps (endcaps M1.c1).
+    Returns (shapes, terminals): terminals are cellsynth.route.Term, one per strap and one
+    per gate finger."""
+    from .place import DSlot, GSlot, ROWS
+    from .route import Term
+    t = tech()
+    s = Shapes()
+    terms = []
+    a, ce = t("Cnt.a"), t("Cnt.c")
+    sl = pl.slots
+    for k, sd in enumerate(sl):
+        if isinstance(sd, GSlot):
+            for r in ROWS:
+                f = sd.col.f[r]
+                if f is None:
+                    continue
+                y0, y1 = pl.active_y(r, f.w)
+                x0 = sd.x0 + t.snap_down((sd.l - f.l) // 2)
+                s.add("Activ", x0, y0, x0 + f.l, y1, f.s)
+                g = mos_gate(s, x0, f.l, y0, y1, y0 - t("Gat.c"), y1 + t("Gat.c"), f.g)
+                g.finger = f
+                terms.append(Term(f.g, "GatPoly", g, f"gate of {f.name}"))
+            continue
+        prv = sl[k - 1] if k > 0 else None
+        nxt = sl[k + 1] if k + 1 < len(sl) else None
+        for r in ROWS:
+            net = sd.net[r]
+            if net is None:
+                continue
+            wl, wr = sd.wl[r], sd.wr[r]
+            left = _edge(prv, sd, r, wl, -1)
+            right = _edge(nxt, sd, r, wr, +1)
+            hs = [h for h in (wl, wr) if h]
+            lo, hi = min(hs), max(hs)
+            y0, y1 = pl.active_y(r, lo)
+            s.add("Activ", left, y0, right, y1, net)
+            if hi != lo:
+                wy0, wy1 = pl.active_y(r, hi)
+                if wl > wr:
+                    s.add("Activ", left, wy0, right - (t("Gat.d") if isinstance(nxt, GSlot) else 0), wy1, net)
+                else:
+                    s.add("Activ", left + (t("Gat.d") if isinstance(prv, GSlot) else 0), wy0, right, wy1, net)
+            if not sd.contact[r]:
+                continue
+            if lo < a + 2 * ce:
+                raise_narrow(sd, r, lo)
+            cs = contact_column(s, sd.x, y0 + ce, y1 - ce, net)
+            m = s.add("Metal1", sd.x - a // 2, cs[0].y0 - t("M1.c1"), sd.x + a // 2, cs[-1].y1 + t("M1.c1"), net)
+            terms.append(Term(net, "Metal1", m, f"diffusion {net}"))
+    return s, terms
+
+
+def _edge(nb, sd, r, w, side):
+    """x of a diffusion slot's active edge on one side: the neighbouring gate's edge, the
+    neighbouring slot's contact centre (a row carried through a break), or the island end."""
+    from .place import GSlot
+    t = tech()
+    if w and isinstance(nb, GSlot):
+        return nb.x0 if side > 0 else nb.x0 + nb.l
+    if w and nb is not None:
+        return nb.x
+    return sd.x + side * (t("Cnt.a") // 2 + t("Cnt.c"))
+
+
+def raise_narrow(sd, r, w):
+    from .netlist import LayoutError
+    raise LayoutError(f"diffusion of net {sd.net[r]}: a finger of W={w / 1000}u is narrower "
+                      f"than a contact with its Activ enclosure (Cnt.a + 2 Cnt.c)")

@@ -1,21 +1,28 @@
-"""Cell assembly: rows, rails, ties, wells and implants around the placed and routed devices,
-and the GDS (gdstk, fixed timestamp, so the same inputs give the same bytes).
+"""Cell assembly, the engine's pipeline: CDL -> analysis (fingers, mirror map) -> placement ->
+device geometry -> routing -> finishing (minimum areas, pins) -> rows, rails, ties, wells and
+implants -> the engine's own geometric check -> GDS (gdstk, fixed timestamp: the same inputs
+give the same bytes).
 
-    python3 -m cellsynth.layout CELL [CELL ...]     -> build/gds/CELL.gds
-"""
+    python3 -m cellsynth.layout [--cdl FILE] CELL [CELL ...]     -> build/gds/CELL.gds
+
+A cell the engine cannot draw stops with a message naming the device or net, before anything
+is written.  Tries, in order and by count, channels of growing height between the rows
+(narrower fingers, more of them) until the routing closes and the own check is clean."""
 import datetime
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import gdstk
 
-from . import cdl, devices, paths
-from .geom import Shapes
-from .place import place
-from .route import route
+from . import cdl, devices, finish, netlist, paths
+from .geom import Rect, Shapes
+from .netlist import LayoutError
+from .place import DSlot, GSlot, place, row_bands, margins
+from .route import LAYERS, Router, Term
 from .tech import tech
 
 EPOCH = datetime.datetime.fromtimestamp(0, datetime.timezone.utc)   # fixed GDS timestamp
+SUPPLIES = ("VDD", "VSS")
 
 
 @dataclass
@@ -25,21 +32,70 @@ class Cell:
     width: int
     height: int
     placement: object
-    router: object
+    router: object = None
+    subckt: object = None
+    netmap: dict = field(default_factory=dict)    # net -> mirror image ({} : not mirrored)
+    mirror: object = None                         # netlist.Mirror or None
+    tries: int = 0
+
+    @property
+    def axis2(self):
+        return self.width
+
+
+def channel_steps():
+    """Extra channel heights tried, smallest first: multiples of the Metal1 pitch."""
+    t = tech()
+    p = t("M1.a") + t("M1.b")
+    return [k * p for k in range(4)]
 
 
 def build(cell, cdl_path=None):
-    t = tech()
     sub = cdl.load(cell, cdl_path)
-    pl = place(sub)
-    s, rt = route(pl)
+    sig = netlist.mirror(sub)
+    errors = []
+    for k, extra in enumerate(channel_steps()):
+        try:
+            c = _build(sub, sig, extra)
+            c.tries = k + 1
+            return c
+        except LayoutError as e:
+            errors.append(str(e.code if hasattr(e, "code") else e))
+    raise LayoutError(f"{sub.path}: {cell}: no layout closes; last: {errors[-1]}")
+
+
+def _build(sub, sig, extra):
+    t = tech()
+    bands = row_bands(extra)
+    wmax = {r: bands[r][1] for r in bands}
+    fs = netlist.fingers(sub, wmax)
+    gate_nets = {f.g for f in fs}
+    reach = set(sub.pins) | gate_nets
+    if sig is not None:
+        half = set(sig.half)
+        pl = place([f for f in fs if f.dev.name in half], bands, sigma=sig, reach=reach)
+    else:
+        pl = place(fs, bands, reach=reach)
     W, H = pl.width, t.r("height")
+    s, terms = devices.mos_rows(pl)
     # rails and ties (row conventions)
     rail = t.r("rail", "width") // 2
-    s.add("Metal1", 0, -rail, W, rail, "VSS")
-    s.add("Metal1", 0, H - rail, W, H + rail, "VDD")
+    rails = [s.add("Metal1", 0, -rail, W, rail, "VSS"), s.add("Metal1", 0, H - rail, W, H + rail, "VDD")]
+    terms += [Term(r.net, "Metal1", r, "rail") for r in rails]
     devices.tie_strip(s, "p", 0, W, "VSS")
     devices.tie_strip(s, "n", 0, W, "VDD")
+    fixed = [(r.layer, r) for r in s.rects if r.layer in ("Activ", "GatPoly", "Cont", "Metal1")]
+    rt, used = _route(sub, sig, pl, terms, fixed, W, H)
+    for net, rs in used.items():
+        for res in rs:
+            for layer, r in res.rects:
+                s.rects.append(Rect(layer, r.x0, r.y0, r.x1, r.y1, net))
+            if res.kind == "pin":
+                s.pins.setdefault(net, []).append(res.rects[0][1])
+    finish.fill_notches(s, sub.name, pl.axis, sig.net if sig else None)
+    finish.min_areas(s, sub.name, pl.axis, sig.net if sig else None)
+    finish.pins(s, sub)
+    # wells, implants, boundary
     nw = t.r("nwell", "y")
     e = t.r("nwell", "x_ext")
     s.add("NWell", -e, nw[0], W + e, nw[1], "VDD")
@@ -47,9 +103,95 @@ def build(cell, cdl_path=None):
     e = t.r("psd", "x_ext")
     s.add("pSD", -e, ps[0], W + e, ps[1], "")
     s.add(t.row["boundary_layer"], 0, 0, W, H, "")
-    s.pins["VSS"] = [r for r in s.rects if r.layer == "Metal1" and r.net == "VSS" and r.y0 < 0]
-    s.pins["VDD"] = [r for r in s.rects if r.layer == "Metal1" and r.net == "VDD" and r.y1 > H]
-    return Cell(cell, s, W, H, pl, rt)
+    s.pins["VSS"] = [rails[0]]
+    s.pins["VDD"] = [rails[1]]
+    c = Cell(sub.name, s, W, H, pl, rt, sub, dict(sig.net) if sig else {}, sig)
+    _own_check(c)
+    return c
+
+
+def _grid(pl, W, H, fixed_terms):
+    """x- and y-lines of the routing grid (symmetric about the axis of a mirrored cell)."""
+    t = tech()
+    xs = set()
+    for sd in pl.slots:
+        xs.add(sd.xc if isinstance(sd, GSlot) else sd.x)
+    pitch = t.r("pins", "x_grid")
+    pin_xs = {k * pitch for k in range(1, W // pitch)}
+    xs |= pin_xs
+    if pl.axis is not None:
+        left = {x for x in xs if x <= pl.axis} | {pl.axis}
+        xs = left | {2 * pl.axis - x for x in left}
+    xs = sorted(x for x in xs if 0 < x < W)
+    ys = {0, H}
+    for term in fixed_terms:
+        r = term.rect
+        if term.layer == "Metal1" and term.what != "rail":
+            ys.add(t.snap_down((r.y0 + r.y1) // 2))
+        if term.layer == "GatPoly":
+            ys.add(r.y1 if r.y1 < H // 2 + H // 4 and r.y0 < H // 2 else r.y0)
+            ys.add(r.y0)
+            ys.add(r.y1)
+    step = (t("M1.a") + t("M1.b")) // 2
+    lo = t.r("rail", "width") // 2 + t("M1.e") + t("M1.a") // 2
+    y = lo
+    while y <= H - lo:
+        ys.add(y)
+        y += step
+    return xs, sorted(ys), pin_xs
+
+
+def _route(sub, sig, pl, terms, fixed, W, H):
+    t = tech()
+    xs, ys, pin_xs = _grid(pl, W, H, terms)
+    ml = {"GatPoly": t("Gat.b"), "Metal1": t("M1.b"), "Metal2": t("M2.b")}
+    bounds = ({k: t.snap_up(v // 2) for k, v in ml.items()}, {k: W - t.snap_up(v // 2) for k, v in ml.items()})
+    mirror = (pl.axis, sig.net) if sig is not None else None
+    rt = Router(xs, ys, fixed, terms, [p for p in sub.pins if p not in SUPPLIES], bounds, pin_xs,
+                mirror, sub.name)
+    nets = {}
+    axis_i = xs.index(pl.axis) if sig is not None else None
+    for term in terms:
+        if sig is not None and term.rect.x0 >= pl.axis and not (term.rect.x0 <= pl.axis <= term.rect.x1):
+            continue              # half B: the image of a term of half A
+        if sig is not None and sig.net.get(term.net, term.net) != term.net and term.rect.x1 > pl.axis:
+            continue
+        nodes = rt.term_nodes(term)
+        if not nodes:
+            raise LayoutError(f"{sub.name}: {term.what} of net {term.net} has no grid node")
+        nets.setdefault(term.net, []).append((nodes, False))
+    for net in list(nets):
+        if net in sub.pins and net not in SUPPLIES:
+            pn = {n for (i, j), n in rt.pin_node.items() if sig is None or xs[i] <= pl.axis}
+            nets[net].append((pn, True))
+        if sig is not None and sig.net.get(net, net) == net and net not in SUPPLIES:
+            crosses = any(term.net == net and term.rect.x0 <= pl.axis <= term.rect.x1 for term in terms)
+            if not crosses:
+                nets[net].append(({rt.nid(li, axis_i, j) for li in range(len(LAYERS)) for j in range(len(ys))}, True))
+    for p in sub.pins:
+        if p not in nets and (sig is None or sig.net.get(p, p) == p or p in _half_nets(sub, sig)):
+            raise LayoutError(f"{sub.name}: pin {p} reaches no device terminal")
+    return rt, rt.route(nets)
+
+
+def _half_nets(sub, sig):
+    half = set(sig.half)
+    out = set()
+    for d in sub.devices:
+        if d.name in half:
+            out.update((d.d, d.g, d.s))
+    return out
+
+
+def _own_check(c):
+    """The engine's own geometric check (cellsynth.signoff.geomcheck) on the cell in memory."""
+    try:
+        from .signoff import geomcheck
+    except ImportError:
+        return
+    v = geomcheck.check_cell(c) if hasattr(geomcheck, "check_cell") else None
+    if v:
+        raise LayoutError(f"{c.name}: own check: " + ", ".join(f"{k} {n}" for k, n in sorted(v.items())))
 
 
 def to_gds(c, path):
@@ -63,9 +205,9 @@ def to_gds(c, path):
     lt, dt = t.layer(t.row["pins"]["text_layer"])
     for net in sorted(c.shapes.pins):
         rs = c.shapes.pins[net]
-        for r in rs:
+        for r in sorted(rs, key=lambda r: (r.x0, r.y0, r.x1, r.y1)):
             gc.add(gdstk.rectangle((r.x0 / 1000, r.y0 / 1000), (r.x1 / 1000, r.y1 / 1000), layer=lp, datatype=dp))
-        r = max(rs, key=lambda r: r.w * r.h)
+        r = rs[0]
         gc.add(gdstk.Label(net, (r.cx / 1000, r.cy / 1000), layer=lt, texttype=dt))
     path.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(path), timestamp=EPOCH)

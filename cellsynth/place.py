@@ -1,96 +1,297 @@
-"""Two-row placer: PMOS over NMOS, gate columns left to right, one half mirrored about the axis.
+"""Placer: fingers into gate columns (PMOS over NMOS), the column order and every finger's
+orientation computed, diffusion shared along the rows wherever neighbours allow.
 
-Input: the parsed CDL (cellsynth.cdl.Subckt) and the cell's placement data (cells/<cell>.yaml).
-Output: a Placement: diffusion columns and gate columns with their x positions and nets, the
-device rows' y extents, and the cell width.  All distances come from the rule table."""
+  1. Columns: a PMOS and an NMOS finger with the same gate net share a column (one straight
+     poly); the remaining fingers pair up, those with a diffusion net in common first; the
+     rest stand alone (the other row is empty there).
+  2. Order: every order of the columns is scored by the diffusion breaks it needs (a dynamic
+     programme over the fingers' orientations, both rows at once), then by wire length
+     (span of each net in columns; nets that cross a mirror axis count their distance to it).
+     Exhaustive up to EXACT_MAX columns; beyond, greedy insertion and pairwise swaps, both
+     limited by a count.  Ties are broken by the names: the same CDL gives the same order.
+  3. Slots: diffusion (D) and gate (G) slots left to right; a break is two D slots; each D
+     slot's contact decided (a net that reaches anything else gets contacts, a stack's inner
+     node none); x positions from the rules (Cnt.f, Cnt.c, Act.b, Gat.b, Act.c, Gat.d).
+All distances come from the rule table."""
+from collections import defaultdict
 from dataclasses import dataclass, field
+from itertools import permutations
 
-import yaml
+from .netlist import LayoutError
+from .tech import tech
 
-from . import CELLS
-from .tech import nm, tech
-
-
-@dataclass
-class DiffCol:
-    nets: dict            # row ('p'/'n') -> net, or None when the row has no diffusion here
-    x_c: int = 0          # contact centre
-    heights: dict = field(default_factory=dict)   # row -> (left device width, right device width)
-    edge: dict = field(default_factory=dict)      # row -> 'L' island start, 'R' island end, 'S' shared
-    pin: bool = False
+ROWS = ("p", "n")
+EXACT_MAX = 7              # columns ordered exhaustively up to this many
+SWAP_ROUNDS = 6            # rounds of pairwise swaps for larger cells (a count, not a time)
 
 
 @dataclass
-class GateCol:
-    devs: dict            # row -> Mos or None
+class Column:
+    f: dict                # row -> Finger or None
+
+    def gate(self, r):
+        return self.f[r].g if self.f[r] else None
+
+
+@dataclass
+class DSlot:
+    net: dict                                  # row -> net or None
+    contact: dict = field(default_factory=dict)  # row -> bool
+    wl: dict = field(default_factory=dict)     # row -> width of the finger on the left (0: none)
+    wr: dict = field(default_factory=dict)     # row -> width of the finger on the right
+    x: int = 0                                 # contact centre (or slot centre)
+    island_l: dict = field(default_factory=dict)  # row -> True where an active island starts here
+    island_r: dict = field(default_factory=dict)  # row -> True where an active island ends here
+
+
+@dataclass
+class GSlot:
+    col: Column
     x0: int = 0
     l: int = 0
 
-    def net(self, row):
-        d = self.devs.get(row)
-        return d.g if d else None
+    @property
+    def xc(self):
+        """The slot's routing line: on the grid, inside the gate."""
+        return self.x0 + tech().snap_down(self.l // 2)
 
 
 @dataclass
 class Placement:
-    cell: str
-    cols: list            # left half: DiffCol / GateCol alternating, left to right
+    slots: list
     width: int
-    rows: dict            # row -> (y_lo, y_hi) of the rail-side aligned active band (max width)
-    rail_edge: dict       # row -> y of the active edge on the rail side
-    netmap: dict          # net of the left half -> net of the mirrored half
-    devmap: dict
-    subckt: object = None
+    bands: dict            # row -> (y of the rail-side edge, widest finger)
+    axis: int = None       # mirror axis x (None: not mirrored)
+    n_half: int = 0        # slots of half A (mirrored cells)
 
-    @property
-    def axis2(self):
-        """Twice the mirror axis x (the axis is the cell's centre line)."""
-        return self.width
+    def active_y(self, r, w):
+        e = self.bands[r][0]
+        return (e, e + w) if r == "n" else (e - w, e)
 
-    def active_y(self, row, w):
-        """y-range of a device of width w in a row, aligned to the rail side."""
-        e = self.rail_edge[row]
-        return (e, e + w) if row == "n" else (e - w, e)
+    def dslots(self):
+        return [s for s in self.slots if isinstance(s, DSlot)]
+
+    def gslots(self):
+        return [s for s in self.slots if isinstance(s, GSlot)]
 
 
-def load_cell_data(cell):
-    return yaml.safe_load((CELLS / f"{cell}.yaml").read_text())
+# ------------------------------------------------------------------ columns
+def columns(fs):
+    P = [f for f in fs if f.kind == "p"]
+    N = [f for f in fs if f.kind == "n"]
+    cols = []
+    for g in sorted({f.g for f in P} & {f.g for f in N}):
+        ps = [f for f in P if f.g == g]
+        ns = [f for f in N if f.g == g]
+        for a, b in zip(ps, ns):
+            cols.append(Column({"p": a, "n": b}))
+            P.remove(a)
+            N.remove(b)
+    # leftovers: pair those sharing a diffusion net first
+    while P and N:
+        best = None
+        for a in P:
+            for b in N:
+                share = len(set(a.terms()) & set(b.terms()))
+                key = (-share, a.name, b.name)
+                if best is None or key < best[0]:
+                    best = (key, a, b)
+        _, a, b = best
+        cols.append(Column({"p": a, "n": b}))
+        P.remove(a)
+        N.remove(b)
+    cols += [Column({"p": a, "n": None}) for a in P]
+    cols += [Column({"p": None, "n": b}) for b in N]
+    return cols
 
 
-def _terms(d):
-    return [d.d, d.s]
+# ------------------------------------------------------------------ order
+def score(order, axis_nets=()):
+    """(breaks, wire length, orientations) of a column order.  A finger's orientation 0 puts
+    its d on the left, 1 its s.  Dynamic programme over both rows' orientations."""
+    states = {(None, None): (0, ())}       # (right net of the last P finger, of the last N finger)
+    for c in order:
+        nxt = {}
+        for (rp, rn), (cost, path) in states.items():
+            for op in ((0, 1) if c.f["p"] else (None,)):
+                for on in ((0, 1) if c.f["n"] else (None,)):
+                    brk = False
+                    right = {}
+                    for r, o, last in (("p", op, rp), ("n", on, rn)):
+                        f = c.f[r]
+                        if f is None:
+                            right[r] = None
+                            continue
+                        left = f.d if o == 0 else f.s
+                        right[r] = f.s if o == 0 else f.d
+                        if last is not None and last != left:
+                            brk = True
+                    key = (right["p"], right["n"])
+                    val = (cost + (1 if brk else 0), path + ((op, on),))
+                    if key not in nxt or val < nxt[key]:
+                        nxt[key] = val
+        states = nxt
+    cost, path = min(states.values())
+    return cost, _wirelength(order, path, axis_nets), path
 
 
-def _orient(devs):
-    """Left/right diffusion nets of each device in a row so that neighbours share a net."""
-    out = []
-    for i, d in enumerate(devs):
-        if d is None:
-            out.append((None, None))
+def _wirelength(order, path, axis_nets):
+    span = {}
+    for i, (c, (op, on)) in enumerate(zip(order, path)):
+        for r, o in (("p", op), ("n", on)):
+            f = c.f[r]
+            if f is None:
+                continue
+            for net, pos in ((f.g, 2 * i + 1), (f.d if o == 0 else f.s, 2 * i), (f.s if o == 0 else f.d, 2 * i + 2)):
+                lo, hi = span.get(net, (pos, pos))
+                span[net] = (min(lo, pos), max(hi, pos))
+    end = 2 * len(order)
+    wl = 0
+    for net, (lo, hi) in span.items():
+        if net in ("VDD", "VSS"):
             continue
-        a, b = _terms(d)
-        prev = out[-1][1] if out else None
-        nxt = devs[i + 1] if i + 1 < len(devs) else None
-        if prev is not None and prev in (a, b):
-            left = prev
-        elif nxt is not None and (a in _terms(nxt)) and (b not in _terms(nxt)):
-            left = b
-        elif nxt is not None and (b in _terms(nxt)):
-            left = a
+        if net in axis_nets:
+            hi = end
+        wl += hi - lo
+    return wl
+
+
+def order_columns(cols, axis_nets=()):
+    cols = sorted(cols, key=lambda c: tuple(c.f[r].name if c.f[r] else "" for r in ROWS))
+    best = None
+    if len(cols) <= EXACT_MAX:
+        for perm in permutations(range(len(cols))):
+            o = [cols[i] for i in perm]
+            b, wl, path = score(o, axis_nets)
+            key = (b, wl, perm)
+            if best is None or key < best[0]:
+                best = (key, o, path)
+        return best[1], best[2]
+    # greedy insertion, then pairwise swaps (limited by count)
+    o = []
+    for c in cols:
+        cand = None
+        for i in range(len(o) + 1):
+            t = o[:i] + [c] + o[i:]
+            b, wl, path = score(t, axis_nets)
+            if cand is None or (b, wl) < cand[0]:
+                cand = ((b, wl), t)
+        o = cand[1]
+    cur = score(o, axis_nets)[:2]
+    for _ in range(SWAP_ROUNDS):
+        improved = False
+        for i in range(len(o)):
+            for j in range(i + 1, len(o)):
+                t = list(o)
+                t[i], t[j] = t[j], t[i]
+                s = score(t, axis_nets)[:2]
+                if s < cur:
+                    o, cur, improved = t, s, True
+        if not improved:
+            break
+    return o, score(o, axis_nets)[2]
+
+
+# ------------------------------------------------------------------ slots
+def slots(order, path):
+    """The slot sequence D G D G ... D with a double D at every break."""
+    out = []
+    last = {r: None for r in ROWS}       # (net, width) of the previous finger's right side
+    for i, (c, (op, on)) in enumerate(zip(order, path)):
+        left, right = {}, {}
+        for r, o in (("p", op), ("n", on)):
+            f = c.f[r]
+            if f is None:
+                left[r] = right[r] = None
+                continue
+            left[r] = f.d if o == 0 else f.s
+            right[r] = f.s if o == 0 else f.d
+        brk = any(last[r] is not None and left[r] is not None and last[r][0] != left[r] for r in ROWS)
+        prevcol = out[-1].col if out else None
+        if brk:
+            a = DSlot({r: (last[r][0] if last[r] else None) for r in ROWS})
+            b = DSlot({r: left[r] for r in ROWS})
+            for r in ROWS:
+                a.wl[r], a.wr[r] = (_w(prevcol, r), 0)
+                b.wl[r], b.wr[r] = (0, _w(c, r))
+                # a row that does not break carries its net through both slots
+                if last[r] is not None and left[r] is not None and last[r][0] == left[r]:
+                    a.wr[r] = b.wl[r] = min(_w(prevcol, r), _w(c, r))
+                elif last[r] is not None and left[r] is None:
+                    b.net[r] = None
+                elif last[r] is None and left[r] is not None:
+                    a.net[r] = None
+            out += [a, b]
         else:
-            left = a
-        right = b if left == a else a
-        out.append((left, right))
+            d = DSlot({r: (left[r] if left[r] is not None else (last[r][0] if last[r] else None)) for r in ROWS})
+            for r in ROWS:
+                d.wl[r], d.wr[r] = _w(prevcol, r), _w(c, r)
+            out.append(d)
+        out.append(GSlot(c))
+        for r in ROWS:
+            last[r] = (right[r], _w(c, r)) if right[r] is not None else None
+    d = DSlot({r: (last[r][0] if last[r] else None) for r in ROWS})
+    for r in ROWS:
+        d.wl[r], d.wr[r] = _w(out[-1].col, r), 0
+    out.append(d)
     return out
 
 
-def row_bands():
-    """The rail-side edges of the NMOS and PMOS actives, from the rules and row conventions."""
+def _w(col, r):
+    if col is None or col.f[r] is None:
+        return 0
+    return col.f[r].w
+
+
+def mark_contacts(sl, needs):
+    """needs(net) -> True where the net reaches something besides this diffusion."""
+    for s in sl:
+        if isinstance(s, DSlot):
+            for r in ROWS:
+                n = s.net[r]
+                if n is not None and not (s.wl[r] or s.wr[r]):
+                    s.net[r] = None
+                    n = None
+                s.contact[r] = n is not None and (needs(n, s, r) or not (s.wl[r] and s.wr[r]))
+
+
+def positions(sl, x_start):
+    """x of every slot, left to right; x_start is the left edge of the first active.
+    Returns the right edge of the last active."""
+    t = tech()
+    a, f, ce = t("Cnt.a"), t("Cnt.f"), t("Cnt.c")
+    nxt_gate = None         # leftmost x0 of the next gate
+    prev = None
+    for s in sl:
+        if isinstance(s, GSlot):
+            s.l = max(s.col.f[r].l for r in ROWS if s.col.f[r])
+            s.x0 = nxt_gate
+            gate_x1 = s.x0 + s.l
+        elif prev is None:
+            s.x = x_start + ce + a // 2
+            nxt_gate = s.x + a // 2 + f
+        elif isinstance(prev, DSlot):            # a break: islands Act.b apart
+            s.x = prev.x + a + 2 * ce + t("Act.b")
+            nxt_gate = s.x + a // 2 + f
+        elif any(s.contact.values()):
+            s.x = gate_x1 + f + a // 2
+            nxt_gate = s.x + a // 2 + f
+        else:                                    # a stack's inner node: gates Gat.b apart
+            unequal = any(s.wl[r] and s.wr[r] and s.wl[r] != s.wr[r] for r in ROWS)
+            gap = max(t("Gat.b"), t("Act.c") + t("Gat.d")) if unequal else t("Gat.b")
+            s.x = gate_x1 + t.snap_down(gap // 2)
+            nxt_gate = gate_x1 + gap
+        prev = s
+    return sl[-1].x + a // 2 + ce
+
+
+def row_bands(channel_extra=0):
+    """Rail-side edges of the NMOS and PMOS actives (from the rules and row conventions) and
+    the widest finger each row holds; channel_extra nm taken from the bands for routing."""
     t = tech()
     rail_half = t.r("rail", "width") // 2
     h = t.r("height")
-    ptap = t.r("tap", "ptap_activ")
-    ntap = t.r("tap", "ntap_activ")
+    ptap, ntap = t.r("tap", "ptap_activ"), t.r("tap", "ntap_activ")
     n_bot = max(ptap[1] + t("Act.b"),
                 ptap[1] + t("Gat.d") + t("Gat.c"),
                 t.r("psd", "ptap_y")[1] + t("pSD.d"),
@@ -102,109 +303,108 @@ def row_bands():
                 t.r("psd", "pmos_y")[1] - t("pSD.c"),
                 t.r("psd", "pmos_y")[1] - t("pSD.i"),
                 t.r("nwell", "y")[1] - t("NW.c"))
-    return t.snap_up(n_bot), t.snap_down(p_top)
+    n_top = min(t.r("nwell", "y")[0] - t("NW.d"), t.r("psd", "pmos_y")[0] - t("pSD.j"))
+    p_bot = max(t.r("nwell", "y")[0] + t("NW.c"), t.r("psd", "pmos_y")[0] + t("pSD.i"))
+    n_bot, p_top = t.snap_up(n_bot), t.snap_down(p_top)
+    wn, wp = t.snap_down(n_top - n_bot), t.snap_down(p_top - p_bot)
+    # the channel grows by channel_extra, shared between the rows in proportion to their bands
+    cut_n = t.snap_down(channel_extra * wn // (wn + wp))
+    cut_p = t.snap_down(channel_extra - cut_n)
+    return {"n": (n_bot, wn - cut_n), "p": (p_top, wp - cut_p)}
 
 
-def place(subckt, data=None):
+def margins():
+    """Distance from the cell edge to our nearest active / poly / metal: half of each space."""
     t = tech()
-    data = data or load_cell_data(subckt.name)
-    devmap = dict(data["mirror"])
-    devmap.update({v: k for k, v in list(devmap.items())})
-    half = [{r: (subckt.device(c[r]) if c.get(r) else None) for r in ("p", "n")}
-            for c in data["columns"]]
-    for col in half:
-        for r, d in col.items():
-            if d is not None and d.kind != r:
-                raise SystemExit(f"{subckt.path}:{d.line}: {d.name} placed in the {r.upper()} row")
-    orient = {r: _orient([c[r] for c in half]) for r in ("p", "n")}
-    pins = set(subckt.pins) - {"VDD", "VSS"}
-
-    # nets of the mirrored half, from the device map
-    netmap = {}
-    for a, b in devmap.items():
-        da, db = subckt.device(a), subckt.device(b)
-        for x, y in ((da.d, db.d), (da.g, db.g), (da.s, db.s)):
-            netmap[x] = y
-
-    # columns: diffusions between gates; a break when either row cannot share
-    cols = []
-    n = len(half)
-    for i in range(n + 1):
-        left = {r: (orient[r][i - 1][1] if i > 0 else None) for r in ("p", "n")}
-        right = {r: (orient[r][i][0] if i < n else None) for r in ("p", "n")}
-        shared = all(left[r] is None or right[r] is None or left[r] == right[r] for r in ("p", "n")) \
-            and 0 < i < n
-        wl = {r: (half[i - 1][r].w if i > 0 and half[i - 1][r] else 0) for r in ("p", "n")}
-        wr = {r: (half[i][r].w if i < n and half[i][r] else 0) for r in ("p", "n")}
-        if shared:
-            cols.append(DiffCol({r: left[r] or right[r] for r in ("p", "n")},
-                                heights={r: (wl[r], wr[r]) for r in ("p", "n")},
-                                edge={r: "S" for r in ("p", "n")}))
-        else:
-            if i > 0:
-                cols.append(DiffCol(dict(left), heights={r: (wl[r], 0) for r in ("p", "n")},
-                                    edge={r: "R" for r in ("p", "n")}))
-            if i < n:
-                cols.append(DiffCol(dict(right), heights={r: (0, wr[r]) for r in ("p", "n")},
-                                    edge={r: "L" for r in ("p", "n")}))
-        if i < n:
-            cols.append(GateCol(half[i]))
-    for c in cols:
-        if isinstance(c, DiffCol):
-            c.pin = any(v in pins for v in c.nets.values())
-
-    # x positions
-    a, f, ce = t("Cnt.a"), t("Cnt.f"), t("Cnt.c")
-    margin = t.snap_up(max(t("Act.b"), t("Gat.b"), t("M1.b")) // 2)
-    grid = t.r("pins", "x_grid")
-    x = margin          # left edge of the next thing
-    aligned = False
-    prev = None
-    for c in cols:
-        if isinstance(c, DiffCol):
-            if isinstance(prev, DiffCol):      # island break: Activ space, and room for M1
-                x = prev.x_c + a // 2 + ce + t("Act.b")
-                x = max(x, prev.x_c + a // 2 + t("M1.b") - ce)
-            xc = x + (f if isinstance(prev, GateCol) else ce) + a // 2
-            if c.pin and not aligned:         # first pin column onto the Metal1 x-grid
-                xc = -(-xc // grid) * grid
-                aligned = True
-            c.x_c = xc
-            x = xc + a // 2 + f
-        else:
-            lens = {d.l for d in c.devs.values() if d is not None}
-            if len(lens) != 1:
-                raise SystemExit(f"{subckt.path}: gate column mixes channel lengths {lens}")
-            c.l = nm(lens.pop())
-            c.x0 = x
-            x = c.x0 + c.l
-        prev = c
-    last = cols[-1]
-    # the axis: the mirrored half's last diffusion faces this one; an axis net (one that the
-    # mirror maps to itself, e.g. CK) gets a contact on the axis between the two
-    axis_nets = [k for k, v in netmap.items() if k == v and k in pins]
-    if axis_nets:
-        half_w = last.x_c + a // 2 + t("M1.b") + a // 2
-    else:
-        half_w = last.x_c + a // 2 + ce + t("Act.b") // 2
-    site2 = 2 * t.r("site_width")
-    width = -(-(2 * half_w) // site2) * site2
-    n_bot, p_top = row_bands()
-    wmax = {r: max(nm(d.w) for col in half for d in [col[r]] if d) for r in ("p", "n")}
-    rows = {"n": (n_bot, n_bot + wmax["n"]), "p": (p_top - wmax["p"], p_top)}
-    _check_rows(rows)
-    return Placement(subckt.name, cols, width, rows, {"n": n_bot, "p": p_top},
-                     netmap, devmap, subckt)
+    return t.snap_up(max(t("Act.b"), t("Gat.b"), t("M1.b"), t("M2.b")) // 2 + t.grid // 2)
 
 
-def _check_rows(rows):
-    """The device bands must sit inside the conventions' wells and implants."""
+def place(fs, bands, sigma=None, reach=()):
+    """fs: the fingers to place (half A's when mirrored); sigma: mirror map (netlist.Mirror)
+    or None; reach: nets that reach beyond their diffusions (pins, supplies, gate nets).
+    Returns a Placement of the whole cell."""
     t = tech()
-    nw = t.r("nwell", "y")
-    psd = t.r("psd", "pmos_y")
-    if rows["n"][1] > nw[0] - t("NW.d"):
-        raise SystemExit(f"NMOS band reaches y={rows['n'][1]}: NW.d to the NWell edge {nw[0]}")
-    if rows["n"][1] > psd[0] - t("pSD.j"):
-        raise SystemExit(f"NMOS gates reach y={rows['n'][1]}: pSD.j to the pSD edge {psd[0]}")
-    if rows["p"][0] < nw[0] + t("NW.c") or rows["p"][0] < psd[0] + t("pSD.i"):
-        raise SystemExit(f"PMOS band starts at y={rows['p'][0]}: NW.c / pSD.i")
+    cols = columns(fs)
+    if not cols:
+        raise LayoutError("no devices to place")
+    axis_nets = sigma.axis_nets() if sigma is not None else ()
+    order, path = order_columns(cols, axis_nets)
+    sl = slots(order, path)
+    if sigma is not None:
+        k = len(sl)
+        sl = sl + _mirrored(sl, sigma)
+        sl = _join_axis(sl, k)
+    seen = defaultdict(int)
+    for s in sl:
+        if isinstance(s, DSlot):
+            for r in ROWS:
+                if s.net[r] is not None:
+                    seen[s.net[r]] += 1
+    mark_contacts(sl, lambda n, s, r: n in reach or seen[n] > 1)
+    m = margins()
+    site = t.r("site_width")
+    if sigma is None:
+        right = positions(sl, m)
+        need = right + m
+        W = -(-need // site) * site
+        shift = t.snap_down((W - need) // 2)
+        _shift(sl, shift)
+        return Placement(sl, W, bands)
+    right = positions(sl, m)
+    axis_raw = _axis_x(sl)
+    axis = -(-axis_raw // site) * site
+    _shift(sl, axis - axis_raw)
+    W = 2 * axis
+    if right + (axis - axis_raw) + m > W:
+        raise LayoutError("mirrored placement does not close at the axis")
+    return Placement(sl, W, bands, axis=axis, n_half=_half_len(sl))
+
+
+def _shift(sl, dx):
+    for s in sl:
+        if isinstance(s, GSlot):
+            s.x0 += dx
+        else:
+            s.x += dx
+
+
+def _mirrored(sl, sigma):
+    """The mirror image of half A's slots: reversed, nets and devices by the mirror map."""
+    out = []
+    for s in reversed(sl):
+        if isinstance(s, GSlot):
+            f = {r: (sigma.finger(s.col.f[r]) if s.col.f[r] else None) for r in ROWS}
+            out.append(GSlot(Column(f)))
+        else:
+            d = DSlot({r: (sigma.net[s.net[r]] if s.net[r] is not None else None) for r in ROWS})
+            d.wl, d.wr = dict(s.wr), dict(s.wl)
+            d.contact = dict(s.contact)
+            out.append(d)
+    return out
+
+
+def _join_axis(sl, k):
+    """Half A ends with a D slot at index k-1, its image starts at k: one shared slot where
+    both rows carry the same net (or nothing), else a break across the axis."""
+    a, b = sl[k - 1], sl[k]
+    if all(a.net[r] == b.net[r] for r in ROWS):
+        m = DSlot(dict(a.net), contact={r: False for r in ROWS},
+                  wl=dict(a.wl), wr=dict(b.wr))
+        return sl[:k - 1] + [m] + sl[k + 1:]
+    for r in ROWS:     # a row with the same net on both sides stays one island across
+        if a.net[r] is not None and a.net[r] == b.net[r]:
+            w = min(x for x in (a.wl[r], b.wr[r]) if x) if (a.wl[r] or b.wr[r]) else 0
+            a.wr[r] = b.wl[r] = w
+    return sl
+
+
+def _axis_x(sl):
+    n = len(sl)
+    if n % 2:                          # odd: a shared slot in the middle
+        return sl[n // 2].x
+    a, b = sl[n // 2 - 1], sl[n // 2]
+    return (a.x + b.x) // 2
+
+
+def _half_len(sl):
+    return (len(sl) + 1) // 2

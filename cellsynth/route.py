@@ -1,322 +1,471 @@
-"""Channel router for a two-row cell: Metal1 and GatPoly in the channel between the NMOS and
-PMOS bands, one half routed and mirrored onto its complement.
+"""Router: a negotiated-congestion maze router (PathFinder) on a grid of GatPoly, Metal1 and
+Metal2, whose every resource is checked against the rule table.
 
-Nets are drawn as
-  * rail columns: a diffusion of VDD (PMOS row) or VSS (NMOS row) strapped to its rail;
-  * column nets: a diffusion net present in both rows of one column (a vertical Metal1 strap);
-  * channel nets: every net with a gate terminal.  Each gets one horizontal track in the
-    channel: its gate contact(s) sit on that track, a Metal1 run joins them to the net's strap,
-    a GatPoly bridge joins gates of a net that crosses the mirror axis (contacted on the axis).
-Tracks are assigned by trying every assignment of the half's channel nets (there are few) and
-keeping the one whose geometry passes the spacing rules (checked here, with the kit's rule
-values, on the mirrored whole) with the least Metal1; the kit's DRC signs the result off."""
-import itertools
+Grid.  x-lines at every diffusion contact, every gate and every Metal1 pin track (0.48 k);
+y-lines at the rails, the contacts, the gate tips and a lattice (half the Metal1 pitch).
+Resources: a wire between two neighbouring nodes of a layer (its rectangle is the segment
+widened to the layer's minimum width), a contact (GatPoly-Metal1: Cont with its GatPoly and
+Metal1 pads), a via (Metal1-Metal2: Via1 with both pads), and a pin pad (Metal1 at a pin track,
+room for a Via1).  A resource is legal for a net when, against the fixed shapes (devices,
+rails, ties), it keeps every spacing of its layers (M1.b, M1.e beside wide metal, Gat.b,
+Gat.d and Cnt.e to Activ, Cnt.b, V1.b, Mn.b) to every shape of another net (notches within
+a net are closed afterwards, see cellsynth.finish).  Two resources
+conflict when their shapes break a spacing; nets negotiate them: each round every net is
+routed again (A* from its connected part to the nearest unconnected terminal) at a cost that
+grows with the other nets occupying conflicting resources and with each resource's history
+of conflict, until no conflict is left or the round limit (a count) is reached.  Every
+round is polynomial in the grid size: the cost of the engine grows polynomially.
+
+Mirrored cells: only half A and the axis nets are routed; every resource a net takes, its
+mirror image is taken by the image net, and a resource whose image it conflicts with is not
+legal for a net that is not its own image.
+"""
+import heapq
 import math
+from collections import defaultdict
+from dataclasses import dataclass, field
 
-from . import devices
-from .geom import Rect, Shapes
-from .place import DiffCol, GateCol
-from .tech import nm, tech
+from .geom import Rect
+from .netlist import LayoutError
+from .tech import tech
 
-SUPPLY = {"p": "VDD", "n": "VSS"}
+LAYERS = ("GatPoly", "Metal1", "Metal2")
+ROUNDS = 40             # negotiation rounds (a count)
 
 
-class RouteError(SystemExit):
-    pass
+@dataclass
+class Term:
+    net: str
+    layer: str
+    rect: Rect
+    what: str = ""
+
+
+@dataclass
+class Resource:
+    kind: str           # 'wire', 'cont', 'via1', 'pin'
+    a: int              # node ids
+    b: int
+    rects: list         # [(layer, Rect)]
+    base: int           # cost
+    key: tuple = ()
 
 
 def _dist(a, b):
     dx = max(0, a.x0 - b.x1, b.x0 - a.x1)
     dy = max(0, a.y0 - b.y1, b.y0 - a.y1)
-    overlap = a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
-    return -1.0 if overlap else math.hypot(dx, dy)
+    return math.hypot(dx, dy)
 
 
-def spacing_faults(rects, layer_a, layer_b, space, same_net_ok=True, only=None):
-    """Pairs of rects (of different nets) closer than `space` (touching counts as a short)."""
-    A = [r for r in rects if r.layer == layer_a and (only is None or only(r))]
-    B = A if layer_b == layer_a else [r for r in rects if r.layer == layer_b]
-    out = []
-    for i, a in enumerate(A):
-        for b in (A[i + 1:] if B is A else B):
-            if same_net_ok and a.net == b.net:
-                continue
-            d = _dist(a, b)
-            if d < space or (d == 0 and a.net != b.net):
-                out.append((a, b, d))
-    return out
+def _touch(a, b):
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def _clean_join(a, b):
+    """Two touching shapes join without a sliver: one spans the other across x or y."""
+    return (a.x0 <= b.x0 and b.x1 <= a.x1) or (b.x0 <= a.x0 and a.x1 <= b.x1) or \
+        (a.y0 <= b.y0 and b.y1 <= a.y1) or (b.y0 <= a.y0 and a.y1 <= b.y1)
+
+
+class SpatialHash:
+    def __init__(self, cell):
+        self.cell = cell
+        self.bins = defaultdict(list)
+
+    def _keys(self, r, pad):
+        c = self.cell
+        for i in range((r.x0 - pad) // c, (r.x1 + pad) // c + 1):
+            for j in range((r.y0 - pad) // c, (r.y1 + pad) // c + 1):
+                yield (i, j)
+
+    def add(self, r, item):
+        for k in self._keys(r, 0):
+            self.bins[k].append(item)
+
+    def near(self, r, pad):
+        seen = set()
+        for k in self._keys(r, pad):
+            for it in self.bins.get(k, ()):
+                if id(it) not in seen:
+                    seen.add(id(it))
+                    yield it
+
+
+class Rules:
+    """The spacings the router keeps, from the rule table."""
+
+    def __init__(self):
+        t = tech()
+        self.t = t
+        self.same = {"GatPoly": t("Gat.b"), "Metal1": t("M1.b"), "Metal2": t("M2.b"),
+                     "Cont": t("Cnt.b"), "Via1": t("V1.b")}
+        self.wide_w = t("M1.e_w")
+        self.wide_s = t("M1.e")
+        self.width = {"GatPoly": t("Gat.a"), "Metal1": t("M1.a"), "Metal2": t("M2.a")}
+        self.pad = max(self.same.values()) + self.wide_s
+
+    def space(self, layer, a, b):
+        if layer == "Metal1" and (min(a.w, a.h) > self.wide_w or min(b.w, b.h) > self.wide_w):
+            return self.wide_s
+        return self.same[layer]
 
 
 class Router:
-    def __init__(self, pl):
-        self.pl = pl
+    """grid: xs, ys (sorted nm), fixed: [(layer, Rect with net)], terms: [Term],
+    pins: {net}, bounds: (x0, x1) of the routable area, mirror: None or (axis, netmap)."""
+
+    def __init__(self, xs, ys, fixed, terms, pin_nets, bounds, pin_xs, mirror=None, name=""):
         self.t = tech()
-        t = self.t
-        self.a = t("Cnt.a")
-        self.pin_nets = set(pl.subckt.pins) - {"VDD", "VSS"}
-        self.grid = t.r("pins", "x_grid")
-        self.pinw = max(self.a, t("V1.a") + 2 * t("V1.c"))
-        # contact centres allowed in the channel
-        self.y_lo = pl.rows["n"][1] + t("Cnt.e") + self.a // 2
-        self.y_hi = pl.rows["p"][0] - t("Cnt.e") - self.a // 2
-        pitch = self.a + 2 * t("Cnt.d") + t("Gat.b")
-        self.tracks = []
-        y = self.y_hi
-        while y >= self.y_lo:
-            self.tracks.append(t.snap_down(y))
-            y -= pitch
-        if not self.tracks:
-            raise RouteError(f"{pl.cell}: no routing track fits between the device rows")
+        self.R = Rules()
+        self.name = name
+        self.xs, self.ys = list(xs), list(ys)
+        self.nx, self.ny = len(xs), len(ys)
+        self.fixed = fixed
+        self.terms = terms
+        self.pin_nets = set(pin_nets)
+        self.bounds = bounds
+        self.pin_xs = set(pin_xs)
+        self.mirror = mirror
+        self.nl = len(LAYERS)
+        self.n_nodes = self.nl * self.nx * self.ny
+        self._build()
 
-    # ---------------------------------------------------------------- devices
-    def devices(self, s):
-        """Actives, diffusion contacts, rail straps and column straps of the left half."""
-        t, pl, a = self.t, self.pl, self.a
-        f, ce = t("Cnt.f"), t("Cnt.c")
-        self.strap = {}        # column net -> its vertical Metal1 rect
-        self.contacts = {}     # (col index, row) -> contact rects
-        for i, c in enumerate(pl.cols):
-            if isinstance(c, GateCol):
-                for r, d in c.devs.items():
-                    if d is not None:
-                        y0, y1 = pl.active_y(r, nm(d.w))
-                        s.add("Activ", c.x0, y0, c.x0 + c.l, y1, d.s)
+    # ---------------------------------------------------------------- grid
+    def nid(self, li, i, j):
+        return (li * self.nx + i) * self.ny + j
+
+    def node(self, n):
+        if n >= self.n_nodes:
+            return None
+        li, rest = divmod(n, self.nx * self.ny)
+        i, j = divmod(rest, self.ny)
+        return li, i, j
+
+    def _wire(self, layer, x0, y0, x1, y1):
+        h = self.R.width[layer] // 2
+        return Rect(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+    def _cont(self, x, y):
+        t = self.t
+        a = t("Cnt.a")
+        c = Rect("Cont", x - a // 2, y - a // 2, x + a // 2, y + a // 2)
+        e = t("Cnt.d")
+        p = Rect("GatPoly", c.x0 - e, c.y0 - e, c.x1 + e, c.y1 + e)
+        m = Rect("Metal1", c.x0 - t("M1.c1"), c.y0 - t("M1.c"), c.x1 + t("M1.c1"), c.y1 + t("M1.c"))
+        return [("Cont", c), ("GatPoly", p), ("Metal1", m)]
+
+    def _via1(self, x, y):
+        t = self.t
+        a = t("V1.a")
+        v = Rect("Via1", x - a // 2, y - a // 2, x + a // 2, y + a // 2)
+        m1 = Rect("Metal1", v.x0 - t("V1.c1"), v.y0 - t("V1.c"), v.x1 + t("V1.c1"), v.y1 + t("V1.c"))
+        m2h = max(t("M2.a"), a + 2 * t("M2.c"))
+        m2 = Rect("Metal2", v.x0 - t("M2.c1"), y - m2h // 2, v.x1 + t("M2.c1"), y - m2h // 2 + m2h)
+        return [("Via1", v), ("Metal1", m1), ("Metal2", m2)]
+
+    def pin_pad(self, x, y):
+        """Metal1 on a pin track with room for a Via1 whose endcaps run along the track,
+        tall enough to hold M1.d by itself."""
+        t = self.t
+        a = t("V1.a")
+        hw = a // 2 + t("V1.c")
+        hh = max(a // 2 + t("V1.c1"), t.snap_up(-(-t.area("M1.d") // (4 * hw))))
+        return Rect("Metal1", x - hw, y - hh, x + hw, y + hh)
+
+    def _build(self):
+        t, R = self.t, self.R
+        xs, ys = self.xs, self.ys
+        res = []
+        cost = {"GatPoly": 4, "Metal1": 1, "Metal2": 3}
+        for li, layer in enumerate(LAYERS):
+            for i in range(self.nx):
+                for j in range(self.ny):
+                    if i + 1 < self.nx:
+                        res.append(Resource("wire", self.nid(li, i, j), self.nid(li, i + 1, j),
+                                            [(layer, self._wire(layer, xs[i], ys[j], xs[i + 1], ys[j]))],
+                                            cost[layer] * (xs[i + 1] - xs[i]), (layer, i, j, "h")))
+                    if j + 1 < self.ny:
+                        res.append(Resource("wire", self.nid(li, i, j), self.nid(li, i, j + 1),
+                                            [(layer, self._wire(layer, xs[i], ys[j], xs[i], ys[j + 1]))],
+                                            cost[layer] * (ys[j + 1] - ys[j]), (layer, i, j, "v")))
+        unit = t("M1.a") + t("M1.b")
+        for i in range(self.nx):
+            for j in range(self.ny):
+                x, y = xs[i], ys[j]
+                res.append(Resource("cont", self.nid(0, i, j), self.nid(1, i, j), self._cont(x, y),
+                                    2 * unit, ("cont", i, j)))
+                res.append(Resource("via1", self.nid(1, i, j), self.nid(2, i, j), self._via1(x, y),
+                                    3 * unit, ("via1", i, j)))
+        self.pin_node = {}
+        for i in range(self.nx):
+            if xs[i] not in self.pin_xs:
                 continue
-            for r in ("p", "n"):
-                net = c.nets[r]
-                if net is None:
+            for j in range(self.ny):
+                pn = self.n_nodes + len(self.pin_node)
+                self.pin_node[(i, j)] = pn
+                res.append(Resource("pin", self.nid(1, i, j), pn, [("Metal1", self.pin_pad(xs[i], ys[j]))],
+                                    0, ("pin", i, j)))
+        # legality against the fixed shapes
+        fh = SpatialHash(500)
+        for layer, r in self.fixed:
+            fh.add(r, (layer, r))
+        live = []
+        for rs in res:
+            ok, touch = self._fixed_check(rs, fh)
+            if ok and len(touch) <= 1:
+                rs.touch = next(iter(touch)) if touch else None
+                live.append(rs)
+        self.res = live
+        for k, rs in enumerate(live):
+            rs.id = k
+        self.by_key = {rs.key: rs for rs in live}
+        # adjacency
+        self.adj = defaultdict(list)
+        for rs in live:
+            self.adj[rs.a].append((rs.b, rs))
+            self.adj[rs.b].append((rs.a, rs))
+        # conflicts between resources, computed when a resource is first taken (cached)
+        self.rh = SpatialHash(500)
+        for rs in live:
+            for layer, r in rs.rects:
+                self.rh.add(r, (rs, layer, r))
+        self._conf = {}
+        # mirror images
+        self.img = None
+        if self.mirror is not None:
+            self.img = {}
+            for rs in live:
+                k = self._mirror_key(rs.key)
+                m = self.by_key.get(k)
+                self.img[rs.id] = m.id if m is not None else None
+
+    def conflicts(self, k):
+        """(resources that conflict with k for another net, resources a net must not hold
+        together with k: contacts or vias too close, or shapes joining with a sliver)."""
+        if k in self._conf:
+            return self._conf[k]
+        R = self.R
+        rs = self.res[k]
+        conf, bad = set(), set()
+        for layer, r in rs.rects:
+            for other, ol, orr in self.rh.near(r, R.pad):
+                if other is rs or ol != layer:
                     continue
-                wl, wr = c.heights[r]
-                xl = c.x_c - a // 2 - (ce if c.edge[r] == "L" else f)
-                xr = c.x_c + a // 2 + (ce if c.edge[r] == "R" else f)
-                hs = [h for h in (wl, wr) if h]
-                lo, hi = min(hs), max(hs)
-                y0, y1 = pl.active_y(r, nm(lo))
-                s.add("Activ", xl, y0, xr, y1, net)
-                if hi != lo:    # a step: the wider device's diffusion stops Gat.d before the other gate
-                    y0, y1 = pl.active_y(r, nm(hi))
-                    if wl > wr:
-                        s.add("Activ", xl, y0, xr - t("Gat.d"), y1, net)
-                    else:
-                        s.add("Activ", xl + t("Gat.d"), y0, xr, y1, net)
-                y0, y1 = pl.active_y(r, nm(lo))
-                cs = devices.contact_column(s, c.x_c, y0 + ce, y1 - ce, net)
-                self.contacts[(i, r)] = cs
-                m0, m1 = cs[0].y0 - t("M1.c1"), cs[-1].y1 + t("M1.c1")
-                if net == SUPPLY[r]:
-                    rail = t.r("rail", "width") // 2
-                    if r == "n":
-                        s.add("Metal1", c.x_c - a // 2, 0, c.x_c + a // 2, m1, net)
-                    else:
-                        s.add("Metal1", c.x_c - a // 2, m0, c.x_c + a // 2, t.r("height"), net)
-                else:
-                    s.add("Metal1", c.x_c - a // 2, m0, c.x_c + a // 2, m1, net)
-            # column net: the same net in both rows -> vertical strap
-            np_, nn = c.nets["p"], c.nets["n"]
-            if np_ and np_ == nn and np_ not in SUPPLY.values():
-                w = self.pinw if np_ in self.pin_nets else a
-                lo = self.contacts[(i, "n")][0].y0 - t("M1.c1")
-                hi = self.contacts[(i, "p")][-1].y1 + t("M1.c1")
-                self.strap[np_] = s.add("Metal1", c.x_c - w // 2, lo, c.x_c - w // 2 + w, hi, np_)
-        return s
+                sp = R.space(layer, r, orr) if layer in R.same else 0
+                touch = _touch(r, orr)
+                if touch or _dist(r, orr) < sp:
+                    conf.add(other.id)
+                    if layer in ("Cont", "Via1") or (touch and not _clean_join(r, orr)):
+                        bad.add(other.id)
+        self._conf[k] = (conf, bad)
+        return conf, bad
 
-    # ---------------------------------------------------------------- gates
-    def gate_terms(self):
-        """Gate terminals of the left half: net -> [(gate col, part)], part in full/p/n;
-        and the full-height gate polys (drawn whatever the tracks)."""
-        terms = {}
-        for c in self.pl.cols:
-            if not isinstance(c, GateCol):
-                continue
-            gp, gn = c.net("p"), c.net("n")
-            if gp and gp == gn:
-                terms.setdefault(gp, []).append((c, "full"))
-            else:
-                for r, g in (("p", gp), ("n", gn)):
-                    if g:
-                        terms.setdefault(g, []).append((c, r))
-        return terms
+    def _mirror_key(self, key):
+        kind = key[0]
+        if kind in ("cont", "via1", "pin"):
+            return (kind, self.nx - 1 - key[1], key[2])
+        layer, i, j, d = key
+        if d == "h":
+            return (layer, self.nx - 2 - i, j, "h")
+        return (layer, self.nx - 1 - i, j, "v")
 
-    def gate_base(self, s, terms):
-        t, pl = self.t, self.pl
-        for net, lst in terms.items():
-            for c, part in lst:
-                if part == "full":
-                    s.add("GatPoly", c.x0, pl.rail_edge["n"] - t("Gat.c"),
-                          c.x0 + c.l, pl.rail_edge["p"] + t("Gat.c"), net)
+    def _fixed_check(self, rs, fh):
+        """(legal, nets touched) of a resource against the fixed shapes."""
+        R, t = self.R, self.t
+        touch = set()
+        x0, x1 = self.bounds
+        for layer, r in rs.rects:
+            if layer in LAYERS and (r.x0 < x0[layer] or r.x1 > x1[layer]):
+                return False, touch
+            for fl, fr in fh.near(r, R.pad):
+                if fl == layer and layer in LAYERS:
+                    # touching or closer than the spacing: legal only for that shape's net
+                    if _touch(r, fr) and not _clean_join(r, fr):
+                        return False, touch      # a sliver where they join
+                    if _touch(r, fr) or _dist(r, fr) < R.space(layer, r, fr):
+                        touch.add(fr.net)
+                elif fl == "Activ" and layer == "GatPoly":
+                    if _touch(r, fr) or _dist(r, fr) < t("Gat.d"):
+                        return False, touch
+                elif fl == "Activ" and layer == "Cont":
+                    if _touch(r, fr) or _dist(r, fr) < t("Cnt.e"):
+                        return False, touch
+                elif fl == layer and layer in ("Cont", "Via1"):
+                    if _touch(r, fr) or _dist(r, fr) < R.same[layer]:
+                        return False, touch
+        return True, touch
 
-    def _free_x(self, x_want, half_w, net, y0, y1, others):
-        """Nearest centre x to x_want (on the grid) where a Metal1 piece of half-width half_w,
-        y0..y1, keeps M1.b from every rect in `others` of another net."""
-        t = self.t
-        step = t.grid
-        for k in range(0, self.pl.width // step):
-            for sgn in ((1,) if k == 0 else (1, -1)):
-                x = x_want + sgn * k * step
-                r = Rect("Metal1", x - half_w, y0, x + half_w, y1, net)
-                if all(o.net == net or _dist(r, o) >= t("M1.b") for o in others):
-                    return x
-        raise RouteError(f"{self.pl.cell}: no room for a contact of {net}")
-
-    def items(self, net, lst, y, axis_x):
-        """Geometry of one channel net on the track at y (left half only)."""
-        t, pl, a = self.t, self.pl, self.a
-        s = Shapes()
-        pad_h = a // 2 + t("Cnt.d")
-        straps = [r for n, r in self.strap.items() if n != net]
-        strap = self.strap.get(net)
-        xs = []
-        is_axis = pl.netmap.get(net) == net
-        m1y0, m1y1 = y - a // 2, y + a // 2
-        for c, part in lst:
-            gc = c.x0 + c.l // 2
-            if part in ("p", "n"):      # the split gate's stem, from the rail-side end cap to the track
-                if part == "p":
-                    s.add("GatPoly", c.x0, y - pad_h, c.x0 + c.l, pl.rail_edge["p"] + t("Gat.c"), net)
-                else:
-                    s.add("GatPoly", c.x0, pl.rail_edge["n"] - t("Gat.c"), c.x0 + c.l, y + pad_h, net)
-            if is_axis:
-                continue
-            # the contact: nearest free spot to the gate, clear of other nets' straps
-            # a run to a strap has its Metal1 end caps along x; a lone pin along y
-            hw = a // 2 + (t("M1.c1") if strap is not None else 0)
-            cx = self._free_x(gc, hw, net, y - a // 2 - t("M1.c1"), y + a // 2 + t("M1.c1"), straps)
-            devices.poly_contact(s, cx, y, net, pad_x0=c.x0, pad_x1=c.x0 + c.l)
-            xs.append(cx)
-        if is_axis:
-            x0 = min(c.x0 for c, _ in lst)
-            s.add("GatPoly", x0, y - pad_h, axis_x, y + pad_h, net)
-            devices.contact(s, axis_x, y, net)
-            xs.append(axis_x)
-        if strap is not None:
-            lo = min(xs + [strap.cx]) - a // 2 - t("M1.c1")
-            hi = max(xs + [strap.cx]) + a // 2 + t("M1.c1")
-            lo, hi = min(lo, strap.x0), max(hi, strap.x1)
-            s.add("Metal1", lo, m1y0, hi, m1y1, net)
-        elif net in self.pin_nets:
-            s.pins[net] = [self._pin_rect(s, net, xs, y, straps, axis_x if is_axis else None)]
-        else:
-            lo, hi = min(xs) - a // 2 - t("M1.c1"), max(xs) + a // 2 + t("M1.c1")
-            s.add("Metal1", lo, m1y0, hi, m1y1, net)
-        return s
-
-    def _pin_rect(self, s, net, xs, y, straps, axis_x):
-        """An input pin's Metal1: over its contact, covering the nearest x-grid line with room
-        for a Via1 (V1.a, V1.c1) and at least M1.d of area; on the axis it is symmetric."""
-        t, a = self.t, self.a
-        h2 = a // 2 + t("M1.c1")
-        need = t("V1.a") // 2 + t("V1.c1")
-        cx = xs[0]
-        best = None
-        for g in sorted({(cx // self.grid) * self.grid, -(-cx // self.grid) * self.grid},
-                        key=lambda g: abs(g - cx)):
-            lo = min(cx - a // 2, g - need)
-            hi = max(cx + a // 2, g + need)
-            if axis_x is not None:
-                half = max(axis_x - lo, hi - axis_x)
-                lo, hi = axis_x - half, axis_x + half
-            # M1.d: a pin too small grows along y (its neighbours in x are straps)
-            hh = max(h2, t.snap_up(-(-t.area("M1.d") // (2 * (hi - lo)))))
-            r = Rect("Metal1", lo, y - hh, hi, y + hh, net)
-            if all(_dist(r, o) >= t("M1.b") for o in straps):
-                best = r
-                break
-        if best is None:
-            raise RouteError(f"{self.pl.cell}: pin {net} cannot reach the Metal1 x-grid")
-        s.rects.append(best)
-        return best
-
-    # ---------------------------------------------------------------- all
-    def faults(self, rects):
-        t = self.t
-        f = spacing_faults(rects, "GatPoly", "GatPoly", t("Gat.b"))
-        f += spacing_faults(rects, "Metal1", "Metal1", t("M1.b"))
-        f += spacing_faults(rects, "GatPoly", "Activ", t("Gat.d"), same_net_ok=False, only=lambda r: r.channel)
-        conts = [r for r in rects if r.layer == "Cont" and r.channel]
-        acts = [r for r in rects if r.layer == "Activ"]
-        f += [(c, a, _dist(c, a)) for c in conts for a in acts if _dist(c, a) < t("Cnt.e")]
-        return f
-
-    def route(self):
-        pl = self.pl
-        base = Shapes()
-        self.devices(base)
-        terms = self.gate_terms()
-        self.gate_base(base, terms)
-        axis_x = pl.axis2 // 2
-        nets = sorted(terms)
-        # the nets of the mirrored half are images of these: route the half, check the whole
-        opts = {}
-        for n in nets:
-            opts[n] = []
-            for y in self.tracks:
-                try:
-                    it = self.items(n, terms[n], y, axis_x)
-                except RouteError:
-                    continue
-                for r in it.rects:
-                    r.channel = r.layer in ("GatPoly", "Cont") and not _is_stem(r, terms[n])
-                opts[n].append((y, it))
-            if not opts[n]:
-                raise RouteError(f"{pl.cell}: net {n} fits on no track")
-        best = None
-        for combo in itertools.product(*(opts[n] for n in nets)):
-            s = Shapes()
-            s.extend(base)
-            for _, it in combo:
-                s.extend(it)
-            whole = self.mirror(s)
-            if self.faults(whole.rects):
-                continue
-            cost = sum(r.w for r in whole.rects if r.layer == "Metal1")
-            if best is None or cost < best[0]:
-                best = (cost, whole, {n: y for n, (y, _) in zip(nets, combo)})
-        if best is None:
-            raise RouteError(f"{pl.cell}: no track assignment passes the spacing rules")
-        self.assignment = best[2]
-        return best[1]
-
-    def mirror(self, s):
-        """The half and its mirror image about the axis, nets renamed by the device map."""
-        pl = self.pl
-        out = Shapes()
-        seen = set()
-
-        def put(r):
-            key = (r.layer, r.x0, r.y0, r.x1, r.y1, r.net)
-            if key not in seen:
-                seen.add(key)
-                out.rects.append(r)
-        for r in s.rects:
-            put(r)
-            m = r.mirrored(pl.axis2)
-            m.net = pl.netmap.get(r.net, r.net)
-            put(m)
-        for net, rs in s.pins.items():
-            out.pins.setdefault(net, []).extend(rs)
-            mnet = pl.netmap.get(net, net)
-            if mnet != net:
-                for r in rs:
-                    m = r.mirrored(pl.axis2)
-                    m.net = mnet
-                    out.pins.setdefault(mnet, []).append(m)
+    # ---------------------------------------------------------------- terminals
+    def term_nodes(self, term):
+        li = LAYERS.index(term.layer)
+        r = term.rect
+        out = set()
+        for i, x in enumerate(self.xs):
+            if r.x0 <= x <= r.x1:
+                for j, y in enumerate(self.ys):
+                    if r.y0 <= y <= r.y1:
+                        out.add(self.nid(li, i, j))
         return out
 
+    # ---------------------------------------------------------------- routing
+    def route(self, nets):
+        """nets: {net: [(node set, virtual)]}: each set a terminal, all to be joined; a
+        terminal's nodes are connected among themselves unless it is virtual (the choice of a
+        pin track, a crossing of the axis: reaching one node of it is enough).
+        Returns {net: [resource]} or raises LayoutError naming the net."""
+        self.use = {}                      # net -> list of resource ids
+        self.occ = [defaultdict(int) for _ in self.res]
+        hist = [0.0] * len(self.res)
+        self.hist = hist
+        pres = 0.5
+        order = sorted(nets, key=lambda n: (-len(nets[n]), n))
+        for rnd in range(ROUNDS):
+            for net in order:
+                self._ripup(net)
+                path = self._route_net(net, nets[net], pres)
+                if path is None:
+                    raise LayoutError(f"{self.name}: net {net} cannot be routed "
+                                      f"(a terminal is unreachable on the grid)")
+                self._commit(net, path)
+            bad = self._conflicts()
+            if not bad:
+                self.rounds = rnd + 1
+                return {n: [self.res[k] for k in ids] for n, ids in self.use.items()}
+            for k in bad:
+                hist[k] += 1.0
+            pres *= 1.6
+        worst = sorted({n for k in bad for n in self._users(k)})
+        raise LayoutError(f"{self.name}: routing does not close after {ROUNDS} rounds; "
+                          f"nets still in conflict: {', '.join(worst)}")
 
-def _is_stem(r, lst):
-    return any(r.x0 == c.x0 and r.x1 == c.x0 + c.l for c, part in lst)
+    def _users(self, k):
+        return [n for n, ids in self.use.items() if k in ids]
 
+    def _commit(self, net, ids):
+        full = []
+        for k in ids:
+            full.append((net, k))
+            if self.img is not None:
+                m = self.img[k]
+                mnet = self.mirror[1].get(net, net)
+                if m is None:
+                    raise LayoutError(f"{self.name}: no mirror image of a resource of {net}")
+                if m != k or mnet != net:
+                    full.append((mnet, m))
+        for n, k in full:
+            self.use.setdefault(n, [])
+            if k not in self.use[n]:
+                self.use[n].append(k)
+                self.occ[k][n] += 1
+                for o in self.conflicts(k)[0]:
+                    self.occ[o][n] += 1
 
-def route(pl):
-    rt = Router(pl)
-    s = rt.route()
-    # column nets that are pins: their strap is the pin shape
-    for net, r in rt.strap.items():
-        if net in rt.pin_nets:
-            s.pins.setdefault(net, []).append(r)
-            mnet = pl.netmap.get(net, net)
-            if mnet != net:
-                m = r.mirrored(pl.axis2)
-                m.net = mnet
-                s.pins.setdefault(mnet, []).append(m)
-    return s, rt
+    def _ripup(self, net):
+        nets = [net]
+        if self.mirror is not None:
+            m = self.mirror[1].get(net, net)
+            if m != net:
+                nets.append(m)
+        for n in nets:
+            for k in self.use.pop(n, []):
+                self.occ[k][n] -= 1
+                for o in self.conflicts(k)[0]:
+                    self.occ[o][n] -= 1
+
+    def _conflicts(self):
+        bad = set()
+        for n, ids in self.use.items():
+            for k in ids:
+                if any(v > 0 and m != n for m, v in self.occ[k].items()):
+                    bad.add(k)
+        return bad
+
+    def _legal(self, rs, net):
+        if rs.touch is not None and rs.touch != net:
+            return False
+        if self.img is not None:
+            mnet = self.mirror[1].get(net, net)
+            m = self.img[rs.id]
+            if m is None:
+                return False
+            if mnet != net and (m == rs.id or m in self.conflicts(rs.id)[0]):
+                return False
+            if rs.kind != "pin" and mnet != net:
+                # half A's nets stay left of the axis
+                axis = self.mirror[0]
+                if max(r.x1 for _, r in rs.rects) > axis:
+                    return False
+        return True
+
+    def _route_net(self, net, groups, pres):
+        groups = sorted(((set(g), v) for g, v in groups if g), key=lambda gv: gv[1])
+        if len(groups) < 2:
+            return []
+        tree = set(groups[0][0])
+        todo = groups[1:]
+        used = []
+        unit = self.t("M1.a") + self.t("M1.b")
+        while todo:
+            targets = set().union(*(g for g, _ in todo))
+            tb = self._bbox(targets)
+            dist = {}
+            prev = {}
+            h = []
+            forbid = set()
+            for k in used:
+                forbid |= self.conflicts(k)[1]
+            for n in tree:
+                dist[n] = 0
+                heapq.heappush(h, (self._h(n, tb), 0, n))
+            hit = None
+            while h:
+                f, d, n = heapq.heappop(h)
+                if d > dist.get(n, math.inf):
+                    continue
+                if n in targets:
+                    hit = n
+                    break
+                for m, rs in self.adj.get(n, ()):
+                    if rs.id in forbid or not self._legal(rs, net):
+                        continue
+                    occ = sum(1 for o, v in self.occ[rs.id].items() if v > 0 and o != net)
+                    c = rs.base + self.hist[rs.id] * unit + pres * occ * 4 * unit
+                    nd = d + c
+                    if nd < dist.get(m, math.inf):
+                        dist[m] = nd
+                        prev[m] = (n, rs.id)
+                        heapq.heappush(h, (nd + self._h(m, tb), nd, m))
+            if hit is None:
+                return None
+            n = hit
+            path_nodes = [n]
+            while n not in tree:
+                p, k = prev[n]
+                used.append(k)
+                n = p
+                path_nodes.append(n)
+            tree.update(path_nodes)
+            for g, virtual in groups:
+                if g & tree and not virtual:
+                    tree |= g
+            todo = [(g, v) for g, v in todo if not (g & tree)]
+        return used
+
+    def _bbox(self, nodes):
+        xs, ys = [], []
+        for n in nodes:
+            nd = self.node(n)
+            if nd is None:
+                continue
+            xs.append(self.xs[nd[1]])
+            ys.append(self.ys[nd[2]])
+        if not xs:
+            return None
+        return min(xs), max(xs), min(ys), max(ys)
+
+    def _h(self, n, tb):
+        nd = self.node(n)
+        if nd is None or tb is None:
+            return 0
+        x, y = self.xs[nd[1]], self.ys[nd[2]]
+        return max(0, tb[0] - x, x - tb[1]) + max(0, tb[2] - y, y - tb[3])

@@ -88,3 +88,48 @@ def endcap_short(c, below_nm, net="XA"):
                 and r.y0 == pl.rail_edge["n"] - t("Gat.c"))
     gate.y0 += below_nm
     return c
+
+
+
+def rail_detour_pair(c, net="Y", length=1000):
+    """ONE rail of a complementary pair lengthened by a detour: a Metal1 wire as wide as one of
+    the net's Metal1 rects (its narrow side) leaves that rect and runs `length` nm (about 1 um)
+    out of one of its edges, where it keeps M1.b from every Metal1 rect of another net (inside
+    the cell when possible, else out past the cell's edge).  The wire is new metal: it overlaps
+    no Metal1 of the net already drawn.  The mirrored rail is untouched, so the pair's
+    capacitances differ."""
+    c = _fresh(c)
+    t = tech()
+    space = t("M1.b")
+    others = [r for r in c.shapes.rects if r.layer == "Metal1" and r.net != net]
+    same = [r for r in c.shapes.rects if r.layer == "Metal1" and r.net == net]
+    pins = {id(r) for rs in c.shapes.pins.values() for r in rs}
+
+    def gap(a, b):
+        dx = max(b.x0 - a.x1, a.x0 - b.x1, 0)
+        dy = max(b.y0 - a.y1, a.y0 - b.y1, 0)
+        return (dx * dx + dy * dy) ** 0.5
+
+    def overlaps(a, b):
+        return min(a.x1, b.x1) > max(a.x0, b.x0) and min(a.y1, b.y1) > max(a.y0, b.y0)
+
+    options = []
+    for i, r in enumerate(same):
+        w = min(r.w, r.h)
+        xs = [t.snap_down(r.cx - w // 2), r.x0, r.x1 - w]       # centred, then at either end
+        ys = [t.snap_down(r.cy - w // 2), r.y0, r.y1 - w]
+        cand = [(r.x0 - length, y, r.x0, y + w) for y in ys] + \
+               [(r.x1, y, r.x1 + length, y + w) for y in ys] + \
+               [(x, r.y0 - length, x + w, r.y0) for x in xs] + \
+               [(x, r.y1, x + w, r.y1 + length) for x in xs]
+        for k, box in enumerate(cand):
+            wire = type(r)("Metal1", *box, net)
+            if any(overlaps(wire, o) for o in same) or \
+                    any(gap(wire, o) < space for o in others):
+                continue
+            inside = 0 <= wire.x0 and wire.x1 <= c.width and 0 <= wire.y0 and wire.y1 <= c.height
+            options.append((not inside, id(r) in pins, i, k, wire))
+    assert options, f"no room for a {length} nm Metal1 detour on {net}"
+    wire = min(options, key=lambda o: o[:4])[-1]
+    c.shapes.rects.append(wire)
+    return c

@@ -1,0 +1,39 @@
+* ddpl_xor2_x1 -- DDPL XOR/XNOR, drive 1 (hand-written schematic, LVS reference)
+* DDPL dynamic style as ddpl_buf_x1 (Bugalho/Bellizia et al., section II): each output rail
+* has a dynamic node precharged to VDD by a PMOS gated by CK and discharged by an NMOS
+* network of the input rails (no footer: DDPL inputs are low during precharge), then a
+* static output inverter.  Y = A xor B: node XY discharged by (A series B_N) parallel
+* (A_N series B).  Y_N = A xnor B: node XYN discharged by (A series B) parallel (A_N series
+* B_N).  CK low: Y = Y_N = 0.  CK high: the rail whose network closes first rises first;
+* both are high once all four input rails are high.  XNOR: swap the output rails.
+*
+* Balance: the two halves are the same circuit under the swap B<->B_N, Y<->Y_N, XY<->XYN,
+* PY_A<->PYN_A, PY_AN<->PYN_AN (A and A_N unchanged), with identical device sizes, so the
+* layout can mirror one half onto the other.  No dummy devices are needed: every input rail
+* drives two NMOS gates of W=1.00u (A and A_N at the top of a stack in each half, B and B_N
+* at the foot of a stack in each half); XY and XYN each carry two NMOS drains + one
+* precharge PMOS drain; each of the four stack nodes carries two junctions; every discharge
+* path is two devices in series (W=1.00u each ~ ddpl_buf_x1's single 0.50u).
+* Left unbalanced: A/A_N (top) and B/B_N (foot) sit in different stack positions, so the
+* A pair and the B pair differ in Miller charge and in which rail order causes charge sharing
+* -- but within each pair the two rails are identical, and whichever A rail rises first it
+* turns on one top device in each half, so the charge sharing is the same for every datum.
+.SUBCKT ddpl_xor2_x1 A A_N B B_N CK Y Y_N VDD VSS
+*.PININFO A:I A_N:I B:I B_N:I CK:I Y:O Y_N:O VDD:B VSS:B
+* half Y (XOR)
+MPY     XY     CK  VDD    VDD sg13_lv_pmos W=0.50u L=0.13u
+MNYA    XY     A   PY_A   VSS sg13_lv_nmos W=1.00u L=0.13u
+MNYBN   PY_A   B_N VSS    VSS sg13_lv_nmos W=1.00u L=0.13u
+MNYAN   XY     A_N PY_AN  VSS sg13_lv_nmos W=1.00u L=0.13u
+MNYB    PY_AN  B   VSS    VSS sg13_lv_nmos W=1.00u L=0.13u
+MPYO    Y      XY  VDD    VDD sg13_lv_pmos W=0.80u L=0.13u
+MNYO    Y      XY  VSS    VSS sg13_lv_nmos W=0.50u L=0.13u
+* half Y_N (XNOR)
+MPYN    XYN    CK  VDD    VDD sg13_lv_pmos W=0.50u L=0.13u
+MNYNA   XYN    A   PYN_A  VSS sg13_lv_nmos W=1.00u L=0.13u
+MNYNB   PYN_A  B   VSS    VSS sg13_lv_nmos W=1.00u L=0.13u
+MNYNAN  XYN    A_N PYN_AN VSS sg13_lv_nmos W=1.00u L=0.13u
+MNYNBN  PYN_AN B_N VSS    VSS sg13_lv_nmos W=1.00u L=0.13u
+MPYNO   Y_N    XYN VDD    VDD sg13_lv_pmos W=0.80u L=0.13u
+MNYNO   Y_N    XYN VSS    VSS sg13_lv_nmos W=0.50u L=0.13u
+.ENDS ddpl_xor2_x1
