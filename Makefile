@@ -1,19 +1,29 @@
 # udpl-cellsynth: build and sign off the library.
 #   make all    the main job: layout, views, kit DRC/LVS sign-off and every stage's own target
 #   make test   the tests (they read what `make all` wrote and rebuild their own damaged copies)
-PY      ?= python3
+# Both work on their own in a fresh shell: the first target that needs Python makes the
+# project's venv (.venv, from requirements.txt) and every recipe runs that interpreter.
+VENV    := .venv
+PY      ?= $(CURDIR)/$(VENV)/bin/python
 CELLS   ?= ddpl_buf_x1
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout lef signoff test clean
-all: signoff
+.PHONY: all layout lef signoff suite test clean venv
+all: signoff suite
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 GEN_SRC := $(wildcard cellsynth/*.py cellsynth/tech/*)
 EXTRACTED := $(foreach c,$(CELLS),build/extract/$(c)/$(c).pex.spice)
 layout: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
-build/gds/%.gds: cells/%.cdl cells/%.yaml $(GEN_SRC)
+build/gds/%.gds: cells/%.cdl $(GEN_SRC) | venv
 	$(PY) -m cellsynth.layout $*
 
 # regenerate the committed LEF (tests compare it with a fresh one)
@@ -22,6 +32,10 @@ lef: layout
 
 signoff: layout
 	$(PY) -m cellsynth.signoff $(CELLS)
+
+# the engine's suite (cells/suite.yaml): every signed CDL laid out, kit DRC and LVS
+suite: | venv
+	$(PY) -m cellsynth.signoff --suite
 
 test: all
 	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests

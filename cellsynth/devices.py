@@ -133,8 +133,9 @@ def mos_rows(pl):
                     s.add("Activ", left + (t("Gat.d") if isinstance(prv, GSlot) else 0), wy0, right, wy1, net)
             if not sd.contact[r]:
                 continue
-            if lo < a + 2 * ce:
-                raise_narrow(sd, r, lo)
+            if lo < a + 2 * ce:          # dog-bone: Activ around the contact, Act.c from the gates
+                y0, y1 = pl.active_y(r, a + 2 * ce)
+                s.add("Activ", sd.x - a // 2 - ce, y0, sd.x + a // 2 + ce, y1, net)
             cs = contact_column(s, sd.x, y0 + ce, y1 - ce, net)
             m = s.add("Metal1", sd.x - a // 2, cs[0].y0 - t("M1.c1"), sd.x + a // 2, cs[-1].y1 + t("M1.c1"), net)
             terms.append(Term(net, "Metal1", m, f"diffusion {net}"))
@@ -151,9 +152,3 @@ def _edge(nb, sd, r, w, side):
     if w and nb is not None:
         return nb.x
     return sd.x + side * (t("Cnt.a") // 2 + t("Cnt.c"))
-
-
-def raise_narrow(sd, r, w):
-    from .netlist import LayoutError
-    raise LayoutError(f"diffusion of net {sd.net[r]}: a finger of W={w / 1000}u is narrower "
-                      f"than a contact with its Activ enclosure (Cnt.a + 2 Cnt.c)")

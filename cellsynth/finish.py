@@ -8,6 +8,7 @@ from .tech import tech
 
 SUPPLIES = ("VDD", "VSS")
 FILL_ROUNDS = 4          # passes of the gap filler (a count)
+GROW_STEPS = 4           # lengths tried when a piece grows to its minimum area (a count)
 
 
 def fill_notches(s, name, axis=None, netmap=None):
@@ -27,6 +28,8 @@ def fill_notches(s, name, axis=None, netmap=None):
                 others = _region(r for r in s.rects if r.layer == layer and r.net != net)
                 for ep in mine.space_check(sp).each():
                     b = ep.bbox()
+                    g = t.grid
+                    b = db.Box(b.left // g * g, b.bottom // g * g, -(-b.right // g) * g, -(-b.top // g) * g)
                     if b.width() == 0 or b.height() == 0:
                         continue
                     if axis is not None and b.left >= axis:
@@ -94,44 +97,51 @@ def min_areas(s, name, axis=None, netmap=None):
                     rects.append(m)
 
 
-def grow(mine, need, layer, net, rects, space, only_y=False, limit=None):
-    """A rectangle extending one of `mine` far enough to add `need` of area, clear of every
-    other shape of the layer by `space` (of its own net too, unless it touches it)."""
+def grow(mine, need, layer, net, rects, space, only_y=False, limit=None, rule_area=None):
+    """A rectangle extending one of `mine` until the piece holds its minimum area, clear of
+    every other shape of the layer by `space` (of its own net too, unless it touches it)."""
+    import klayout.db as db
     t = tech()
-    cands = []
+    base = _region(mine).merged()
+    target = base.area() + need
+    steps = GROW_STEPS
     for r0 in sorted(mine, key=lambda r: (-(r.w * r.h), r.x0, r.y0)):
         for horiz in ((False,) if only_y else (False, True)):
             side = r0.h if horiz else r0.w
-            d = t.snap_up(-(-need // side))
-            for sgn in (1, -1):
-                if horiz:
-                    r = Rect(layer, r0.x0 - (d if sgn < 0 else 0), r0.y0, r0.x1 + (d if sgn > 0 else 0), r0.y1, net)
-                else:
-                    r = Rect(layer, r0.x0, r0.y0 - (d if sgn < 0 else 0), r0.x1, r0.y1 + (d if sgn > 0 else 0), net)
-                if limit is None or r.x1 <= limit - space // 2:
-                    cands.append(r)
-    for r in cands:
-        ok = True
-        for o in rects:
-            if o.net == net and _touch(o, r):
-                continue
-            if _touch(r, o) or _dist(r, o) < space:
-                ok = False
-                break
-        if ok:
-            return r
+            d0 = t.snap_up(-(-need // side))
+            for k in range(steps):
+                d = d0 + k * d0
+                for sgn in (1, -1):
+                    if horiz:
+                        r = Rect(layer, r0.x0 - (d if sgn < 0 else 0), r0.y0, r0.x1 + (d if sgn > 0 else 0), r0.y1, net)
+                    else:
+                        r = Rect(layer, r0.x0, r0.y0 - (d if sgn < 0 else 0), r0.x1, r0.y1 + (d if sgn > 0 else 0), net)
+                    if limit is not None and r.x1 > limit - space // 2:
+                        continue
+                    if (base + db.Region(db.Box(r.x0, r.y0, r.x1, r.y1))).merged().area() < target:
+                        continue
+                    if all((o.net == net and _touch(o, r)) or (not _touch(r, o) and _dist(r, o) >= space)
+                           for o in rects):
+                        return r
     return None
 
 
 def pins(s, sub):
-    """Each signal pin: its pin pad (chosen by the router on a 0.48 k track) and every other
-    Metal1 shape of the net are the pin's shapes; the label sits on the pad."""
+    """Each signal pin: its pin pad (chosen by the router on a 0.48 k track) and the Metal1
+    joined to it (the piece a router can reach the pin on); the label sits on the pad."""
     for p in sub.pins:
         if p in SUPPLIES:
             continue
         pads = s.pins.get(p)
         if not pads:
             raise LayoutError(f"{sub.name}: pin {p} has no pin pad")
-        s.pins[p] = pads[:1] + [r for r in s.rects if r.layer == "Metal1" and r.net == p and r is not pads[0]]
-
-
+        rest = [r for r in s.rects if r.layer == "Metal1" and r.net == p and r is not pads[0]]
+        piece, grew = [pads[0]], True
+        while grew:
+            grew = False
+            for r in list(rest):
+                if any(_touch(r, q) for q in piece):
+                    piece.append(r)
+                    rest.remove(r)
+                    grew = True
+        s.pins[p] = piece

@@ -23,6 +23,8 @@ from .tech import tech
 
 EPOCH = datetime.datetime.fromtimestamp(0, datetime.timezone.utc)   # fixed GDS timestamp
 SUPPLIES = ("VDD", "VSS")
+CHANNEL_STEPS = 4       # channel heights tried, a Metal1 pitch apart (a count)
+LATTICE_SHIFTS = (0, 4)  # routing lattice offsets tried: none, a quarter of the Metal1 pitch
 
 
 @dataclass
@@ -43,28 +45,32 @@ class Cell:
         return self.width
 
 
-def channel_steps():
-    """Extra channel heights tried, smallest first: multiples of the Metal1 pitch."""
+def tries():
+    """The layouts tried, in order, until one closes and passes the own check (a count): the
+    channel between the rows grows by a Metal1 pitch at a time (narrower fingers, more of
+    them), and for each height the routing lattice is tried at two offsets."""
     t = tech()
     p = t("M1.a") + t("M1.b")
-    return [k * p for k in range(4)]
+    return [(k * p, p // d if d else 0) for k in range(CHANNEL_STEPS) for d in LATTICE_SHIFTS]
 
 
 def build(cell, cdl_path=None):
     sub = cdl.load(cell, cdl_path)
+    netlist.check_devices(sub)
     sig = netlist.mirror(sub)
     errors = []
-    for k, extra in enumerate(channel_steps()):
+    for k, (extra, off) in enumerate(tries()):
         try:
-            c = _build(sub, sig, extra)
+            c = _build(sub, sig, extra, off)
             c.tries = k + 1
             return c
         except LayoutError as e:
             errors.append(str(e.code if hasattr(e, "code") else e))
-    raise LayoutError(f"{sub.path}: {cell}: no layout closes; last: {errors[-1]}")
+    raise LayoutError(f"{sub.path}: {cell}: no layout closes in {len(errors)} tries:\n  "
+                      + "\n  ".join(errors))
 
 
-def _build(sub, sig, extra):
+def _build(sub, sig, extra, off=0):
     t = tech()
     bands = row_bands(extra)
     wmax = {r: bands[r][1] for r in bands}
@@ -73,7 +79,7 @@ def _build(sub, sig, extra):
     reach = set(sub.pins) | gate_nets
     if sig is not None:
         half = set(sig.half)
-        pl = place([f for f in fs if f.dev.name in half], bands, sigma=sig, reach=reach)
+        pl = place([f for f in fs if f.dev.name in half], bands, sigma=sig, reach=reach, pins=set(sub.pins))
     else:
         pl = place(fs, bands, reach=reach)
     W, H = pl.width, t.r("height")
@@ -85,7 +91,7 @@ def _build(sub, sig, extra):
     devices.tie_strip(s, "p", 0, W, "VSS")
     devices.tie_strip(s, "n", 0, W, "VDD")
     fixed = [(r.layer, r) for r in s.rects if r.layer in ("Activ", "GatPoly", "Cont", "Metal1")]
-    rt, used = _route(sub, sig, pl, terms, fixed, W, H)
+    rt, used = _route(sub, sig, pl, terms, fixed, W, H, off)
     for net, rs in used.items():
         for res in rs:
             for layer, r in res.rects:
@@ -110,7 +116,7 @@ def _build(sub, sig, extra):
     return c
 
 
-def _grid(pl, W, H, fixed_terms):
+def _grid(pl, W, H, fixed_terms, off=0):
     """x- and y-lines of the routing grid (symmetric about the axis of a mirrored cell)."""
     t = tech()
     xs = set()
@@ -129,21 +135,20 @@ def _grid(pl, W, H, fixed_terms):
         if term.layer == "Metal1" and term.what != "rail":
             ys.add(t.snap_down((r.y0 + r.y1) // 2))
         if term.layer == "GatPoly":
-            ys.add(r.y1 if r.y1 < H // 2 + H // 4 and r.y0 < H // 2 else r.y0)
             ys.add(r.y0)
             ys.add(r.y1)
     step = (t("M1.a") + t("M1.b")) // 2
     lo = t.r("rail", "width") // 2 + t("M1.e") + t("M1.a") // 2
-    y = lo
+    y = lo + t.snap_down(off)
     while y <= H - lo:
         ys.add(y)
         y += step
     return xs, sorted(ys), pin_xs
 
 
-def _route(sub, sig, pl, terms, fixed, W, H):
+def _route(sub, sig, pl, terms, fixed, W, H, off=0):
     t = tech()
-    xs, ys, pin_xs = _grid(pl, W, H, terms)
+    xs, ys, pin_xs = _grid(pl, W, H, terms, off)
     ml = {"GatPoly": t("Gat.b"), "Metal1": t("M1.b"), "Metal2": t("M2.b")}
     bounds = ({k: t.snap_up(v // 2) for k, v in ml.items()}, {k: W - t.snap_up(v // 2) for k, v in ml.items()})
     mirror = (pl.axis, sig.net) if sig is not None else None
@@ -183,13 +188,22 @@ def _half_nets(sub, sig):
     return out
 
 
+def own_check(c):
+    """The engine's own geometric check (cellsynth.signoff.geomcheck) on the cell in memory:
+    {rule: count}, empty when clean."""
+    import klayout.db as db
+    from .signoff import geomcheck
+    t = tech()
+    ly = db.Layout()
+    ly.dbu = 1 / 1000
+    top = ly.create_cell(c.name)
+    for r in c.shapes.rects:
+        top.shapes(ly.layer(*t.layer(r.layer))).insert(db.Box(r.x0, r.y0, r.x1, r.y1))
+    return geomcheck.check_layout(ly, c.name)
+
+
 def _own_check(c):
-    """The engine's own geometric check (cellsynth.signoff.geomcheck) on the cell in memory."""
-    try:
-        from .signoff import geomcheck
-    except ImportError:
-        return
-    v = geomcheck.check_cell(c) if hasattr(geomcheck, "check_cell") else None
+    v = own_check(c)
     if v:
         raise LayoutError(f"{c.name}: own check: " + ", ".join(f"{k} {n}" for k, n in sorted(v.items())))
 

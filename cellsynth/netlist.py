@@ -39,6 +39,18 @@ class Finger:
         return (self.d, self.s)
 
 
+def check_devices(sub):
+    """Devices the engine cannot draw in any try: stop with file, line and device."""
+    t = tech()
+    for dev in sub.devices:
+        if nm(dev.w) < t("Act.a"):
+            raise LayoutError(f"{sub.path}:{dev.line}: {dev.name}: W={dev.w}u is below Act.a "
+                              f"({t.rules['Act.a'].um}u)")
+        if nm(dev.l) < t("Gat.a"):
+            raise LayoutError(f"{sub.path}:{dev.line}: {dev.name}: L={dev.l}u is below Gat.a "
+                              f"({t.rules['Gat.a'].um}u)")
+
+
 def fingers(sub, wmax):
     """wmax: row -> widest finger (nm) the row band holds."""
     t = tech()

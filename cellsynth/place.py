@@ -106,7 +106,7 @@ def columns(fs):
 
 
 # ------------------------------------------------------------------ order
-def score(order, axis_nets=()):
+def score(order, axis_nets=(), avoid=()):
     """(breaks, wire length, orientations) of a column order.  A finger's orientation 0 puts
     its d on the left, 1 its s.  Dynamic programme over both rows' orientations."""
     states = {(None, None): (0, ())}       # (right net of the last P finger, of the last N finger)
@@ -131,8 +131,11 @@ def score(order, axis_nets=()):
                     if key not in nxt or val < nxt[key]:
                         nxt[key] = val
         states = nxt
-    cost, path = min(states.values())
-    return cost, _wirelength(order, path, axis_nets), path
+    # nets in `avoid` (a mirrored cell's dynamic nodes) should not face their images across
+    # the axis: the end of half A
+    best = min((cost, sum(1 for n in key if n in avoid), path) for key, (cost, path) in states.items())
+    cost, pen, path = best
+    return cost, (pen, _wirelength(order, path, axis_nets)), path
 
 
 def _wirelength(order, path, axis_nets):
@@ -156,13 +159,13 @@ def _wirelength(order, path, axis_nets):
     return wl
 
 
-def order_columns(cols, axis_nets=()):
+def order_columns(cols, axis_nets=(), avoid=()):
     cols = sorted(cols, key=lambda c: tuple(c.f[r].name if c.f[r] else "" for r in ROWS))
     best = None
     if len(cols) <= EXACT_MAX:
         for perm in permutations(range(len(cols))):
             o = [cols[i] for i in perm]
-            b, wl, path = score(o, axis_nets)
+            b, wl, path = score(o, axis_nets, avoid)
             key = (b, wl, perm)
             if best is None or key < best[0]:
                 best = (key, o, path)
@@ -173,23 +176,23 @@ def order_columns(cols, axis_nets=()):
         cand = None
         for i in range(len(o) + 1):
             t = o[:i] + [c] + o[i:]
-            b, wl, path = score(t, axis_nets)
+            b, wl, path = score(t, axis_nets, avoid)
             if cand is None or (b, wl) < cand[0]:
                 cand = ((b, wl), t)
         o = cand[1]
-    cur = score(o, axis_nets)[:2]
+    cur = score(o, axis_nets, avoid)[:2]
     for _ in range(SWAP_ROUNDS):
         improved = False
         for i in range(len(o)):
             for j in range(i + 1, len(o)):
                 t = list(o)
                 t[i], t[j] = t[j], t[i]
-                s = score(t, axis_nets)[:2]
+                s = score(t, axis_nets, avoid)[:2]
                 if s < cur:
                     o, cur, improved = t, s, True
         if not improved:
             break
-    return o, score(o, axis_nets)[2]
+    return o, score(o, axis_nets, avoid)[2]
 
 
 # ------------------------------------------------------------------ slots
@@ -259,10 +262,11 @@ def positions(sl, x_start):
     """x of every slot, left to right; x_start is the left edge of the first active.
     Returns the right edge of the last active."""
     t = tech()
-    a, f, ce = t("Cnt.a"), t("Cnt.f"), t("Cnt.c")
+    a, ce = t("Cnt.a"), t("Cnt.c")
     nxt_gate = None         # leftmost x0 of the next gate
     prev = None
     for s in sl:
+        f = gate_space(s) if isinstance(s, DSlot) else 0
         if isinstance(s, GSlot):
             s.l = max(s.col.f[r].l for r in ROWS if s.col.f[r])
             s.x0 = nxt_gate
@@ -283,6 +287,23 @@ def positions(sl, x_start):
             nxt_gate = gate_x1 + gap
         prev = s
     return sl[-1].x + a // 2 + ce
+
+
+def narrow(s, r):
+    """A contacted diffusion whose fingers are narrower than a contact with its enclosure:
+    drawn with a wider Activ around the contact (a dog-bone)."""
+    t = tech()
+    hs = [h for h in (s.wl[r], s.wr[r]) if h]
+    return bool(s.contact.get(r)) and bool(hs) and min(hs) < t("Cnt.a") + 2 * t("Cnt.c")
+
+
+def gate_space(s):
+    """Gate edge to contact edge of a diffusion slot: Cnt.f, or for a dog-bone the Activ
+    extension Act.c plus the contact's enclosure Cnt.c (its wider Activ faces the gate)."""
+    t = tech()
+    if any(narrow(s, r) for r in ROWS):
+        return t("Act.c") + t("Cnt.c")
+    return t("Cnt.f")
 
 
 def row_bands(channel_extra=0):
@@ -319,7 +340,7 @@ def margins():
     return t.snap_up(max(t("Act.b"), t("Gat.b"), t("M1.b"), t("M2.b")) // 2 + t.grid // 2)
 
 
-def place(fs, bands, sigma=None, reach=()):
+def place(fs, bands, sigma=None, reach=(), pins=()):
     """fs: the fingers to place (half A's when mirrored); sigma: mirror map (netlist.Mirror)
     or None; reach: nets that reach beyond their diffusions (pins, supplies, gate nets).
     Returns a Placement of the whole cell."""
@@ -328,7 +349,8 @@ def place(fs, bands, sigma=None, reach=()):
     if not cols:
         raise LayoutError("no devices to place")
     axis_nets = sigma.axis_nets() if sigma is not None else ()
-    order, path = order_columns(cols, axis_nets)
+    avoid = {n for n, m in sigma.net.items() if n != m and n not in pins} if sigma is not None else ()
+    order, path = order_columns(cols, axis_nets, avoid)
     sl = slots(order, path)
     if sigma is not None:
         k = len(sl)

@@ -31,6 +31,12 @@ from .tech import tech
 
 LAYERS = ("GatPoly", "Metal1", "Metal2")
 ROUNDS = 40             # negotiation rounds (a count)
+COST = {"GatPoly": 4, "Metal1": 1, "Metal2": 3}     # cost per nm of wire, by layer
+VIA_COST = {"cont": 2, "via1": 3}                   # cost of a contact / via, in Metal1 pitches
+PRESENT = (0.5, 1.6)    # PathFinder: first present-congestion factor, growth per round
+HISTORY = 1.0           # history cost added per round of conflict, in Metal1 pitches
+OCCUPIED = 4            # cost of a resource another net holds, in Metal1 pitches
+HASH_PITCHES = 1        # spatial-hash cell: this many of the widest spacing look-around
 
 
 @dataclass
@@ -65,6 +71,16 @@ def _clean_join(a, b):
     """Two touching shapes join without a sliver: one spans the other across x or y."""
     return (a.x0 <= b.x0 and b.x1 <= a.x1) or (b.x0 <= a.x0 and a.x1 <= b.x1) or \
         (a.y0 <= b.y0 and b.y1 <= a.y1) or (b.y0 <= a.y0 and a.y1 <= b.y1)
+
+
+def gap_box(a, b):
+    """The rectangle between two shapes that do not touch (their facing sides, or the box
+    spanning both where they face only diagonally)."""
+    if max(a.y0, b.y0) < min(a.y1, b.y1):
+        return Rect(a.layer, min(a.x1, b.x1), max(a.y0, b.y0), max(a.x0, b.x0), min(a.y1, b.y1), a.net)
+    if max(a.x0, b.x0) < min(a.x1, b.x1):
+        return Rect(a.layer, max(a.x0, b.x0), min(a.y1, b.y1), min(a.x1, b.x1), max(a.y0, b.y0), a.net)
+    return Rect(a.layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1), a.net)
 
 
 class SpatialHash:
@@ -169,33 +185,59 @@ class Router:
         t = self.t
         a = t("V1.a")
         hw = a // 2 + t("V1.c")
-        hh = max(a // 2 + t("V1.c1"), t.snap_up(-(-t.area("M1.d") // (4 * hw))))
+        h = max(a + 2 * t("V1.c1"), -(-t.area("M1.d") // (2 * hw)))
+        hh = t.snap_up(-(-h // 2))
         return Rect("Metal1", x - hw, y - hh, x + hw, y + hh)
+
+    def _m2_tracks(self):
+        """Lines of the grid that carry Metal2: kept apart by a via pad and a spacing, so
+        that Metal2 on two tracks never comes closer than Mn.b."""
+        t = self.t
+        pad = t("V1.a") + 2 * t("M2.c1")
+        keep = []
+        for lines, step, axis in ((self.xs, pad + t("M2.b"), self.mirror[0] if self.mirror else None),
+                                  (self.ys, t("M2.a") + t("M2.b"), None)):
+            seq = sorted(lines) if axis is None else sorted((v for v in lines if v <= axis), reverse=True)
+            out, last = set(), None
+            for v in seq:
+                if last is None or abs(v - last) >= step:
+                    out.add(v)
+                    last = v
+            if axis is not None:
+                out |= {2 * axis - v for v in out}
+            keep.append(out)
+        return keep
 
     def _build(self):
         t, R = self.t, self.R
         xs, ys = self.xs, self.ys
+        m2x, m2y = self._m2_tracks()
         res = []
-        cost = {"GatPoly": 4, "Metal1": 1, "Metal2": 3}
+        cost = COST
         for li, layer in enumerate(LAYERS):
-            for i in range(self.nx):
-                for j in range(self.ny):
-                    if i + 1 < self.nx:
-                        res.append(Resource("wire", self.nid(li, i, j), self.nid(li, i + 1, j),
-                                            [(layer, self._wire(layer, xs[i], ys[j], xs[i + 1], ys[j]))],
-                                            cost[layer] * (xs[i + 1] - xs[i]), (layer, i, j, "h")))
-                    if j + 1 < self.ny:
-                        res.append(Resource("wire", self.nid(li, i, j), self.nid(li, i, j + 1),
-                                            [(layer, self._wire(layer, xs[i], ys[j], xs[i], ys[j + 1]))],
-                                            cost[layer] * (ys[j + 1] - ys[j]), (layer, i, j, "v")))
+            ix = [i for i in range(self.nx) if layer != "Metal2" or xs[i] in m2x]
+            jy = [j for j in range(self.ny) if layer != "Metal2" or ys[j] in m2y]
+            for a, i in enumerate(ix):
+                for b, j in enumerate(jy):
+                    if a + 1 < len(ix):
+                        i2 = ix[a + 1]
+                        res.append(Resource("wire", self.nid(li, i, j), self.nid(li, i2, j),
+                                            [(layer, self._wire(layer, xs[i], ys[j], xs[i2], ys[j]))],
+                                            cost[layer] * (xs[i2] - xs[i]), (layer, i, j, i2, j)))
+                    if b + 1 < len(jy):
+                        j2 = jy[b + 1]
+                        res.append(Resource("wire", self.nid(li, i, j), self.nid(li, i, j2),
+                                            [(layer, self._wire(layer, xs[i], ys[j], xs[i], ys[j2]))],
+                                            cost[layer] * (ys[j2] - ys[j]), (layer, i, j, i, j2)))
         unit = t("M1.a") + t("M1.b")
         for i in range(self.nx):
             for j in range(self.ny):
                 x, y = xs[i], ys[j]
                 res.append(Resource("cont", self.nid(0, i, j), self.nid(1, i, j), self._cont(x, y),
-                                    2 * unit, ("cont", i, j)))
-                res.append(Resource("via1", self.nid(1, i, j), self.nid(2, i, j), self._via1(x, y),
-                                    3 * unit, ("via1", i, j)))
+                                    VIA_COST["cont"] * unit, ("cont", i, j)))
+                if x in m2x and y in m2y:
+                    res.append(Resource("via1", self.nid(1, i, j), self.nid(2, i, j), self._via1(x, y),
+                                        VIA_COST["via1"] * unit, ("via1", i, j)))
         self.pin_node = {}
         for i in range(self.nx):
             if xs[i] not in self.pin_xs:
@@ -206,7 +248,7 @@ class Router:
                 res.append(Resource("pin", self.nid(1, i, j), pn, [("Metal1", self.pin_pad(xs[i], ys[j]))],
                                     0, ("pin", i, j)))
         # legality against the fixed shapes
-        fh = SpatialHash(500)
+        fh = SpatialHash(HASH_PITCHES * R.pad)
         for layer, r in self.fixed:
             fh.add(r, (layer, r))
         live = []
@@ -225,7 +267,7 @@ class Router:
             self.adj[rs.a].append((rs.b, rs))
             self.adj[rs.b].append((rs.a, rs))
         # conflicts between resources, computed when a resource is first taken (cached)
-        self.rh = SpatialHash(500)
+        self.rh = SpatialHash(HASH_PITCHES * R.pad)
         for rs in live:
             for layer, r in rs.rects:
                 self.rh.add(r, (rs, layer, r))
@@ -264,10 +306,9 @@ class Router:
         kind = key[0]
         if kind in ("cont", "via1", "pin"):
             return (kind, self.nx - 1 - key[1], key[2])
-        layer, i, j, d = key
-        if d == "h":
-            return (layer, self.nx - 2 - i, j, "h")
-        return (layer, self.nx - 1 - i, j, "v")
+        layer, i, j, i2, j2 = key
+        m = self.nx - 1
+        return (layer, m - i2, j, m - i, j2)
 
     def _fixed_check(self, rs, fh):
         """(legal, nets touched) of a resource against the fixed shapes."""
@@ -280,9 +321,15 @@ class Router:
             for fl, fr in fh.near(r, R.pad):
                 if fl == layer and layer in LAYERS:
                     # touching or closer than the spacing: legal only for that shape's net
-                    if _touch(r, fr) and not _clean_join(r, fr):
-                        return False, touch      # a sliver where they join
-                    if _touch(r, fr) or _dist(r, fr) < R.space(layer, r, fr):
+                    if _touch(r, fr):
+                        if not _clean_join(r, fr):
+                            return False, touch      # a sliver where they join
+                        touch.add(fr.net)
+                    elif _dist(r, fr) < R.space(layer, r, fr):
+                        # legal only for that shape's net, and only where the gap between
+                        # them can be filled (cellsynth.finish closes it)
+                        if not self._gap_fillable(layer, gap_box(r, fr), fr.net, fh):
+                            return False, touch
                         touch.add(fr.net)
                 elif fl == "Activ" and layer == "GatPoly":
                     if _touch(r, fr) or _dist(r, fr) < t("Gat.d"):
@@ -294,6 +341,15 @@ class Router:
                     if _touch(r, fr) or _dist(r, fr) < R.same[layer]:
                         return False, touch
         return True, touch
+
+    def _gap_fillable(self, layer, g, net, fh):
+        R, t = self.R, self.t
+        for fl, fr in fh.near(g, R.pad):
+            if fl == layer and fr.net != net and (_touch(g, fr) or _dist(g, fr) < R.space(layer, g, fr)):
+                return False
+            if layer == "GatPoly" and fl == "Activ" and (_touch(g, fr) or _dist(g, fr) < t("Gat.d")):
+                return False
+        return True
 
     # ---------------------------------------------------------------- terminals
     def term_nodes(self, term):
@@ -317,7 +373,7 @@ class Router:
         self.occ = [defaultdict(int) for _ in self.res]
         hist = [0.0] * len(self.res)
         self.hist = hist
-        pres = 0.5
+        pres = PRESENT[0]
         order = sorted(nets, key=lambda n: (-len(nets[n]), n))
         for rnd in range(ROUNDS):
             for net in order:
@@ -332,8 +388,8 @@ class Router:
                 self.rounds = rnd + 1
                 return {n: [self.res[k] for k in ids] for n, ids in self.use.items()}
             for k in bad:
-                hist[k] += 1.0
-            pres *= 1.6
+                hist[k] += HISTORY
+            pres *= PRESENT[1]
         worst = sorted({n for k in bad for n in self._users(k)})
         raise LayoutError(f"{self.name}: routing does not close after {ROUNDS} rounds; "
                           f"nets still in conflict: {', '.join(worst)}")
@@ -398,7 +454,8 @@ class Router:
         return True
 
     def _route_net(self, net, groups, pres):
-        groups = sorted(((set(g), v) for g, v in groups if g), key=lambda gv: gv[1])
+        # the largest real terminal first (a rail for the supplies), virtual ones last
+        groups = sorted(((set(g), v) for g, v in groups if g), key=lambda gv: (gv[1], -len(gv[0])))
         if len(groups) < 2:
             return []
         tree = set(groups[0][0])
@@ -429,7 +486,7 @@ class Router:
                     if rs.id in forbid or not self._legal(rs, net):
                         continue
                     occ = sum(1 for o, v in self.occ[rs.id].items() if v > 0 and o != net)
-                    c = rs.base + self.hist[rs.id] * unit + pres * occ * 4 * unit
+                    c = rs.base + self.hist[rs.id] * unit + pres * occ * OCCUPIED * unit
                     nd = d + c
                     if nd < dist.get(m, math.inf):
                         dist[m] = nd
@@ -468,4 +525,5 @@ class Router:
         if nd is None or tb is None:
             return 0
         x, y = self.xs[nd[1]], self.ys[nd[2]]
-        return max(0, tb[0] - x, x - tb[1]) + max(0, tb[2] - y, y - tb[3])
+        x0, x1, y0, y1 = tb
+        return max(0, x0 - x, x - x1) + max(0, y0 - y, y - y1)

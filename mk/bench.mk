@@ -6,5 +6,5 @@
 #   make bench-engine   reports/engine_benchmark.md and build/bench/engine_benchmark.json
 # Not part of `all` (the times depend on the machine); it rewrites the committed report.
 .PHONY: bench-engine
-bench-engine:
+bench-engine: | venv
 	$(PY) bench/engine/bench.py

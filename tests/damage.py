@@ -10,29 +10,50 @@ def _fresh(c):
     return copy.deepcopy(c)
 
 
+def _clear(box, rects, space, skip=()):
+    from cellsynth.route import _dist, _touch
+    return all(o in skip or (not _touch(box, o) and _dist(box, o) >= space) for o in rects)
+
+
 def metal1_space(c, below_nm):
-    """The A pin's Metal1 stretched towards the Y strap until their space is M1.b - below_nm."""
+    """A Metal1 rect of one net stretched along x towards the facing rect of another net until
+    their space is M1.b - below_nm (the pair with nothing else within reach of the stretch)."""
+    from cellsynth.geom import Rect
     c = _fresh(c)
     t = tech()
-    a = c.shapes.pins["A"][0]
-    y = next(r for r in c.shapes.pins["Y"] if r.layer == "Metal1")
-    assert y.x1 < a.x0
-    a.x0 = y.x1 + t("M1.b") - below_nm
+    sp = t("M1.b")
+    m1 = [r for r in c.shapes.rects if r.layer == "Metal1" and 0 < r.y0 and r.y1 < c.height]
+    best = None
+    for a in m1:
+        for b in m1:
+            if a.net == b.net or b.x0 - a.x1 < sp + below_nm or min(a.y1, b.y1) - max(a.y0, b.y0) < t("M1.a"):
+                continue
+            x1 = b.x0 - sp + below_nm
+            ext = Rect("Metal1", a.x1, a.y0, x1, a.y1, a.net)
+            others = [o for o in c.shapes.rects if o.layer == "Metal1" and o is not b and o.net != a.net]
+            same = [o for o in c.shapes.rects if o.layer == "Metal1" and o.net == a.net]
+            if not _clear(ext, others, sp) or not _clear(ext, same, sp, skip=[o for o in same if o.x1 >= a.x1 - 1 and o.x0 <= a.x1 and o.y0 <= a.y0 and o.y1 >= a.y1]):
+                continue
+            key = (b.x0 - a.x1, a.x0, a.y0)
+            if best is None or key < best[0]:
+                best = (key, a, x1)
+    assert best, "no facing Metal1 pair"
+    _, a, x1 = best
+    a.x1 = x1
     return c
 
 
-def precharge_removed(c):
+def precharge_removed(c, dev="MPA"):
     """The gate of MPA (precharge of rail A) deleted: no device, its source and drain merge."""
     c = _fresh(c)
-    col = next(col for col in c.placement.cols if getattr(col, "devs", {}).get("p") and col.devs["p"].name == "MPA")
-    top = c.placement.rail_edge["p"]
-    c.shapes.rects = [r for r in c.shapes.rects if not (
-        r.layer == "GatPoly" and r.x0 == col.x0 and r.x1 == col.x0 + col.l and r.y1 > top)]
+    c.shapes.rects = [r for r in c.shapes.rects
+                      if not (r.layer == "GatPoly" and getattr(r, "finger", None) is not None
+                              and r.finger.dev.name == dev)]
     return c
 
 
 def only_contact_removed(c, net="XA"):
-    """The only contact of the inverter gate node XA (Cont on GatPoly) removed."""
+    """The only contact of a gate node (Cont on GatPoly) removed."""
     c = _fresh(c)
     poly = [r for r in c.shapes.rects if r.layer == "GatPoly" and r.net == net]
     conts = [r for r in c.shapes.rects if r.layer == "Cont" and r.net == net and
@@ -67,28 +88,31 @@ def rail_detour(c, net="VSS"):
 
 
 def metal1_narrow(c, below_nm):
-    """A Metal1 stub on the VSS rail, on the mirror axis (free space between the evaluation
-    columns), below_nm narrower than M1.a."""
+    """A Metal1 stub on the VSS rail, below_nm narrower than M1.a, where it keeps M1.b from
+    every other net."""
+    from cellsynth.geom import Rect
     c = _fresh(c)
     t = tech()
-    x = c.placement.axis2 // 2
     w = t("M1.a") - below_nm
     h = t.r("rail", "width") // 2
-    x0 = t.snap_down(x - w // 2)
-    c.shapes.add("Metal1", x0, 0, x0 + w, h + t("M1.b") + t("M1.a"), "VSS")
-    return c
+    others = [o for o in c.shapes.rects if o.layer == "Metal1" and o.net != "VSS"]
+    for x0 in range(t.r("site_width"), c.width - t.r("site_width"), t.grid):
+        stub = Rect("Metal1", x0, 0, x0 + w, h + t("M1.a") + t("M1.b"), "VSS")
+        if _clear(stub, others, t("M1.e")) and \
+                _clear(stub, [o for o in c.shapes.rects if o.layer == "Metal1" and o.net == "VSS" and o.y0 > h], t("M1.b")):
+            c.shapes.rects.append(stub)
+            return c
+    raise AssertionError("no room for a stub on the VSS rail")
 
 
 def endcap_short(c, below_nm, net="XA"):
-    """The NMOS-side end cap of the XA gate (output inverter of rail A) cut by below_nm."""
+    """The NMOS-side end cap of a gate of `net` (the output inverter of rail A) cut by below_nm."""
     c = _fresh(c)
     t = tech()
-    pl = c.placement
-    gate = next(r for r in c.shapes.rects if r.layer == "GatPoly" and r.net == net
-                and r.y0 == pl.rail_edge["n"] - t("Gat.c"))
+    gate = next(r for r in c.shapes.rects if r.layer == "GatPoly" and getattr(r, "finger", None) is not None
+                and r.net == net and r.finger.kind == "n")
     gate.y0 += below_nm
     return c
-
 
 
 def rail_detour_pair(c, net="Y", length=1000):

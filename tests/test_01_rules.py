@@ -164,22 +164,36 @@ def test_layout_follows_the_table(tmp_path):
     assert base.returncode == 0 and changed.returncode == 0, base.stderr + changed.stderr
     assert base.stdout != changed.stdout
     # and the gate-to-contact distance is the new value
-    code2 = ("from cellsynth.layout import build; from cellsynth.place import GateCol, DiffCol; c = build('ddpl_buf_x1');"
-             "cols = c.placement.cols; print(cols[1].x0 - (cols[0].x_c + 80))")
+    code2 = ("from cellsynth.layout import build; c = build('ddpl_buf_x1');"
+             "sl = c.placement.slots; print(sl[1].x0 - (sl[0].x + 80))")
     assert run_py(["-c", code2], env={"UDPL_TECH_DIR": str(tmp_path)}).stdout.strip() == "140"
 
 
-def test_no_layout_constants_in_generator():
-    """The generator's modules hold no numbers but 0, 1, 2 (halves, pairs): every distance is
-    a rule or a convention."""
+GENERATOR = ("netlist", "devices", "place", "route", "finish", "layout", "geom")
+
+
+def layout_constants(src):
+    """Numbers in a generator module other than 0, 1, 2 (halves, pairs) and unit factors.
+    The engine's counts and weights (limits by count, cost weights) are module-level names in
+    capitals, each stated once; every distance is a rule or a convention."""
     import ast
-    from cellsynth import ROOT
     allowed = {0, 1, 2, 1000, 1e-6, 1e-9}
-    bad = []
-    for mod in ("devices", "place", "route", "layout", "geom"):
-        src = (ROOT / "cellsynth" / f"{mod}.py").read_text()
-        for node in ast.walk(ast.parse(src)):
-            if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) \
-                    and not isinstance(node.value, bool) and node.value not in allowed:
-                bad.append(f"{mod}.py:{node.lineno}: {node.value}")
-    assert bad == []
+    tree = ast.parse(src)
+    named = set()
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and all(isinstance(t, ast.Name) and t.id.isupper() for t in node.targets):
+            named |= {id(n) for n in ast.walk(node.value)}
+    return [f"{node.lineno}: {node.value}" for node in ast.walk(tree)
+            if isinstance(node, ast.Constant) and isinstance(node.value, (int, float))
+            and not isinstance(node.value, bool) and node.value not in allowed and id(node) not in named]
+
+
+@pytest.mark.parametrize("mod", GENERATOR)
+def test_no_layout_constants_in_generator(mod):
+    from cellsynth import ROOT
+    assert layout_constants((ROOT / "cellsynth" / f"{mod}.py").read_text()) == []
+
+
+def test_constant_check_finds_a_typed_number():
+    assert layout_constants("def f(t):\n    return t('M1.b') + 180\n") == ["2: 180"]
+    assert layout_constants("ROUNDS = 40\ndef f():\n    return ROUNDS\n") == []

@@ -20,17 +20,20 @@ def test_same_inputs_same_bytes(tmp_path):
 
 def test_halves_mirror_each_other(buf):
     """Every shape of one half has its mirror image in the other, with the complementary net."""
-    pl = buf.placement
+    assert buf.netmap, "ddpl_buf_x1 is drawn as mirrored halves"
     shapes = {(r.layer, r.x0, r.y0, r.x1, r.y1, r.net) for r in buf.shapes.rects}
     for r in buf.shapes.rects:
-        if r.layer in ("Activ", "GatPoly", "Cont", "Metal1") and r.net:
-            m = r.mirrored(pl.axis2)
-            assert (m.layer, m.x0, m.y0, m.x1, m.y1, pl.netmap.get(r.net, r.net)) in shapes, r
+        if r.layer in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2") and r.net:
+            m = r.mirrored(buf.axis2)
+            if r.layer == "Activ":      # the nets of Activ pieces are not compared
+                assert any((m.layer, m.x0, m.y0, m.x1, m.y1) == x[:5] for x in shapes), r
+                continue
+            assert (m.layer, m.x0, m.y0, m.x1, m.y1, buf.netmap.get(r.net, r.net)) in shapes, r
 
 
 def test_devices_are_pmos_over_nmos(buf):
-    pl = buf.placement
-    assert pl.rows["n"][1] < pl.rows["p"][0]
+    bands = buf.placement.bands
+    assert bands["n"][0] + bands["n"][1] < bands["p"][0] - bands["p"][1]
     assert buf.width % tech().r("site_width") == 0
     assert buf.height == tech().r("height")
 

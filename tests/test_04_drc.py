@@ -56,7 +56,7 @@ def test_width_and_end_cap_sit_exactly_at_rule(buf, signoff_report):
     t = tech()
     run = next(r for r in buf.shapes.rects if r.layer == "Metal1" and r.net == "XA" and r.w > r.h)
     assert run.h == t("M1.a")
-    assert any(r.layer == "GatPoly" and r.net == "XA" and r.y0 == buf.placement.rail_edge["n"] - t("Gat.c")
+    assert any(r.layer == "GatPoly" and r.net == "XA" and r.y0 == buf.placement.bands["n"][0] - t("Gat.c")
                for r in buf.shapes.rects)
     assert signoff_report["cells"]["ddpl_buf_x1"]["drc"]["count"] == 0
 

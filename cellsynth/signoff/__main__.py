@@ -2,13 +2,16 @@
 hand-written CDL, row conventions, XOR against the kit, LEF against the layout.
 
     python3 -m cellsynth.signoff [CELL ...]      -> build/reports/signoff.json, exit 1 on a fault
+    python3 -m cellsynth.signoff --suite         the engine's suite (cells/suite.yaml): every
+                                                 signed CDL laid out, kit DRC and LVS, own check
+                                                 -> build/reports/suite.json and suite.md
 """
 import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from .. import BUILD, paths
+from .. import BUILD, ROOT, paths
 from ..layout import build, to_gds
 from ..views import lef
 from . import abut, drc, lvs, views, xor
@@ -71,9 +74,84 @@ def faults(rep):
     return f
 
 
+def suite_cells():
+    """{cell: cdl path} of the signed suite, and the unmet ones with their reasons."""
+    import yaml
+    from .. import CELLS, ROOT
+    data = yaml.safe_load((CELLS / "suite.yaml").read_text())
+    where = {"library": CELLS, "gen": ROOT / "tests" / "cases" / "gen"}
+    signed = {c: where[k] / f"{c}.cdl" for k, cs in data["signed"].items() for c in cs}
+    return signed, dict(data.get("unmet") or {})
+
+
+def suite(jobs=4):
+    """Every signed suite cell: layout (time, width, tries, Metal2 or not), own check, kit DRC,
+    kit LVS against its CDL."""
+    from ..layout import own_check
+    t0 = time.time()
+    signed, unmet = suite_cells()
+    rep = {"cells": {}, "unmet": unmet}
+    out = BUILD / "gds" / "suite"
+    with ThreadPoolExecutor(jobs) as ex:
+        fut = {}
+        for c, cdl in signed.items():
+            t1 = time.time()
+            cell = build(c, cdl)
+            gds = to_gds(cell, out / f"{c}.gds")
+            n = sum(1 for d in cell.subckt.devices for _ in range(d.m))
+            rep["cells"][c] = {"cdl": str(cdl.relative_to(ROOT)),
+                               "transistors": n, "width_um": cell.width / 1000,
+                               "area_um2": round(cell.width * cell.height / 1e6, 3),
+                               "mirrored": bool(cell.netmap), "tries": cell.tries,
+                               "metal2": any(r.layer == "Metal2" for r in cell.shapes.rects),
+                               "gen_seconds": round(time.time() - t1, 2), "own_check": own_check(cell)}
+            fut[(c, "drc")] = ex.submit(drc.run, gds, c, paths.run_dir("suite_drc", c))
+            fut[(c, "lvs")] = ex.submit(lvs.run, gds, cdl, c, paths.run_dir("suite_lvs", c))
+        for c in signed:
+            v, dt, _ = fut[(c, "drc")].result()
+            rep["cells"][c]["drc"] = {"violations": dict(v), "count": sum(v.values()), "seconds": round(dt, 1)}
+            ok, dt, _ = fut[(c, "lvs")].result()
+            rep["cells"][c]["lvs"] = {"match": ok, "seconds": round(dt, 1)}
+    rep["seconds"] = round(time.time() - t0, 1)
+    d = BUILD / "reports"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "suite.json").write_text(json.dumps(rep, indent=1, sort_keys=True))
+    lines = ["| cell | T | width um | area um2 | mirrored | Metal2 | tries | gen s | DRC | LVS |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for c, r in rep["cells"].items():
+        lines.append(f"| {c} | {r['transistors']} | {r['width_um']:.2f} | {r['area_um2']:.2f} | "
+                     f"{'yes' if r['mirrored'] else 'no'} | {'yes' if r['metal2'] else 'no'} | {r['tries']} | "
+                     f"{r['gen_seconds']} | {r['drc']['count']} | {'match' if r['lvs']['match'] else 'MISMATCH'} |")
+    for c, why in unmet.items():
+        lines.append(f"| {c} | | | | | | | | not yet | {why} |")
+    (d / "suite.md").write_text("\n".join(lines) + "\n")
+    return rep
+
+
+def suite_faults(rep):
+    f = []
+    for c, r in rep["cells"].items():
+        if r["drc"]["count"]:
+            f.append(f"{c}: DRC {r['drc']['violations']}")
+        if not r["lvs"]["match"]:
+            f.append(f"{c}: LVS mismatch")
+        if r["own_check"]:
+            f.append(f"{c}: own check {r['own_check']}")
+    return f
+
+
 def main(argv):
     from .. import kit
     kit.kit_root()          # an unknown kit stops here, before anything is written
+    if argv[:1] == ["--suite"]:
+        rep = suite()
+        for c, r in rep["cells"].items():
+            print(f"{c}: {r['transistors']} T, {r['width_um']} um, {r['gen_seconds']} s, DRC {r['drc']['count']}, "
+                  f"LVS {'match' if r['lvs']['match'] else 'MISMATCH'}")
+        f = suite_faults(rep)
+        for x in f:
+            print("FAULT", x)
+        return 1 if f else 0
     rep = signoff(argv or DEFAULT_CELLS)
     for c, r in rep["cells"].items():
         print(f"{c}: {r['width_um']} x {r['height_um']} um, DRC {r['drc']['count']} ({r['drc']['seconds']} s), "

@@ -27,7 +27,7 @@ def _inside(a, b):
 def lef_text(c):
     """c: cellsynth.layout.Cell"""
     t = tech()
-    sub = c.placement.subckt
+    sub = c.subckt
     s = c.shapes
     m1 = [r for r in s.rects if r.layer == "Metal1"]
     supplies = {"VDD": "POWER", "VSS": "GROUND"}

@@ -1,0 +1,89 @@
+"""14. The engine's suite (cells/suite.yaml): every signed hand-written CDL laid out from the
+CDL alone, kit DRC 0 and kit LVS match (build/reports/suite.json, written by `make suite`);
+the cells not yet laid out clean are named in UNMET.md; the engine's failure classes that
+the old spine had each lay out; a CDL the engine cannot draw stops with file and line."""
+import json
+
+import pytest
+
+from cellsynth import BUILD, ROOT
+from cellsynth.signoff.__main__ import suite_cells
+from conftest import CASES, run_py
+
+SIGNED, UNMET = suite_cells()
+
+
+@pytest.fixture(scope="module")
+def suite_report():
+    p = BUILD / "reports" / "suite.json"
+    if not p.exists():
+        r = run_py(["-m", "cellsynth.signoff", "--suite"])
+        assert p.exists(), r.stdout + r.stderr
+    return json.loads(p.read_text())
+
+
+@pytest.mark.parametrize("cell", sorted(SIGNED))
+def test_suite_cell_drc_clean(suite_report, cell):
+    r = suite_report["cells"][cell]
+    assert r["drc"]["count"] == 0 and r["own_check"] == {}, r
+
+
+@pytest.mark.parametrize("cell", sorted(SIGNED))
+def test_suite_cell_lvs_match(suite_report, cell):
+    assert suite_report["cells"][cell]["lvs"]["match"] is True
+
+
+def test_every_cdl_is_in_the_suite():
+    """Nothing is left out silently: each CDL of cells/ and tests/cases/gen/ is signed or unmet."""
+    cdls = {p.stem for p in (ROOT / "cells").glob("*.cdl")} | {p.stem for p in (CASES / "gen").glob("*.cdl")}
+    assert cdls == set(SIGNED) | set(UNMET)
+    assert not set(SIGNED) & set(UNMET)
+
+
+@pytest.mark.parametrize("cell", sorted(UNMET))
+def test_unmet_suite_cell_is_in_unmet_md(cell):
+    assert cell in (ROOT / "UNMET.md").read_text()
+
+
+def test_dual_rail_cells_are_drawn_mirrored(suite_report):
+    """Halves found by graph isomorphism (no placement file): the DDPL buffers are mirrored,
+    the static single-rail cells are not."""
+    for c, r in suite_report["cells"].items():
+        assert r["mirrored"] == c.startswith("ddpl_buf"), (c, r["mirrored"])
+
+
+def test_no_placement_file_needed():
+    assert not list((ROOT / "cells").glob("*.yaml")) or \
+        sorted(p.name for p in (ROOT / "cells").glob("*.yaml")) == ["suite.yaml"]
+
+
+def test_same_cdl_same_bytes(tmp_path):
+    a, b = tmp_path / "a", tmp_path / "b"
+    cdl = str(CASES / "gen" / "gen_nand3.cdl")
+    for d in (a, b):
+        r = run_py(["-m", "cellsynth.layout", "--cdl", cdl, "gen_nand3"], env={"UDPL_BUILD": str(d)})
+        assert r.returncode == 0, r.stderr
+    assert (a / "gds" / "gen_nand3.gds").read_bytes() == (b / "gds" / "gen_nand3.gds").read_bytes()
+
+
+FAILURES = {   # the old engine's failure classes (issue 5), each a case that now lays out
+    "case_long_l_odd.cdl": "case_long_l_odd",       # an L that is an odd multiple of 5 nm
+    "case_one_row_column.cdl": "case_one_row_column",  # a column with a device in one row only
+    "case_supply_gate.cdl": "case_supply_gate",     # gates tied to VDD / VSS (dummies)
+    "case_fold.cdl": "case_fold",                   # a 3-stack with a 2 um PMOS: folding
+}
+
+
+@pytest.mark.parametrize("case", sorted(FAILURES))
+def test_failure_class_now_lays_out(tmp_path, case):
+    from cellsynth.layout import build, own_check
+    c = build(FAILURES[case], CASES / case)
+    assert own_check(c) == {}
+
+
+def test_undrawable_cdl_stops_with_file_and_line(tmp_path):
+    out = tmp_path / "build"
+    r = run_py(["-m", "cellsynth.layout", "--cdl", str(CASES / "bad_narrow.cdl"), "bad_narrow"],
+               env={"UDPL_BUILD": str(out)})
+    assert r.returncode != 0 and "bad_narrow.cdl:" in r.stderr and "MN1" in r.stderr, r.stderr
+    assert not out.exists()
