@@ -180,11 +180,11 @@ class Router:
         return [("Via1", v), ("Metal1", m1), ("Metal2", m2)]
 
     def pin_pad(self, x, y):
-        """Metal1 on a pin track with room for a Via1 whose endcaps run along the track,
-        tall enough to hold M1.d by itself."""
+        """Metal1 on a pin track with room for a Via1 in either orientation (endcaps V1.c1 along
+        x or y: what the block router's Via1 needs), tall enough to hold M1.d by itself."""
         t = self.t
         a = t("V1.a")
-        hw = a // 2 + t("V1.c")
+        hw = a // 2 + t("V1.c1")
         h = max(a + 2 * t("V1.c1"), -(-t.area("M1.d") // (2 * hw)))
         hh = t.snap_up(-(-h // 2))
         return Rect("Metal1", x - hw, y - hh, x + hw, y + hh)

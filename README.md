@@ -15,10 +15,10 @@ swapped).  Binding numbers (corners, SDC, derates, limits, gates) are in
 Build and sign off the library (the main job):
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -q -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make all
+make all
 ```
 
-Run the tests (CI runs exactly this after the same install, see `.ci/run`):
+Run the tests (CI runs exactly this, see `.ci/run`):
 
 <!-- test-command -->
 ```
@@ -26,8 +26,11 @@ make test
 ```
 <!-- /test-command -->
 
+Each works on its own in a new shell: the first target that needs Python makes the
+project's venv (`.venv`, from `requirements.txt`) and every recipe runs that interpreter.
 (`make test` first runs `make all`, then `pytest -n 4 tests`.)  Outputs go to `build/`
-(never committed).  Committed views: `views/lef`, `views/lib`, `views/verilog`; short
+(never committed).  Lay out any hand-written CDL of sg13_lv_nmos / sg13_lv_pmos M lines with
+`.venv/bin/python -m cellsynth.layout --cdl FILE CELL` (GDS in `build/gds/`).  Committed views: `views/lef`, `views/lib`, `views/verilog`; short
 reports in `reports/`.
 
 ## The tree
@@ -35,12 +38,16 @@ reports in `reports/`.
 | stage | module | data |
 |---|---|---|
 | technology | `cellsynth/tech/` | `sg13g2_rules.yaml` (every rule with kit ID, value, deck file), `sg13g2_layers.yaml`, `sg13g2_row.yaml` |
-| schematic | `cellsynth/cdl.py` | `cells/<cell>.cdl` (hand-written), `cells/<cell>.yaml` (placement: columns, mirror map) |
-| devices | `cellsynth/devices.py` | MOS gates, Cont/Via1 stacks, ntap/ptap strips, dantenna |
-| place | `cellsynth/place.py` | two rows, PMOS over NMOS, shared diffusions, one half mirrored |
-| route | `cellsynth/route.py` | channel tracks on Metal1/GatPoly, one half routed and mirrored onto its complement |
-| layout | `cellsynth/layout.py` | rails, ties, wells, implants, GDS (gdstk, fixed timestamp) |
-| sign-off | `cellsynth/signoff/` | kit DRC and LVS, abutment array, row conventions, XOR vs kit, LEF vs GDS |
+| schematic | `cellsynth/cdl.py` | `cells/<cell>.cdl` (hand-written; the CDL alone is enough, no placement file) |
+| analysis | `cellsynth/netlist.py` | fingers (m, nf, folding to the row band), pin pairs X/X_N, the mirror map of a dual-rail cell by graph isomorphism |
+| devices | `cellsynth/devices.py` | MOS fingers and diffusions (stepped, dog-bone), Cont/Via1 stacks, ntap/ptap strips, dantenna |
+| place | `cellsynth/place.py` | columns (P over N, same gate first), order and orientations computed (breaks, then wire length), slots and x from the rules; half A and its mirror image |
+| route | `cellsynth/route.py` | negotiated-congestion maze router (PathFinder) on GatPoly/Metal1/Metal2, every resource checked against the rules; mirrored cells route half A and its image |
+| finish | `cellsynth/finish.py` | same-net gaps filled, minimum areas grown, pin pieces |
+| layout | `cellsynth/layout.py` | the pipeline, tries by count, rails, ties, wells, implants, own check, GDS (gdstk, fixed timestamp) |
+| sign-off | `cellsynth/signoff/` | kit DRC and LVS, abutment array, row conventions, XOR vs kit, LEF vs GDS, own geometric check (`geomcheck.py`), the engine suite (`make suite`, `cells/suite.yaml`) |
+| symmetry | `cellsynth/symmetry.py` | Magic extraction of dual-rail cells: pair capacitances and cross-half couplings |
+| benchmark | `bench/engine/` | `make bench-engine`: generation time and memory against transistor count, area beside the kit |
 | extraction | `cellsynth/extract.py` | Magic, `ext2spice cthresh 0` |
 | post-layout sim | `cellsynth/postsim.py` | ngspice vs the Verilog model |
 | views | `cellsynth/views/` | LEF, Liberty, Verilog |
@@ -49,7 +56,7 @@ reports in `reports/`.
 | routed block | `cellsynth/block.py`, `blocks/` | Yosys + OpenROAD (ORFS), kit DRC/LVS, OpenSTA |
 | power balance | `cellsynth/balance/` | E, NED, NSD, CV(t); numpy recomputation from raw traces |
 
-Tests are numbered from primitives up (`tests/test_00_devices.py` … `test_11_balance.py`);
+Tests are numbered from primitives up (`tests/test_00_devices.py` … `test_14_suite.py`);
 test inputs written here are in `tests/cases/`, broken layouts are made by `tests/damage.py`.
 
 ## Row conventions (in numbers, um; compared with the kit's cells by `tests/test_01_rules.py`)
