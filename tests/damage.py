@@ -17,8 +17,9 @@ def _clear(box, rects, space, skip=()):
 
 def metal1_space(c, below_nm):
     """A Metal1 rect of one net stretched along x towards the facing rect of another net until
-    their space is M1.b - below_nm (the pair with nothing else within reach of the stretch)."""
+    their space is M1.b - below_nm (the nearest such pair whose stretch comes near nothing else)."""
     from cellsynth.geom import Rect
+    from cellsynth.route import _touch
     c = _fresh(c)
     t = tech()
     sp = t("M1.b")
@@ -26,20 +27,26 @@ def metal1_space(c, below_nm):
     best = None
     for a in m1:
         for b in m1:
-            if a.net == b.net or b.x0 - a.x1 < sp + below_nm or min(a.y1, b.y1) - max(a.y0, b.y0) < t("M1.a"):
+            if a.net == b.net or min(a.y1, b.y1) - max(a.y0, b.y0) < a.h:
                 continue
-            x1 = b.x0 - sp + below_nm
-            ext = Rect("Metal1", a.x1, a.y0, x1, a.y1, a.net)
-            others = [o for o in c.shapes.rects if o.layer == "Metal1" and o is not b and o.net != a.net]
-            same = [o for o in c.shapes.rects if o.layer == "Metal1" and o.net == a.net]
-            if not _clear(ext, others, sp) or not _clear(ext, same, sp, skip=[o for o in same if o.x1 >= a.x1 - 1 and o.x0 <= a.x1 and o.y0 <= a.y0 and o.y1 >= a.y1]):
-                continue
-            key = (b.x0 - a.x1, a.x0, a.y0)
-            if best is None or key < best[0]:
-                best = (key, a, x1)
+            for side in (1, -1):
+                gap = (b.x0 - a.x1) if side > 0 else (a.x0 - b.x1)
+                if gap < sp + below_nm or gap > sp + t("M1.a") * 4:
+                    continue
+                if side > 0:
+                    ext = Rect("Metal1", a.x1, a.y0, b.x0 - sp + below_nm, a.y1, a.net)
+                else:
+                    ext = Rect("Metal1", b.x1 + sp - below_nm, a.y0, a.x0, a.y1, a.net)
+                rest = [o for o in c.shapes.rects if o.layer == "Metal1" and o is not b and o is not a
+                        and not (o.net == a.net and _touch(o, ext))]
+                if not _clear(ext, rest, sp + t.grid):
+                    continue
+                key = (gap, a.x0, a.y0, side)
+                if best is None or key < best[0]:
+                    best = (key, a, ext)
     assert best, "no facing Metal1 pair"
-    _, a, x1 = best
-    a.x1 = x1
+    _, a, ext = best
+    a.x0, a.x1 = min(a.x0, ext.x0), max(a.x1, ext.x1)
     return c
 
 
@@ -97,7 +104,7 @@ def metal1_narrow(c, below_nm):
     h = t.r("rail", "width") // 2
     others = [o for o in c.shapes.rects if o.layer == "Metal1" and o.net != "VSS"]
     for x0 in range(t.r("site_width"), c.width - t.r("site_width"), t.grid):
-        stub = Rect("Metal1", x0, 0, x0 + w, h + t("M1.a") + t("M1.b"), "VSS")
+        stub = Rect("Metal1", x0, 0, x0 + w, h + t("M1.a"), "VSS")
         if _clear(stub, others, t("M1.e")) and \
                 _clear(stub, [o for o in c.shapes.rects if o.layer == "Metal1" and o.net == "VSS" and o.y0 > h], t("M1.b")):
             c.shapes.rects.append(stub)

@@ -219,12 +219,13 @@ def test_end_to_end_gate_agrees_with_the_numbers(measured):
 
 def test_damaged_rail_fails_the_pair_gate(measured, tmp_path):
     """One rail of the pair Y / Y_N lengthened by ~1 um of Metal1 (M1.b kept to every other
-    net): the extracted totals differ past the limit, Y_N and the other pairs do not move."""
+    net): the extracted totals differ past the limit; Y moves more than Y_N (which may couple to
+    the detour), the inputs' pair stays within the gate."""
     c, clean = measured
     dmg = damage.rail_detour_pair(c, "Y")
     res = symmetry.run_layout(dmg, cdl.load(CELL), tmp_path / "dmg.gds", tmp_path / "dmg.pex.spice")
     p, p0 = pair(res, "Y"), pair(clean, "Y")
-    assert p["c_a_af"] > p0["c_a_af"] and p["c_b_af"] == p0["c_b_af"]
+    assert p["c_a_af"] - p0["c_a_af"] > p["c_b_af"] - p0["c_b_af"] >= 0
     assert p["ok"] is False and not res["ok"]
     assert any(f.startswith("pair Y/Y_N") for f in res["failures"])
     assert pair(res, "A")["ok"]

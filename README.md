@@ -89,16 +89,17 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   mismatch), never `--ignore_top_ports_mismatch`.
 - No kit cell equals ours on Activ, GatPoly and Metal1 (KLayout XOR, both x orientations).
 
-## ddpl_buf_x1 beside sg13g2_buf_1 (first extracted run)
+## ddpl_buf_x1 beside sg13g2_buf_1 (extracted, drawn by the synthesis engine)
 
 | figure | ddpl_buf_x1 | sg13g2_buf_1 |
 |---|---|---|
 | area | 3.84 × 3.78 = 14.52 um² (8 devices) | 1.92 × 3.78 = 7.26 um² (4 devices) |
-| delay typ, 0.174 ns / 39 fF (Liberty) | A→Y rise 256.6 ps, CK→Y fall 269.4 ps | A→X rise 214.3 ps, fall 198.5 ps |
-| delay slow, same point | 379.3 ps, 404.8 ps | 315.7 ps, 297.4 ps |
+| delay typ, 0.174 ns / 39 fF (Liberty) | A→Y rise 256.7 ps, CK→Y fall 269.6 ps | A→X rise 214.3 ps, fall 198.5 ps |
+| delay slow, same point | 379.5 ps, 405.0 ps | 315.7 ps, 297.4 ps |
 | internal energy per output edge, typ | 6.01 fJ rise, 6.18 fJ fall | 5.74 fJ, 5.78 fJ |
-| energy per cycle, 2 fF / 6 fF loads, 27 °C | 31.71–31.72 fJ, whatever the data | 0.002–13.09 fJ, by data |
-| NED / NSD at −40, 27, 125 °C | 1.7e-4 / 8.4e-5, 1.8e-4 / 9.1e-5, 2.2e-4 / 1.1e-4 | ≈1.0 / ≈1.05 |
+| energy per cycle, 2 fF / 6 fF loads, 27 °C | 32.386–32.387 fJ, whatever the data | 0.002–13.09 fJ, by data |
+| NED / NSD at −40, 27, 125 °C | 3.2e-5 / 1.6e-5, 3.5e-5 / 1.8e-5, 4.6e-5 / 2.3e-5 | ≈1.0 / ≈1.05 |
+| XA–XAN coupling (Magic) | 25 aF (was 112 aF; the gate is 10 aF, UNMET.md) | – |
 
 Limits fixed by this run (`cellsynth/balance/limits.yaml`): NED ≤ 1.0e-3, NSD ≤ 4.0e-4.
 Details: `reports/balance_ddpl_buf_x1.md`, `reports/block_ddpl_chain.md`.
