@@ -57,13 +57,20 @@ def signoff(cells, jobs=3):
     return rep
 
 
+def _kit_faults(c, r):
+    """The kit DRC and LVS verdicts of one cell's report entry."""
+    f = []
+    if r["drc"]["count"]:
+        f.append(f"{c}: DRC {r['drc']['violations']}")
+    if not r["lvs"]["match"]:
+        f.append(f"{c}: LVS mismatch")
+    return f
+
+
 def faults(rep):
     f = []
     for c, r in rep["cells"].items():
-        if r["drc"]["count"]:
-            f.append(f"{c}: DRC {r['drc']['violations']}")
-        if not r["lvs"]["match"]:
-            f.append(f"{c}: LVS mismatch")
+        f += _kit_faults(c, r)
         f += [f"{c}: {x}" for x in r["row_faults"] + r["lef_faults"]]
         if r["kit_equal"]:
             f.append(f"{c}: equal to kit cell(s) {r['kit_equal']}")
@@ -131,10 +138,7 @@ def suite(jobs=4):
 def suite_faults(rep):
     f = []
     for c, r in rep["cells"].items():
-        if r["drc"]["count"]:
-            f.append(f"{c}: DRC {r['drc']['violations']}")
-        if not r["lvs"]["match"]:
-            f.append(f"{c}: LVS mismatch")
+        f += _kit_faults(c, r)
         if r["own_check"]:
             f.append(f"{c}: own check {r['own_check']}")
     return f
