@@ -45,6 +45,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from . import BUILD, CELLS
+from .cdl import Mos
 
 SUPPLIES = ("VDD", "VSS")
 CLOCK = "CK"
@@ -56,19 +57,6 @@ class SymmetryError(RuntimeError):
 
 
 # ----------------------------------------------------------------------------------- netlist
-
-@dataclass
-class Dev:
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    w: float        # um, one device (times m below)
-    l: float        # um
-    m: int = 1
-
 
 @dataclass
 class Netlist:
@@ -145,7 +133,7 @@ def parse(src, cell=None):
                 mult = int(float(spice_value(p.get("m", "1")) * 1))
             except (KeyError, ValueError) as e:
                 raise SymmetryError(f"{where}: device '{t[0]}': bad or missing w/l/m ({e})")
-            cur.devices.append(Dev(t[0], t[1], t[2], t[3], t[4], t[5], w, ln, mult))
+            cur.devices.append(Mos(t[0], t[1], t[2], t[3], t[4], t[5], w, ln, mult))
         elif k == "c":
             if len(t) != 4:
                 raise SymmetryError(f"{where}: capacitor '{line}': expected C a b value")
@@ -193,7 +181,7 @@ def _merged(devs):
 
 
 def _schematic_devs(sub):
-    return [Dev(m.name, m.d, m.g, m.s, m.b, m.model, m.w, m.l, m.m) for m in sub.devices]
+    return list(sub.devices)
 
 
 def _nodes(merged):
