@@ -107,7 +107,9 @@ def mos_rows(pl):
                     continue
                 y0, y1 = pl.active_y(r, f.w)
                 x0 = sd.x0 + t.snap_down((sd.l - f.l) // 2)
-                s.add("Activ", x0, y0, x0 + f.l, y1, f.s)
+                # the Activ spans the whole slot: a finger shorter than its column's longest
+                # meets its diffusions with a longer source and drain
+                s.add("Activ", sd.x0, y0, sd.x0 + sd.l, y1, f.s)
                 g = mos_gate(s, x0, f.l, y0, y1, y0 - t("Gat.c"), y1 + t("Gat.c"), f.g)
                 g.finger = f
                 terms.append(Term(f.g, "GatPoly", g, f"gate of {f.name}"))

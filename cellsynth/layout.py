@@ -24,7 +24,10 @@ from .tech import tech
 EPOCH = datetime.datetime.fromtimestamp(0, datetime.timezone.utc)   # fixed GDS timestamp
 SUPPLIES = ("VDD", "VSS")
 CHANNEL_STEPS = 4       # channel heights tried, a Metal1 pitch apart (a count)
-LATTICE_SHIFTS = (0, 4)  # routing lattice offsets tried: none, a quarter of the Metal1 pitch
+LATTICE_SHIFTS = (0, 4)
+REPAIRS = 6             # repair rounds after the own check (a count)
+REPAIR_COST = 8         # what a resource at a fault costs more, in Metal1 pitches
+REPAIR_REACH = 1        # resources within this many M1.b of a fault are made dearer  # routing lattice offsets tried: none, a quarter of the Metal1 pitch
 
 
 @dataclass
@@ -91,7 +94,28 @@ def _build(sub, sig, extra, off=0):
     devices.tie_strip(s, "p", 0, W, "VSS")
     devices.tie_strip(s, "n", 0, W, "VDD")
     fixed = [(r.layer, r) for r in s.rects if r.layer in ("Activ", "GatPoly", "Cont", "Metal1")]
-    rt, used = _route(sub, sig, pl, terms, fixed, W, H, off)
+    rt, nets = _router(sub, sig, pl, terms, fixed, W, H, off)
+    netmap = sig.net if sig else None
+    for k in range(REPAIRS + 1):
+        used = rt.route(nets)
+        c = _assemble(sub, sig, pl, s, rails, used, rt, W, H)
+        v = own_check(c)
+        if not v:
+            return c
+        # repair: the resources at the faults get dearer, every net is routed again
+        marks = _markers(c)
+        bad = rt.resources_near([(b.left, b.bottom, b.right, b.top) for _, b in marks], REPAIR_REACH * t("M1.b"))
+        if not bad:
+            break
+        rt.penalise(bad, REPAIR_COST * (t("M1.a") + t("M1.b")))
+    raise LayoutError(f"{sub.name}: own check after {k + 1} repair round(s): "
+                      + ", ".join(f"{r} {n}" for r, n in sorted(v.items())))
+
+
+def _assemble(sub, sig, pl, base, rails, used, rt, W, H):
+    """The device shapes, the routes and the finishing, wells, implants and the boundary."""
+    t = tech()
+    s = Shapes(list(base.rects), list(base.labels), {})
     for net, rs in used.items():
         for res in rs:
             for layer, r in res.rects:
@@ -101,7 +125,6 @@ def _build(sub, sig, extra, off=0):
     finish.fill_notches(s, sub.name, pl.axis, sig.net if sig else None)
     finish.min_areas(s, sub.name, pl.axis, sig.net if sig else None)
     finish.pins(s, sub)
-    # wells, implants, boundary
     nw = t.r("nwell", "y")
     e = t.r("nwell", "x_ext")
     s.add("NWell", -e, nw[0], W + e, nw[1], "VDD")
@@ -111,9 +134,7 @@ def _build(sub, sig, extra, off=0):
     s.add(t.row["boundary_layer"], 0, 0, W, H, "")
     s.pins["VSS"] = [rails[0]]
     s.pins["VDD"] = [rails[1]]
-    c = Cell(sub.name, s, W, H, pl, rt, sub, dict(sig.net) if sig else {}, sig)
-    _own_check(c)
-    return c
+    return Cell(sub.name, s, W, H, pl, rt, sub, dict(sig.net) if sig else {}, sig)
 
 
 def _grid(pl, W, H, fixed_terms, off=0):
@@ -146,7 +167,8 @@ def _grid(pl, W, H, fixed_terms, off=0):
     return xs, sorted(ys), pin_xs
 
 
-def _route(sub, sig, pl, terms, fixed, W, H, off=0):
+def _router(sub, sig, pl, terms, fixed, W, H, off=0):
+    """The router on the cell's grid and each net's terminals (node sets)."""
     t = tech()
     xs, ys, pin_xs = _grid(pl, W, H, terms, off)
     ml = {"GatPoly": t("Gat.b"), "Metal1": t("M1.b"), "Metal2": t("M2.b")}
@@ -176,7 +198,7 @@ def _route(sub, sig, pl, terms, fixed, W, H, off=0):
     for p in sub.pins:
         if p not in nets and (sig is None or sig.net.get(p, p) == p or p in _half_nets(sub, sig)):
             raise LayoutError(f"{sub.name}: pin {p} reaches no device terminal")
-    return rt, rt.route(nets)
+    return rt, nets
 
 
 def _half_nets(sub, sig):
@@ -191,21 +213,24 @@ def _half_nets(sub, sig):
 def own_check(c):
     """The engine's own geometric check (cellsynth.signoff.geomcheck) on the cell in memory:
     {rule: count}, empty when clean."""
-    import klayout.db as db
     from .signoff import geomcheck
+    return geomcheck.check_layout(_layout(c), c.name)
+
+
+def _layout(c):
+    import klayout.db as db
     t = tech()
     ly = db.Layout()
     ly.dbu = 1 / 1000
     top = ly.create_cell(c.name)
     for r in c.shapes.rects:
         top.shapes(ly.layer(*t.layer(r.layer))).insert(db.Box(r.x0, r.y0, r.x1, r.y1))
-    return geomcheck.check_layout(ly, c.name)
+    return ly
 
 
-def _own_check(c):
-    v = own_check(c)
-    if v:
-        raise LayoutError(f"{c.name}: own check: " + ", ".join(f"{k} {n}" for k, n in sorted(v.items())))
+def _markers(c):
+    from .signoff import geomcheck
+    return geomcheck.markers(_layout(c), c.name)
 
 
 def to_gds(c, path):

@@ -369,10 +369,11 @@ class Router:
         terminal's nodes are connected among themselves unless it is virtual (the choice of a
         pin track, a crossing of the axis: reaching one node of it is enough).
         Returns {net: [resource]} or raises LayoutError naming the net."""
-        self.use = {}                      # net -> list of resource ids
-        self.occ = [defaultdict(int) for _ in self.res]
-        hist = [0.0] * len(self.res)
-        self.hist = hist
+        if not hasattr(self, "use"):
+            self.use = {}                      # net -> list of resource ids
+            self.occ = [defaultdict(int) for _ in self.res]
+            self.hist = [0.0] * len(self.res)
+        hist = self.hist
         pres = PRESENT[0]
         order = sorted(nets, key=lambda n: (-len(nets[n]), n))
         for rnd in range(ROUNDS):
@@ -393,6 +394,27 @@ class Router:
         worst = sorted({n for k in bad for n in self._users(k)})
         raise LayoutError(f"{self.name}: routing does not close after {ROUNDS} rounds; "
                           f"nets still in conflict: {', '.join(worst)}")
+
+    def resources_near(self, boxes, pad):
+        """Ids of the resources in use whose shapes come within `pad` of any of the boxes
+        (x0, y0, x1, y1)."""
+        out = set()
+        for ids in self.use.values():
+            for k in ids:
+                for _, r in self.res[k].rects:
+                    if any(r.x0 - pad <= b[2] and b[0] <= r.x1 + pad and r.y0 - pad <= b[3] and b[1] <= r.y1 + pad
+                           for b in boxes):
+                        out.add(k)
+                        break
+        return out
+
+    def penalise(self, ids, cost):
+        """Make resources dearer for every net (and their mirror images): a repair after the
+        own check found a fault at them."""
+        for k in ids:
+            self.hist[k] += cost
+            if self.img is not None and self.img[k] is not None:
+                self.hist[self.img[k]] += cost
 
     def _users(self, k):
         return [n for n, ids in self.use.items() if k in ids]

@@ -321,6 +321,34 @@ def check_layout(layout, cell):
     return dict(sorted(out.items()))
 
 
+def markers(layout, cell):
+    """Where the rules a router's shapes can break are broken: [(rule, klayout.db.Box)] for
+    the spaces and notches, the widths, GatPoly to Activ and the Cont rules, the end cap and
+    the minimum areas (the same checks as check_layout, their markers instead of counts)."""
+    t = tech()
+    c = _Cell(layout, cell, t)
+    Act, Gat, Cnt = c.reg("Activ"), c.reg("GatPoly"), c.reg("Cont")
+    M1, M2, V1 = c.reg("Metal1"), c.reg("Metal2"), c.reg("Via1")
+    cont_sq = (Cnt - Cnt.non_squares()).merged()
+    out = []
+
+    def put(rule, coll):
+        out.extend((rule, x.bbox()) for x in coll.each())
+    for rule, r in (("Act.b", Act), ("Gat.b", Gat), ("Cnt.b", cont_sq), ("M1.b", M1), ("V1.b", V1),
+                    ("M2.b", M2)):
+        put(rule, r.space_check(c.d(rule), metrics=EUCLIDIAN))
+    for rule, r in (("Gat.a", Gat), ("M1.a", M1), ("M2.a", M2)):
+        put(rule, r.width_check(c.d(rule), metrics=EUCLIDIAN))
+    put("Gat.d", Gat.separation_check(Act, c.d("Gat.d"), metrics=EUCLIDIAN))
+    put("Gat.c", _mc(Act).enclosed_check(_mc(Gat), c.d("Gat.c"), metrics=PROJECTION))
+    put("Cnt.e", (cont_sq & Gat).merged().separation_check(Act, c.d("Cnt.e"), metrics=EUCLIDIAN))
+    cont_a = _mc(_squares(_mc(Cnt), c.d("Cnt.a")))
+    put("Cnt.f", _mc(cont_a & _mc(Act)).separation_check(_mc(Gat), c.d("Cnt.f"), metrics=EUCLIDIAN))
+    for rule, r in (("Gat.e", Gat), ("M1.d", M1), ("M2.d", M2)):
+        put(rule, _mc(r).with_area(None, c.area(rule), False))
+    return out
+
+
 def check(gds_path, cell):
     """Violations per kit rule ID in `cell` of the GDS at gds_path; {} when clean."""
     ly = db.Layout()
