@@ -10,10 +10,10 @@
 * Balance: the two halves are the same circuit under the swap B<->B_N, Y<->Y_N, XY<->XYN,
 * PY_A<->PYN_A, PY_AN<->PYN_AN (A and A_N unchanged), with identical device sizes, so the
 * layout can mirror one half onto the other.  No dummy devices are needed: every input rail
-* drives two NMOS gates of W=1.00u (A and A_N at the top of a stack in each half, B and B_N
+* drives two NMOS gates of W=0.96u (A and A_N at the top of a stack in each half, B and B_N
 * at the foot of a stack in each half); XY and XYN each carry two NMOS drains + one
 * precharge PMOS drain; each of the four stack nodes carries two junctions; every discharge
-* path is two devices in series (W=1.00u each ~ ddpl_buf_x1's single 0.50u).
+* path is two devices in series (W=0.96u each, the NMOS row band unfolded, ~ ddpl_buf_x1's single 0.50u).
 * Left unbalanced: A/A_N (top) and B/B_N (foot) sit in different stack positions, so the
 * A pair and the B pair differ in Miller charge and in which rail order causes charge sharing
 * -- but within each pair the two rails are identical, and whichever A rail rises first it
@@ -22,18 +22,18 @@
 *.PININFO A:I A_N:I B:I B_N:I CK:I Y:O Y_N:O VDD:B VSS:B
 * half Y (XOR)
 MPY     XY     CK  VDD    VDD sg13_lv_pmos W=0.50u L=0.13u
-MNYA    XY     A   PY_A   VSS sg13_lv_nmos W=1.00u L=0.13u
-MNYBN   PY_A   B_N VSS    VSS sg13_lv_nmos W=1.00u L=0.13u
-MNYAN   XY     A_N PY_AN  VSS sg13_lv_nmos W=1.00u L=0.13u
-MNYB    PY_AN  B   VSS    VSS sg13_lv_nmos W=1.00u L=0.13u
+MNYA    XY     A   PY_A   VSS sg13_lv_nmos W=0.96u L=0.13u
+MNYBN   PY_A   B_N VSS    VSS sg13_lv_nmos W=0.96u L=0.13u
+MNYAN   XY     A_N PY_AN  VSS sg13_lv_nmos W=0.96u L=0.13u
+MNYB    PY_AN  B   VSS    VSS sg13_lv_nmos W=0.96u L=0.13u
 MPYO    Y      XY  VDD    VDD sg13_lv_pmos W=0.80u L=0.13u
 MNYO    Y      XY  VSS    VSS sg13_lv_nmos W=0.50u L=0.13u
 * half Y_N (XNOR)
 MPYN    XYN    CK  VDD    VDD sg13_lv_pmos W=0.50u L=0.13u
-MNYNA   XYN    A   PYN_A  VSS sg13_lv_nmos W=1.00u L=0.13u
-MNYNB   PYN_A  B   VSS    VSS sg13_lv_nmos W=1.00u L=0.13u
-MNYNAN  XYN    A_N PYN_AN VSS sg13_lv_nmos W=1.00u L=0.13u
-MNYNBN  PYN_AN B_N VSS    VSS sg13_lv_nmos W=1.00u L=0.13u
+MNYNA   XYN    A   PYN_A  VSS sg13_lv_nmos W=0.96u L=0.13u
+MNYNB   PYN_A  B   VSS    VSS sg13_lv_nmos W=0.96u L=0.13u
+MNYNAN  XYN    A_N PYN_AN VSS sg13_lv_nmos W=0.96u L=0.13u
+MNYNBN  PYN_AN B_N VSS    VSS sg13_lv_nmos W=0.96u L=0.13u
 MPYNO   Y_N    XYN VDD    VDD sg13_lv_pmos W=0.80u L=0.13u
 MNYNO   Y_N    XYN VSS    VSS sg13_lv_nmos W=0.50u L=0.13u
 .ENDS ddpl_xor2_x1

@@ -51,20 +51,23 @@ class Cell:
 def tries():
     """The layouts tried, in order, until one closes and passes the own check (a count): the
     channel between the rows grows by a Metal1 pitch at a time (narrower fingers, more of
-    them), and for each height the routing lattice is tried at two offsets."""
+    them); for each height the routing lattice at two offsets, each with the router's
+    negotiation schedules (cellsynth.route.PRESENT)."""
+    from .route import PRESENT
     t = tech()
     p = t("M1.a") + t("M1.b")
-    return [(k * p, p // d if d else 0) for k in range(CHANNEL_STEPS) for d in LATTICE_SHIFTS]
+    return [(k * p, p // d if d else 0, sch) for k in range(CHANNEL_STEPS) for d in LATTICE_SHIFTS
+            for sch in range(len(PRESENT))]
 
 
 def build(cell, cdl_path=None):
     sub = cdl.load(cell, cdl_path)
     netlist.check_devices(sub)
-    sig = netlist.mirror(sub)
+    found = netlist.mirror(sub)
     errors = []
-    for k, (extra, off) in enumerate(tries()):
+    for k, (extra, off, sch) in enumerate(tries()):
         try:
-            c = _build(sub, sig, extra, off)
+            c = _build(sub, found, extra, off, sch)
             c.tries = k + 1
             return c
         except LayoutError as e:
@@ -73,16 +76,19 @@ def build(cell, cdl_path=None):
                       + "\n  ".join(errors))
 
 
-def _build(sub, sig, extra, off=0):
+def _build(sub, found, extra, off=0, sch=0):
+    """One try.  found: the mirror map (netlist.Mirror) or None; a map whose halves cannot be
+    routed as images still places them as images."""
     t = tech()
+    sig = found if found is not None and found.routed else None
     bands = row_bands(extra)
     wmax = {r: bands[r][1] for r in bands}
     fs = netlist.fingers(sub, wmax)
     gate_nets = {f.g for f in fs}
     reach = set(sub.pins) | gate_nets
-    if sig is not None:
-        half = set(sig.half)
-        pl = place([f for f in fs if f.dev.name in half], bands, sigma=sig, reach=reach, pins=set(sub.pins))
+    if found is not None:
+        half = set(found.half)
+        pl = place([f for f in fs if f.dev.name in half], bands, sigma=found, reach=reach, pins=set(sub.pins))
     else:
         pl = place(fs, bands, reach=reach)
     W, H = pl.width, t.r("height")
@@ -94,7 +100,7 @@ def _build(sub, sig, extra, off=0):
     devices.tie_strip(s, "p", 0, W, "VSS")
     devices.tie_strip(s, "n", 0, W, "VDD")
     fixed = [(r.layer, r) for r in s.rects if r.layer in ("Activ", "GatPoly", "Cont", "Metal1")]
-    rt, nets = _router(sub, sig, pl, terms, fixed, W, H, off)
+    rt, nets = _router(sub, sig, pl, terms, fixed, W, H, off, sch)
     netmap = sig.net if sig else None
     for k in range(REPAIRS + 1):
         used = rt.route(nets)
@@ -122,8 +128,8 @@ def _assemble(sub, sig, pl, base, rails, used, rt, W, H):
                 s.rects.append(Rect(layer, r.x0, r.y0, r.x1, r.y1, net))
             if res.kind == "pin":
                 s.pins.setdefault(net, []).append(res.rects[0][1])
-    finish.fill_notches(s, sub.name, pl.axis, sig.net if sig else None)
-    finish.min_areas(s, sub.name, pl.axis, sig.net if sig else None)
+    finish.fill_notches(s, sub.name, pl.axis if sig else None, sig.net if sig else None)
+    finish.min_areas(s, sub.name, pl.axis if sig else None, sig.net if sig else None)
     finish.pins(s, sub)
     nw = t.r("nwell", "y")
     e = t.r("nwell", "x_ext")
@@ -167,7 +173,7 @@ def _grid(pl, W, H, fixed_terms, off=0):
     return xs, sorted(ys), pin_xs
 
 
-def _router(sub, sig, pl, terms, fixed, W, H, off=0):
+def _router(sub, sig, pl, terms, fixed, W, H, off=0, sch=0):
     """The router on the cell's grid and each net's terminals (node sets)."""
     t = tech()
     xs, ys, pin_xs = _grid(pl, W, H, terms, off)
@@ -175,7 +181,7 @@ def _router(sub, sig, pl, terms, fixed, W, H, off=0):
     bounds = ({k: t.snap_up(v // 2) for k, v in ml.items()}, {k: W - t.snap_up(v // 2) for k, v in ml.items()})
     mirror = (pl.axis, sig.net) if sig is not None else None
     rt = Router(xs, ys, fixed, terms, [p for p in sub.pins if p not in SUPPLIES], bounds, pin_xs,
-                mirror, sub.name)
+                mirror, sub.name, sch)
     nets = {}
     axis_i = xs.index(pl.axis) if sig is not None else None
     for term in terms:

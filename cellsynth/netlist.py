@@ -92,6 +92,9 @@ class Mirror:
     half: list = field(default_factory=list)    # device names of half A
     swapped: tuple = ()            # the pin pairs swapped
     devs: dict = field(default_factory=dict)    # device name -> Mos
+    routed: bool = True    # False: a net the mirror moves touches both halves (e.g. an input
+    #                        rail of an XOR): the halves are placed as mirror images, but the
+    #                        routing is the whole cell's, each pair routed on its own
 
     def finger(self, f):
         """The image of a finger of half A: the image device, nets through the map."""
@@ -114,7 +117,7 @@ def mirror(sub):
     if not pr or not outs:
         return None
     ins = [p for p in pr if p not in outs]
-    budget = [SEARCH_STEPS]
+    found = []
     # swap sets: every output pair; input pairs, most swapped first, then in name order
     for k in range(len(ins), -1, -1):
         for sw in combinations(sorted(ins), k):
@@ -125,14 +128,26 @@ def mirror(sub):
                     fixed[p] = p
             for p in swapped:
                 fixed[p], fixed[pr[p]] = pr[p], p
+            budget = [SEARCH_STEPS]
             m = _search(sub, fixed, budget)
             if m is not None:
                 half = _halves(sub, m, swapped)
                 if half is not None:
-                    return Mirror(m[0], m[1], half, swapped, {d.name: d for d in sub.devices})
-            if budget[0] <= 0:
-                return None
-    return None
+                    found.append(Mirror(m[0], m[1], half[0], swapped, {d.name: d for d in sub.devices},
+                                        half[1]))
+                    if half[1]:
+                        return found[-1]
+    return found[0] if found else None
+
+
+def _signatures(sub):
+    """Per net: the sorted list of (device attributes, terminal role) it touches, which an
+    isomorphism must preserve."""
+    sig = {}
+    for d in sub.devices:
+        for role, n in (("g", d.g), ("sd", d.d), ("sd", d.s), ("b", d.b)):
+            sig.setdefault(n, []).append((_attrs(d), role))
+    return {n: tuple(sorted(v)) for n, v in sig.items()}
 
 
 def _search(sub, netmap, budget):
@@ -141,9 +156,12 @@ def _search(sub, netmap, budget):
     order = _bfs_order(sub)
     nmap = dict(netmap)
     dmap = {}
+    sigs = _signatures(sub)
+    if any(sigs.get(a) != sigs.get(b) for a, b in netmap.items()):
+        return None
 
     def bind(a, b, undo):
-        if nmap.get(a, b) != b or nmap.get(b, a) != a:
+        if nmap.get(a, b) != b or nmap.get(b, a) != a or sigs.get(a) != sigs.get(b):
             return False
         if a not in nmap:
             nmap[a] = b
@@ -208,11 +226,12 @@ def _bfs_order(sub):
 
 
 def _halves(sub, m, swapped):
-    """Half A: the devices reached from the first swapped output's non-_N pin through nets the
-    mirror does not fix.  None when a device would be in both halves or in neither."""
+    """Half A: the devices reached from the first swapped output's non-_N pin through internal
+    nets the mirror does not fix (input pins feed both halves and are not followed).  None
+    when a device would be in both halves."""
     netmap, dmap = m
     by = {d.name: d for d in sub.devices}
-    start = sorted(swapped)[0]
+    start = swapped[0]            # the first output pair's non-_N pin
     half, todo = set(), [start]
     seen_nets = {start}
     while todo:
@@ -223,7 +242,7 @@ def _halves(sub, m, swapped):
                     return None
                 half.add(d.name)
                 for x in (d.d, d.g, d.s):
-                    if netmap[x] != x and x not in seen_nets:
+                    if netmap[x] != x and x not in seen_nets and x not in sub.pins:
                         seen_nets.add(x)
                         todo.append(x)
     # devices not reached (e.g. dummies on fixed nets only): one of each orbit, by name
@@ -232,4 +251,12 @@ def _halves(sub, m, swapped):
             half.add(min(d, dmap[d]))
     if any((d in half) == (dmap[d] in half) for d in by):
         return None
-    return [d.name for d in sub.devices if d.name in half]
+    # a net the mirror moves must stay in one half to be routed as a mirror image: its image
+    # is drawn in the other half, and the two could only meet by crossing the axis
+    routed = True
+    for n, m in netmap.items():
+        if n != m and n not in ("VDD", "VSS"):
+            sides = {by[d].name in half for d in by if n in (by[d].d, by[d].g, by[d].s)}
+            if len(sides) > 1:
+                routed = False
+    return [d.name for d in sub.devices if d.name in half], routed

@@ -183,16 +183,31 @@ def order_columns(cols, axis_nets=(), avoid=()):
     cur = score(o, axis_nets, avoid)[:2]
     for _ in range(SWAP_ROUNDS):
         improved = False
-        for i in range(len(o)):
-            for j in range(i + 1, len(o)):
-                t = list(o)
-                t[i], t[j] = t[j], t[i]
-                s = score(t, axis_nets, avoid)[:2]
-                if s < cur:
-                    o, cur, improved = t, s, True
+        for t in _moves(o):
+            sc = score(t, axis_nets, avoid)[:2]
+            if sc < cur:
+                o, cur, improved = t, sc, True
         if not improved:
             break
     return o, score(o, axis_nets, avoid)[2]
+
+
+def _moves(o):
+    """The neighbours of an order: two columns swapped, a segment reversed (2-opt), a column
+    moved elsewhere.  Yields lists; the caller keeps the first that improves (first-improvement
+    local search, each round polynomial in the number of columns)."""
+    n = len(o)
+    for i in range(n):
+        for j in range(i + 1, n):
+            t = list(o)
+            t[i], t[j] = t[j], t[i]
+            yield t
+            yield o[:i] + o[i:j + 1][::-1] + o[j + 1:]
+    for i in range(n):
+        rest = o[:i] + o[i + 1:]
+        for j in range(n):
+            if j != i:
+                yield rest[:j] + [o[i]] + rest[j:]
 
 
 # ------------------------------------------------------------------ slots

@@ -30,10 +30,11 @@ from .netlist import LayoutError
 from .tech import tech
 
 LAYERS = ("GatPoly", "Metal1", "Metal2")
-ROUNDS = 40             # negotiation rounds (a count)
+ROUNDS = 80             # negotiation rounds (a count)
 COST = {"GatPoly": 4, "Metal1": 1, "Metal2": 3}     # cost per nm of wire, by layer
 VIA_COST = {"cont": 2, "via1": 3}                   # cost of a contact / via, in Metal1 pitches
-PRESENT = (0.5, 1.6)    # PathFinder: first present-congestion factor, growth per round
+PRESENT = ((0.5, 1.6), (0.5, 1.3))   # PathFinder schedules: first present-congestion factor,
+#                                      its growth per round (one per try of the layout)
 HISTORY = 1.0           # history cost added per round of conflict, in Metal1 pitches
 OCCUPIED = 4            # cost of a resource another net holds, in Metal1 pitches
 HASH_PITCHES = 1        # spatial-hash cell: this many of the widest spacing look-around
@@ -130,7 +131,7 @@ class Router:
     """grid: xs, ys (sorted nm), fixed: [(layer, Rect with net)], terms: [Term],
     pins: {net}, bounds: (x0, x1) of the routable area, mirror: None or (axis, netmap)."""
 
-    def __init__(self, xs, ys, fixed, terms, pin_nets, bounds, pin_xs, mirror=None, name=""):
+    def __init__(self, xs, ys, fixed, terms, pin_nets, bounds, pin_xs, mirror=None, name="", schedule=0):
         self.t = tech()
         self.R = Rules()
         self.name = name
@@ -142,6 +143,7 @@ class Router:
         self.bounds = bounds
         self.pin_xs = set(pin_xs)
         self.mirror = mirror
+        self.schedule = PRESENT[schedule]
         self.nl = len(LAYERS)
         self.n_nodes = self.nl * self.nx * self.ny
         self._build()
@@ -374,7 +376,7 @@ class Router:
             self.occ = [defaultdict(int) for _ in self.res]
             self.hist = [0.0] * len(self.res)
         hist = self.hist
-        pres = PRESENT[0]
+        pres, grow = self.schedule
         order = sorted(nets, key=lambda n: (-len(nets[n]), n))
         for rnd in range(ROUNDS):
             for net in order:
@@ -390,7 +392,7 @@ class Router:
                 return {n: [self.res[k] for k in ids] for n, ids in self.use.items()}
             for k in bad:
                 hist[k] += HISTORY
-            pres *= PRESENT[1]
+            pres *= grow
         worst = sorted({n for k in bad for n in self._users(k)})
         raise LayoutError(f"{self.name}: routing does not close after {ROUNDS} rounds; "
                           f"nets still in conflict: {', '.join(worst)}")

@@ -50,3 +50,13 @@ def test_evaluation_branch_at_half_width_fails_lvs(tmp_path):
     gds = to_gds(build(CELL, CASES / "dmg_eval_half.cdl"), tmp_path / "dmg.gds")
     ok, _, log = lvs.run(gds, paths.cdl(CELL), CELL, tmp_path / "lvs")
     assert ok is False, log[-2000:]
+
+
+def test_an_old_run_in_the_folder_does_not_decide(tmp_path, buf):
+    """run_lvs.py reads every log in its run folder: a mismatch left there by an earlier run
+    must not become this run's verdict."""
+    bad = to_gds(damage.inputs_swapped(buf), tmp_path / "dmg.gds")
+    good = to_gds(buf, tmp_path / "good.gds")
+    assert lvs.run(bad, paths.cdl(CELL), CELL, tmp_path / "lvs")[0] is False
+    ok, _, log = lvs.run(good, paths.cdl(CELL), CELL, tmp_path / "lvs")
+    assert ok is True, log[-2000:]

@@ -46,10 +46,25 @@ def test_unmet_suite_cell_is_in_unmet_md(cell):
 
 
 def test_dual_rail_cells_are_drawn_mirrored(suite_report):
-    """Halves found by graph isomorphism (no placement file): the DDPL buffers are mirrored,
-    the static single-rail cells are not."""
+    """Halves found by graph isomorphism (no placement file): the DDPL buffers are routed as
+    mirror images; the XOR, whose input rails feed both halves, and the static single-rail
+    cells are not."""
     for c, r in suite_report["cells"].items():
         assert r["mirrored"] == c.startswith("ddpl_buf"), (c, r["mirrored"])
+
+
+@pytest.mark.parametrize("cell,swapped,routed", [("ddpl_buf_x1", ("Y", "A"), True),
+                                                 ("ddpl_xor2_x1", ("Y", "A"), False),
+                                                 ("ddpl_and2_x1", None, None)])
+def test_mirror_map_by_isomorphism(cell, swapped, routed):
+    """The XOR's halves are the same circuit under Y<->Y_N, A<->A_N (B fixed): placed as mirror
+    images, routed as one piece; the fan-in balanced AND's halves are not isomorphic."""
+    from cellsynth import cdl, netlist
+    m = netlist.mirror(cdl.load(cell))
+    if swapped is None:
+        assert m is None
+    else:
+        assert m.swapped == swapped and m.routed is routed
 
 
 def test_no_placement_file_needed():

@@ -60,6 +60,10 @@ def run(gds, cdl, topcell, run_dir, deep=False, env=None):
     run_dir = Path(run_dir).resolve()
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    # run_lvs.py reports the errors of every log in its run folder: an old run's mismatch
+    # would be read as this one's
+    for old in [*run_dir.glob("*.log"), *run_dir.glob("*.lvsdb"), *run_dir.glob("*_extracted.cir")]:
+        old.unlink()
     t0 = time.time()
     p = subprocess.run(command(gds, cdl, topcell, run_dir, deep), cwd=run_dir,
                        capture_output=True, text=True, env=env)
