@@ -85,11 +85,12 @@ def dantenna(s, x0, y0, w, h, net):
     return cs
 
 
-def mos_rows(pl):
+def mos_rows(pl, cover=1):
     """The placed fingers and diffusions of a Placement (cellsynth.place): Activ under every
     gate and in every diffusion slot (stepped where neighbours differ in width: the wider part
     stops Gat.d before the narrower gate), GatPoly of every finger (end caps Gat.c), the
-    contact columns and their Metal1 straps (endcaps M1.c1).
+    contact columns and their Metal1 straps (endcaps M1.c1); with cover > 1 the contacts take
+    1/cover of the finger (a supply's at its rail, a signal's at the channel).
     Returns (shapes, terminals): terminals are cellsynth.route.Term, one per strap and one
     per gate finger."""
     from .place import DSlot, GSlot, ROWS
@@ -138,6 +139,13 @@ def mos_rows(pl):
             if lo < a + 2 * ce:          # dog-bone: Activ around the contact, Act.c from the gates
                 y0, y1 = pl.active_y(r, a + 2 * ce)
                 s.add("Activ", sd.x - a // 2 - ce, y0, sd.x + a // 2 + ce, y1, net)
+            if cover > 1:                # part of the height only, leaving Metal1 tracks over the row:
+                h = max(a + 2 * ce, t.snap_up((y1 - y0) // cover))   # a supply's at its rail,
+                toward_rail = net in ("VDD", "VSS")                   # a signal's at the channel
+                if (r == "n") == toward_rail:
+                    y1 = y0 + h
+                else:
+                    y0 = y1 - h
             cs = contact_column(s, sd.x, y0 + ce, y1 - ce, net)
             m = s.add("Metal1", sd.x - a // 2, cs[0].y0 - t("M1.c1"), sd.x + a // 2, cs[-1].y1 + t("M1.c1"), net)
             terms.append(Term(net, "Metal1", m, f"diffusion {net}"))

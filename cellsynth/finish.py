@@ -60,7 +60,7 @@ def _region(rects):
 
 def min_areas(s, name, axis=None, netmap=None):
     """Grow every Metal1 / Metal2 / GatPoly piece below its minimum area (M1.d, Mn.d, Gat.e)
-    where the rules allow; stop naming the net where they do not.  In a mirrored cell half A
+    where the rules allow (where they do not, the own check reports it).  In a mirrored cell half A
     grows and its image follows; a piece on the axis grows along y only."""
     import klayout.db as db
     t = tech()
@@ -86,8 +86,7 @@ def min_areas(s, name, axis=None, netmap=None):
                 grown = grow(mine, need, layer, net, rects, space, only_y=on_axis,
                               limit=axis if axis is not None and not on_axis else None)
                 if grown is None:
-                    raise LayoutError(f"{name}: {layer} of net {net} at ({b.left / 1000}, {b.bottom / 1000}) "
-                                      f"is below {rule} and cannot grow")
+                    continue       # the own check finds it, and the repair rounds move the route
                 s.rects.append(grown)
                 rects.append(grown)
                 if axis is not None and not on_axis:

@@ -24,6 +24,7 @@ from .tech import tech
 EPOCH = datetime.datetime.fromtimestamp(0, datetime.timezone.utc)   # fixed GDS timestamp
 SUPPLIES = ("VDD", "VSS")
 CHANNEL_STEPS = 4       # channel heights tried, a Metal1 pitch apart (a count)
+COVERS = (1, 2)         # diffusion contacts over the whole finger, or over 1/2 of it
 LATTICE_SHIFTS = (0, 4)
 REPAIRS = 6             # repair rounds after the own check (a count)
 REPAIR_COST = 8         # what a resource at a fault costs more, in Metal1 pitches
@@ -51,13 +52,14 @@ class Cell:
 def tries():
     """The layouts tried, in order, until one closes and passes the own check (a count): the
     channel between the rows grows by a Metal1 pitch at a time (narrower fingers, more of
-    them); for each height the routing lattice at two offsets, each with the router's
-    negotiation schedules (cellsynth.route.PRESENT)."""
+    them); for each height the diffusion contacts over the whole finger, then over a part of it
+    (Metal1 tracks free over the rows); the routing lattice at two offsets, each with the
+    router's negotiation schedules (cellsynth.route.PRESENT)."""
     from .route import PRESENT
     t = tech()
     p = t("M1.a") + t("M1.b")
-    return [(k * p, p // d if d else 0, sch) for k in range(CHANNEL_STEPS) for d in LATTICE_SHIFTS
-            for sch in range(len(PRESENT))]
+    return [(k * p, p // d if d else 0, sch, cover) for k in range(CHANNEL_STEPS) for cover in COVERS
+            for d in LATTICE_SHIFTS for sch in range(len(PRESENT))]
 
 
 def build(cell, cdl_path=None):
@@ -65,9 +67,9 @@ def build(cell, cdl_path=None):
     netlist.check_devices(sub)
     found = netlist.mirror(sub)
     errors = []
-    for k, (extra, off, sch) in enumerate(tries()):
+    for k, (extra, off, sch, cover) in enumerate(tries()):
         try:
-            c = _build(sub, found, extra, off, sch)
+            c = _build(sub, found, extra, off, sch, cover)
             c.tries = k + 1
             return c
         except LayoutError as e:
@@ -76,7 +78,7 @@ def build(cell, cdl_path=None):
                       + "\n  ".join(errors))
 
 
-def _build(sub, found, extra, off=0, sch=0):
+def _build(sub, found, extra, off=0, sch=0, cover=1):
     """One try.  found: the mirror map (netlist.Mirror) or None; a map whose halves cannot be
     routed as images still places them as images."""
     t = tech()
@@ -92,7 +94,7 @@ def _build(sub, found, extra, off=0, sch=0):
     else:
         pl = place(fs, bands, reach=reach)
     W, H = pl.width, t.r("height")
-    s, terms = devices.mos_rows(pl)
+    s, terms = devices.mos_rows(pl, cover)
     # rails and ties (row conventions)
     rail = t.r("rail", "width") // 2
     rails = [s.add("Metal1", 0, -rail, W, rail, "VSS"), s.add("Metal1", 0, H - rail, W, H + rail, "VDD")]

@@ -33,8 +33,9 @@ LAYERS = ("GatPoly", "Metal1", "Metal2")
 ROUNDS = 80             # negotiation rounds (a count)
 COST = {"GatPoly": 4, "Metal1": 1, "Metal2": 3}     # cost per nm of wire, by layer
 VIA_COST = {"cont": 2, "via1": 3}                   # cost of a contact / via, in Metal1 pitches
-PRESENT = ((0.5, 1.6), (0.5, 1.3))   # PathFinder schedules: first present-congestion factor,
-#                                      its growth per round (one per try of the layout)
+PRESENT = ((0.5, 1.6, False), (0.5, 1.3, False), (0.5, 1.3, True))
+#   PathFinder schedules (one per try of the layout): first present-congestion factor, its
+#   growth per round, and whether a round routes again only the nets in conflict
 HISTORY = 1.0           # history cost added per round of conflict, in Metal1 pitches
 OCCUPIED = 4            # cost of a resource another net holds, in Metal1 pitches
 HASH_PITCHES = 1        # spatial-hash cell: this many of the widest spacing look-around
@@ -376,10 +377,11 @@ class Router:
             self.occ = [defaultdict(int) for _ in self.res]
             self.hist = [0.0] * len(self.res)
         hist = self.hist
-        pres, grow = self.schedule
+        pres, grow, incremental = self.schedule
         order = sorted(nets, key=lambda n: (-len(nets[n]), n))
+        todo = order
         for rnd in range(ROUNDS):
-            for net in order:
+            for net in todo:
                 self._ripup(net)
                 path = self._route_net(net, nets[net], pres)
                 if path is None:
@@ -393,6 +395,11 @@ class Router:
             for k in bad:
                 hist[k] += HISTORY
             pres *= grow
+            # the next round routes again only the nets in conflict (and their images' owners)
+            busy = {n for k in bad for n in self._users(k)}
+            if self.mirror is not None:
+                busy |= {self.mirror[1].get(n, n) for n in busy}
+            todo = [n for n in order if n in busy] if incremental else order
         worst = sorted({n for k in bad for n in self._users(k)})
         raise LayoutError(f"{self.name}: routing does not close after {ROUNDS} rounds; "
                           f"nets still in conflict: {', '.join(worst)}")
@@ -489,33 +496,14 @@ class Router:
         while todo:
             targets = set().union(*(g for g, _ in todo))
             tb = self._bbox(targets)
-            dist = {}
-            prev = {}
-            h = []
             forbid = set()
             for k in used:
                 forbid |= self.conflicts(k)[1]
-            for n in tree:
-                dist[n] = 0
-                heapq.heappush(h, (self._h(n, tb), 0, n))
-            hit = None
-            while h:
-                f, d, n = heapq.heappop(h)
-                if d > dist.get(n, math.inf):
-                    continue
-                if n in targets:
-                    hit = n
-                    break
-                for m, rs in self.adj.get(n, ()):
-                    if rs.id in forbid or not self._legal(rs, net):
-                        continue
-                    occ = sum(1 for o, v in self.occ[rs.id].items() if v > 0 and o != net)
-                    c = rs.base + self.hist[rs.id] * unit + pres * occ * OCCUPIED * unit
-                    nd = d + c
-                    if nd < dist.get(m, math.inf):
-                        dist[m] = nd
-                        prev[m] = (n, rs.id)
-                        heapq.heappush(h, (nd + self._h(m, tb), nd, m))
+            hit, prev = self._search(net, tree, targets, tb, forbid, pres, unit)
+            if hit is None and forbid:
+                # boxed in by its own earlier connections: search again without that rule
+                # (the finishing and the own check judge the result)
+                hit, prev = self._search(net, tree, targets, tb, set(), pres, unit)
             if hit is None:
                 return None
             n = hit
@@ -531,6 +519,30 @@ class Router:
                     tree |= g
             todo = [(g, v) for g, v in todo if not (g & tree)]
         return used
+
+    def _search(self, net, tree, targets, tb, forbid, pres, unit):
+        """A* from the tree to the nearest target node; (hit node or None, predecessors)."""
+        dist, prev, h = {}, {}, []
+        for n in tree:
+            dist[n] = 0
+            heapq.heappush(h, (self._h(n, tb), 0, n))
+        while h:
+            f, d, n = heapq.heappop(h)
+            if d > dist.get(n, math.inf):
+                continue
+            if n in targets:
+                return n, prev
+            for m, rs in self.adj.get(n, ()):
+                if rs.id in forbid or not self._legal(rs, net):
+                    continue
+                occ = sum(1 for o, v in self.occ[rs.id].items() if v > 0 and o != net)
+                c = rs.base + self.hist[rs.id] * unit + pres * occ * OCCUPIED * unit
+                nd = d + c
+                if nd < dist.get(m, math.inf):
+                    dist[m] = nd
+                    prev[m] = (n, rs.id)
+                    heapq.heappush(h, (nd + self._h(m, tb), nd, m))
+        return None, prev
 
     def _bbox(self, nodes):
         xs, ys = [], []
