@@ -411,8 +411,8 @@ class Router:
         for ids in self.use.values():
             for k in ids:
                 for _, r in self.res[k].rects:
-                    if any(r.x0 - pad <= b[2] and b[0] <= r.x1 + pad and r.y0 - pad <= b[3] and b[1] <= r.y1 + pad
-                           for b in boxes):
+                    if any(r.x0 - pad <= bx1 and bx0 <= r.x1 + pad and r.y0 - pad <= by1 and by0 <= r.y1 + pad
+                           for bx0, by0, bx1, by1 in boxes):
                         out.add(k)
                         break
         return out
