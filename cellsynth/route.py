@@ -30,10 +30,10 @@ from .netlist import LayoutError
 from .tech import tech
 
 LAYERS = ("GatPoly", "Metal1", "Metal2")
-ROUNDS = 80             # negotiation rounds (a count)
+ROUNDS = 120            # negotiation rounds (a count)
 COST = {"GatPoly": 4, "Metal1": 1, "Metal2": 3}     # cost per nm of wire, by layer
 VIA_COST = {"cont": 2, "via1": 3}                   # cost of a contact / via, in Metal1 pitches
-PRESENT = ((0.5, 1.6, False), (0.5, 1.3, False), (0.5, 1.3, True))
+PRESENT = ((0.5, 1.6, False), (0.5, 1.3, False), (0.5, 1.15, False), (0.5, 1.3, True))
 #   PathFinder schedules (one per try of the layout): first present-congestion factor, its
 #   growth per round, and whether a round routes again only the nets in conflict
 HISTORY = 1.0           # history cost added per round of conflict, in Metal1 pitches

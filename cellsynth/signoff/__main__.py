@@ -91,27 +91,36 @@ def suite_cells():
     return signed, dict(data.get("unmet") or {})
 
 
+def _suite_layout(c, cdl, out):
+    """One suite cell laid out (in a worker process): its GDS and its figures."""
+    from ..layout import own_check
+    t1 = time.time()
+    cell = build(c, cdl)
+    to_gds(cell, out / f"{c}.gds")
+    return {"cdl": str(cdl.relative_to(ROOT)),
+            "transistors": sum(d.m for d in cell.subckt.devices), "width_um": cell.width / 1000,
+            "area_um2": round(cell.width * cell.height / 1e6, 3),
+            "mirrored": bool(cell.netmap), "tries": cell.tries,
+            "metal2": any(r.layer == "Metal2" for r in cell.shapes.rects),
+            "gen_seconds": round(time.time() - t1, 2), "own_check": own_check(cell)}
+
+
 def suite(jobs=4):
     """Every signed suite cell: layout (time, width, tries, Metal2 or not), own check, kit DRC,
-    kit LVS against its CDL."""
-    from ..layout import own_check
+    kit LVS against its CDL.  Layouts in worker processes, sign-off runs in threads."""
+    from concurrent.futures import ProcessPoolExecutor
     t0 = time.time()
     signed, unmet = suite_cells()
     rep = {"cells": {}, "unmet": unmet}
     out = BUILD / "gds" / "suite"
+    out.mkdir(parents=True, exist_ok=True)
+    with ProcessPoolExecutor(jobs) as px:
+        lay = {c: px.submit(_suite_layout, c, cdl, out) for c, cdl in signed.items()}
+        rep["cells"] = {c: f.result() for c, f in lay.items()}
     with ThreadPoolExecutor(jobs) as ex:
         fut = {}
         for c, cdl in signed.items():
-            t1 = time.time()
-            cell = build(c, cdl)
-            gds = to_gds(cell, out / f"{c}.gds")
-            n = sum(1 for d in cell.subckt.devices for _ in range(d.m))
-            rep["cells"][c] = {"cdl": str(cdl.relative_to(ROOT)),
-                               "transistors": n, "width_um": cell.width / 1000,
-                               "area_um2": round(cell.width * cell.height / 1e6, 3),
-                               "mirrored": bool(cell.netmap), "tries": cell.tries,
-                               "metal2": any(r.layer == "Metal2" for r in cell.shapes.rects),
-                               "gen_seconds": round(time.time() - t1, 2), "own_check": own_check(cell)}
+            gds = out / f"{c}.gds"
             fut[(c, "drc")] = ex.submit(drc.run, gds, c, paths.run_dir("suite_drc", c))
             fut[(c, "lvs")] = ex.submit(lvs.run, gds, cdl, c, paths.run_dir("suite_lvs", c))
         for c in signed:
