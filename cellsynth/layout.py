@@ -67,9 +67,10 @@ def build(cell, cdl_path=None):
     netlist.check_devices(sub)
     found = netlist.mirror(sub)
     errors = []
+    cache = {}
     for k, (extra, off, sch, cover) in enumerate(tries()):
         try:
-            c = _build(sub, found, extra, off, sch, cover)
+            c = _build(sub, found, extra, off, sch, cover, cache)
             c.tries = k + 1
             return c
         except LayoutError as e:
@@ -78,32 +79,22 @@ def build(cell, cdl_path=None):
                       + "\n  ".join(errors))
 
 
-def _build(sub, found, extra, off=0, sch=0, cover=1):
+def _build(sub, found, extra, off=0, sch=0, cover=1, cache=None):
     """One try.  found: the mirror map (netlist.Mirror) or None; a map whose halves cannot be
-    routed as images still places them as images."""
+    routed as images still places them as images.  cache: the placements and routing grids of
+    earlier tries (a try that differs only in the negotiation schedule reuses them)."""
     t = tech()
+    cache = {} if cache is None else cache
     sig = found if found is not None and found.routed else None
-    bands = row_bands(extra)
-    wmax = {r: bands[r][1] for r in bands}
-    fs = netlist.fingers(sub, wmax)
-    gate_nets = {f.g for f in fs}
-    reach = set(sub.pins) | gate_nets
-    if found is not None:
-        half = set(found.half)
-        pl = place([f for f in fs if f.dev.name in half], bands, sigma=found, reach=reach, pins=set(sub.pins))
-    else:
-        pl = place(fs, bands, reach=reach)
+    if ("place", extra) not in cache:
+        cache[("place", extra)] = _place(sub, found, extra)
+    pl = cache[("place", extra)]
+    key = ("grid", extra, off, cover)
+    if key not in cache:
+        cache[key] = _devices_and_router(sub, sig, pl, off, cover)
+    s, rails, rt, nets = cache[key]
+    rt.reset(sch)
     W, H = pl.width, t.r("height")
-    s, terms = devices.mos_rows(pl, cover)
-    # rails and ties (row conventions)
-    rail = t.r("rail", "width") // 2
-    rails = [s.add("Metal1", 0, -rail, W, rail, "VSS"), s.add("Metal1", 0, H - rail, W, H + rail, "VDD")]
-    terms += [Term(r.net, "Metal1", r, "rail") for r in rails]
-    devices.tie_strip(s, "p", 0, W, "VSS")
-    devices.tie_strip(s, "n", 0, W, "VDD")
-    fixed = [(r.layer, r) for r in s.rects if r.layer in ("Activ", "GatPoly", "Cont", "Metal1")]
-    rt, nets = _router(sub, sig, pl, terms, fixed, W, H, off, sch)
-    netmap = sig.net if sig else None
     for k in range(REPAIRS + 1):
         used = rt.route(nets)
         c = _assemble(sub, sig, pl, s, rails, used, rt, W, H)
@@ -118,6 +109,33 @@ def _build(sub, found, extra, off=0, sch=0, cover=1):
         rt.penalise(bad, REPAIR_COST * (t("M1.a") + t("M1.b")))
     raise LayoutError(f"{sub.name}: own check after {k + 1} repair round(s): "
                       + ", ".join(f"{r} {n}" for r, n in sorted(v.items())))
+
+
+def _place(sub, found, extra):
+    bands = row_bands(extra)
+    wmax = {r: bands[r][1] for r in bands}
+    fs = netlist.fingers(sub, wmax)
+    reach = set(sub.pins) | {f.g for f in fs}
+    if found is not None:
+        half = set(found.half)
+        return place([f for f in fs if f.dev.name in half], bands, sigma=found, reach=reach, pins=set(sub.pins))
+    return place(fs, bands, reach=reach)
+
+
+def _devices_and_router(sub, sig, pl, off, cover):
+    """The device shapes, rails and ties of a placement, and the router on its grid."""
+    t = tech()
+    W, H = pl.width, t.r("height")
+    s, terms = devices.mos_rows(pl, cover)
+    # rails and ties (row conventions)
+    rail = t.r("rail", "width") // 2
+    rails = [s.add("Metal1", 0, -rail, W, rail, "VSS"), s.add("Metal1", 0, H - rail, W, H + rail, "VDD")]
+    terms += [Term(r.net, "Metal1", r, "rail") for r in rails]
+    devices.tie_strip(s, "p", 0, W, "VSS")
+    devices.tie_strip(s, "n", 0, W, "VDD")
+    fixed = [(r.layer, r) for r in s.rects if r.layer in ("Activ", "GatPoly", "Cont", "Metal1")]
+    rt, nets = _router(sub, sig, pl, terms, fixed, W, H, off)
+    return s, rails, rt, nets
 
 
 def _assemble(sub, sig, pl, base, rails, used, rt, W, H):
@@ -175,7 +193,7 @@ def _grid(pl, W, H, fixed_terms, off=0):
     return xs, sorted(ys), pin_xs
 
 
-def _router(sub, sig, pl, terms, fixed, W, H, off=0, sch=0):
+def _router(sub, sig, pl, terms, fixed, W, H, off=0):
     """The router on the cell's grid and each net's terminals (node sets)."""
     t = tech()
     xs, ys, pin_xs = _grid(pl, W, H, terms, off)
@@ -183,7 +201,7 @@ def _router(sub, sig, pl, terms, fixed, W, H, off=0, sch=0):
     bounds = ({k: t.snap_up(v // 2) for k, v in ml.items()}, {k: W - t.snap_up(v // 2) for k, v in ml.items()})
     mirror = (pl.axis, sig.net) if sig is not None else None
     rt = Router(xs, ys, fixed, terms, [p for p in sub.pins if p not in SUPPLIES], bounds, pin_xs,
-                mirror, sub.name, sch)
+                mirror, sub.name)
     nets = {}
     axis_i = xs.index(pl.axis) if sig is not None else None
     for term in terms:

@@ -367,6 +367,13 @@ class Router:
         return out
 
     # ---------------------------------------------------------------- routing
+    def reset(self, schedule=0):
+        """Forget every route, history and penalty; take a negotiation schedule."""
+        self.schedule = PRESENT[schedule]
+        for a in ("use", "occ", "hist"):
+            if hasattr(self, a):
+                delattr(self, a)
+
     def route(self, nets):
         """nets: {net: [(node set, virtual)]}: each set a terminal, all to be joined; a
         terminal's nodes are connected among themselves unless it is virtual (the choice of a

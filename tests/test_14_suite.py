@@ -33,6 +33,24 @@ def test_suite_cell_lvs_match(suite_report, cell):
     assert suite_report["cells"][cell]["lvs"]["match"] is True
 
 
+@pytest.mark.parametrize("cell", sorted(SIGNED))
+def test_suite_cell_pins_take_a_via_on_a_track(suite_report, cell):
+    assert suite_report["cells"][cell]["pins_off_grid"] == []
+
+
+def test_pin_check_finds_a_pin_off_the_tracks(buf):
+    """Negative control of the pin check: a pin shape moved half a track off the grid."""
+    import copy
+    from cellsynth.signoff.__main__ import pins_off_grid
+    from cellsynth.tech import tech
+    c = copy.deepcopy(buf)
+    assert pins_off_grid(c) == []
+    for r in c.shapes.pins["A"]:
+        r.x0 += tech().r("pins", "x_grid") // 2
+        r.x1 += tech().r("pins", "x_grid") // 2
+    assert pins_off_grid(c) == ["A"]
+
+
 def test_every_cdl_is_in_the_suite():
     """Nothing is left out silently: each CDL of cells/ and tests/cases/gen/ is signed or unmet."""
     cdls = {p.stem for p in (ROOT / "cells").glob("*.cdl")} | {p.stem for p in (CASES / "gen").glob("*.cdl")}

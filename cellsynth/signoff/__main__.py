@@ -102,7 +102,25 @@ def _suite_layout(c, cdl, out):
             "area_um2": round(cell.width * cell.height / 1e6, 3),
             "mirrored": bool(cell.netmap), "tries": cell.tries,
             "metal2": any(r.layer == "Metal2" for r in cell.shapes.rects),
-            "gen_seconds": round(time.time() - t1, 2), "own_check": own_check(cell)}
+            "gen_seconds": round(time.time() - t1, 2), "own_check": own_check(cell),
+            "pins_off_grid": pins_off_grid(cell)}
+
+
+def pins_off_grid(cell):
+    """Signal pins with no shape holding a Via1 (with its Metal1 endcaps) centred on a Metal1
+    x-track (x = k * pins.x_grid, the ORFS Metal2 tracks): the block router's access."""
+    from ..tech import tech
+    t = tech()
+    g = t.r("pins", "x_grid")
+    hw = t("V1.a") // 2 + t("V1.c1")
+    out = []
+    for net, rs in sorted(cell.shapes.pins.items()):
+        if net in ("VDD", "VSS"):
+            continue
+        if not any(r.h >= 2 * hw and any(r.x0 <= k * g - hw and k * g + hw <= r.x1 for k in range(1, cell.width // g))
+                   for r in rs):
+            out.append(net)
+    return out
 
 
 def suite(jobs=4):
@@ -150,6 +168,8 @@ def suite_faults(rep):
         f += _kit_faults(c, r)
         if r["own_check"]:
             f.append(f"{c}: own check {r['own_check']}")
+        if r["pins_off_grid"]:
+            f.append(f"{c}: pins without a Via1 on a track: {r['pins_off_grid']}")
     return f
 
 

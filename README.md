@@ -44,7 +44,7 @@ reports in `reports/`.
 | place | `cellsynth/place.py` | columns (P over N, same gate first), order and orientations computed (breaks, then wire length), slots and x from the rules; half A and its mirror image |
 | route | `cellsynth/route.py` | negotiated-congestion maze router (PathFinder) on GatPoly/Metal1/Metal2, every resource checked against the rules; mirrored cells route half A and its image |
 | finish | `cellsynth/finish.py` | same-net gaps filled, minimum areas grown, pin pieces |
-| layout | `cellsynth/layout.py` | the pipeline, tries by count, rails, ties, wells, implants, own check, GDS (gdstk, fixed timestamp) |
+| layout | `cellsynth/layout.py` | the pipeline: tries by count (channel height, contact coverage, lattice offset, negotiation schedule), repair rounds after the own check, rails, ties, wells, implants, GDS (gdstk, fixed timestamp) |
 | sign-off | `cellsynth/signoff/` | kit DRC and LVS, abutment array, row conventions, XOR vs kit, LEF vs GDS, own geometric check (`geomcheck.py`), the engine suite (`make suite`, `cells/suite.yaml`) |
 | symmetry | `cellsynth/symmetry.py` | Magic extraction of dual-rail cells: pair capacitances and cross-half couplings |
 | benchmark | `bench/engine/` | `make bench-engine`: generation time and memory against transistor count, area beside the kit |
@@ -55,6 +55,20 @@ reports in `reports/`.
 | independent bench | `bench/indep/` | its own decks and parser: shares no code with `cellsynth/char` |
 | routed block | `cellsynth/block.py`, `blocks/` | Yosys + OpenROAD (ORFS), kit DRC/LVS, OpenSTA |
 | power balance | `cellsynth/balance/` | E, NED, NSD, CV(t); numpy recomputation from raw traces |
+
+### The synthesis engine
+
+`python3 -m cellsynth.layout --cdl FILE CELL` lays out any subckt of sg13_lv_nmos /
+sg13_lv_pmos M lines (`cells/suite.yaml` lists the suite that CI signs off with the kit's DRC
+and LVS; `build/reports/suite.md` has its table).  Each try places the fingers, routes, closes
+same-net gaps, grows minimum areas and runs the own geometric check; a fault makes the
+resources at it dearer and every net is routed again (repair rounds, by count); a try that
+does not close gives way to the next (a taller channel, contacts over part of the fingers, a
+shifted lattice, another negotiation schedule).  A dual-rail cell whose halves are the same
+circuit under the pin swap is placed as mirror images, and routed as mirror images where
+no moved net touches both halves (the DDPL buffers; the XOR's input rails feed both halves,
+so it is placed mirrored and routed as one piece).  Metal2 is used inside a cell where the
+router needs it, always under OBS in the LEF.
 
 Tests are numbered from primitives up (`tests/test_00_devices.py` … `test_14_suite.py`);
 test inputs written here are in `tests/cases/`, broken layouts are made by `tests/damage.py`.
