@@ -39,10 +39,11 @@ import gdstk  # noqa: E402  (the engine needs it too: run with the project's ven
 import synth  # noqa: E402  (bench/engine)
 
 from cellsynth import BUILD, cdl  # noqa: E402
+from cellsynth.tech import tech  # noqa: E402
 
 SYNTH_N = (8, 16, 32, 64)
-ROW_H = 3.78                     # um, sg13g2 row height (cellsynth/tech/sg13g2_row.yaml)
-BOUNDARY = (189, 4)              # prBoundary.boundary
+ROW_H = tech().row["height"]                           # um, from cellsynth/tech/sg13g2_row.yaml
+BOUNDARY = tech().layer(tech().row["boundary_layer"])  # prBoundary.boundary
 KIT = {                          # our cell (a leading gen_ dropped) -> the kit's counterpart
     "nand3": "sg13g2_nand3_1",
     "nor3": "sg13g2_nor3_1",
@@ -50,8 +51,8 @@ KIT = {                          # our cell (a leading gen_ dropped) -> the kit'
     "mux2": "sg13g2_mux2_1",
     "ddpl_buf_x2": "sg13g2_buf_2",
     "ddpl_buf_x1": "sg13g2_buf_1",
-    "ddpl_and2": "sg13g2_and2_1",
-    "ddpl_xor2": "sg13g2_xor2_1",
+    "ddpl_and2_x1": "sg13g2_and2_1",
+    "ddpl_xor2_x1": "sg13g2_xor2_1",
 }
 COLUMNS = ("cell", "transistors", "width um", "area um2", "area/T", "kit cell", "kit area/T",
            "time s", "peak MiB", "result")
