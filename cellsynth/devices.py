@@ -85,6 +85,35 @@ def dantenna(s, x0, y0, w, h, net):
     return cs
 
 
+def axis_shields(s, axis, net):
+    """GatPoly lines of a data-independent net on the mirror axis of a dual-rail cell,
+    wherever the axis is free of Activ and GatPoly (the placer leaves the axis a break wide
+    enough for one): they stand between the two halves' gates and polys on the plane where
+    those would face each other (the halves' dynamic nodes couple there, see
+    cellsynth.symmetry).  Each keeps Gat.d from every Activ and Gat.b from every GatPoly
+    already drawn; the router joins it to its net.  Returns [(net, Rect)]; a free stretch
+    too short for a contact pad gets none."""
+    t = tech()
+    half = t("Gat.a") // 2
+    x0, x1 = axis - half, axis + half
+    keep = {"Activ": t("Gat.d"), "GatPoly": t("Gat.b")}
+    blocked = sorted((r.y0 - keep[r.layer], r.y1 + keep[r.layer]) for r in s.rects
+                     if r.layer in keep and r.x1 > x0 - keep[r.layer] and r.x0 < x1 + keep[r.layer])
+    free, y = [], 0
+    for b0, b1 in blocked:
+        if b0 > y:
+            free.append((y, b0))
+        y = max(y, b1)
+    free.append((y, t.r("height")))
+    pad = t("Cnt.a") + 2 * t("Cnt.d")
+    out = []
+    for lo, hi in free:
+        lo, hi = t.snap_up(lo), t.snap_down(hi)
+        if hi - lo >= pad:
+            out.append((net, s.add("GatPoly", x0, lo, x1, hi, net)))
+    return out
+
+
 def mos_rows(pl, cover=1):
     """The placed fingers and diffusions of a Placement (cellsynth.place): Activ under every
     gate and in every diffusion slot (stepped where neighbours differ in width: the wider part

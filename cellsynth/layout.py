@@ -23,12 +23,16 @@ from .tech import tech
 
 EPOCH = datetime.datetime.fromtimestamp(0, datetime.timezone.utc)   # fixed GDS timestamp
 SUPPLIES = ("VDD", "VSS")
+SHIELD_NETS = ("CK", "VSS")   # the net of the poly shield on a mirrored cell's axis: the first
+                              # the cell has (a DDPL cell's clock is the same in both halves every
+                              # cycle, and crosses the axis anyway; devices.axis_shields)
 CHANNEL_STEPS = 4       # channel heights tried, a Metal1 pitch apart (a count)
 COVERS = (1, 2)         # diffusion contacts over the whole finger, or over 1/2 of it
-LATTICE_SHIFTS = (0, 4)
+LATTICE_SHIFTS = (0, 4)  # routing lattice offsets tried: none, a quarter of the Metal1 pitch
+OBJECTIVES = ("width", "density")   # placement objectives tried (cellsynth.place.key)
 REPAIRS = 6             # repair rounds after the own check (a count)
 REPAIR_COST = 8         # what a resource at a fault costs more, in Metal1 pitches
-REPAIR_REACH = 1        # resources within this many M1.b of a fault are made dearer  # routing lattice offsets tried: none, a quarter of the Metal1 pitch
+REPAIR_REACH = 1        # resources within this many M1.b of a fault are made dearer
 
 
 @dataclass
@@ -52,14 +56,16 @@ class Cell:
 def tries():
     """The layouts tried, in order, until one closes and passes the own check (a count): the
     channel between the rows grows by a Metal1 pitch at a time (narrower fingers, more of
-    them); for each height the diffusion contacts over the whole finger, then over a part of it
-    (Metal1 tracks free over the rows); the routing lattice at two offsets, each with the
-    router's negotiation schedules (cellsynth.route.PRESENT)."""
+    them); for each height the placement that is narrowest, then the one with the fewest nets
+    over any point (tried only where it differs); the diffusion contacts over the whole
+    finger, then over a part of it (Metal1 tracks free over the rows); the routing lattice at
+    two offsets, each with the router's negotiation schedules (cellsynth.route.PRESENT).
+    Each try: (channel extra, lattice offset, schedule, contact cover, objective)."""
     from .route import PRESENT
     t = tech()
     p = t("M1.a") + t("M1.b")
-    return [(k * p, p // d if d else 0, sch, cover) for k in range(CHANNEL_STEPS) for cover in COVERS
-            for d in LATTICE_SHIFTS for sch in range(len(PRESENT))]
+    return [(k * p, p // d if d else 0, sch, cover, obj) for k in range(CHANNEL_STEPS) for obj in OBJECTIVES
+            for cover in COVERS for d in LATTICE_SHIFTS for sch in range(len(PRESENT))]
 
 
 def build(cell, cdl_path=None):
@@ -68,9 +74,11 @@ def build(cell, cdl_path=None):
     found = netlist.mirror(sub)
     errors = []
     cache = {}
-    for k, (extra, off, sch, cover) in enumerate(tries()):
+    for k, (extra, off, sch, cover, obj) in enumerate(tries()):
+        if obj != OBJECTIVES[0] and _same_placement(sub, found, extra, obj, cache):
+            continue
         try:
-            c = _build(sub, found, extra, off, sch, cover, cache)
+            c = _build(sub, found, extra, off, sch, cover, cache, obj)
             c.tries = k + 1
             return c
         except LayoutError as e:
@@ -79,17 +87,29 @@ def build(cell, cdl_path=None):
                       + "\n  ".join(errors))
 
 
-def _build(sub, found, extra, off=0, sch=0, cover=1, cache=None):
+def _same_placement(sub, found, extra, obj, cache):
+    """True where the placement of an objective is the first objective's (its tries would
+    repeat the first's)."""
+    a = _placement(sub, found, extra, OBJECTIVES[0], cache)
+    b = _placement(sub, found, extra, obj, cache)
+    return a.width == b.width and [repr(s) for s in a.slots] == [repr(s) for s in b.slots]
+
+
+def _placement(sub, found, extra, obj, cache):
+    if ("place", extra, obj) not in cache:
+        cache[("place", extra, obj)] = _place(sub, found, extra, obj)
+    return cache[("place", extra, obj)]
+
+
+def _build(sub, found, extra, off=0, sch=0, cover=1, cache=None, obj=OBJECTIVES[0]):
     """One try.  found: the mirror map (netlist.Mirror) or None; a map whose halves cannot be
     routed as images still places them as images.  cache: the placements and routing grids of
     earlier tries (a try that differs only in the negotiation schedule reuses them)."""
     t = tech()
     cache = {} if cache is None else cache
     sig = found if found is not None and found.routed else None
-    if ("place", extra) not in cache:
-        cache[("place", extra)] = _place(sub, found, extra)
-    pl = cache[("place", extra)]
-    key = ("grid", extra, off, cover)
+    pl = _placement(sub, found, extra, obj, cache)
+    key = ("grid", extra, obj, off, cover)
     if key not in cache:
         cache[key] = _devices_and_router(sub, sig, pl, off, cover)
     s, rails, rt, nets = cache[key]
@@ -111,15 +131,16 @@ def _build(sub, found, extra, off=0, sch=0, cover=1, cache=None):
                       + ", ".join(f"{r} {n}" for r, n in sorted(v.items())))
 
 
-def _place(sub, found, extra):
+def _place(sub, found, extra, obj=OBJECTIVES[0]):
     bands = row_bands(extra)
     wmax = {r: bands[r][1] for r in bands}
     fs = netlist.fingers(sub, wmax)
     reach = set(sub.pins) | {f.g for f in fs}
     if found is not None:
         half = set(found.half)
-        return place([f for f in fs if f.dev.name in half], bands, sigma=found, reach=reach, pins=set(sub.pins))
-    return place(fs, bands, reach=reach)
+        return place([f for f in fs if f.dev.name in half], bands, sigma=found, reach=reach, pins=set(sub.pins),
+                     objective=obj)
+    return place(fs, bands, reach=reach, objective=obj)
 
 
 def _devices_and_router(sub, sig, pl, off, cover):
@@ -133,6 +154,10 @@ def _devices_and_router(sub, sig, pl, off, cover):
     terms += [Term(r.net, "Metal1", r, "rail") for r in rails]
     devices.tie_strip(s, "p", 0, W, "VSS")
     devices.tie_strip(s, "n", 0, W, "VDD")
+    if sig is not None:             # halves routed as mirror images: a shield on the axis
+        net = next(n for n in SHIELD_NETS if n in sub.pins)
+        for net, sh in devices.axis_shields(s, pl.axis, net):
+            terms.append(Term(net, "GatPoly", sh, "axis shield"))
     fixed = [(r.layer, r) for r in s.rects if r.layer in ("Activ", "GatPoly", "Cont", "Metal1")]
     rt, nets = _router(sub, sig, pl, terms, fixed, W, H, off)
     return s, rails, rt, nets

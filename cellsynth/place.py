@@ -7,14 +7,16 @@ orientation computed, diffusion shared along the rows wherever neighbours allow.
   2. Order: every order of the columns is scored by the diffusion breaks it needs (a dynamic
      programme over the fingers' orientations, both rows at once), then by wire length
      (span of each net in columns; nets that cross a mirror axis count their distance to it).
-     Exhaustive up to EXACT_MAX columns; beyond, greedy insertion and pairwise swaps, both
-     limited by a count.  Ties are broken by the names: the same CDL gives the same order.
+     Exhaustive up to EXACT_MAX columns; beyond, two starts (greedy insertion, the spectral
+     order of the net graph), each improved by local search limited by a count.  Ties are
+     broken by the names: the same CDL gives the same order.
   3. Slots: diffusion (D) and gate (G) slots left to right; a break is two D slots; each D
      slot's contact decided (a net that reaches anything else gets contacts, a stack's inner
      node none); x positions from the rules (Cnt.f, Cnt.c, Act.b, Gat.b, Act.c, Gat.d).
 All distances come from the rule table."""
 from collections import defaultdict
 from dataclasses import dataclass, field
+import random
 from itertools import permutations
 
 from .netlist import LayoutError
@@ -22,7 +24,9 @@ from .tech import tech
 
 ROWS = ("p", "n")
 EXACT_MAX = 7              # columns ordered exhaustively up to this many
-SWAP_ROUNDS = 6            # rounds of pairwise swaps for larger cells (a count, not a time)
+LOCAL_STEPS = 400          # improving moves of the local search for larger cells (a count)
+KICKS = 8                  # kicks of the iterated local search (a count)
+SEED = 1                   # its generator's seed: the same CDL gives the same order
 
 
 @dataclass
@@ -135,10 +139,22 @@ def score(order, axis_nets=(), avoid=()):
     # the axis: the end of half A
     best = min((cost, sum(1 for n in key if n in avoid), path) for key, (cost, path) in states.items())
     cost, pen, path = best
-    return cost, (pen, _wirelength(order, path, axis_nets)), path
+    wl, dens = _wirelength(order, path, axis_nets)
+    return cost, (pen, wl, dens), path
+
+
+def key(sc, objective):
+    """The comparison key of a score (breaks, (axis penalty, wire length, density), path):
+    'width' puts the fewest diffusion breaks first, then the wire length; 'density' the fewest
+    nets over any point of the row first (the channel's track demand; then the fewest points at that count, a
+    slope for the local search), then the breaks."""
+    b, (pen, wl, dens), _ = sc
+    return (b, pen, wl, dens) if objective == "width" else (dens, b, pen, wl)
 
 
 def _wirelength(order, path, axis_nets):
+    """(sum of the nets' spans, (the most spans over any point of the row, the number of
+    points that have it)), in half columns."""
     span = {}
     for i, (c, (op, on)) in enumerate(zip(order, path)):
         for r, o in (("p", op), ("n", on)):
@@ -156,58 +172,142 @@ def _wirelength(order, path, axis_nets):
         if net in axis_nets:
             hi = end
         wl += hi - lo
-    return wl
+    cover = [0] * (end + 1)
+    for net, (lo, hi) in span.items():
+        if net not in ("VDD", "VSS"):
+            for x in range(lo, hi):
+                cover[x] += 1
+    top = max(cover)
+    return wl, (top, cover.count(top))
 
 
-def order_columns(cols, axis_nets=(), avoid=()):
+def order_columns(cols, axis_nets=(), avoid=(), objective="width"):
+    """The column order and orientations that minimise the objective (see key())."""
     cols = sorted(cols, key=lambda c: tuple(c.f[r].name if c.f[r] else "" for r in ROWS))
     best = None
     if len(cols) <= EXACT_MAX:
         for perm in permutations(range(len(cols))):
             o = [cols[i] for i in perm]
-            b, wl, path = score(o, axis_nets, avoid)
-            key = (b, wl, perm)
-            if best is None or key < best[0]:
-                best = (key, o, path)
+            sc = score(o, axis_nets, avoid)
+            k = (key(sc, objective), perm)
+            if best is None or k < best[0]:
+                best = (k, o, sc[2])
         return best[1], best[2]
-    # greedy insertion, then pairwise swaps (limited by count)
+    # two starts, greedy insertion and the spectral order, each improved by local search
+    # (limited by count); the better result is kept
+    def cost(t):
+        return key(score(t, axis_nets, avoid), objective)
+    best = None
+    for o in (_greedy(cols, axis_nets, avoid, objective), _spectral(cols)):
+        o, cur = _local_search(o, cost(o), cost)
+        if best is None or cur < best[0]:
+            best = (cur, o)
+    # iterated local search: the best order kicked (a segment moved elsewhere, from a
+    # seeded generator) and searched again, kept where it improves (KICKS, a count)
+    rng = random.Random(SEED)
+    cur, o = best
+    for _ in range(KICKS):
+        n = len(o)
+        i, j = sorted(rng.sample(range(n + 1), 2))
+        seg, rest = o[i:j], o[:i] + o[j:]
+        at = rng.randrange(len(rest) + 1)
+        t, k = _local_search(rest[:at] + seg + rest[at:], None, cost)
+        if k < cur:
+            o, cur = t, k
+    best = (cur, o)
+    o = best[1]
+    return o, score(o, axis_nets, avoid)[2]
+
+
+def _greedy(cols, axis_nets, avoid, objective):
+    """Columns inserted one by one (in name order) where the objective is least."""
     o = []
     for c in cols:
         cand = None
         for i in range(len(o) + 1):
             t = o[:i] + [c] + o[i:]
-            b, wl, path = score(t, axis_nets, avoid)
-            if cand is None or (b, wl) < cand[0]:
-                cand = ((b, wl), t)
+            k = key(score(t, axis_nets, avoid), objective)
+            if cand is None or k < cand[0]:
+                cand = (k, t)
         o = cand[1]
-    cur = score(o, axis_nets, avoid)[:2]
-    for _ in range(SWAP_ROUNDS):
-        improved = False
-        for t in _moves(o):
-            sc = score(t, axis_nets, avoid)[:2]
-            if sc < cur:
-                o, cur, improved = t, sc, True
-        if not improved:
+    return o
+
+
+def _spectral(cols):
+    """Columns in the order of the Fiedler vector of the net graph (clique model, each net
+    of k columns weighted 1/(k-1); supplies left out): a linear arrangement that keeps
+    connected columns close, the classic start for the minimum-cut ordering of a row."""
+    import numpy as np
+    n = len(cols)
+    on = defaultdict(set)
+    for i, c in enumerate(cols):
+        for r in ROWS:
+            f = c.f[r]
+            if f is not None:
+                for net in (f.g, f.d, f.s):
+                    if net not in ("VDD", "VSS"):
+                        on[net].add(i)
+    lap = np.zeros((n, n))
+    for net in sorted(on):
+        m = sorted(on[net])
+        if len(m) < 2:
+            continue
+        w = 1.0 / (len(m) - 1)
+        for a in m:
+            for b in m:
+                if a != b:
+                    lap[a, b] -= w
+                    lap[a, a] += w
+    v = np.linalg.eigh(lap)[1][:, 1]
+    if v[int(np.argmax(np.abs(v)))] < 0:          # the sign of an eigenvector is arbitrary
+        v = -v
+    return [cols[i] for i in sorted(range(n), key=lambda i: (round(float(v[i]), 9), i))]
+
+
+def _local_search(o, cur, cost):
+    """First-improvement local search over _moves, the scan resuming after the last move
+    taken (a circular scan: every move is looked at between two improvements, none twice in
+    a row); stops at a local optimum (a whole scan without improvement) or after LOCAL_STEPS
+    improvements (a count).  cur: the cost of o (None: computed here)."""
+    if cur is None:
+        cur = cost(o)
+    moves = _moves(len(o))
+    at = 0
+    for _ in range(LOCAL_STEPS):
+        for n in range(len(moves)):
+            m = moves[(at + n) % len(moves)]
+            t = _apply(o, m)
+            k = cost(t)
+            if k < cur:
+                o, cur = t, k
+                at = (at + n + 1) % len(moves)
+                break
+        else:
             break
-    return o, score(o, axis_nets, avoid)[2]
+    return o, cur
 
 
-def _moves(o):
-    """The neighbours of an order: two columns swapped, a segment reversed (2-opt), a column
-    moved elsewhere.  Yields lists; the caller keeps the first that improves (first-improvement
-    local search, each round polynomial in the number of columns)."""
-    n = len(o)
+def _moves(n):
+    """The neighbours of an order of n columns, as (kind, i, j): two columns swapped, a
+    segment reversed (2-opt), a column moved elsewhere."""
+    out = []
     for i in range(n):
         for j in range(i + 1, n):
-            t = list(o)
-            t[i], t[j] = t[j], t[i]
-            yield t
-            yield o[:i] + o[i:j + 1][::-1] + o[j + 1:]
-    for i in range(n):
-        rest = o[:i] + o[i + 1:]
-        for j in range(n):
-            if j != i:
-                yield rest[:j] + [o[i]] + rest[j:]
+            out += [("swap", i, j), ("reverse", i, j)]
+    out += [("move", i, j) for i in range(n) for j in range(n) if j != i]
+    return out
+
+
+def _apply(o, m):
+    kind, i, j = m
+    if kind == "swap":
+        t = list(o)
+        t[i], t[j] = t[j], t[i]
+        return t
+    if kind == "reverse":
+        return o[:i] + o[i:j + 1][::-1] + o[j + 1:]
+    rest = o[:i] + o[i + 1:]
+    return rest[:j] + [o[i]] + rest[j:]
 
 
 # ------------------------------------------------------------------ slots
@@ -355,7 +455,7 @@ def margins():
     return t.snap_up(max(t("Act.b"), t("Gat.b"), t("M1.b"), t("M2.b")) // 2 + t.grid // 2)
 
 
-def place(fs, bands, sigma=None, reach=(), pins=()):
+def place(fs, bands, sigma=None, reach=(), pins=(), objective="width"):
     """fs: the fingers to place (half A's when mirrored); sigma: mirror map (netlist.Mirror)
     or None; reach: nets that reach beyond their diffusions (pins, supplies, gate nets).
     Returns a Placement of the whole cell."""
@@ -365,7 +465,7 @@ def place(fs, bands, sigma=None, reach=(), pins=()):
         raise LayoutError("no devices to place")
     axis_nets = sigma.axis_nets() if sigma is not None else ()
     avoid = {n for n, m in sigma.net.items() if n != m and n not in pins} if sigma is not None else ()
-    order, path = order_columns(cols, axis_nets, avoid)
+    order, path = order_columns(cols, axis_nets, avoid, objective)
     sl = slots(order, path)
     if sigma is not None:
         k = len(sl)
@@ -422,7 +522,8 @@ def _mirrored(sl, sigma):
 
 def _join_axis(sl, k):
     """Half A ends with a D slot at index k-1, its image starts at k: one shared slot where
-    both rows carry the same net (or nothing), else a break across the axis."""
+    both rows carry the same net (or nothing), else a break across the axis (where the
+    router's shield line can stand in the channel, devices.axis_shields)."""
     a, b = sl[k - 1], sl[k]
     if all(a.net[r] == b.net[r] for r in ROWS):
         m = DSlot(dict(a.net), contact={r: False for r in ROWS},

@@ -13,7 +13,8 @@ a net are closed afterwards, see cellsynth.finish).  Two resources
 conflict when their shapes break a spacing; nets negotiate them: each round every net is
 routed again (A* from its connected part to the nearest unconnected terminal) at a cost that
 grows with the other nets occupying conflicting resources and with each resource's history
-of conflict, until no conflict is left or the round limit (a count) is reached.  Every
+of conflict, until no conflict is left, the round limit is reached, or STALL rounds pass
+without a new fewest count of conflicts (both counts).  Every
 round is polynomial in the grid size: the cost of the engine grows polynomially.
 
 Mirrored cells: only half A and the axis nets are routed; every resource a net takes, its
@@ -31,6 +32,7 @@ from .tech import tech
 
 LAYERS = ("GatPoly", "Metal1", "Metal2")
 ROUNDS = 120            # negotiation rounds (a count)
+STALL = 25              # rounds without a new fewest-conflicts count before a try gives up (a count)
 COST = {"GatPoly": 4, "Metal1": 1, "Metal2": 3}     # cost per nm of wire, by layer
 VIA_COST = {"cont": 2, "via1": 3}                   # cost of a contact / via, in Metal1 pitches
 PRESENT = ((0.5, 1.6, False), (0.5, 1.3, False), (0.5, 1.15, False), (0.5, 1.3, True))
@@ -387,6 +389,7 @@ class Router:
         pres, grow, incremental = self.schedule
         order = sorted(nets, key=lambda n: (-len(nets[n]), n))
         todo = order
+        fewest, since = None, 0
         for rnd in range(ROUNDS):
             for net in todo:
                 self._ripup(net)
@@ -399,6 +402,12 @@ class Router:
             if not bad:
                 self.rounds = rnd + 1
                 return {n: [self.res[k] for k in ids] for n, ids in self.use.items()}
+            if fewest is None or len(bad) < fewest:
+                fewest, since = len(bad), 0
+            else:
+                since += 1
+                if since >= STALL:
+                    break
             for k in bad:
                 hist[k] += HISTORY
             pres *= grow
@@ -408,7 +417,7 @@ class Router:
                 busy |= {self.mirror[1].get(n, n) for n in busy}
             todo = [n for n in order if n in busy] if incremental else order
         worst = sorted({n for k in bad for n in self._users(k)})
-        raise LayoutError(f"{self.name}: routing does not close after {ROUNDS} rounds; "
+        raise LayoutError(f"{self.name}: routing does not close after {rnd + 1} rounds; "
                           f"nets still in conflict: {', '.join(worst)}")
 
     def resources_near(self, boxes, pad):

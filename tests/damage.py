@@ -124,8 +124,8 @@ def endcap_short(c, below_nm, net="XA"):
 
 def rail_detour_pair(c, net="Y", length=1000):
     """ONE rail of a complementary pair lengthened by a detour: a Metal1 wire as wide as one of
-    the net's Metal1 rects (its narrow side) leaves that rect and runs `length` nm (about 1 um)
-    out of one of its edges, where it keeps M1.b from every Metal1 rect of another net (inside
+    the net's Metal1 rects (its narrow side) leaves that rect and runs `length` nm (about 1 um;
+    3/4 or 1/2 of it where the longer finds no room) out of one of its edges, where it keeps M1.b from every Metal1 rect of another net (inside
     the cell when possible, else out past the cell's edge).  The wire is new metal: it overlaps
     no Metal1 of the net already drawn.  The mirrored rail is untouched, so the pair's
     capacitances differ."""
@@ -144,6 +144,16 @@ def rail_detour_pair(c, net="Y", length=1000):
     def overlaps(a, b):
         return min(a.x1, b.x1) > max(a.x0, b.x0) and min(a.y1, b.y1) > max(a.y0, b.y0)
 
+    for ln in (length, 3 * length // 4, length // 2):
+        wire = _detour(c, net, ln, same, others, pins, space, gap, overlaps)
+        if wire is not None:
+            c.shapes.rects.append(wire)
+            return c
+    raise AssertionError(f"no room for a {length // 2} to {length} nm Metal1 detour on {net}")
+
+
+def _detour(c, net, length, same, others, pins, space, gap, overlaps):
+    t = tech()
     options = []
     for i, r in enumerate(same):
         w = min(r.w, r.h)
@@ -159,8 +169,7 @@ def rail_detour_pair(c, net="Y", length=1000):
                     any(gap(wire, o) < space for o in others):
                 continue
             inside = 0 <= wire.x0 and wire.x1 <= c.width and 0 <= wire.y0 and wire.y1 <= c.height
-            options.append((not inside, id(r) in pins, i, k, wire))
-    assert options, f"no room for a {length} nm Metal1 detour on {net}"
-    wire = min(options, key=lambda o: o[:4])[-1]
-    c.shapes.rects.append(wire)
-    return c
+            # away from the other signals' metal, so that the detour loads only its own rail
+            near = min((gap(wire, o) for o in others if o.net not in ("VDD", "VSS")), default=0)
+            options.append((not inside, -min(near, length), id(r) in pins, i, k, wire))
+    return min(options, key=lambda o: o[:5])[-1] if options else None

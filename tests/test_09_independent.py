@@ -221,7 +221,8 @@ def test_b_delays_transitions_and_senses(sims, corner, ij):
                     other = sim["pc" if ev == "ev" else "ev"][key]
                     if not compare.within(v, s, rel, abs_ns):
                         bad.append(f"{related}->{out} {kind}[{i}][{j}]: table {v:.6g}, sim {s:.6g}")
-                    if not compare.closest(v, {"own": s, "other": other}, "own"):
+                    if compare.distinct(s, other, rel, abs_ns) and \
+                            not compare.closest(v, {"own": s, "other": other}, "own"):
                         bad.append(f"{related}->{out} {kind}[{i}][{j}]: table {v:.6g} is nearer the "
                                    f"other edge's {other:.6g} than its own {s:.6g} (swapped?)")
     assert not bad, f"{corner}:\n" + "\n".join(bad)
@@ -249,7 +250,7 @@ def test_b_internal_power(sims, corner, ij):
                 s, other = sim[ev]["energy"], sim["pc" if ev == "ev" else "ev"]["energy"]
                 if not compare.within(v, s, rel):
                     bad.append(f"{related}->{out} {d}_power[{i}][{j}]: table {v:.6g} pJ, sim {s:.6g}")
-                if not compare.closest(v, {"own": s, "other": other}, "own"):
+                if compare.distinct(s, other, rel) and not compare.closest(v, {"own": s, "other": other}, "own"):
                     bad.append(f"{related}->{out} {d}_power[{i}][{j}]: table {v:.6g} nearer the other "
                                f"edge's {other:.6g} than its own {s:.6g} (swapped?)")
     assert not bad, f"{corner}:\n" + "\n".join(bad)
@@ -276,7 +277,8 @@ def test_b_pin_capacitance(sims, corner, ij):
                 other = sc["fall" if d == "rise" else "rise"]
                 if not compare.within(v, sc[d], rel):
                     bad.append(f"{pin} {d}_capacitance {v:.6g} pF, sim {sc[d]:.6g}")
-                if not compare.closest(v, {"own": sc[d], "other": other}, "own"):
+                if compare.distinct(sc[d], other, rel) and \
+                        not compare.closest(v, {"own": sc[d], "other": other}, "own"):
                     bad.append(f"{pin} {d}_capacitance {v:.6g} nearer the {'fall' if d == 'rise' else 'rise'} "
                                f"sim {other:.6g} than its own {sc[d]:.6g} (swapped?)")
                 if not (lo <= v <= hi):

@@ -217,10 +217,24 @@ def test_end_to_end_gate_agrees_with_the_numbers(measured):
     assert all(p["ok"] for p in res["pairs"])
 
 
+def test_axis_shield_keeps_the_dynamic_nodes_apart(measured):
+    """ddpl_buf_x1 meets the cross-half gate: a GatPoly line of CK on the mirror axis across
+    the channel (devices.axis_shields) stands between the inverters' XA and XAN gates, which
+    faced each other there (25 aF without it, 112 aF in the hand placement)."""
+    c, res = measured
+    axis = c.placement.axis
+    shields = [r for r in c.shapes.rects if r.layer == "GatPoly" and r.net == "CK"
+               and r.x0 < axis < r.x1 and r.cx == axis]
+    assert shields, "no shield on the axis"
+    x = coupling(res, "XA", "XAN")
+    assert x["dynamic"] and x["ok"] and x["c_af"] <= symmetry.limits()["cross_half_coupling_af_max"]
+    assert res["ok"], res["failures"]
+
+
 def test_damaged_rail_fails_the_pair_gate(measured, tmp_path):
     """One rail of the pair Y / Y_N lengthened by ~1 um of Metal1 (M1.b kept to every other
     net): the extracted totals differ past the limit; Y moves more than Y_N (which may couple to
-    the detour), the inputs' pair stays within the gate."""
+    the detour), and the pair Y / Y_N moves more than any other pair."""
     c, clean = measured
     dmg = damage.rail_detour_pair(c, "Y")
     res = symmetry.run_layout(dmg, cdl.load(CELL), tmp_path / "dmg.gds", tmp_path / "dmg.pex.spice")
@@ -228,7 +242,8 @@ def test_damaged_rail_fails_the_pair_gate(measured, tmp_path):
     assert p["c_a_af"] - p0["c_a_af"] > p["c_b_af"] - p0["c_b_af"] >= 0
     assert p["ok"] is False and not res["ok"]
     assert any(f.startswith("pair Y/Y_N") for f in res["failures"])
-    assert pair(res, "A")["ok"]
+    # the damaged pair moves most (a detour in the channel also couples to its neighbours)
+    assert max(res["pairs"], key=lambda q: q["diff_af"])["a"] == "Y"
 
 
 def test_cli_writes_reports_and_exit_status(tmp_path):

@@ -16,6 +16,13 @@ def within(ref, value, rel, abs_ns=0.0):
     return abs(value - ref) <= allowance(ref, rel, abs_ns)
 
 
+def distinct(a, b, rel, abs_ns=0.0):
+    """True when a and b are told apart by the comparison: more than the allowance of each
+    apart (a swap of two figures closer than that passes within() either way, and is
+    harmless)."""
+    return abs(a - b) > allowance(a, rel, abs_ns) + allowance(b, rel, abs_ns)
+
+
 def closest(value, candidates, key):
     """True when value is nearer to candidates[key] than to every other candidate."""
     d = {k: abs(value - v) for k, v in candidates.items()}

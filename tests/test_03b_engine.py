@@ -1,0 +1,105 @@
+"""3b. The engine's stages on their own: placement objectives and the search (deterministic,
+density where asked), the spectral start, and the axis shield primitive (its clearances from
+the rule table, none where the channel has no room)."""
+import subprocess
+import sys
+
+import pytest
+
+from cellsynth import cdl, devices, netlist, place
+from cellsynth.geom import Shapes
+from cellsynth.tech import tech
+from conftest import ROOT
+
+
+@pytest.fixture(scope="module")
+def chain(tmp_path_factory):
+    """The benchmark's synthetic 32-transistor chain (bench/engine/synth.py), as columns."""
+    d = tmp_path_factory.mktemp("chain")
+    p = d / "synth_chain32.cdl"
+    subprocess.run([sys.executable, str(ROOT / "bench" / "engine" / "synth.py"), "32", str(p)], check=True,
+                   capture_output=True)
+    sub = cdl.load("synth_chain32", p)
+    bands = place.row_bands(0)
+    return place.columns(netlist.fingers(sub, {r: bands[r][1] for r in bands}))
+
+
+def density(order, path):
+    return place.score(order)[1][2][0]
+
+
+def test_density_objective_never_worse_in_density(chain):
+    w = place.order_columns(chain, objective="width")
+    d = place.order_columns(chain, objective="density")
+    sw, sd = place.score(w[0]), place.score(d[0])
+    assert sd[1][2] <= sw[1][2]                 # (most nets over a point, points at it)
+    assert sd[1][2][0] <= 3                     # a chain: the stage's nets and B
+    assert sw[0] <= sd[0]                       # width: no more breaks than density's
+
+
+def test_search_is_deterministic(chain):
+    a = place.order_columns(chain, objective="density")
+    b = place.order_columns(list(reversed(chain)), objective="density")
+    assert [repr(c) for c in a[0]] == [repr(c) for c in b[0]] and a[1] == b[1]
+
+
+def test_spectral_start_keeps_a_chain_local(chain):
+    o = place._spectral(sorted(chain, key=lambda c: tuple(c.f[r].name if c.f[r] else "" for r in place.ROWS)))
+    assert sorted(map(id, o)) == sorted(map(id, chain))
+    # columns of one stage (the same output net) stand within a few places of each other
+    pos = {}
+    for i, c in enumerate(o):
+        for r in place.ROWS:
+            f = c.f[r]
+            if f is not None:
+                for net in (f.d, f.s):
+                    if net.startswith("N"):
+                        pos.setdefault(net, []).append(i)
+    assert max(max(v) - min(v) for v in pos.values()) <= 6
+
+
+def test_key_orders(chain):
+    sc = (2, (1, 40, (3, 5)), ())
+    assert place.key(sc, "width") == (2, 1, 40, (3, 5))
+    assert place.key(sc, "density") == ((3, 5), 2, 1, 40)
+
+
+# ------------------------------------------------------------------ the axis shield
+
+def rows(s, axis, gap):
+    """An NMOS and a PMOS Activ on each side of the axis, gap apart across it."""
+    t = tech()
+    for y0, y1 in ((480, 980), (2500, 3300)):
+        s.add("Activ", axis - gap // 2 - 400, y0, axis - gap // 2, y1, "A")
+        s.add("Activ", axis + gap // 2, y0, axis + gap // 2 + 400, y1, "B")
+    s.add("Activ", 0, -150, 2 * axis, 150, "VSS")
+    s.add("Activ", 0, t.r("height") - 150, 2 * axis, t.r("height") + 150, "VDD")
+
+
+def test_shield_keeps_its_clearances():
+    t = tech()
+    s = Shapes()
+    axis = 1920
+    rows(s, axis, t("Act.b"))
+    # a gate end cap Gat.b - 5 nm from where the shield stands, in the NMOS row
+    cap_x1 = axis - t("Gat.a") // 2 - t("Gat.b") + 5
+    s.add("GatPoly", cap_x1 - t("Gat.a"), 300, cap_x1, 1160, "G")
+    out = devices.axis_shields(s, axis, "CK")
+    assert len(out) == 1
+    net, r = out[0]
+    assert net == "CK" and r.cx == axis and r.w == t("Gat.a")
+    assert r.y0 >= 1160 + t("Gat.b")            # past the cap by Gat.b
+    assert r.y1 <= 2500 - t("Gat.d")            # Gat.d below the PMOS Activ
+    assert r.h >= t("Cnt.a") + 2 * t("Cnt.d")
+
+
+def test_no_shield_without_room():
+    t = tech()
+    s = Shapes()
+    axis = 1920
+    rows(s, axis, t("Act.b"))
+    # a poly across the channel right beside the axis: no stretch is long enough
+    s.add("GatPoly", axis - 300, 980, axis - 170, 2500, "G")
+    for y in range(1100, 2500, 400):
+        s.add("GatPoly", axis - 300, y, axis + 300, y + 130, "G")
+    assert devices.axis_shields(s, axis, "CK") == []

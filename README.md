@@ -40,11 +40,11 @@ reports in `reports/`.
 | technology | `cellsynth/tech/` | `sg13g2_rules.yaml` (every rule with kit ID, value, deck file), `sg13g2_layers.yaml`, `sg13g2_row.yaml` |
 | schematic | `cellsynth/cdl.py` | `cells/<cell>.cdl` (hand-written; the CDL alone is enough, no placement file) |
 | analysis | `cellsynth/netlist.py` | fingers (m, nf, folding to the row band), pin pairs X/X_N, the mirror map of a dual-rail cell by graph isomorphism |
-| devices | `cellsynth/devices.py` | MOS fingers and diffusions (stepped, dog-bone), Cont/Via1 stacks, ntap/ptap strips, dantenna |
-| place | `cellsynth/place.py` | columns (P over N, same gate first), order and orientations computed (breaks, then wire length), slots and x from the rules; half A and its mirror image |
+| devices | `cellsynth/devices.py` | MOS fingers and diffusions (stepped, dog-bone), Cont/Via1 stacks, ntap/ptap strips, dantenna, the axis shield of a mirrored cell |
+| place | `cellsynth/place.py` | columns (P over N, same gate first), order and orientations computed under two objectives (fewest breaks, or fewest nets over any point of the row); exhaustive up to 7 columns, beyond from a greedy and a spectral start by iterated local search (counts, a fixed seed); slots and x from the rules; half A and its mirror image |
 | route | `cellsynth/route.py` | negotiated-congestion maze router (PathFinder) on GatPoly/Metal1/Metal2, every resource checked against the rules; mirrored cells route half A and its image |
 | finish | `cellsynth/finish.py` | same-net gaps filled, minimum areas grown, pin pieces |
-| layout | `cellsynth/layout.py` | the pipeline: tries by count (channel height, contact coverage, lattice offset, negotiation schedule), repair rounds after the own check, rails, ties, wells, implants, GDS (gdstk, fixed timestamp) |
+| layout | `cellsynth/layout.py` | the pipeline: tries by count (channel height, placement objective, contact coverage, lattice offset, negotiation schedule), repair rounds after the own check, rails, ties, wells, implants, GDS (gdstk, fixed timestamp) |
 | sign-off | `cellsynth/signoff/` | kit DRC and LVS, abutment array, row conventions, XOR vs kit, LEF vs GDS, own geometric check (`geomcheck.py`), the engine suite (`make suite`, `cells/suite.yaml`) |
 | symmetry | `cellsynth/symmetry.py` | Magic extraction of dual-rail cells: pair capacitances and cross-half couplings |
 | benchmark | `bench/engine/` | `make bench-engine`: generation time and memory against transistor count, area beside the kit |
@@ -63,11 +63,16 @@ sg13_lv_pmos M lines (`cells/suite.yaml` lists the suite that CI signs off with 
 and LVS; `build/reports/suite.md` has its table).  Each try places the fingers, routes, closes
 same-net gaps, grows minimum areas and runs the own geometric check; a fault makes the
 resources at it dearer and every net is routed again (repair rounds, by count); a try that
-does not close gives way to the next (a taller channel, contacts over part of the fingers, a
-shifted lattice, another negotiation schedule).  A dual-rail cell whose halves are the same
+does not close gives way to the next (a taller channel, the placement with the fewest nets
+over any point instead of the narrowest, contacts over part of the fingers, a shifted lattice,
+another negotiation schedule; a negotiation that finds no new fewest count of conflicts in 25
+rounds gives up).  A dual-rail cell whose halves are the same
 circuit under the pin swap is placed as mirror images, and routed as mirror images where
 no moved net touches both halves (the DDPL buffers; the XOR's input rails feed both halves,
-so it is placed mirrored and routed as one piece).  Metal2 is used inside a cell where the
+so it is placed mirrored and routed as one piece).  A cell routed as mirror images gets a
+GatPoly line of CK on the axis across the channel (`devices.axis_shields`): it stands between
+the halves' gates where they would face each other, and keeps ddpl_buf_x1's XA–XAN coupling
+at 6.7 aF (25 aF without it).  Metal2 is used inside a cell where the
 router needs it, always under OBS in the LEF.
 
 Tests are numbered from primitives up (`tests/test_00_devices.py` … `test_14_suite.py`);
@@ -108,12 +113,12 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
 | figure | ddpl_buf_x1 | sg13g2_buf_1 |
 |---|---|---|
 | area | 3.84 × 3.78 = 14.52 um² (8 devices) | 1.92 × 3.78 = 7.26 um² (4 devices) |
-| delay typ, 0.174 ns / 39 fF (Liberty) | A→Y rise 256.7 ps, CK→Y fall 269.6 ps | A→X rise 214.3 ps, fall 198.5 ps |
-| delay slow, same point | 379.5 ps, 405.0 ps | 315.7 ps, 297.4 ps |
-| internal energy per output edge, typ | 6.01 fJ rise, 6.18 fJ fall | 5.74 fJ, 5.78 fJ |
-| energy per cycle, 2 fF / 6 fF loads, 27 °C | 32.386–32.387 fJ, whatever the data | 0.002–13.09 fJ, by data |
-| NED / NSD at −40, 27, 125 °C | 3.2e-5 / 1.6e-5, 3.5e-5 / 1.8e-5, 4.6e-5 / 2.3e-5 | ≈1.0 / ≈1.05 |
-| XA–XAN coupling (Magic) | 25 aF (was 112 aF; the gate is 10 aF, UNMET.md) | – |
+| delay typ, 0.174 ns / 39 fF (Liberty) | A→Y rise 257.4 ps, CK→Y fall 270.4 ps | A→X rise 214.3 ps, fall 198.5 ps |
+| delay slow, same point | 380.5 ps, 406.1 ps | 315.7 ps, 297.4 ps |
+| internal energy per output edge, typ, same point | 6.18 fJ rise, 6.16 fJ fall | 5.74 fJ, 5.78 fJ |
+| energy per cycle, 2 fF / 6 fF loads, 27 °C | 32.9825–32.9828 fJ, whatever the data | 0.002–13.09 fJ, by data |
+| NED / NSD at −40, 27, 125 °C | 8.6e-6 / 4.3e-6, 9.7e-6 / 4.9e-6, 1.6e-5 / 7.9e-6 | ≈1.0 / ≈1.05 |
+| XA–XAN coupling (Magic) | 6.7 aF with the CK shield on the axis (25 aF without it, 112 aF in the first hand placement; gate 10 aF) | – |
 
 Limits fixed by this run (`cellsynth/balance/limits.yaml`): NED ≤ 1.0e-3, NSD ≤ 4.0e-4.
 Details: `reports/balance_ddpl_buf_x1.md`, `reports/block_ddpl_chain.md`.
