@@ -7,8 +7,10 @@ and evaluate every cycle, so the energy per cycle does not depend on the data, e
 rail loads (papers: `../shared/references`).
 
 Cells so far: `ddpl_buf_x1` (DDPL NOT/BUFFER; the NOT is the same cell with its output rails
-swapped).  Binding numbers (corners, SDC, derates, limits, gates) are in
-`../shared/spec/library.yaml`; what is not yet met is in [UNMET.md](UNMET.md).
+swapped).  Binding numbers (corners, SDC, derates, limits, gates) are the project's own
+`spec/library.yaml`, which the main job reads (a clone with nothing beside it builds and signs
+off the library); `tests/test_01b_spec.py` compares every value with the specification,
+`../shared/spec/library.yaml`.  What is not yet met is in [UNMET.md](UNMET.md).
 
 ## Set-up and use (a fresh machine of the `chip` kind: tools and kit in the image)
 
