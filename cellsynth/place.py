@@ -27,6 +27,7 @@ EXACT_MAX = 7              # columns ordered exhaustively up to this many
 LOCAL_STEPS = 400          # improving moves of the local search for larger cells (a count)
 KICKS = 8                  # kicks of the iterated local search (a count)
 SEED = 1                   # its generator's seed: the same CDL gives the same order
+DIGITS = 9                 # the spectral order's values rounded (ties then go by name: the same on every machine)
 
 
 @dataclass
@@ -261,7 +262,7 @@ def _spectral(cols):
     v = np.linalg.eigh(lap)[1][:, 1]
     if v[int(np.argmax(np.abs(v)))] < 0:          # the sign of an eigenvector is arbitrary
         v = -v
-    return [cols[i] for i in sorted(range(n), key=lambda i: (round(float(v[i]), 9), i))]
+    return [cols[i] for i in sorted(range(n), key=lambda i: (round(float(v[i]), DIGITS), i))]
 
 
 def _local_search(o, cur, cost):
