@@ -15,7 +15,7 @@ line of stderr) as 'refused: ...'; a Python traceback as 'crashed: <its last lin
 exception>'; either way the benchmark goes on to the next cell.
 
     python3 bench/engine/bench.py [--report reports/engine_benchmark.md]
-                                  [--json build/bench/engine_benchmark.json] [--timeout 600]
+                                  [--json build/bench/engine_benchmark.json] [--timeout 1500]
 """
 import argparse
 import datetime
@@ -226,7 +226,7 @@ def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--report", default=str(ROOT / "reports" / "engine_benchmark.md"))
     ap.add_argument("--json", default=str(BUILD / "bench" / "engine_benchmark.json"))
-    ap.add_argument("--timeout", type=float, default=600.0, help="seconds per cell before it is killed")
+    ap.add_argument("--timeout", type=float, default=1500.0, help="seconds per cell before it is killed")
     a = ap.parse_args(argv)
 
     kitf = kit_figures()
