@@ -3,7 +3,7 @@ device geometry -> routing -> finishing (minimum areas, pins) -> rows, rails, ti
 implants -> the engine's own geometric check -> GDS (gdstk, fixed timestamp: the same inputs
 give the same bytes).
 
-    python3 -m cellsynth.layout [--cdl FILE] CELL [CELL ...]     -> build/gds/CELL.gds
+    python3 -m cellsynth.layout [--no-hints] [--cdl FILE] CELL [CELL ...]   -> build/gds/CELL.gds
 
 A cell the engine cannot draw stops with a message naming the device or net, before anything
 is written.  Tries, in order and by count, channels of growing height between the rows
@@ -11,8 +11,10 @@ is written.  Tries, in order and by count, channels of growing height between th
 import datetime
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import gdstk
+import yaml
 
 from . import cdl, devices, finish, netlist, paths
 from .geom import Rect, Shapes
@@ -68,13 +70,34 @@ def tries():
             for cover in COVERS for d in LATTICE_SHIFTS for sch in range(len(PRESENT))]
 
 
-def build(cell, cdl_path=None):
+def hints(cell, cdl_path=None):
+    """Optional hints beside the schematic (<cell>.yaml next to its CDL), never required:
+    first_try: N, the try (1-based, in the order of tries()) that closed last time.  The
+    search starts there and goes on through the others in order (wrapping), so a stale hint
+    costs time, never a layout."""
+    from . import CELLS
+    path = Path(cdl_path) if cdl_path else CELLS / f"{cell}.cdl"
+    h = path.with_name(f"{cell}.yaml")
+    if not h.is_file():
+        return {}
+    data = yaml.safe_load(h.read_text()) or {}
+    unknown = set(data) - {"first_try"}
+    if unknown:
+        raise LayoutError(f"{h}: unknown hint(s) {', '.join(sorted(unknown))}")
+    return data
+
+
+def build(cell, cdl_path=None, use_hints=True):
     sub = cdl.load(cell, cdl_path)
     netlist.check_devices(sub)
     found = netlist.mirror(sub)
     errors = []
     cache = {}
-    for k, (extra, off, sch, cover, obj) in enumerate(tries()):
+    order = list(enumerate(tries()))
+    first = int((hints(cell, cdl_path) if use_hints else {}).get("first_try", 1)) - 1
+    if not 0 <= first < len(order):
+        raise LayoutError(f"{cell}: hint first_try {first + 1} outside 1..{len(order)}")
+    for k, (extra, off, sch, cover, obj) in order[first:] + order[:first]:
         if obj != OBJECTIVES[0] and _same_placement(sub, found, extra, obj, cache):
             continue
         try:
@@ -305,13 +328,16 @@ def to_gds(c, path):
 
 
 def main(argv):
-    """python3 -m cellsynth.layout [--cdl FILE] CELL ...  (everything is checked before a byte is written)"""
+    """python3 -m cellsynth.layout [--no-hints] [--cdl FILE] CELL ...  (everything is checked
+    before a byte is written; --no-hints ignores <cell>.yaml beside the CDL)"""
+    use_hints = "--no-hints" not in argv
+    argv = [a for a in argv if a != "--no-hints"]
     cdl_path = None
     if argv[:1] == ["--cdl"]:
         cdl_path, argv = argv[1], argv[2:]
     from . import kit
     kit.kit_root()
-    cells = [build(c, cdl_path) for c in (argv or ["ddpl_buf_x1"])]
+    cells = [build(c, cdl_path, use_hints) for c in (argv or ["ddpl_buf_x1"])]
     for c in cells:
         p = to_gds(c, paths.gds(c.name))
         print(f"{c.name}: {c.width / 1000:.2f} x {c.height / 1000:.2f} um -> {p}")

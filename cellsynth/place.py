@@ -26,6 +26,7 @@ ROWS = ("p", "n")
 EXACT_MAX = 7              # columns ordered exhaustively up to this many
 LOCAL_STEPS = 400          # improving moves of the local search for larger cells (a count)
 KICKS = 8                  # kicks of the iterated local search (a count)
+REACH = 12                 # a local move spans at most this many places (a count)
 SEED = 1                   # its generator's seed: the same CDL gives the same order
 DIGITS = 9                 # the spectral order's values rounded (ties then go by name: the same on every machine)
 
@@ -290,12 +291,14 @@ def _local_search(o, cur, cost):
 
 def _moves(n):
     """The neighbours of an order of n columns, as (kind, i, j): two columns swapped, a
-    segment reversed (2-opt), a column moved elsewhere."""
+    segment reversed (2-opt), a column moved elsewhere, each within REACH places (every
+    pair in a cell of up to REACH + 1 columns; the kicks of the iterated search move
+    segments farther)."""
     out = []
     for i in range(n):
-        for j in range(i + 1, n):
+        for j in range(i + 1, min(n, i + REACH + 1)):
             out += [("swap", i, j), ("reverse", i, j)]
-    out += [("move", i, j) for i in range(n) for j in range(n) if j != i]
+    out += [("move", i, j) for i in range(n) for j in range(max(0, i - REACH), min(n, i + REACH + 1)) if j != i]
     return out
 
 

@@ -103,3 +103,43 @@ def test_no_shield_without_room():
     for y in range(1100, 2500, 400):
         s.add("GatPoly", axis - 300, y, axis + 300, y + 130, "G")
     assert devices.axis_shields(s, axis, "CK") == []
+
+
+# ------------------------------------------------------------------ hints beside a CDL
+
+def _copy(tmp_path, cell):
+    src = ROOT / "tests" / "cases" / "gen" / f"{cell}.cdl"
+    dst = tmp_path / f"{cell}.cdl"
+    dst.write_text(src.read_text())
+    return dst
+
+
+def test_first_try_hint_starts_there_and_is_never_required(tmp_path):
+    from cellsynth import layout
+    p = _copy(tmp_path, "gen_mux2")
+    plain = layout.build("gen_mux2", p)                 # no hint: from the first try
+    assert plain.tries > 1
+    (tmp_path / "gen_mux2.yaml").write_text(f"first_try: {plain.tries}\n")
+    hinted = layout.build("gen_mux2", p)
+    assert hinted.tries == plain.tries
+    a, b = layout.to_gds(plain, tmp_path / "a.gds"), layout.to_gds(hinted, tmp_path / "b.gds")
+    assert a.read_bytes() == b.read_bytes()            # the same try gives the same bytes
+    assert layout.build("gen_mux2", p, use_hints=False).tries == plain.tries
+
+
+def test_stale_hint_still_gives_a_clean_layout(tmp_path):
+    from cellsynth import layout
+    p = _copy(tmp_path, "gen_stack4")
+    (tmp_path / "gen_stack4.yaml").write_text("first_try: 2\n")
+    c = layout.build("gen_stack4", p)
+    assert c.tries >= 2 and layout.own_check(c) == {}
+
+
+@pytest.mark.parametrize("text", ["first_try: 0\n", "first_try: 100000\n", "start: 3\n"])
+def test_bad_hint_stops(tmp_path, text):
+    from cellsynth import layout
+    from cellsynth.netlist import LayoutError
+    p = _copy(tmp_path, "gen_stack4")
+    (tmp_path / "gen_stack4.yaml").write_text(text)
+    with pytest.raises(LayoutError):
+        layout.build("gen_stack4", p)

@@ -5,7 +5,8 @@ and area per cell, beside the kit's counterpart where there is one.
 Cells, in this order: the synthetic chains of bench/engine/synth.py (N = 8, 16, 32, 64, written
 to build/bench/synth/), then every subcircuit of tests/cases/gen/*.cdl and of cells/*.cdl
 (files sorted by name, subcircuits in file order).  Each cell is laid out by a fresh
-subprocess `python3 -m cellsynth.layout --cdl FILE CELL` with UDPL_BUILD set to a temporary
+subprocess `python3 -m cellsynth.layout --no-hints --cdl FILE CELL` (from the first try:
+hints beside a CDL are ignored) with UDPL_BUILD set to a temporary
 build folder under build/bench/ (removed afterwards).  Time: wall clock around the subprocess.
 Peak memory: ru_maxrss of that subprocess alone (os.wait4 returns the rusage of the one child
 it reaps; RUSAGE_CHILDREN would give the maximum over all children so far, not this one's).
@@ -164,7 +165,7 @@ def run_engine(path, cell, timeout):
     try:
         with open(out_f, "w") as so, open(err_f, "w") as se:
             t0 = time.perf_counter()
-            p = subprocess.Popen([sys.executable, "-m", "cellsynth.layout", "--cdl", str(path), cell],
+            p = subprocess.Popen([sys.executable, "-m", "cellsynth.layout", "--no-hints", "--cdl", str(path), cell],
                                  cwd=ROOT, env=env, stdout=so, stderr=se, stdin=subprocess.DEVNULL)
             killer = threading.Timer(timeout, p.kill)
             killer.start()

@@ -61,7 +61,9 @@ reports in `reports/`.
 ### The synthesis engine
 
 `python3 -m cellsynth.layout --cdl FILE CELL` lays out any subckt of sg13_lv_nmos /
-sg13_lv_pmos M lines (`cells/suite.yaml` lists the suite that CI signs off with the kit's DRC
+sg13_lv_pmos M lines (an optional `<cell>.yaml` beside the CDL may hold one hint, `first_try`,
+the try that closed last time: the search starts there and wraps, so a stale hint costs time,
+never a layout; `--no-hints` ignores it, as the benchmark does) (`cells/suite.yaml` lists the suite that CI signs off with the kit's DRC
 and LVS; `build/reports/suite.md` has its table).  Each try places the fingers, routes, closes
 same-net gaps, grows minimum areas and runs the own geometric check; a fault makes the
 resources at it dearer and every net is routed again (repair rounds, by count); a try that
