@@ -58,9 +58,10 @@ def test_every_cdl_is_in_the_suite():
     assert not set(SIGNED) & set(UNMET)
 
 
-@pytest.mark.parametrize("cell", sorted(UNMET))
-def test_unmet_suite_cell_is_in_unmet_md(cell):
-    assert cell in (ROOT / "UNMET.md").read_text()
+def test_unmet_suite_cells_are_in_unmet_md():
+    """(One test over the list, not one per cell: an empty list must not read as a skip.)"""
+    text = (ROOT / "UNMET.md").read_text()
+    assert [c for c in sorted(UNMET) if c not in text] == []
 
 
 def test_dual_rail_cells_are_drawn_mirrored(suite_report):
