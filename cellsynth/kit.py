@@ -68,3 +68,9 @@ def osdi_files():
 def python_exe():
     """The interpreter that runs the kit's run_drc.py / run_lvs.py (it has the klayout module)."""
     return os.environ.get("PYTHON_EXE") or "python3"
+
+
+def stdcell_spice():
+    """The kit's ngspice netlist of the standard cells (X-prefixed sg13_lv_* devices with
+    diffusion areas and perimeters): what a simulation deck instantiates."""
+    return kit_path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")

@@ -173,3 +173,50 @@ def _detour(c, net, length, same, others, pins, space, gap, overlaps):
             near = min((gap(wire, o) for o in others if o.net not in ("VDD", "VSS")), default=0)
             options.append((not inside, -min(near, length), id(r) in pins, i, k, wire))
     return min(options, key=lambda o: o[:5])[-1] if options else None
+
+
+# ---- damaged copies of an extracted netlist (the power-balance E gate's negative controls) ----
+
+def _devices(lines):
+    """[(index, name, d, g, s, b, model)] of the X-prefixed MOS lines of a Magic netlist."""
+    out = []
+    for i, l in enumerate(lines):
+        t = l.split()
+        if t and t[0][0] in "Xx" and len(t) > 5 and t[5].startswith("sg13_lv_"):
+            out.append((i, t[0], t[1], t[2], t[3], t[4], t[5]))
+    return out
+
+
+def dynamic_node(text, rail, clock="CK", vss="VSS"):
+    """The dynamic node of an input rail's half: the non-VSS terminal of the NMOS that the rail
+    gates, which a PMOS gated by the clock precharges."""
+    devs = _devices(text.splitlines())
+    nodes = {n for _, _, d, g, s, _, m in devs if m == "sg13_lv_nmos" and g == rail
+             for n in (d, s) if n != vss}
+    pre = {n for _, _, d, g, s, _, m in devs if m == "sg13_lv_pmos" and g == clock
+           for n in (d, s)}
+    both = sorted(nodes & pre)
+    if len(both) != 1:
+        raise ValueError(f"no single dynamic node for rail {rail}: {both}")
+    return both[0]
+
+
+def netlist_without_precharge(text, rail, clock="CK"):
+    """The netlist with the PMOS that precharges `rail`'s dynamic node removed."""
+    node = dynamic_node(text, rail, clock)
+    lines = text.splitlines()
+    hit = [i for i, _, d, g, s, _, m in _devices(lines)
+           if m == "sg13_lv_pmos" and g == clock and node in (d, s)]
+    if len(hit) != 1:
+        raise ValueError(f"{len(hit)} precharge PMOS on {node}")
+    del lines[hit[0]]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_with_extra_cap(text, rail, c_ff, vss="VSS"):
+    """The netlist with an extra capacitor of c_ff fF from `rail`'s dynamic node to VSS."""
+    node = dynamic_node(text, rail)
+    lines = text.splitlines()
+    end = max(i for i, l in enumerate(lines) if l.lower().startswith(".ends"))
+    lines.insert(end, f"Cdamage {node} {vss} {c_ff:g}f")
+    return "\n".join(lines) + "\n"

@@ -1,11 +1,19 @@
 """python3 -m cellsynth.balance [--extended] [--report FILE] [--json FILE] [CELL ...]
 
 Extracts the cells (ours from build/gds, building it with the layout generator if missing;
-the reference sg13g2_buf_1 from a copy of the kit's GDS), runs the sweep of spec balance
-(section, temps_c; --extended: balance.extended sections x temps_c) at balance.vdd_v with
-UDPL_JOBS (default 3) one-thread ngspice runs, recomputes every figure with numpy, checks
-.meas against numpy and gates our cells' NED / NSD against limits.yaml.
-Exit status 1 if the two paths disagree, a cell did not work, or one of our cells fails the gate.
+the reference sg13g2_buf_1 from a copy of the kit's GDS) and runs the balance bench
+(cellsynth/balance/run.py: kit drivers on every input, whole-cycle windows, every input
+transition repeated) with UDPL_JOBS (default 3) one-thread ngspice runs, one per load case:
+
+  default     our cells: spec balance.section at every balance.temps_c with MF =
+              balance.mismatch_factor, and every MF of balance.mf_sweep at MF_SWEEP_TEMP_C;
+              the reference at MF = mismatch_factor and every temperature (side by side)
+  --extended  spec balance.extended sections x temps_c, MF = mismatch_factor, both cells
+
+Every figure is recomputed with numpy and checked against .meas; our cells are gated on NED /
+NSD (limits.yaml `limits`) and E_avg against their nominal (limits.yaml `energy`; in the
+default sweep every point of our cells must have one).
+Exit status 1 if the two paths disagree, a cell did not work, or one of our cells fails a gate.
 """
 import argparse
 import sys
@@ -17,6 +25,21 @@ from . import gate, report
 from . import run as brun
 
 REFERENCE = "sg13g2_buf_1"
+MF_SWEEP_TEMP_C = 27          # spec balance.mf_sweep: "both ways, at 27 C"
+
+
+def default_points():
+    """(points of our cells, points of the reference) of the default sweep."""
+    b = spec()["balance"]
+    ours = brun.points([b["section"]], b["temps_c"], {MF_SWEEP_TEMP_C: b["mf_sweep"]})
+    ref = brun.points([b["section"]], b["temps_c"])
+    return ours, ref
+
+
+def extended_points():
+    e = spec()["balance"]["extended"]
+    p = brun.points(e["sections"], e["temps_c"])
+    return p, p
 
 
 def main(argv=None):
@@ -30,37 +53,44 @@ def main(argv=None):
     ap.add_argument("--with-extended", metavar="JSON",
                     help="add a summary of an earlier extended sweep's JSON to the report")
     a = ap.parse_args(argv)
-    b = spec()["balance"]
-    sections = b["extended"]["sections"] if a.extended else [b["section"]]
-    temps = b["extended"]["temps_c"] if a.extended else b["temps_c"]
+    ours, ref = extended_points() if a.extended else default_points()
     name = "extended" if a.extended else "balance"
     t0 = time.time()
-    nets = {c: extract.ensure(c) for c in a.cells}
-    nets[REFERENCE] = extract.extract_kit(REFERENCE)
-    dirs = brun.sweep(nets, sections, temps, b["vdd_v"])
+    nets = {c: (extract.ensure(c), ours) for c in a.cells}
+    nets[REFERENCE] = (extract.extract_kit(REFERENCE), ref)
+    dirs = brun.sweep(nets, None, spec()["balance"]["vdd_v"])
     results = {k: report.collect(d) for k, d in dirs.items()}
     secs = time.time() - t0
     bad = []
-    for (c, s, t), r in sorted(results.items()):
+    for key, r in sorted(results.items(), key=lambda x: (x[0][0], x[0][1], x[0][2], x[0][3])):
+        c, s, t, mf = key
         n = r["np"]
         g = gate.check(n)
-        print(f"{c:14s} {s:7s} {t:5}C  E_avg {n['E_avg'] * 1e15:8.4f} fJ  NED {n['NED']:.3e}  "
-              f"NSD {n['NSD']:.3e}  CV_max {n['CV_max']:.3g}  CV_avg {n['CV_avg']:.4f}  "
-              f"gate {'pass' if not g else 'FAIL'}")
+        eg, ebad = report.energy_gate(key, r)
+        print(f"{c:14s} {s:7s} {t:5}C MF {mf:g}  E_avg {n['E_avg'] * 1e15:8.4f} fJ  "
+              f"NED {n['NED']:.3e}  NSD {n['NSD']:.3e}  CV_avg {n['CV_avg']:.4f}  "
+              f"CV_eval_avg {n['CV_eval_avg']:.4f}  gate {'pass' if not g else 'FAIL'}  E {eg}")
         for m in report.agreement(r):
-            bad.append(f"{c} {s} {t}C .meas vs numpy: {m}")
+            bad.append(f"{c} {s} {t}C MF {mf:g} .meas vs numpy: {m}")
         for m in n["functional_errors"]:
-            bad.append(f"{c} {s} {t}C not working: {m}")
+            bad.append(f"{c} {s} {t}C MF {mf:g} not working: {m}")
         if c != REFERENCE:
-            bad += [f"{c} {s} {t}C gate: {m}" for m in g]
+            bad += [f"{c} {s} {t}C MF {mf:g} gate: {m}" for m in g]
+            if eg == "FAIL" or (eg == "-" and not a.extended):
+                bad += [f"{c} {s} {t}C MF {mf:g} E gate: {m}" for m in
+                        (ebad or gate.check_energy(n["E_avg"], None))]
     title = ("Power balance, extended sweep" if a.extended
              else f"Power balance of {', '.join(a.cells)} (extracted)")
     extra = report.extended_summary(a.with_extended) if a.with_extended else []
-    notes = [f"Sweep: {len(dirs)} ngspice runs, {secs:.0f} s wall with {brun.jobs()} jobs."]
+    runs = sum(len(v) for v in dirs.values())
+    sim = sum(brun.elapsed(d) for v in dirs.values() for d in v)
+    notes = [f"Sweep: {runs} one-thread ngspice runs, {sim:.0f} s of ngspice time in all "
+             f"(about {sim / brun.jobs() / 60:.1f} min wall on {brun.jobs()} jobs); this "
+             f"invocation {secs:.0f} s (runs whose deck had not changed were reused)."]
     md = report.write(a.report or BUILD / "balance" / f"{name}.md",
                       report.render(results, title, notes=notes, extra=extra))
     js = report.write(a.json or BUILD / "balance" / f"{name}.json", report.to_json(results))
-    print(f"report {md}\njson   {js}\n{len(dirs)} runs in {secs:.1f} s")
+    print(f"report {md}\njson   {js}\n{runs} runs in {secs:.1f} s")
     for m in bad:
         print(f"ERROR {m}")
     sys.exit(1 if bad else 0)

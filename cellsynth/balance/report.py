@@ -1,17 +1,18 @@
 """Collect the two measurement paths of a sweep, check that they agree, write the report.
 
 Agreement of .meas (ngspice) and metrics.py (numpy) -- both integrate the same current
-samples, ngspice with Simpson's rules where the steps are equal and the trapezoid rule
-elsewhere, numpy with the trapezoid rule throughout:
-  * E, each (case, transition): within E_REL = 1e-3 relative.  Measured at the 2 ps maximum
-    step: at most 1.6e-4 (sg13g2_buf_1, the 0->1 cycle's spike), ~8e-5 on ddpl_buf_x1.
+samples over the same windows, ngspice with Simpson's rules where the steps are equal and the
+trapezoid rule elsewhere, numpy with the trapezoid rule throughout:
+  * E, each (case, measured cycle): within E_REL = 1e-3 relative.  Measured on the balance
+    bench (kit drivers, windows from the quiet middle of the precharge, 3 ps maximum step):
+    about 8e-5 on ddpl_buf_x1 (2e-6 at 2 ps, 1e-6 at 1 ps).
   * NED, NSD: within max(FIG_REL * value, FIG_ABS), FIG_REL = 5 %, FIG_ABS = 5e-6.  The
     quadrature difference is nearly the same for every cycle (same current shapes) and
     cancels in max-min and sigma; what is left, the cycle-to-cycle spread of the relative
-    difference (1.6e-6 measured on ddpl_buf_x1), enters NED and NSD directly: ~1 % of
-    ddpl_buf_x1's NED of 2e-4.  5 % / 5e-6 leaves margin and still catches any error in a
-    window, a sign, VDD or a formula, which moves the figures by far more.
+    difference, enters NED and NSD directly.  5 % / 5e-6 leaves margin and still catches any
+    error in a window, a sign, VDD or a formula, which moves the figures by far more.
 """
+import copy
 import datetime
 import json
 from pathlib import Path
@@ -24,27 +25,55 @@ FIG_REL = 0.05
 FIG_ABS = 5e-6
 
 
-def collect(run_dir):
-    """{'meas': .meas figures, 'np': numpy figures} of one run folder."""
-    man, meas = brun.load_run(run_dir)
-    return {"meas": brun.meas_figures(man, meas), "np": metrics.figures(run_dir),
+def collect(run_dirs):
+    """{'meas': .meas figures, 'np': numpy figures, 'manifest'} of one run point (its decks,
+    one per load case, or one folder)."""
+    dirs = [run_dirs] if isinstance(run_dirs, (str, Path)) else list(run_dirs)
+    man, meas = None, {}
+    for d in dirs:
+        m, q = brun.load_run(d)
+        if man is None:
+            man = copy.deepcopy(m)
+        else:
+            man["cases"].update(m["cases"])
+        meas.update(q)
+    return {"meas": brun.balance_meas_figures(man, meas), "np": metrics.figures(dirs),
             "manifest": man}
 
 
 def agreement(fig):
-    """Disagreements (list of strings) between the .meas and numpy figures of one run."""
+    """Disagreements (list of strings) between the .meas and numpy figures of one run point."""
     m, n = fig["meas"], fig["np"]
     bad = []
-    for case, row in n["E"].items():
-        for lab, e in row.items():
-            em = m["E"][case][lab]
-            if abs(em - e) > E_REL * abs(e):
-                bad.append(f"E {case} {lab}: meas {em:.6e} vs numpy {e:.6e}")
+    for case, row in n["E_cycles"].items():
+        for lab, es in row.items():
+            for j, e in enumerate(es):
+                em = m["E_cycles"][case][lab][j]
+                if abs(em - e) > E_REL * abs(e):
+                    bad.append(f"E {case} {lab} #{j}: meas {em:.6e} vs numpy {e:.6e}")
     for k in ("NED", "NSD"):
         tol = max(FIG_REL * abs(n[k]), FIG_ABS)
         if abs(m[k] - n[k]) > tol:
             bad.append(f"{k}: meas {m[k]:.6e} vs numpy {n[k]:.6e} (tol {tol:.2e})")
     return bad
+
+
+def max_rel_de(r):
+    m, n = r["meas"], r["np"]
+    return max(abs(m["E_cycles"][c][l][j] - e) / abs(e)
+               for c, row in n["E_cycles"].items() for l, es in row.items()
+               for j, e in enumerate(es))
+
+
+def energy_gate(key, r):
+    """E_avg gate of a run point: (status, failures); status 'pass', 'FAIL' or '-' (no
+    nominal stored for the point: not gated)."""
+    c, s, t, mf = key
+    nom = gate.energy_nominal(c, s, t, mf)
+    if nom is None:
+        return "-", []
+    bad = gate.check_energy(r["np"]["E_avg"], nom)
+    return ("FAIL" if bad else "pass"), bad
 
 
 def extended_summary(path, lim=None):
@@ -54,20 +83,20 @@ def extended_summary(path, lim=None):
     data = json.loads(Path(path).read_text())
     rows = {}
     for key, r in data.items():
-        c, s, t = key.split("|")
+        c, s, t, mf = key.split("|")
         n = r["np"]
-        w = rows.setdefault((c, s), {"NED": (-1, None), "NSD": (-1, None), "temps": []})
+        w = rows.setdefault((c, s, mf), {"NED": (-1, None), "NSD": (-1, None), "temps": []})
         w["temps"].append(int(t))
         for k in ("NED", "NSD"):
             if n[k] > w[k][0]:
                 w[k] = (n[k], t)
     out = ["## Extended sweep (`make balance-extended`, not run in CI)", "",
            f"From {Path(path).name}: worst figure over the temperatures, per model section.", "",
-           "| cell | section | temps [C] | worst NED (at C) | worst NSD (at C) | gate |",
-           "|---|---|---|---|---|---|"]
-    for (c, s), w in sorted(rows.items(), key=lambda x: (not x[0][0].startswith("ddpl"), x[0])):
+           "| cell | section | MF | temps [C] | worst NED (at C) | worst NSD (at C) | gate |",
+           "|---|---|---|---|---|---|---|"]
+    for (c, s, mf), w in sorted(rows.items(), key=lambda x: (not x[0][0].startswith("ddpl"), x[0])):
         ok = w["NED"][0] <= lim["NED"] and w["NSD"][0] <= lim["NSD"]
-        out.append(f"| {c} | {s} | {', '.join(map(str, sorted(w['temps'])))} | "
+        out.append(f"| {c} | {s} | {mf} | {', '.join(map(str, sorted(w['temps'])))} | "
                    f"{w['NED'][0]:.3e} ({w['NED'][1]}) | {w['NSD'][0]:.3e} ({w['NSD'][1]}) | "
                    f"{'pass' if ok else 'FAIL'} |")
     return out + [""]
@@ -77,54 +106,94 @@ def _fj(x):
     return f"{x * 1e15:.4f}"
 
 
+def _ps(v):
+    return "-" if v is None else f"{v[0] * 1e12:.1f}-{v[1] * 1e12:.1f}"
+
+
+def _order(results, cells):
+    return sorted(results, key=lambda k: (cells.index(k[0]), k[1], k[3] != 3, k[2], k[3]))
+
+
 def render(results, title, lim=None, notes=(), extra=()):
-    """Markdown report.  results: {(cell, section, temp): collect()}."""
+    """Markdown report.  results: {(cell, section, temp, mf): collect()}."""
     lim = lim or gate.limits()
     cells = sorted({k[0] for k in results}, key=lambda c: (not c.startswith("ddpl"), c))
-    any_man = next(iter(results.values()))["manifest"]
+    keys = _order(results, cells)
+    any_man = results[keys[0]]["manifest"]
     tm = any_man["timing"]
+    w0 = any_man["windows"][0]
+    q = w0["t0"] - w0["cycle"] * tm["period"]
+    labels = sorted({w["label"] for w in any_man["windows"]})
+    reps = len(any_man["windows"]) // max(1, len(labels))
     out = [f"# {title}", "",
            f"Generated by `python3 -m cellsynth.balance` on {datetime.date.today()}.", "",
            "## Setup", "",
-           f"- Netlists: Magic extraction with parasitic capacitances (`cellsynth.extract`, "
-           f"ext2spice cthresh 0); sg13g2_buf_1 extracted the same way from the kit's GDS.",
+           "- Netlists: Magic extraction with parasitic capacitances (`cellsynth.extract`, "
+           "ext2spice cthresh 0); sg13g2_buf_1 (the CMOS reference) extracted the same way "
+           "from the kit's GDS.",
+           f"- Inputs: every input pin of every instance (CK, A, A_N; A of the reference) is "
+           f"driven by its own {any_man['driver']['cell']} (spec balance.input_driver) from the "
+           f"kit's ngspice netlist ({any_man['driver']['source']}), fed by ideal ramps of "
+           f"{tm['ramp'] * 1e12:.1f} ps 0-100 %; the drivers have their own supply, "
+           "E counts only the cell's own VDD source (one per instance).",
            f"- VDD {any_man['vdd']} V; clock period {tm['period'] * 1e9:g} ns, duty {tm['duty']}; "
-           f"edges {tm['ramp'] * 1e12:.1f} ps 0-100 %; DDPL rails {tm['delta'] * 1e12:g} ps apart, "
-           f"first rail {tm['in_delay'] * 1e9:g} ns after CK rises; data bits "
-           f"{' '.join(map(str, any_man['bits']))} (cycle 0 not measured; cycles 1-4 = "
-           f"0->0, 0->1, 1->1, 1->0).",
+           f"DDPL rails {tm['delta'] * 1e12:g} ps apart, first rail {tm['in_delay'] * 1e9:g} ns "
+           f"after CK rises (at the drivers' inputs).",
+           f"- Data words {' '.join(map(str, any_man['bits']))}: every input transition "
+           f"({', '.join(labels)}) {reps + 1} times; cycle 0 and the first pass are not measured, "
+           f"the figures are over the {reps} repetitions after it "
+           f"({len(any_man['windows'])} cycles per load case).",
+           f"- Cycle windows: from {q * 1e9:g} ns after the cycle's CK fall (the quiet middle "
+           f"of the precharge) to the same point one period later: each holds CK rise, the "
+           "rails' rise and fall and the next precharge, and ends on no edge.",
            "- Loads: DDPL `yl1` = C_L1 on Y, MF x C_L1 on Y_N; `ynl1` swapped. "
-           "CMOS buffer (single rail, driven by the data bit): `xl1` = C_L1 on X, `xl2` = MF x C_L1.",
-           "- E = VDD x integral of the VDD current over one cycle; NED, NSD over all 4 "
-           "transitions x 2 load cases; CV(t) = std/|mean| of the supply current across those 8 "
-           f"traces at each {any_man['tstep'] * 1e12:g} ps sample of the cycle.",
-           "- ngspice method=gear, output step 10 ps, max internal step 2 ps; E by `.meas integ` "
-           "and again by numpy (`cellsynth/balance/metrics.py`) from the wrdata traces.",
+           "CMOS buffer: `xl1` = C_L1 on X, `xl2` = MF x C_L1. C_L1 = spec balance.c_l1_ff; "
+           "one deck per load case.",
+           "- E = VDD x integral of the cell's VDD current over a window; NED, NSD over every "
+           "measured cycle of both load cases; CV(t) = std/|mean| of the supply current across "
+           f"those traces at each {any_man['tstep'] * 1e12:g} ps sample of the window, "
+           "summarised over the window and over the evaluation phase (CK high).",
+           f"- ngspice method=gear, output step {any_man['tstep'] * 1e12:g} ps, max internal "
+           f"step {any_man['tmax'] * 1e12:g} ps; E by `.meas integ` and again by numpy "
+           "(`cellsynth/balance/metrics.py`) from the wrdata traces.",
            *[f"- {n}" for n in notes],
            "", "## Figures (numpy; .meas agrees, see below)", "",
-           "| cell | section | T [C] | E_avg [fJ] | E_min [fJ] | E_max [fJ] | NED | NSD | "
-           "CV_max | CV_avg | t(CV>10%) [ns] | gate |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for key in sorted(results, key=lambda k: (cells.index(k[0]), k[1], k[2])):
+           "| cell | section | T [C] | MF | E_avg [fJ] | E_min [fJ] | E_max [fJ] | NED | NSD | "
+           "CV_max | CV_avg | CV_eval_avg | t(CV>10%) [ns] | NED/NSD gate | E gate |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for key in keys:
         n = results[key]["np"]
         g = gate.check(n, lim)
-        out.append(f"| {key[0]} | {key[1]} | {key[2]} | {_fj(n['E_avg'])} | {_fj(n['E_min'])} | "
-                   f"{_fj(n['E_max'])} | {n['NED']:.3e} | {n['NSD']:.3e} | {n['CV_max']:.3g} | "
-                   f"{n['CV_avg']:.4f} | {n['t_cv_over_ns']:.2f} | "
-                   f"{'pass' if not g else 'FAIL (' + ', '.join(gate.failed_figures(n, lim)) + ')'} |")
-    out += ["", f"Gate (cellsynth/balance/limits.yaml): NED <= {lim['NED']:g}, "
-            f"NSD <= {lim['NSD']:g}. The CMOS reference is expected to fail it.", "",
+        eg, _ = energy_gate(key, results[key])
+        out.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[3]:g} | {_fj(n['E_avg'])} | "
+                   f"{_fj(n['E_min'])} | {_fj(n['E_max'])} | {n['NED']:.3e} | {n['NSD']:.3e} | "
+                   f"{n['CV_max']:.3g} | {n['CV_avg']:.4f} | {n['CV_eval_avg']:.4f} | "
+                   f"{n['t_cv_over_ns']:.2f} | "
+                   f"{'pass' if not g else 'FAIL (' + ', '.join(gate.failed_figures(n, lim)) + ')'} | "
+                   f"{eg} |")
+    out += ["", f"NED/NSD gate (cellsynth/balance/limits.yaml): NED <= {lim['NED']:g}, "
+            f"NSD <= {lim['NSD']:g}. The CMOS reference is expected to fail it.",
+            "E gate: E_avg within the window of the cell's stored nominal (limits.yaml "
+            "`energy`; `-`: no nominal stored for that cell or point).", "",
             "Reading CV: t(CV>10%) is the time per cycle during which the supply current "
             "depends on the data by more than 10 %; for a DDPL cell it should stay within the "
             "window between the two rails (about delta, ref. 000 section V). A CV_max near 1 "
             "there means half the traces carry the first rail's current spike and the other "
             "half none yet (std = mean). The CMOS buffer's CV also counts its state-dependent "
             "leakage between edges.", "",
-            "## Energy per cycle [fJ] (numpy / .meas)", ""]
-    for key in sorted(results, key=lambda k: (cells.index(k[0]), k[1], k[2])):
+            "## Input edges at the cell's pins (kit driver), 20-80 % [ps], min-max over the "
+            "measured cycles", "",
+            "| cell | T [C] | MF | pin | rise | fall |", "|---|---|---|---|---|---|"]
+    for key in keys:
+        for pin, e in results[key]["np"]["input_edges_20_80"].items():
+            out.append(f"| {key[0]} | {key[2]} | {key[3]:g} | {pin} | {_ps(e['rise'])} | "
+                       f"{_ps(e['fall'])} |")
+    out += ["", "## Energy per cycle [fJ] (numpy / .meas, mean over the repetitions)", ""]
+    for key in keys:
         r = results[key]
         labs = list(next(iter(r["np"]["E"].values())).keys())
-        out.append(f"**{key[0]} {key[1]} {key[2]} C**")
+        out.append(f"**{key[0]} {key[1]} {key[2]} C MF {key[3]:g}** (largest spread between "
+                   f"repetitions of one transition: {r['np']['repeat_spread']:.1e})")
         out.append("")
         out.append("| load case | " + " | ".join(labs) + " |")
         out.append("|---|" + "---|" * len(labs))
@@ -134,23 +203,24 @@ def render(results, title, lim=None, notes=(), extra=()):
         out.append("")
     out += list(extra)
     out += ["## .meas against numpy", "",
-            f"Tolerances: E {E_REL:g} relative; NED and NSD max({FIG_REL:g} x value, {FIG_ABS:g}) "
-            "(why: cellsynth/balance/report.py).", "",
-            "| cell | section | T [C] | max rel. dE | NED meas / numpy | NSD meas / numpy | agree |",
-            "|---|---|---|---|---|---|---|"]
-    for key in sorted(results, key=lambda k: (cells.index(k[0]), k[1], k[2])):
+            f"Tolerances: E {E_REL:g} relative per cycle; NED and NSD max({FIG_REL:g} x value, "
+            f"{FIG_ABS:g}) (why: cellsynth/balance/report.py). |i| at the window ends: the "
+            "largest supply current at any window end over the peak current.", "",
+            "| cell | section | T [C] | MF | max rel. dE | NED meas / numpy | NSD meas / numpy | "
+            "|i| at window ends | agree |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for key in keys:
         r = results[key]
         m, n = r["meas"], r["np"]
-        de = max(abs(m["E"][c][l] - n["E"][c][l]) / abs(n["E"][c][l])
-                 for c in n["E"] for l in n["E"][c])
-        out.append(f"| {key[0]} | {key[1]} | {key[2]} | {de:.2e} | {m['NED']:.4e} / {n['NED']:.4e} | "
-                   f"{m['NSD']:.4e} / {n['NSD']:.4e} | {'yes' if not agreement(r) else 'NO'} |")
+        out.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[3]:g} | {max_rel_de(r):.2e} | "
+                   f"{m['NED']:.4e} / {n['NED']:.4e} | {m['NSD']:.4e} / {n['NSD']:.4e} | "
+                   f"{n['boundary_current_rel']:.1e} | {'yes' if not agreement(r) else 'NO'} |")
     return "\n".join(out) + "\n"
 
 
 def to_json(results):
-    return json.dumps({f"{c}|{s}|{t}": {"meas": r["meas"], "np": r["np"]}
-                       for (c, s, t), r in results.items()}, indent=1)
+    return json.dumps({f"{c}|{s}|{t}|{m:g}": {"meas": r["meas"], "np": r["np"]}
+                       for (c, s, t, m), r in results.items()}, indent=1)
 
 
 def write(path, text):

@@ -124,3 +124,122 @@ def pwl(points):
 def expected_first(bit):
     """The rail that rises first for a data bit (Y follows A, Y_N follows A_N)."""
     return "Y" if bit else "Y_N"
+
+
+# ---- the power-balance bench (cellsynth.balance): repeated transitions, whole-cycle windows ----
+#
+# Each dual-rail input pair carries one bit per cycle; the cycle's data word is one symbol of
+# 2**n_pairs.  BALANCE_PATTERN(n) is a de Bruijn sequence of order 2 over those symbols: read
+# cyclically, every ordered pair of words (every input transition, 0->0, 0->1, 1->1, 1->0 for
+# one pair) occurs exactly once.  The bench plays a leading word (the pattern's last, so the
+# first transition is also one of the pattern's) and then the pattern WARMUP_PASSES +
+# BALANCE_REPEATS times; the first pass settles the cell and the drivers (cycle 0 starts from
+# the DC operating point) and is not measured, the following BALANCE_REPEATS passes are.
+WARMUP_PASSES = 1
+BALANCE_REPEATS = 2
+
+
+def de_bruijn2(k):
+    """De Bruijn sequence of order 2 over symbols 0..k-1 (length k*k), starting 0 1 ... for k=2:
+    [0, 1, 1, 0] (cyclic pairs 01 11 10 00)."""
+    if k == 1:
+        return [0]
+    a = [0] * (2 * k)
+    seq = []
+
+    def db(t, p):
+        if t > 2:
+            if 2 % p == 0:
+                seq.extend(a[1:p + 1])
+        else:
+            a[t] = a[t - p]
+            db(t + 1, p)
+            for j in range(a[t - p] + 1, k):
+                a[t] = j
+                db(t + 1, t)
+    db(1, 1)
+    # rotate so that the sequence starts with 0 followed by 1 (0 0 last)
+    i = next(i for i in range(len(seq)) if seq[i] == 0 and seq[(i + 1) % len(seq)] != 0)
+    return seq[i:] + seq[:i]
+
+
+def word(sym, n_pairs):
+    """Bits of a data word, first input pair first: 2 -> (1, 0) for two pairs; an int for one."""
+    if n_pairs == 1:
+        return sym
+    return tuple((sym >> (n_pairs - 1 - i)) & 1 for i in range(n_pairs))
+
+
+def word_label(w):
+    return str(w) if isinstance(w, int) else "".join(map(str, w))
+
+
+def balance_bits(n_pairs=1, repeats=BALANCE_REPEATS, warmup=WARMUP_PASSES):
+    """(bits, measured cycles): the data word of every cycle and the cycles that are measured."""
+    pat = [word(s, n_pairs) for s in de_bruijn2(2 ** n_pairs)]
+    bits = [pat[-1]] + pat * (warmup + repeats)
+    first = 1 + warmup * len(pat)
+    return tuple(bits), list(range(first, len(bits)))
+
+
+def label(bits, k):
+    return f"{word_label(bits[k - 1])}->{word_label(bits[k])}"
+
+
+def quiet_offset(tm):
+    """A point in the quiet part of the precharge, from the cycle start: midway between the CK
+    fall that opens the precharge (at the cycle start) and the CK rise.  No input or CK edge
+    lies within a quarter period of it."""
+    return tm.period * (1 - tm.duty) / 2
+
+
+def window(tm, k):
+    """Cycle k's energy window: the quiet point of its precharge to the same point one period
+    later.  It holds CK rise, both rails' rise and fall (evaluation of word k) and the next CK
+    fall with the precharge it starts; it ends on no edge."""
+    q = quiet_offset(tm)
+    return tm.start(k) + q, tm.start(k + 1) + q
+
+
+def ddpl_edges_pairs(tm, bits, pairs, tstop):
+    """{pin: edges} of CK and every input rail (pairs: [(P, P_N)]), up to tstop.  For each pair
+    the rail of the pair's bit (P for 1, P_N for 0) rises first, the other delta later."""
+    ed = {"CK": []}
+    for p, pn in pairs:
+        ed[p], ed[pn] = [], []
+    k = 0
+    while tm.start(k) < tstop:
+        ed["CK"] += [(tm.ck_rise(k), tm.vdd), (tm.ck_fall(k), 0.0)]
+        if k < len(bits):
+            w = bits[k]
+            ws = (w,) if isinstance(w, int) else w
+            for (p, pn), b in zip(pairs, ws):
+                first, second = (p, pn) if b else (pn, p)
+                ed[first].append((tm.first_rise(k), tm.vdd))
+                ed[second].append((tm.second_rise(k), tm.vdd))
+                ed[p].append((tm.inputs_fall(k), 0.0))
+                ed[pn].append((tm.inputs_fall(k), 0.0))
+        k += 1
+    return {pin: sorted(e for e in es if e[0] < tstop) for pin, es in ed.items()}
+
+
+def cmos_edges_until(tm, bits, tstop):
+    return {"A": [(tm.first_rise(k), tm.vdd if b else 0.0) for k, b in enumerate(bits)
+                  if tm.first_rise(k) < tstop]}
+
+
+# The logic function of each DDPL cell, for the rail-order check (which output rail rises
+# first): output bit from the input word (one int per input pair, in pin order).
+LOGIC = {
+    "ddpl_buf": lambda w: w[0],
+    "ddpl_inv": lambda w: 1 - w[0],
+    "ddpl_and2": lambda w: w[0] & w[1],
+    "ddpl_xor2": lambda w: w[0] ^ w[1],
+}
+
+
+def logic_of(cell):
+    for k, f in LOGIC.items():
+        if cell.startswith(k + "_"):
+            return f
+    return None

@@ -7,7 +7,7 @@
 #                       their mean scaled so that `figure` reaches `factor` x its limit
 # figure/factor: which figure is set, as a multiple of its limit.  fail: the figures that
 # must fail (empty = must pass).
-e0_fj: 31.7
+e0_fj: 34.2
 cases:
   - {name: ned_just_over,        shape: one_low,      figure: NED, factor: 1.001, fail: [NED]}
   - {name: ned_just_under,       shape: one_low,      figure: NED, factor: 0.999, fail: []}
