@@ -7,7 +7,7 @@
 #                          cellsynth/balance/limits.yaml (NED, NSD and E_avg against the nominal)
 #   make balance-report    the same, written to the committed reports/balance_ddpl_buf_x1.md
 #   make balance-extended  spec balance.extended (all five sections x temps incl. 150 C):
-#                          build/balance/extended.{md,json}; 80 runs, about 20 min on 3 jobs, not in CI
+#                          build/balance/extended.{md,json}; 80 runs (68 new after `make balance`), 15 min on 3 jobs, not in CI
 .PHONY: balance balance-report balance-extended
 balance: $(EXTRACTED)
 	$(PY) -m cellsynth.balance $(CELLS)

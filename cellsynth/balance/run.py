@@ -108,8 +108,9 @@ def node(pin, case):
 
 
 def build_deck(cell, netlist, section, temp_c, vdd, cases, bits=st.BITS, tmax=None,
-               title="", meas=True):
-    """Deck text and manifest dict (without run-folder paths)."""
+               title=""):
+    """Deck text and manifest dict of the bench without drivers (cellsynth.postsim: delays
+    and levels only, no energy)."""
     pins = subckt_pins(netlist, cell)
     kind = kind_of(pins)
     tm = st.timing(vdd)
@@ -139,11 +140,6 @@ def build_deck(cell, netlist, section, temp_c, vdd, cases, bits=st.BITS, tmax=No
         vecs_v += [f"v({node(o, case)})" for o in outputs(kind)]
     tstop = tm.tstop(ncyc)
     lines.append(f".tran {TSTEP:.3g} {tstop:.9g}" + (f" 0 {tmax:.3g}" if tmax else ""))
-    if meas:
-        for case in cases:
-            for k in range(ncyc):
-                lines.append(f".meas tran q_{case}_{k} integ i(vdd_{case}) "
-                             f"from={tm.start(k):.9g} to={tm.start(k + 1):.9g}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata trace.txt {' '.join(vecs_i + vecs_v)}", ".endc", ".end"]
     manifest = {
@@ -167,22 +163,6 @@ def parse_meas(log):
     return out
 
 
-def energies_from_meas(meas, manifest):
-    """{case: [E per cycle k]} in joules from the .meas charges."""
-    vdd = manifest["vdd"]
-    n = len(manifest["bits"])
-    out = {}
-    for case in manifest["cases"]:
-        qs = []
-        for k in range(n):
-            key = f"q_{case}_{k}"
-            if key not in meas:
-                raise RuntimeError(f"missing .meas {key}")
-            qs.append(-vdd * meas[key])
-        out[case] = qs
-    return out
-
-
 def ned_nsd(values):
     """(NED, NSD) of a list of energies: plain Python (the .meas path; numpy is metrics.py's)."""
     n = len(values)
@@ -192,16 +172,6 @@ def ned_nsd(values):
     return (mx - mn) / mx, sd / avg
 
 
-def meas_figures(manifest, meas):
-    """E per (case, transition), NED, NSD from the .meas path."""
-    e = energies_from_meas(meas, manifest)
-    table = {case: {label: e[case][k] for k, label in st.transitions(manifest["bits"])}
-             for case in e}
-    allv = [v for c in table.values() for v in c.values()]
-    ned, nsd = ned_nsd(allv)
-    return {"E": table, "NED": ned, "NSD": nsd, "E_avg": sum(allv) / len(allv)}
-
-
 def run_one(cell, netlist, section, temp_c, vdd, cases=None, stage="postsim", tmax=TMAX_ENERGY,
             bits=st.BITS, title=""):
     """Run one deck of the bench without drivers (cellsynth.postsim); returns the run folder
@@ -209,8 +179,7 @@ def run_one(cell, netlist, section, temp_c, vdd, cases=None, stage="postsim", tm
     kind = kind_of(subckt_pins(netlist, cell))
     cases = cases or balance_load_cases(kind)
     d = spice_run_dir(stage, cell, section, temp_c)
-    deck, manifest = build_deck(cell, netlist, section, temp_c, vdd, cases, bits, tmax, title,
-                                meas=False)
+    deck, manifest = build_deck(cell, netlist, section, temp_c, vdd, cases, bits, tmax, title)
     return _run_cached(d, deck, manifest, netlist)
 
 

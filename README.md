@@ -118,9 +118,15 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
 | delay typ, 0.174 ns / 39 fF (Liberty) | A→Y rise 257.4 ps, CK→Y fall 270.4 ps | A→X rise 214.3 ps, fall 198.5 ps |
 | delay slow, same point | 380.5 ps, 406.1 ps | 315.7 ps, 297.4 ps |
 | internal energy per output edge, typ, same point | 6.18 fJ rise, 6.16 fJ fall | 5.74 fJ, 5.78 fJ |
-| energy per cycle, 2 fF / 6 fF loads, 27 °C | 32.9825–32.9828 fJ, whatever the data | 0.002–13.09 fJ, by data |
-| NED / NSD at −40, 27, 125 °C | 8.6e-6 / 4.3e-6, 9.7e-6 / 4.9e-6, 1.6e-5 / 7.9e-6 | ≈1.0 / ≈1.05 |
+| energy per cycle, 2 fF / 6 fF loads, 27 °C, inputs from kit buf_1 drivers | 34.1777–34.1783 fJ, whatever the data | 0.002–13.51 fJ, by data |
+| NED / NSD at MF 3, −40, 27, 125 °C | 1.7e-5 / 8.7e-6, 1.9e-5 / 9.5e-6, 3.5e-5 / 1.7e-5 | ≈1.0 / ≈1.05 |
+| NED at 27 °C, MF 1 … 5 (C_L2 = MF × 2 fF, both ways) | 9e-12, 1.1e-5, 1.9e-5, 2.4e-5, 2.8e-5 | – |
 | XA–XAN coupling (Magic) | 6.7 aF with the CK shield on the axis (25 aF without it, 112 aF in the first hand placement; gate 10 aF) | – |
 
-Limits fixed by this run (`cellsynth/balance/limits.yaml`): NED ≤ 1.0e-3, NSD ≤ 4.0e-4.
+Limits (`cellsynth/balance/limits.yaml`): NED ≤ 1.0e-3, NSD ≤ 4.0e-4 (fixed by the first run),
+and E_avg within ±2 % of the cell's stored nominal at each point (a copy of the extracted
+netlist without one precharge PMOS reads −49 %, one with 1 fF more on a dynamic node +4.2 %:
+both fail it; the second passes NED and NSD).  The balance bench drives every input through
+the kit's sg13g2_buf_1 (16–24 ps 20–80 % at the pins) and measures whole cycles from the quiet
+middle of one precharge to the next, every input transition repeated.
 Details: `reports/balance_ddpl_buf_x1.md`, `reports/block_ddpl_chain.md`.

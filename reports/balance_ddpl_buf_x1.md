@@ -135,6 +135,23 @@ Reading CV: t(CV>10%) is the time per cycle during which the supply current depe
 | xl1 | 0.0890 / 0.0890 | 7.6120 / 7.6130 | 0.0803 / 0.0803 | 9.5453 / 9.5455 |
 | xl2 | 0.0890 / 0.0890 | 13.5710 / 13.5721 | 0.0803 / 0.0803 | 9.7611 / 9.7615 |
 
+## Extended sweep (`make balance-extended`, not run in CI)
+
+From extended.json: worst figure over the temperatures, per model section.
+
+| cell | section | MF | temps [C] | worst NED (at C) | worst NSD (at C) | gate |
+|---|---|---|---|---|---|---|
+| ddpl_buf_x1 | mos_ff | 3 | -40, 27, 125, 150 | 7.315e-05 (150) | 3.658e-05 (150) | pass |
+| ddpl_buf_x1 | mos_fs | 3 | -40, 27, 125, 150 | 3.491e-05 (150) | 1.746e-05 (150) | pass |
+| ddpl_buf_x1 | mos_sf | 3 | -40, 27, 125, 150 | 5.695e-05 (150) | 2.848e-05 (150) | pass |
+| ddpl_buf_x1 | mos_ss | 3 | -40, 27, 125, 150 | 2.406e-05 (150) | 1.203e-05 (150) | pass |
+| ddpl_buf_x1 | mos_tt | 3 | -40, 27, 125, 150 | 4.464e-05 (150) | 2.232e-05 (150) | pass |
+| sg13g2_buf_1 | mos_ff | 3 | -40, 27, 125, 150 | 9.999e-01 (-40) | 1.044e+00 (-40) | FAIL |
+| sg13g2_buf_1 | mos_fs | 3 | -40, 27, 125, 150 | 1.000e+00 (-40) | 1.045e+00 (27) | FAIL |
+| sg13g2_buf_1 | mos_sf | 3 | -40, 27, 125, 150 | 1.000e+00 (-40) | 1.045e+00 (-40) | FAIL |
+| sg13g2_buf_1 | mos_ss | 3 | -40, 27, 125, 150 | 1.000e+00 (-40) | 1.046e+00 (27) | FAIL |
+| sg13g2_buf_1 | mos_tt | 3 | -40, 27, 125, 150 | 1.000e+00 (-40) | 1.045e+00 (27) | FAIL |
+
 ## .meas against numpy
 
 Tolerances: E 0.001 relative per cycle; NED and NSD max(0.05 x value, 5e-06) (why: cellsynth/balance/report.py). |i| at the window ends: the largest supply current at any window end over the peak current.
