@@ -127,6 +127,6 @@ Limits (`cellsynth/balance/limits.yaml`): NED ≤ 1.0e-3, NSD ≤ 4.0e-4 (fixed 
 and E_avg within ±2 % of the cell's stored nominal at each point (a copy of the extracted
 netlist without one precharge PMOS reads −49 %, one with 1 fF more on a dynamic node +4.2 %:
 both fail it; the second passes NED and NSD).  The balance bench drives every input through
-the kit's sg13g2_buf_1 (16–24 ps 20–80 % at the pins) and measures whole cycles from the quiet
+the kit's sg13g2_buf_1 (15–25 ps 20–80 % at the pins, −40 to 125 °C) and measures whole cycles from the quiet
 middle of one precharge to the next, every input transition repeated.
 Details: `reports/balance_ddpl_buf_x1.md`, `reports/block_ddpl_chain.md`.
