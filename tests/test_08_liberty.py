@@ -112,13 +112,22 @@ def test_cells_pins_and_arcs(corner):
         got = {p["name"]: p["attrs"]["direction"] for p in L.groups(cell, "pin")}
         assert got == {p: {"I": "input", "O": "output"}[d] for p, d in want.items()}
         r = L.ddpl_roles(cell)
+        # CK is the clock pin; the rails are data (STA must not carry the clock into them)
+        assert L.group(cell, "pin", r["CK"])["attrs"].get("clock") == "true"
+        for h in (0, 1):
+            assert "clock" not in L.group(cell, "pin", r[f"R{h}"])["attrs"]
         for h in (0, 1):
             out = L.group(cell, "pin", r[f"O{h}"])
             assert "function" not in out["attrs"], "DDPL is not boolean in the voltage domain"
             for related, d in ((r[f"R{h}"], "rise"), (r["CK"], "fall")):
                 tg = L.timing(cell, out["name"], related)
-                assert tg["attrs"]["timing_sense"] == "positive_unate"
-                assert tg["attrs"]["timing_type"] == "combinational"
+                if related == r["CK"]:
+                    # precharge: launched by the CK fall (an edge arc has no timing_sense)
+                    assert tg["attrs"]["timing_type"] == "falling_edge"
+                    assert "timing_sense" not in tg["attrs"]
+                else:
+                    assert tg["attrs"]["timing_sense"] == "positive_unate"
+                    assert tg["attrs"]["timing_type"] == "combinational"
                 assert sorted(g["type"] for g in tg["groups"]) == [f"cell_{d}", f"{d}_transition"]
                 pg = L.power(cell, out["name"], related)
                 assert [g["type"] for g in pg["groups"]] == [f"{d}_power"]
@@ -202,6 +211,7 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
         f"  {cell['name']} u0 (" + ", ".join(f".{p}({p.lower()})" for p in ports) + ");\n"
         "endmodule\n")
     digits = 6
+    period = 20.0                    # the precharge arc is launched at the CK fall, period / 2
     tcl = [f"define_corners {' '.join(CORNERS)}"]
     tcl += [f"read_liberty -corner {c} {paths.liberty(c)}" for c in CORNERS]
     tcl += ["read_verilog top.v", "link_design top",
@@ -211,10 +221,25 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
         for h in (0, 1):
             checks.append((c, r[f"R{h}"], r[f"O{h}"], "rise", "cell_rise"))
             checks.append((c, r["CK"], r[f"O{h}"], "fall", "cell_fall"))
+    # evaluation arcs: unconstrained paths from the rail ports (no clock yet)
     for c, frm, to, d, _ in checks:
+        if frm == r["CK"]:
+            continue
         tcl.append(f'puts "CHECK {c} {frm} {to} {d}"')
         tcl.append(f"report_checks -unconstrained -corner {c} -from [get_ports {frm.lower()}] "
                    f"-{d}_to [get_ports {to.lower()}] -digits {digits}")
+    # precharge arcs (falling_edge): a clock on CK (propagated, so that the CK pin sees the
+    # input transition), the output constrained; the path starts at the CK fall, period / 2
+    tcl += [f"create_clock -name CK -period {period} -waveform {{0 {period / 2}}} "
+            f"[get_ports {r['CK'].lower()}]",
+            "set_propagated_clock [all_clocks]",
+            f"set_output_delay 0 -clock CK [get_ports {{{r['O0'].lower()} {r['O1'].lower()}}}]"]
+    for c, frm, to, d, _ in checks:
+        if frm != r["CK"]:
+            continue
+        tcl.append(f'puts "CHECK {c} {frm} {to} {d}"')
+        tcl.append(f"report_checks -corner {c} -{d}_to [get_ports {to.lower()}] -digits {digits}")
+    checks = [x for x in checks if x[1] != r["CK"]] + [x for x in checks if x[1] == r["CK"]]
     (tmp_path / "run.tcl").write_text("\n".join(tcl) + "\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path,
                        capture_output=True, text=True, timeout=120)
@@ -230,6 +255,12 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
         edge = "^" if d == "rise" else "v"
         assert re.search(rf"{re.escape(edge)} u0/{to} \(", b), f"{frm}->{to}: not a {d} at the output\n{b}"
         want = L.table(L.group(L.timing(L.group(libs[c], "cell", cell["name"]), to, frm), kind))["values"][i][j]
+        if frm == r["CK"]:
+            assert re.search(r"clock CK \(fall edge\)", b), f"{frm}->{to}: not launched at the CK fall\n{b}"
+            assert float(m.group(1)) == pytest.approx(want + period / 2, abs=1.5 * 10 ** -digits)
+            # the arc's own delay: the increment on the output pin's line
+            m = re.search(rf"^\s*([-0-9.]+)\s+[-0-9.]+ v u0/{to} \(", b, re.M)
+            assert m, b
         assert float(m.group(1)) == pytest.approx(want, abs=0.5 * 10 ** -digits), f"{c} {frm}->{to}\n{b}"
 
 

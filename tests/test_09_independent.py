@@ -207,10 +207,18 @@ def test_b_delays_transitions_and_senses(sims, corner, ij):
             for ev, related, in_dir in (("ev", rail, "rise"), ("pc", ck, "fall")):
                 d = sim[ev]["out_dir"]
                 tg = L.timing(cell, out, related)
-                sense = "positive_unate" if d == in_dir else "negative_unate"
-                if tg["attrs"].get("timing_sense") != sense:
-                    bad.append(f"{related}->{out}: timing_sense {tg['attrs'].get('timing_sense')}, "
-                               f"simulation says {sense}")
+                if ev == "pc":
+                    # the precharge is launched by a CK edge: an edge arc of that edge
+                    want = {"fall": "falling_edge", "rise": "rising_edge"}[in_dir]
+                    if tg["attrs"].get("timing_type") != want or "timing_sense" in tg["attrs"]:
+                        bad.append(f"{related}->{out}: timing_type {tg['attrs'].get('timing_type')} "
+                                   f"sense {tg['attrs'].get('timing_sense')}, simulation says {want}")
+                else:
+                    sense = "positive_unate" if d == in_dir else "negative_unate"
+                    if tg["attrs"].get("timing_sense") != sense or \
+                            tg["attrs"].get("timing_type") != "combinational":
+                        bad.append(f"{related}->{out}: timing_sense {tg['attrs'].get('timing_sense')}, "
+                                   f"simulation says {sense}")
                 kinds = sorted(g["type"] for g in tg["groups"])
                 if kinds != sorted([f"cell_{d}", f"{d}_transition"]):
                     bad.append(f"{related}->{out}: tables {kinds}, simulation says the output {d}s")

@@ -155,8 +155,13 @@ def _assemble(netlist, cell, corner, pts, leak):
         out, rel, d = key
         tab = {f: [[pts[(i, j)]["arcs"][key][f] for j in range(len(cls))]
                    for i in range(len(trs))] for f in ("delay", "transition", "energy")}
-        arcs.append({"pin": out, "related_pin": rel, "edge": d,
-                     "timing_sense": "positive_unate", "timing_type": "combinational", **tab})
+        if rel == cell.clock:
+            # precharge: launched by the CK fall (an edge arc, so that CK ends the clock
+            # network at the cell and the rails stay data for STA)
+            kind = {"timing_sense": None, "timing_type": "falling_edge"}
+        else:
+            kind = {"timing_sense": "positive_unate", "timing_type": "combinational"}
+        arcs.append({"pin": out, "related_pin": rel, "edge": d, **kind, **tab})
     pins = {}
     for pin in (cell.clock,) + cell.inputs:
         caps = {}

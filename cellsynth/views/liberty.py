@@ -69,7 +69,10 @@ def cell_text(r):
     for pin in r["inputs"] + [r["clock"]]:
         c = r["pins"][pin]
         L += [f"    pin ({pin}) {{",
-              "      direction : input;",
+              "      direction : input;"]
+        if pin == r["clock"]:
+            L.append("      clock : true;")
+        L += [
               f"      capacitance : {fmt((c['rise']['mean'] + c['fall']['mean']) / 2)};",
               f"      rise_capacitance : {fmt(c['rise']['mean'])};",
               f"      rise_capacitance_range ({fmt(c['rise']['min'])}, {fmt(c['rise']['max'])});",
@@ -86,9 +89,10 @@ def cell_text(r):
         for a in arcs:
             d = a["edge"]
             L += ["      timing () {",
-                  f'        related_pin : "{a["related_pin"]}";',
-                  f"        timing_sense : {a['timing_sense']};",
-                  f"        timing_type : {a['timing_type']};",
+                  f'        related_pin : "{a["related_pin"]}";']
+            if a.get("timing_sense"):
+                L.append(f"        timing_sense : {a['timing_sense']};")
+            L += [f"        timing_type : {a['timing_type']};",
                   _table(f"cell_{d}", DELAY_TEMPLATE, r, a["delay"], "        "),
                   _table(f"{d}_transition", DELAY_TEMPLATE, r, a["transition"], "        "),
                   "      }"]
@@ -127,8 +131,13 @@ def library_text(corner, results):
          " (dV_out = VDD once settled), quiescent currents before/after the edge removed;",
          " leakage: operating points of the static states (precharge, end of evaluation).",
          " DDPL: the outputs are precharged low while CK is low; in evaluation (CK high) an",
-         " output rises after its input rail rises.  Arcs: rail -> output (rise),",
-         " CK -> output (fall).  No function: DDPL is not boolean in the voltage domain.",
+         " output rises after its input rail rises.  Arcs: rail -> output (rise, combinational",
+         " positive_unate data arcs), CK -> output (fall, timing_type falling_edge: the precharge",
+         " is launched by the CK fall; CK is the clock pin, clock : true), so that STA ends the",
+         " clock network at CK and the rails stay data.  No function: DDPL is not boolean in the",
+         " voltage domain.  The rule 'DDPL inputs are low while CK is low' (no footer) is not a",
+         " timing check of this file: it is documented (README, DDPL timing model) and holds in",
+         " a DDPL chain, where the rails come from cells precharged by the same CK.",
          " Netlists:"]
     for r in results:
         n = r["netlist"]

@@ -10,7 +10,8 @@ An output is X until CK has been seen low (the precharge defines the state, as i
 
 The specify block's path delays are the typ Liberty's figures at one stated table point,
 TABLE_POINT = (index_1, index_2) positions: evaluation rise delays rail -> output and precharge
-fall delays CK -> output.  A path has two slots (rise, fall); the slot that the cell never uses
+fall delays CK -> output (an edge-sensitive path on negedge CK: the Liberty's precharge arc
+is a falling_edge arc).  A path has two slots (rise, fall); the slot that the cell never uses
 (a rail never makes its output fall, CK never makes it rise in a legal DDPL sequence) carries the
 other arc's figure so that every transition of the model has a delay.  Ports are in the
 schematic's pin order (cells/<cell>.cdl) without VDD/VSS, which come under USE_POWER_PINS.
@@ -33,18 +34,37 @@ def _ns(x):
     return f"{x:.3f}"                    # 1 ps resolution: `timescale 1ns/1ps
 
 
-def arc_delay(cell_group, out, related, kind):
-    """cell_rise/cell_fall of the arc related -> out at TABLE_POINT, with its axis values."""
+def _timing(cell_group, out, related):
     pin = cell_group.one("pin", out)
     tm = [t for t in pin.find("timing") if t.attrs.get("related_pin") == related]
     if len(tm) != 1:
         raise SystemExit(f"verilog: {cell_group.name}: {len(tm)} timing groups {related} -> {out}")
-    tab = tm[0].one(kind)
+    return tm[0]
+
+
+def arc_delay(cell_group, out, related, kind):
+    """cell_rise/cell_fall of the arc related -> out at TABLE_POINT, with its axis values."""
+    tab = _timing(cell_group, out, related).one(kind)
     vals = tab.floats("values")
     i1 = tab.floats("index_1")[0]
     i2 = tab.floats("index_2")[0]
     i, j = TABLE_POINT
     return vals[i][j], i1[i], i2[j]
+
+
+def path_head(cell_group, out, related):
+    """The specify path of an arc, from the Liberty's timing_type: a combinational arc is a
+    simple path (related => out); an edge arc (rising_edge / falling_edge) is an
+    edge-sensitive path ((posedge|negedge related => (out : data))).  The data source of the
+    DDPL precharge (falling_edge, the output falls) is the constant 0."""
+    tt = _timing(cell_group, out, related).attrs.get("timing_type", "combinational")
+    if tt == "combinational":
+        return f"({related} => {out})"
+    edge = {"falling_edge": "negedge", "rising_edge": "posedge"}.get(tt)
+    if edge is None:
+        raise SystemExit(f"verilog: {cell_group.name}: timing_type {tt} of {related} -> {out} "
+                         "has no specify form here")
+    return f"({edge} {related} => ({out} : 1'b0))"
 
 
 def module_text(cell_group, lib_path):
@@ -86,8 +106,8 @@ def module_text(cell_group, lib_path):
         sp_f = f"tpd_{d.clock}_{out}_fall"
         L += [f"    specparam {sp_r} = {_ns(rise)};  // cell_rise {inp} -> {out} at {tr:g} ns, {cl:g} pF",
               f"    specparam {sp_f} = {_ns(fall)};  // cell_fall {d.clock} -> {out} at {tr2:g} ns, {cl2:g} pF"]
-        paths_ += [f"    ({inp} => {out}) = ({sp_r}, {sp_f});",
-                   f"    ({d.clock} => {out}) = ({sp_r}, {sp_f});"]
+        paths_ += [f"    {path_head(cell_group, out, inp)} = ({sp_r}, {sp_f});",
+                   f"    {path_head(cell_group, out, d.clock)} = ({sp_r}, {sp_f});"]
     L += paths_ + ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(L)
 

@@ -43,9 +43,9 @@ module ddpl_buf_x1 (A, A_N, CK, Y, Y_N
     specparam tpd_A_N_Y_N_rise = 0.257;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
     specparam tpd_CK_Y_N_fall = 0.270;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
     (A => Y) = (tpd_A_Y_rise, tpd_CK_Y_fall);
-    (CK => Y) = (tpd_A_Y_rise, tpd_CK_Y_fall);
+    (negedge CK => (Y : 1'b0)) = (tpd_A_Y_rise, tpd_CK_Y_fall);
     (A_N => Y_N) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
-    (CK => Y_N) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+    (negedge CK => (Y_N : 1'b0)) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
   endspecify
 endmodule
 `endcelldefine

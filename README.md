@@ -110,6 +110,22 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   mismatch), never `--ignore_top_ports_mismatch`.
 - No kit cell equals ours on Activ, GatPoly and Metal1 (KLayout XOR, both x orientations).
 
+## DDPL timing model (views/lib, views/verilog)
+
+- **CK is the clock pin** (`clock : true`).  The precharge arcs CK → Y and CK → Y_N (the outputs
+  fall) are `timing_type : falling_edge` arcs with cell_fall / fall_transition tables: STA
+  launches the precharge at the CK fall and ends the clock network at CK.  The evaluation arcs
+  A → Y and A_N → Y_N (the outputs rise) are combinational `positive_unate` data arcs with
+  rise tables only.  A combinational CK → Y arc (the form before issue 6) carries the clock into
+  every rail of a DDPL block; `tests/test_08b_sta.py` checks both forms on two chained cells in
+  OpenSTA (the old form must fail).  The Verilog model's specify block follows the Liberty:
+  `(A => Y)` and `(negedge CK => (Y : 1'b0))`.
+- **"DDPL inputs are low while CK is low"** (the evaluation NMOS has no footer) is handled by
+  documentation, not by a timing constraint: in a DDPL block every rail comes from a DDPL cell
+  precharged by the same CK (or from a converter that ANDs its data with CK), so the rails fall
+  one precharge delay after CK falls.  A rail driven high through a CK-low phase is a design
+  error that STA does not report.
+
 ## ddpl_buf_x1 beside sg13g2_buf_1 (extracted, drawn by the synthesis engine)
 
 | figure | ddpl_buf_x1 | sg13g2_buf_1 |
