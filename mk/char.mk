@@ -1,7 +1,7 @@
 # Characterisation (cellsynth.char) and the views made from it.
 #   make liberty   characterise the extracted netlists (build/extract/<cell>/<cell>.pex.spice,
 #                  made by extract.mk's rule) at every spec corner and write
-#                  views/lib/udpl_cellsynth_{typ,slow,fast}.lib          (about 1 min, 3 ngspice)
+#                  views/lib/udpl_cellsynth_{typ,slow,fast}.lib   (7x7 tables; about 3 min, 3 ngspice)
 #   make verilog   write views/verilog/udpl_cellsynth.v from views/lib/udpl_cellsynth_typ.lib
 #   make views-char   both, in that order
 # They rewrite committed views: run them after a change of layout or extraction and commit the

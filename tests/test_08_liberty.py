@@ -94,12 +94,15 @@ def test_header_follows_spec_and_kit(corner):
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
         assert a[k] == ka[k], f"{k}: {a[k]} vs the kit's {ka[k]}"
     assert lb["complex"]["capacitive_load_unit"] == kit_head["complex"]["capacitive_load_unit"]
-    # the table axes are points of the kit's own axes, from its first to its last
+    # the table axes are the kit's own 7x7 axes (the same numbers the kit's cells use)
     kt = L.group(kit_head, "lu_table_template", "TIMING_DELAY_7x7ds1")
     for k in ("index_1", "index_2"):
         ours = L.numbers(L.groups(lb, "lu_table_template")[0]["complex"][k][0])[0]
         theirs = L.numbers(kt["complex"][k][0])[0]
-        assert set(ours) <= set(theirs) and ours[0] == theirs[0] and ours[-1] == theirs[-1], k
+        assert ours == theirs and len(ours) == 7, k
+        for g in L.groups(lb, "power_lut_template"):
+            if k in g["complex"]:
+                assert L.numbers(g["complex"][k][0])[0] == theirs, (g["name"], k)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -132,6 +135,40 @@ def test_cells_pins_and_arcs(corner):
                 pg = L.power(cell, out["name"], related)
                 assert [g["type"] for g in pg["groups"]] == [f"{d}_power"]
         assert L.groups(cell, "leakage_power") and "cell_leakage_power" in cell["attrs"]
+        # every table is 7x7 (the CK pin's hidden power: 7x1 on its transition)
+        for pin in L.groups(cell, "pin"):
+            for g in L.groups(pin, "timing") + L.groups(pin, "internal_power"):
+                for tab in g["groups"]:
+                    t = L.table(tab)
+                    assert len(t["index_1"]) == 7 and all(len(row) == 7 for row in t["values"])
+                    assert len(t["values"]) == (7 if "index_2" in t else 1), (pin["name"], tab["type"])
+        # pin capacitances: the nominal value inside its range, the range non-empty
+        for pin in (r["CK"], r["R0"], r["R1"]):
+            g = L.group(cell, "pin", pin)
+            for d in ("rise", "fall"):
+                lo, hi = L.numbers(g["complex"][f"{d}_capacitance_range"][0])[0]
+                assert 0 < lo <= float(g["attrs"][f"{d}_capacitance"]) <= hi, (pin, d)
+        # energy of every edge of a DDPL cycle: CK rise as CK's hidden power
+        hp = L.hidden_power(cell, r["CK"])
+        assert [x["type"] for x in hp["groups"]] == ["rise_power"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_header_states_the_precharge_condition(corner):
+    """The header says which condition the precharge arcs were measured in, with its figures
+    (one line per CK transition), and how a cycle's energy is summed."""
+    text = lib_text(corner)
+    head = text[:text.index("*/")]
+    assert "PRECHARGE CONDITION" in head and "chain condition" in head
+    lb = L.parse(text)
+    (t,) = L.groups(lb, "lu_table_template")
+    i1 = L.numbers(t["complex"]["index_1"][0])[0]
+    for cell in cells(lb):
+        got = re.findall(rf"^\s+{cell['name']} CK transition (\S+) ns: rails fall (\S+) ns after CK, "
+                         r"transition (\S+) ns$", head, re.M)
+        assert [float(g[0]) for g in got] == i1, got
+        assert all(float(d) > 0 and float(s) > 0 for _, d, s in got), got
+    assert "Energy of one DDPL" in head and "cell_leakage_power x period" in head
 
 
 # ----------------------------------------------------------------------------------------

@@ -8,7 +8,13 @@ the made-up cases and the re-simulated points are in tests/cases/char_indep.yaml
   (a) one arc per cell re-simulated within the arc gate;
   (b) every entry type against the re-simulation, with the checks that catch a factor of 2,
       a swapped rise/fall, a swapped timing sense and min for max;
-  (d) cases just past the gates, both ways, and a damaged copy, must fail.
+  (d) cases just past the gates, both ways, and a damaged copy, must fail;
+  (e) energy closure: one DDPL cycle summed from the Liberty (header's recipe) against the
+      bench's simulation of one full cycle (E = VDD * integral of I(VDD) - the loads' C*VDD^2),
+      within gates.energy_closure_rel at typ and slow; just past it and a damaged copy fail.
+
+The bench re-simulates the precharge in the chain condition (its own three-cell chain gives the
+rails' fall after CK), both rail orders, and the rails-low precharge (pin capacitance ranges).
 """
 import fcntl
 import json
@@ -126,8 +132,32 @@ def _shared(name, compute):
         return r
 
 
+def th_kw(lb):
+    th = thresholds(lb)
+    return {"th_lo": th["lo"], "th_hi": th["hi"], "th_mid": th["mid"], "derate": th["derate"]}
+
+
+def chain_fall(cell, corner, i, work):
+    """The bench's own chain condition for the CK transition index_1[i] (its last cell loaded
+    by the Liberty's smallest load)."""
+    lb = lib(corner)
+    c = spec_corner(corner)
+    i1, i2 = axes(lb)
+    kind, net = netlists(corner)[cell["name"]]
+    return indep.chain(net, cell["name"], roles(cell), c["section"], c["vdd_v"], c["temp_c"],
+                       i1[i], i2[0], work / f"chain{i}", **th_kw(lb))
+
+
+def cycle_timing():
+    """The DDPL cycle of the energy closure, from the spec: the block's clock period and duty,
+    the first rail its input delay after CK rises, the second ddpl.delta_ps later."""
+    b = spec()["block_reg4"]
+    return {"period": b["clock_period_ns"], "duty": b["clock_duty"],
+            "first_after": b["input_delay_ns"], "delta": spec()["ddpl"]["delta_ps"] * 1e-3}
+
+
 def _simulate():
-    out = {"arc": {}, "leak": {}}
+    out = {"arc": {}, "leak": {}, "cycle": {}}
     for corner in CORNERS:
         lb = lib(corner)
         c = spec_corner(corner)
@@ -140,11 +170,20 @@ def _simulate():
                 if pc != corner:
                     continue
                 i1, i2 = axes(lb)
+                ch = chain_fall(cell, corner, i, work)
                 res = indep.arc(net, cell["name"], r, c["section"], c["vdd_v"], c["temp_c"],
-                                i1[i], i2[j], work / f"p{i}_{j}",
-                                **{f"th_{k}": v for k, v in thresholds(lb).items()
-                                   if k != "derate"}, derate=thresholds(lb)["derate"])
+                                i1[i], i2[j], work / f"p{i}_{j}", chain_fall=ch, **th_kw(lb))
                 out["arc"][f"{cell['name']}|{corner}|{i}|{j}"] = res
+            if corner in CASES["closure"]["corners"]:
+                i, j = CASES["closure"]["index"]
+                i1, i2 = axes(lb)
+                ch = chain_fall(cell, corner, i, work)
+                for first in (0, 1):
+                    out["cycle"][f"{cell['name']}|{corner}|{i}|{j}|{first}"] = indep.cycle(
+                        net, cell["name"], r, c["section"], c["vdd_v"], c["temp_c"], i1[i], i2[j],
+                        work / f"cycle{i}_{j}_{first}", th_lo=th_kw(lb)["th_lo"],
+                        th_hi=th_kw(lb)["th_hi"], derate=th_kw(lb)["derate"], chain_fall=ch,
+                        first=first, **cycle_timing())
             for n, lk in enumerate(L.groups(cell, "leakage_power")):
                 when = lk["attrs"]["when"]
                 res = indep.leak(net, cell["name"], r, c["section"], c["vdd_v"], c["temp_c"],
@@ -266,6 +305,9 @@ def test_b_internal_power(sims, corner, ij):
 
 @pytest.mark.parametrize("corner,ij", _points())
 def test_b_pin_capacitance(sims, corner, ij):
+    """Every pin charge the bench measured (both rail orders, the precharge in the chain
+    condition and with the rails low; CK falling with both rails precharging) lies in the
+    pin's *_capacitance_range; the mean of the cases is the stated *_capacitance."""
     i, j = ij
     lb = lib(corner)
     rel = gate("arc_resim_rel")
@@ -276,27 +318,81 @@ def test_b_pin_capacitance(sims, corner, ij):
         simcap = {r["CK"]: res["ck_cap"]}
         for h in (0, 1):
             simcap[r[f"R{h}"]] = res["halves"][h]["rail_cap"]
-        for pin, sc in simcap.items():
+        for pin, cases in simcap.items():
             a = L.group(cell, "pin", pin)["attrs"]
             cx = L.group(cell, "pin", pin)["complex"]
+            mean = {d: sum(cases[d]) / len(cases[d]) for d in ("rise", "fall")}
             for d in ("rise", "fall"):
                 v = float(a[f"{d}_capacitance"])
                 lo, hi = L.numbers(cx[f"{d}_capacitance_range"][0])[0]
-                other = sc["fall" if d == "rise" else "rise"]
-                if not compare.within(v, sc[d], rel):
-                    bad.append(f"{pin} {d}_capacitance {v:.6g} pF, sim {sc[d]:.6g}")
-                if compare.distinct(sc[d], other, rel) and \
-                        not compare.closest(v, {"own": sc[d], "other": other}, "own"):
+                other = mean["fall" if d == "rise" else "rise"]
+                if not compare.within(v, mean[d], rel):
+                    bad.append(f"{pin} {d}_capacitance {v:.6g} pF, sim mean {mean[d]:.6g} of {cases[d]}")
+                if compare.distinct(mean[d], other, rel) and \
+                        not compare.closest(v, {"own": mean[d], "other": other}, "own"):
                     bad.append(f"{pin} {d}_capacitance {v:.6g} nearer the {'fall' if d == 'rise' else 'rise'} "
-                               f"sim {other:.6g} than its own {sc[d]:.6g} (swapped?)")
+                               f"sim {other:.6g} than its own {mean[d]:.6g} (swapped?)")
                 if not (lo <= v <= hi):
                     bad.append(f"{pin} {d}_capacitance {v:.6g} outside its range ({lo}, {hi}) (min/max?)")
-                if not (lo - compare.allowance(lo, rel) <= sc[d] <= hi + compare.allowance(hi, rel)):
-                    bad.append(f"{pin} {d}: sim {sc[d]:.6g} outside the range ({lo}, {hi})")
-            mean = (sc["rise"] + sc["fall"]) / 2
-            if not compare.within(float(a["capacitance"]), mean, rel):
-                bad.append(f"{pin} capacitance {a['capacitance']}, sim mean {mean:.6g}")
+                for s in cases[d]:
+                    if not (lo - compare.allowance(lo, rel) <= s <= hi + compare.allowance(hi, rel)):
+                        bad.append(f"{pin} {d}: sim case {s:.6g} outside the range ({lo}, {hi})")
+            both = (mean["rise"] + mean["fall"]) / 2
+            if not compare.within(float(a["capacitance"]), both, rel):
+                bad.append(f"{pin} capacitance {a['capacitance']}, sim mean {both:.6g}")
     assert not bad, f"{corner}:\n" + "\n".join(bad)
+
+
+@pytest.mark.parametrize("corner,ij", _points())
+def test_b_precharge_is_the_chain_condition(sims, corner, ij):
+    """The precharge tables (falling_edge CK -> output) are those of the chain condition (the
+    rails fall after CK, from a DDPL cell on the same CK): within the gate of the bench's chain
+    figure and nearer to it than to the figure with the rails already low, where the two are
+    told apart; the CK fall capacitance is the one with both rails precharging."""
+    i, j = ij
+    lb = lib(corner)
+    rel, abs_ns = arc_gate(lb)
+    bad = []
+    told_apart = 0
+    for cell in cells(lb):
+        r = roles(cell)
+        res = _arc(sims, cell["name"], corner, i, j)
+        for h in (0, 1):
+            out, sim = r[f"O{h}"], res["halves"][h]
+            tg = L.timing(cell, out, r["CK"])
+            assert tg["attrs"]["timing_type"] == "falling_edge"
+            for kind, key, ab in (("cell_fall", "delay", abs_ns), ("fall_transition", "transition", abs_ns),
+                                  ("fall_power", "energy", 0.0)):
+                v, _ = table_at(cell, out, r["CK"], kind, i, j)
+                chain, low = sim["pc"][key], sim["pc_low"][key]
+                if not compare.within(v, chain, rel, ab):
+                    bad.append(f"CK->{out} {kind}[{i}][{j}]: table {v:.6g}, chain condition {chain:.6g}")
+                if compare.distinct(chain, low, rel, ab):
+                    told_apart += 1
+                    if not compare.closest(v, {"chain": chain, "low": low}, "chain"):
+                        bad.append(f"CK->{out} {kind}[{i}][{j}]: table {v:.6g} nearer the rails-low "
+                                   f"precharge {low:.6g} than the chain condition {chain:.6g}")
+    assert told_apart, "the chain and rails-low precharges were never told apart"
+    assert not bad, f"{corner}:\n" + "\n".join(bad)
+
+
+@pytest.mark.parametrize("corner,ij", _points())
+def test_b_ck_hidden_power(sims, corner, ij):
+    """CK's own internal_power (rise: no output switches) against the bench's CK-rise energy."""
+    i, j = ij
+    lb = lib(corner)
+    rel = gate("arc_resim_rel")
+    for cell in cells(lb):
+        r = roles(cell)
+        g = L.hidden_power(cell, r["CK"])
+        kinds = sorted(x["type"] for x in g["groups"])
+        assert kinds == ["rise_power"], kinds
+        t = L.table(g["groups"][0])
+        assert "index_2" not in t and t["index_1"] == axes(lb)[0]
+        v = t["values"][0][i]
+        es = _arc(sims, cell["name"], corner, i, j)["ck_rise_energy"]
+        s = sum(es) / len(es)
+        assert compare.within(v, s, rel), f"CK rise_power[{i}] {v:.6g} pJ, sim {s:.6g} ({es})"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -334,8 +430,11 @@ def _time_tables(lb):
 
 
 def _power_tables(lb):
+    """The arcs' power tables (output pins; an input pin's hidden power has one index)."""
     for cell in cells(lb):
         for pin in L.groups(cell, "pin"):
+            if pin["attrs"]["direction"] != "output":
+                continue
             for pg in L.groups(pin, "internal_power"):
                 for g in pg["groups"]:
                     yield (cell["name"], pin["name"], pg["attrs"]["related_pin"], g["type"]), L.table(g)
@@ -474,3 +573,73 @@ def test_d_damaged_copy_is_caught(sims, tmp_path):
     assert v_bad == pytest.approx(v_good * dm["factor"])
     assert compare.within(v_good, s, rel, abs_ns)
     assert not compare.within(v_bad, s, rel, abs_ns)
+
+
+# ----------------------------------------------------------------------------------------
+# (e) energy closure: one DDPL cycle from the Liberty against a simulation of the cycle
+# ----------------------------------------------------------------------------------------
+
+def cycle_energy(lb, cell, i, j, duration_ns):
+    """One DDPL cycle's energy (pJ) summed from the Liberty at table point (i, j), as its header
+    states: CK rise (CK's hidden rise_power) + each rail's evaluation (rise_power, rail ->
+    output) + each output's precharge (fall_power, CK -> output; the CK fall and the rails'
+    fall in the chain condition) + cell_leakage_power over the cycle."""
+    r = roles(cell)
+    e = L.table(L.group(L.hidden_power(cell, r["CK"]), "rise_power"))["values"][0][i]
+    for h in (0, 1):
+        for related, kind in ((r[f"R{h}"], "rise_power"), (r["CK"], "fall_power")):
+            e += L.table(L.group(L.power(cell, r[f"O{h}"], related), kind))["values"][i][j]
+    leak_pw = float(cell["attrs"]["cell_leakage_power"])
+    return e + leak_pw * duration_ns * 1e-9           # pW * ns = 1e-21 J = 1e-9 pJ
+
+
+def closure_failures(lb, sims, corner, rel):
+    i, j = CASES["closure"]["index"]
+    bad, figs = [], []
+    for cell in cells(lb):
+        for first in (0, 1):
+            s = sims["cycle"][f"{cell['name']}|{corner}|{i}|{j}|{first}"]
+            e = cycle_energy(lb, cell, i, j, s["duration_ns"])
+            figs.append((cell["name"], first, e, s["energy"]))
+            if not compare.within(s["energy"], e, rel):
+                bad.append(f"{cell['name']} {corner} [{i}][{j}] rail {first} first: Liberty "
+                           f"{e * 1e3:.4f} fJ, simulated cycle {s['energy'] * 1e3:.4f} fJ "
+                           f"({(e / s['energy'] - 1) * 100:+.2f} %, gate {rel * 100:g} %)")
+    return bad, figs
+
+
+@pytest.mark.parametrize("corner", CASES["closure"]["corners"])
+def test_e_energy_closes(sims, corner):
+    bad, figs = closure_failures(lib(corner), sims, corner, gate("energy_closure_rel"))
+    assert figs
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
+def test_e_closure_gate_just_past(sims, sign):
+    """The simulated cycle moved just past / just inside the gate around the Liberty's sum."""
+    corner = CASES["closure"]["corners"][0]
+    i, j = CASES["closure"]["index"]
+    lb = lib(corner)
+    cell = cells(lb)[0]
+    rel = gate("energy_closure_rel")
+    s = sims["cycle"][f"{cell['name']}|{corner}|{i}|{j}|0"]
+    e = cycle_energy(lb, cell, i, j, s["duration_ns"])
+    a = compare.allowance(e, rel)
+    assert not compare.within(e, _moved(e, a, sign, "just_past"), rel)
+    assert compare.within(e, _moved(e, a, sign, "just_inside"), rel)
+
+
+def test_e_damaged_copy_fails_closure(sims):
+    """A copy of the Liberty with one precharge energy scaled fails the closure gate."""
+    cl = CASES["closure"]
+    dm = cl["damage"]
+    corner = cl["corners"][0]
+    i, j = cl["index"]
+    text = lib_text(corner)
+    cell = cells(L.parse(text))[0]["name"]
+    bad_text = libedit.scale_table_value(text, cell, dm["pin"], dm["related_pin"], dm["table"],
+                                         i, j, dm["factor"])
+    rel = gate("energy_closure_rel")
+    assert not closure_failures(L.parse(text), sims, corner, rel)[0]
+    assert closure_failures(L.parse(bad_text), sims, corner, rel)[0]

@@ -77,10 +77,22 @@ def numbers(arg):
 
 
 def table(tgroup):
-    """{'index_1': [...], 'index_2': [...], 'values': [[...]]} of a table group."""
+    """{'index_1': [...], 'index_2': [...], 'values': [[...]]} of a table group; a table of one
+    index (hidden power of an input pin) has no 'index_2' and one row of values."""
     c = tgroup["complex"]
-    return {"index_1": numbers(c["index_1"][0])[0], "index_2": numbers(c["index_2"][0])[0],
-            "values": numbers(c["values"][0])}
+    out = {"index_1": numbers(c["index_1"][0])[0], "values": numbers(c["values"][0])}
+    if "index_2" in c:
+        out["index_2"] = numbers(c["index_2"][0])[0]
+    return out
+
+
+def hidden_power(cell, pin):
+    """The internal_power group of an input pin (no related pin): energy of its own edges."""
+    r = [g for g in groups(group(cell, "pin", pin), "internal_power")
+         if not g["attrs"].get("related_pin")]
+    if len(r) != 1:
+        raise KeyError(f"{cell['name']}: {len(r)} hidden internal_power groups on {pin}")
+    return r[0]
 
 
 def timing(cell, out, related):

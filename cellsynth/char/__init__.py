@@ -13,8 +13,15 @@ Method (the kit's own conventions, see shared/notes/kit-facts.md):
     static state: precharge (clock and rails low) and end of evaluation (clock and rails high);
     cell_leakage_power is their mean.
 
-One transient per table point exercises both rails of the cell in turn (CK rise, rail rise,
-rail fall, CK fall): evaluation arcs rail -> output (rise) and precharge arcs CK -> output (fall).
+Tables are 7x7 on the kit's own axes (cellsynth.char.grid reads them from the kit's Liberty
+of each corner).  One transient per table point holds three DDPL cycles, both rails
+evaluating and both precharging in each (deck.point_plan): rail A first, rail A_N first (the
+rails falling after CK falls: the chain condition), and rail A first with the rails low before
+CK falls (pin capacitances only).  Tables hold the slower case (max) of the two rail orders.
+The chain condition's rail fall (delay after CK, transition) comes from a three-cell chain on the
+same CK (deck.chain_plan), one per input transition.  CK's rise, which switches no output, is
+hidden power on CK; a CK fall precharges both rails and its window's energy is shared by the
+two precharge arcs.
 """
 from .cells import DDPL_CELLS, ddpl_cell
 from .netlist import Netlist, NetlistMissing, choose_netlist

@@ -1,14 +1,13 @@
 """Table axes and library header conventions, read from the kit's own Liberty for the corner.
 
-The tables are a 4x4 subset of the kit's 7x7 delay template (every other index: first, third,
-fifth, last), so that the udpl tables span exactly the range of the kit's cells."""
+The tables are 7x7 on the kit's own delay template axes (input transition x output load), read
+at run time from the kit's Liberty of each corner: the same numbers the kit's cells use."""
 import re
 from functools import lru_cache
 
 from .. import kit
 
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
-PICK = (0, 2, 4, 6)            # indices of the kit's 7-point axes kept in our 4x4 tables
 
 # Library-level attributes copied verbatim from the kit's Liberty of the same corner.
 HEADER_ATTRS = (
@@ -60,7 +59,7 @@ def kit_axes(corner):
 def axes(corner):
     """(transitions_ns, loads_pf) of our tables."""
     i1, i2 = kit_axes(corner)
-    return tuple(i1[k] for k in PICK), tuple(i2[k] for k in PICK)
+    return tuple(i1), tuple(i2)
 
 
 def axis_text(corner):
@@ -72,7 +71,7 @@ def axis_text(corner):
     for k in ("index_1", "index_2"):
         mm = re.search(k + r'\s*\(\s*"([^"]+)"\s*\)', m.group(1))
         vals = [x.strip() for x in mm.group(1).split(",")]
-        out.append(tuple(vals[k2] for k2 in PICK))
+        out.append(tuple(vals))
     return tuple(out)
 
 

@@ -25,7 +25,7 @@ from .. import ROOT, cdl, paths
 from ..char.cells import DDPL_CELLS
 from . import liberty
 
-TABLE_POINT = (1, 1)          # index_1[1] = 0.174 ns input transition, index_2[1] = 0.039 pF
+TABLE_POINT = (2, 2)          # index_1[2] = 0.174 ns input transition, index_2[2] = 0.039 pF (kit 7x7 axes)
 SUPPLIES = ("VDD", "VSS")
 CORNER = "typ"
 

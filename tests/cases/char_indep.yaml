@@ -19,15 +19,26 @@ damage:
   pin: Y
   related_pin: A
   table: cell_rise
-  index: [1, 1]
+  index: [2, 2]
   factor: 0.5
 
-# Table points (index_1, index_2) re-simulated by bench/indep for every cell.
+# Table points (index_1, index_2) of the kit's 7x7 axes re-simulated by bench/indep for every
+# cell: [2, 2] is 0.174 ns / 0.039 pF; [1, 3] and [3, 5] are points of the 7x7 grid that the
+# former 4x4 tables did not hold.
 resim:
-  - {corner: typ,  index: [1, 1]}
   - {corner: typ,  index: [2, 2]}
-  - {corner: slow, index: [1, 1]}
-  - {corner: fast, index: [1, 1]}
+  - {corner: typ,  index: [3, 5]}
+  - {corner: slow, index: [2, 2]}
+  - {corner: fast, index: [1, 3]}
 
 # The arc of gate (a): one per cell, at the first typ point above.
 arc_gate: {cell: ddpl_buf_x1, pin: Y, related_pin: A, table: cell_rise}
+
+# Energy closure (tests/test_09b_energy.py): one DDPL cycle summed from the Liberty at this table
+# point against bench/indep's simulation of one full cycle, at these corners (gate:
+# spec gates.energy_closure_rel).  A damaged copy (the precharge energy CK -> Y scaled by
+# `factor`) must fail the gate.
+closure:
+  corners: [typ, slow]
+  index: [2, 2]
+  damage: {pin: Y, related_pin: CK, table: fall_power, factor: 0.5}

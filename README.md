@@ -126,14 +126,40 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   one precharge delay after CK falls.  A rail driven high through a CK-low phase is a design
   error that STA does not report.
 
+## Characterisation (cellsynth/char, bench/indep)
+
+- **Tables 7x7 on the kit's own axes**: `cellsynth/char/grid.py` reads the kit Liberty's
+  TIMING_DELAY_7x7ds1 axes of each corner at run time (input transition 0.0186–2.5074 ns,
+  load 0.001–0.3 pF); CK's hidden power is a 7x1 table on the same transitions.  `make liberty`
+  takes about 3 min (3 ngspice jobs, 3 × (49 points + 7 chain sources) transients).
+- **Every point is three DDPL cycles**, both rails evaluating and precharging in each: rail A
+  first, rail A_N first, and rail A first with the rails low before CK falls.  Tables hold the
+  slower (max) of the two rail orders; pin capacitances are the mean, and their ranges the
+  min/max, of every case (both orders, both precharge cases; CK falls with both rails
+  precharging).
+- **Precharge in the chain condition**: the rails fall after CK falls, as the outputs of a DDPL
+  cell on the same CK.  Their delay after CK and transition come from a chain of three cells on
+  one CK (one run per CK transition; the header of each Liberty lists them).  At typ,
+  0.174 ns / 39 fF: CK→Y fall 364 ps and 16.4 fJ per rail in the chain condition against
+  270 ps and 5.9 fJ with the rails already low (the precharge PMOS fights the input NMOS until
+  the rail has fallen).
+- **Energy closes**: one cycle = CK rise (hidden power on CK) + the two evaluation arcs + the two
+  precharge arcs (a CK fall's window shared equally by CK→Y and CK→Y_N) + leakage × period.
+  `tests/test_09_independent.py` (e) compares this sum with bench/indep's simulation of one full
+  DDPL cycle (VDD·∫I(VDD) − the loads' C·VDD²) within `gates.energy_closure_rel` (3 %) at typ
+  and slow.
+- ngspice-45 with the kit's OSDI models stopped a few runs with "Timestep too small" on a
+  breakpoint with a 10 ps maximum step and not with 9 ps: such a run is run again with a step
+  10 % smaller, at most three runs (`cellsynth/char/deck.py`, `tran`).
+
 ## ddpl_buf_x1 beside sg13g2_buf_1 (extracted, drawn by the synthesis engine)
 
 | figure | ddpl_buf_x1 | sg13g2_buf_1 |
 |---|---|---|
 | area | 3.84 × 3.78 = 14.52 um² (8 devices) | 1.92 × 3.78 = 7.26 um² (4 devices) |
-| delay typ, 0.174 ns / 39 fF (Liberty) | A→Y rise 257.4 ps, CK→Y fall 270.4 ps | A→X rise 214.3 ps, fall 198.5 ps |
-| delay slow, same point | 380.5 ps, 406.1 ps | 315.7 ps, 297.4 ps |
-| internal energy per output edge, typ, same point | 6.18 fJ rise, 6.16 fJ fall | 5.74 fJ, 5.78 fJ |
+| delay typ, 0.174 ns / 39 fF (Liberty) | A→Y rise 257.4 ps, CK→Y fall 364.1 ps (chain condition; 269.7 ps with the rails low) | A→X rise 214.3 ps, fall 198.5 ps |
+| delay slow, same point | 380.5 ps, 548.0 ps | 315.7 ps, 297.4 ps |
+| internal energy per output edge, typ, same point | 6.18 fJ rise, 16.44 fJ fall (chain condition; 5.86 fJ with the rails low) | 5.74 fJ, 5.78 fJ |
 | energy per cycle, 2 fF / 6 fF loads, 27 °C | 32.9825–32.9828 fJ, whatever the data | 0.002–13.09 fJ, by data |
 | NED / NSD at −40, 27, 125 °C | 8.6e-6 / 4.3e-6, 9.7e-6 / 4.9e-6, 1.6e-5 / 7.9e-6 | ≈1.0 / ≈1.05 |
 | XA–XAN coupling (Magic) | 6.7 aF with the CK shield on the axis (25 aF without it, 112 aF in the first hand placement; gate 10 aF) | – |
