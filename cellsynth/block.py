@@ -1026,9 +1026,10 @@ def write_summary(variant):
     if sta:
         row("STA", sta, f"{len(sta.get('corners', {}))} corners")
     if sta and sta.get("corners"):
-        L += ["", "Worst slacks include the precharge arcs (CK fall -> Y, Y_N fall), which STA "
-              "sees as clock paths through the cells; the data paths are input rail -> output rail "
-              "through the four cells (delay from the input pin to the output pin, derated).",
+        L += ["", "Worst slacks include the precharge arcs (falling_edge CK -> Y, Y_N: launched "
+              "at the CK fall, the clock network ending at each cell's CK); the data paths are "
+              "input rail -> output rail through the four cells (delay from the input pin to the "
+              "output pin, derated).",
               "", "| corner | rc | setup WS (ns) | hold WS (ns) | setup TNS | hold TNS | "
               "limit violations | data paths: delay max/min (ns), slack max/min (ns) |",
               "|---|---|---|---|---|---|---|---|"]
