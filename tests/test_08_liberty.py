@@ -94,12 +94,15 @@ def test_header_follows_spec_and_kit(corner):
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
         assert a[k] == ka[k], f"{k}: {a[k]} vs the kit's {ka[k]}"
     assert lb["complex"]["capacitive_load_unit"] == kit_head["complex"]["capacitive_load_unit"]
-    # the table axes are points of the kit's own axes, from its first to its last
+    # the table axes are the kit's own 7x7 axes (the same numbers the kit's cells use)
     kt = L.group(kit_head, "lu_table_template", "TIMING_DELAY_7x7ds1")
     for k in ("index_1", "index_2"):
         ours = L.numbers(L.groups(lb, "lu_table_template")[0]["complex"][k][0])[0]
         theirs = L.numbers(kt["complex"][k][0])[0]
-        assert set(ours) <= set(theirs) and ours[0] == theirs[0] and ours[-1] == theirs[-1], k
+        assert ours == theirs and len(ours) == 7, k
+        for g in L.groups(lb, "power_lut_template"):
+            if k in g["complex"]:
+                assert L.numbers(g["complex"][k][0])[0] == theirs, (g["name"], k)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -112,17 +115,60 @@ def test_cells_pins_and_arcs(corner):
         got = {p["name"]: p["attrs"]["direction"] for p in L.groups(cell, "pin")}
         assert got == {p: {"I": "input", "O": "output"}[d] for p, d in want.items()}
         r = L.ddpl_roles(cell)
+        # CK is the clock pin; the rails are data (STA must not carry the clock into them)
+        assert L.group(cell, "pin", r["CK"])["attrs"].get("clock") == "true"
+        for h in (0, 1):
+            assert "clock" not in L.group(cell, "pin", r[f"R{h}"])["attrs"]
         for h in (0, 1):
             out = L.group(cell, "pin", r[f"O{h}"])
             assert "function" not in out["attrs"], "DDPL is not boolean in the voltage domain"
             for related, d in ((r[f"R{h}"], "rise"), (r["CK"], "fall")):
                 tg = L.timing(cell, out["name"], related)
-                assert tg["attrs"]["timing_sense"] == "positive_unate"
-                assert tg["attrs"]["timing_type"] == "combinational"
+                if related == r["CK"]:
+                    # precharge: launched by the CK fall (an edge arc has no timing_sense)
+                    assert tg["attrs"]["timing_type"] == "falling_edge"
+                    assert "timing_sense" not in tg["attrs"]
+                else:
+                    assert tg["attrs"]["timing_sense"] == "positive_unate"
+                    assert tg["attrs"]["timing_type"] == "combinational"
                 assert sorted(g["type"] for g in tg["groups"]) == [f"cell_{d}", f"{d}_transition"]
                 pg = L.power(cell, out["name"], related)
                 assert [g["type"] for g in pg["groups"]] == [f"{d}_power"]
         assert L.groups(cell, "leakage_power") and "cell_leakage_power" in cell["attrs"]
+        # every table is 7x7 (the CK pin's hidden power: 7x1 on its transition)
+        for pin in L.groups(cell, "pin"):
+            for g in L.groups(pin, "timing") + L.groups(pin, "internal_power"):
+                for tab in g["groups"]:
+                    t = L.table(tab)
+                    assert len(t["index_1"]) == 7 and all(len(row) == 7 for row in t["values"])
+                    assert len(t["values"]) == (7 if "index_2" in t else 1), (pin["name"], tab["type"])
+        # pin capacitances: the nominal value inside its range, the range non-empty
+        for pin in (r["CK"], r["R0"], r["R1"]):
+            g = L.group(cell, "pin", pin)
+            for d in ("rise", "fall"):
+                lo, hi = L.numbers(g["complex"][f"{d}_capacitance_range"][0])[0]
+                assert 0 < lo <= float(g["attrs"][f"{d}_capacitance"]) <= hi, (pin, d)
+        # energy of every edge of a DDPL cycle: CK rise as CK's hidden power
+        hp = L.hidden_power(cell, r["CK"])
+        assert [x["type"] for x in hp["groups"]] == ["rise_power"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_header_states_the_precharge_condition(corner):
+    """The header says which condition the precharge arcs were measured in, with its figures
+    (one line per CK transition), and how a cycle's energy is summed."""
+    text = lib_text(corner)
+    head = text[:text.index("*/")]
+    assert "PRECHARGE CONDITION" in head and "chain condition" in head
+    lb = L.parse(text)
+    (t,) = L.groups(lb, "lu_table_template")
+    i1 = L.numbers(t["complex"]["index_1"][0])[0]
+    for cell in cells(lb):
+        got = re.findall(rf"^\s+{cell['name']} CK transition (\S+) ns: rails fall (\S+) ns after CK, "
+                         r"transition (\S+) ns$", head, re.M)
+        assert [float(g[0]) for g in got] == i1, got
+        assert all(float(d) > 0 and float(s) > 0 for _, d, s in got), got
+    assert "Energy of one DDPL" in head and "cell_leakage_power x period" in head
 
 
 # ----------------------------------------------------------------------------------------
@@ -202,6 +248,7 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
         f"  {cell['name']} u0 (" + ", ".join(f".{p}({p.lower()})" for p in ports) + ");\n"
         "endmodule\n")
     digits = 6
+    period = 20.0                    # the precharge arc is launched at the CK fall, period / 2
     tcl = [f"define_corners {' '.join(CORNERS)}"]
     tcl += [f"read_liberty -corner {c} {paths.liberty(c)}" for c in CORNERS]
     tcl += ["read_verilog top.v", "link_design top",
@@ -211,10 +258,25 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
         for h in (0, 1):
             checks.append((c, r[f"R{h}"], r[f"O{h}"], "rise", "cell_rise"))
             checks.append((c, r["CK"], r[f"O{h}"], "fall", "cell_fall"))
+    # evaluation arcs: unconstrained paths from the rail ports (no clock yet)
     for c, frm, to, d, _ in checks:
+        if frm == r["CK"]:
+            continue
         tcl.append(f'puts "CHECK {c} {frm} {to} {d}"')
         tcl.append(f"report_checks -unconstrained -corner {c} -from [get_ports {frm.lower()}] "
                    f"-{d}_to [get_ports {to.lower()}] -digits {digits}")
+    # precharge arcs (falling_edge): a clock on CK (propagated, so that the CK pin sees the
+    # input transition), the output constrained; the path starts at the CK fall, period / 2
+    tcl += [f"create_clock -name CK -period {period} -waveform {{0 {period / 2}}} "
+            f"[get_ports {r['CK'].lower()}]",
+            "set_propagated_clock [all_clocks]",
+            f"set_output_delay 0 -clock CK [get_ports {{{r['O0'].lower()} {r['O1'].lower()}}}]"]
+    for c, frm, to, d, _ in checks:
+        if frm != r["CK"]:
+            continue
+        tcl.append(f'puts "CHECK {c} {frm} {to} {d}"')
+        tcl.append(f"report_checks -corner {c} -{d}_to [get_ports {to.lower()}] -digits {digits}")
+    checks = [x for x in checks if x[1] != r["CK"]] + [x for x in checks if x[1] == r["CK"]]
     (tmp_path / "run.tcl").write_text("\n".join(tcl) + "\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path,
                        capture_output=True, text=True, timeout=120)
@@ -230,6 +292,12 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
         edge = "^" if d == "rise" else "v"
         assert re.search(rf"{re.escape(edge)} u0/{to} \(", b), f"{frm}->{to}: not a {d} at the output\n{b}"
         want = L.table(L.group(L.timing(L.group(libs[c], "cell", cell["name"]), to, frm), kind))["values"][i][j]
+        if frm == r["CK"]:
+            assert re.search(r"clock CK \(fall edge\)", b), f"{frm}->{to}: not launched at the CK fall\n{b}"
+            assert float(m.group(1)) == pytest.approx(want + period / 2, abs=1.5 * 10 ** -digits)
+            # the arc's own delay: the increment on the output pin's line
+            m = re.search(rf"^\s*([-0-9.]+)\s+[-0-9.]+ v u0/{to} \(", b, re.M)
+            assert m, b
         assert float(m.group(1)) == pytest.approx(want, abs=0.5 * 10 ** -digits), f"{c} {frm}->{to}\n{b}"
 
 
