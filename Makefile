@@ -5,7 +5,7 @@
 # project's venv (.venv, from requirements.txt) and every recipe runs that interpreter.
 VENV    := .venv
 PY      ?= $(CURDIR)/$(VENV)/bin/python
-CELLS   ?= ddpl_buf_x1
+CELLS   ?= ddpl_buf_x1 ddpl_buf_x2
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

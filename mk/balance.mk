@@ -5,7 +5,7 @@
 #                          load case, 20 one-thread runs: about 3-6 min on 3 jobs (5.5 min on a
 #                          shared machine); build/balance/balance.{md,json}, gated against
 #                          cellsynth/balance/limits.yaml (NED, NSD and E_avg against the nominal)
-#   make balance-report    the same, written to the committed reports/balance_ddpl_buf_x1.md
+#   make balance-report    the same, written to the committed reports/balance.md
 #   make balance-extended  spec balance.extended (all five sections x temps incl. 150 C):
 #                          build/balance/extended.{md,json}; 80 runs (68 new after `make balance`), 15 min on 3 jobs, not in CI
 .PHONY: balance balance-report balance-extended
@@ -13,7 +13,7 @@ balance: $(EXTRACTED)
 	$(PY) -m cellsynth.balance $(CELLS)
 
 balance-report: $(EXTRACTED)
-	$(PY) -m cellsynth.balance --report reports/balance_ddpl_buf_x1.md --json build/balance/balance.json \
+	$(PY) -m cellsynth.balance --report reports/balance.md --json build/balance/balance.json \
 	  $(if $(wildcard build/balance/extended.json),--with-extended build/balance/extended.json) $(CELLS)
 
 balance-extended: $(EXTRACTED)

@@ -24,6 +24,6 @@ endef
 $(foreach c,$(KIT_REF_CELLS),$(eval $(call EXTRACT_KIT_RULE,$(c))))
 
 postsim: $(EXTRACTED)
-	$(PY) -m cellsynth.postsim $(firstword $(CELLS))
+	for c in $(CELLS); do $(PY) -m cellsynth.postsim $$c || exit 1; done
 
 signoff: postsim

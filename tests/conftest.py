@@ -10,6 +10,16 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+
+
+def _make_cells():
+    """The library's signed cells: the Makefile's CELLS (the main job signs off these)."""
+    import re
+    m = re.search(r"^CELLS\s*\?=\s*(.+)$", (ROOT / "Makefile").read_text(), re.M)
+    return m.group(1).split()
+
+
+LIBRARY = _make_cells()
 sys.path.insert(0, str(ROOT))
 
 

@@ -7,20 +7,22 @@ from cellsynth import spec
 from cellsynth.layout import to_gds
 from cellsynth.signoff import drc
 from cellsynth.tech import tech
+from conftest import LIBRARY
 
 
 def drc_gate(count):
     return count <= spec.gate("drc_errors_max")
 
 
-def test_cell_drc_clean(signoff_report):
-    r = signoff_report["cells"]["ddpl_buf_x1"]["drc"]
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_cell_drc_clean(signoff_report, cell):
+    r = signoff_report["cells"][cell]["drc"]
     assert r["count"] == 0 and drc_gate(r["count"]), r
 
 
 def test_abutment_array_drc_clean(signoff_report):
     r = signoff_report["array"]
-    assert "ddpl_buf_x1" in r["cells"]
+    assert set(LIBRARY) <= set(r["cells"])
     assert r["count"] == 0, r
 
 

@@ -6,13 +6,14 @@ import damage
 from cellsynth import paths
 from cellsynth.layout import build, to_gds
 from cellsynth.signoff import lvs
-from conftest import CASES
+from conftest import CASES, LIBRARY
 
 CELL = "ddpl_buf_x1"
 
 
-def test_cell_lvs_match(signoff_report):
-    assert signoff_report["cells"][CELL]["lvs"]["match"] is True
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_cell_lvs_match(signoff_report, cell):
+    assert signoff_report["cells"][cell]["lvs"]["match"] is True
 
 
 def test_lvs_command_compares_top_ports():

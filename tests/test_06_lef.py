@@ -1,22 +1,28 @@
 """6. LEF view: committed equals regenerated, pins on their layout shapes, the row's keywords."""
 import re
 
+import pytest
+
 from cellsynth import paths
 from cellsynth.signoff import views
+from conftest import LIBRARY
 
 CELL = "ddpl_buf_x1"
 
 
-def test_committed_lef_equals_regenerated(signoff_report):
-    assert signoff_report["cells"][CELL]["lef_equal"] is True
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_committed_lef_equals_regenerated(signoff_report, cell):
+    assert signoff_report["cells"][cell]["lef_equal"] is True
 
 
-def test_lef_pins_on_layout_shapes(signoff_report):
-    assert signoff_report["cells"][CELL]["lef_faults"] == []
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_lef_pins_on_layout_shapes(signoff_report, cell):
+    assert signoff_report["cells"][cell]["lef_faults"] == []
 
 
-def test_lef_keywords():
-    t = paths.lef(CELL).read_text()
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_lef_keywords(cell):
+    t = paths.lef(cell).read_text()
     for k in ("CLASS CORE ;", "SITE CoreSite ;", "SYMMETRY X Y ;", "OBS", "USE POWER ;", "USE GROUND ;"):
         assert k in t
     layers = set(re.findall(r"LAYER (\S+) ;", t))

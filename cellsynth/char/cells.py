@@ -23,6 +23,7 @@ class DdplCell:
 
 DDPL_CELLS = {
     "ddpl_buf_x1": DdplCell("ddpl_buf_x1", "CK", (("A", "Y"), ("A_N", "Y_N"))),
+    "ddpl_buf_x2": DdplCell("ddpl_buf_x2", "CK", (("A", "Y"), ("A_N", "Y_N"))),
 }
 
 

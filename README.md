@@ -6,8 +6,10 @@ A DDPL bit is the order in which two rails rise after CK rises, Δ apart; both r
 and evaluate every cycle, so the energy per cycle does not depend on the data, even with unequal
 rail loads (papers: `../shared/references`).
 
-Cells so far: `ddpl_buf_x1` (DDPL NOT/BUFFER; the NOT is the same cell with its output rails
-swapped).  Binding numbers (corners, SDC, derates, limits, gates) are the project's own
+Cells signed off through every view (the Makefile's `CELLS`): `ddpl_buf_x1` and `ddpl_buf_x2`
+(DDPL NOT/BUFFER in two drives; the NOT is the same cell with its output rails swapped).
+`ddpl_and2_x1` and `ddpl_xor2_x1` are laid out kit-clean by the engine (the suite); their views
+are not yet made.  Binding numbers (corners, SDC, derates, limits, gates) are the project's own
 `spec/library.yaml`, which the main job reads (a clone with nothing beside it builds and signs
 off the library); `tests/test_01b_spec.py` compares every value with the specification,
 `../shared/spec/library.yaml`.  What is not yet met is in [UNMET.md](UNMET.md).
@@ -173,4 +175,4 @@ netlist without one precharge PMOS reads −49 %, one with 1 fF more on a dynami
 both fail it; the second passes NED and NSD).  The balance bench drives every input through
 the kit's sg13g2_buf_1 (15–25 ps 20–80 % at the pins, −40 to 125 °C) and measures whole cycles from the quiet
 middle of one precharge to the next, every input transition repeated.
-Details: `reports/balance_ddpl_buf_x1.md`, `reports/block_ddpl_chain.md`.
+Details: `reports/balance.md`, `reports/block_ddpl_chain.md`.
