@@ -33,7 +33,7 @@ project's venv (`.venv`, from `requirements.txt`) and every recipe runs that int
 (`make test` first runs `make all`, then `pytest -n 4 tests`.)  Outputs go to `build/`
 (never committed).  Lay out any hand-written CDL of sg13_lv_nmos / sg13_lv_pmos M lines with
 `.venv/bin/python -m cellsynth.layout --cdl FILE CELL` (GDS in `build/gds/`).  Committed views: `views/lef`, `views/lib`, `views/verilog`; short
-reports in `reports/`.
+reports in `reports/`, one datasheet per cell in `reports/datasheets/`.
 
 ## The tree
 
@@ -57,6 +57,8 @@ reports in `reports/`.
 | independent bench | `bench/indep/` | its own decks and parser: shares no code with `cellsynth/char` |
 | routed block | `cellsynth/block.py`, `blocks/` | Yosys + OpenROAD (ORFS), kit DRC/LVS, OpenSTA |
 | power balance | `cellsynth/balance/` | E, NED, NSD, CV(t); numpy recomputation from raw traces |
+| beside the kit | `cellsynth/beside.py` | `cells/beside.yaml` (each cell's nearest kit cell, the bench's load and corner): both cells Magic-extracted by `cellsynth.extract` and run on one bench (kit sg13g2_buf_1 drivers, the same load, typ); area, delays, energy per operation, both Liberties at the nearest table point.  `make beside` (in `all`, about 20 s) runs into `build/beside/` and compares with the committed `reports/beside_kit.json`; `make beside-report` rewrites `reports/beside_kit.{md,json}` |
+| datasheets | `cellsynth/views/datasheet.py`, `cellsynth/views/svg.py` | `reports/datasheets/<cell>.md` from committed inputs (views/lib, views/lef, the CDL's pins, `cells/beside.yaml`, `reports/beside_kit.json`, `reports/datasheets/balance.json`); plots (supply-current traces, CV(t)) as plain-Python SVG in `build/datasheets/`.  `make datasheets` rewrites them (and the balance summary from `build/balance/balance.json`); `make datasheets-check` (in `all`) regenerates into `build/` and compares |
 
 ### The synthesis engine
 
@@ -79,7 +81,7 @@ the halves' gates where they would face each other, and keeps ddpl_buf_x1's XA�
 at 6.7 aF (25 aF without it).  Metal2 is used inside a cell where the
 router needs it, always under OBS in the LEF.
 
-Tests are numbered from primitives up (`tests/test_00_devices.py` … `test_14_suite.py`);
+Tests are numbered from primitives up (`tests/test_00_devices.py` … `test_16_datasheet.py`);
 test inputs written here are in `tests/cases/`, broken layouts are made by `tests/damage.py`.
 
 ## Row conventions (in numbers, um; compared with the kit's cells by `tests/test_01_rules.py`)
