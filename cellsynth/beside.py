@@ -250,6 +250,7 @@ def measure(run_dir):
     t, vdd, load = tr["time"], man["vdd"], man["load_f"]
     idd, iss = -tr["i(vdd_dut)"], tr["i(vss_dut)"]
     T = man["timing"]["period"]
+    delta = man["timing"]["delta"]
     vin = {p: tr[f"v(in_{_node(p)})"] for p in man["inputs"]}
     vout = {o: tr[f"v(out_{_node(o)})"] for o in man["outputs"]}
     mid = 0.5 * vdd
@@ -276,11 +277,15 @@ def measure(run_dir):
             t_ck = _cross(t, vin["CK"], mid, a + T / 4, b, False)   # the CK fall ending the cycle
             for o, v in vout.items():
                 t_o = _cross(t, v, mid, a, b, True)
-                trig = max((p for p in rails if t_in[p] < t_o), key=lambda p: t_in[p])
-                pos = "first" if order.index(trig) < len(pairs_of(man)) else "second"
-                arcs.setdefault(f"{trig}->{o} rise ({pos})", {"delay": [], "transition": []})
-                arcs[f"{trig}->{o} rise ({pos})"]["delay"].append(t_o - t_in[trig])
-                arcs[f"{trig}->{o} rise ({pos})"]["transition"].append(_slew(t, v, vdd, t_o, True))
+                # the trigger: the last rail that rose before the output; rails that rose at
+                # the same instant (other pairs' rails) cannot be told apart: all are named
+                t_last = max(t_in[p] for p in rails if t_in[p] < t_o)
+                trig = [p for p in rails if t_last - delta / 4 <= t_in[p] < t_o]
+                pos = "first" if order.index(trig[0]) < len(pairs_of(man)) else "second"
+                k = f"{'|'.join(trig)}->{o} rise ({pos})"
+                arcs.setdefault(k, {"delay": [], "transition": []})
+                arcs[k]["delay"].append(t_o - t_last)
+                arcs[k]["transition"].append(_slew(t, v, vdd, t_o, True))
                 t_f = _cross(t, v, mid, t_ck, b, False)
                 k = f"CK->{o} fall"
                 arcs.setdefault(k, {"delay": [], "transition": []})
@@ -413,8 +418,10 @@ def collect(cells, stage="beside"):
         ours["devices"] = len(cdl.load(cell).devices)
         theirs["devices"] = _kit_devices(kc)
         for figs, lib, name in ((ours, olib, cell), (theirs, klib, kc)):
-            figs["liberty"] = liberty_point(lib, name, figs["input_transition"]["mean"] * 1e9,
-                                            bench["load_pf"])
+            # a cell not yet characterised has no Liberty figures (None)
+            figs["liberty"] = (liberty_point(lib, name, figs["input_transition"]["mean"] * 1e9,
+                                             bench["load_pf"])
+                               if lib.find("cell", name) else None)
         res["cells"][cell] = {"kit": kc, "ours": ours, "theirs": theirs}
     return rounded(json.loads(json.dumps(res)))
 
@@ -558,6 +565,10 @@ def render(res):
               f"costs leakage only) |"]
         for who, figs in ((cell, o), (kc, k)):
             lp = figs["liberty"]
+            if lp is None:
+                L.append(f"| {'our' if who == cell else 'kit'} Liberty ({who}) | not "
+                         "characterised yet | |")
+                continue
             pt = lp["point"]
             parts = []
             for arc, f in lp["arcs"].items():
