@@ -41,7 +41,6 @@ PRESENT = ((0.5, 1.6, False), (0.5, 1.3, False), (0.5, 1.15, False), (0.5, 1.3, 
 HISTORY = 1.0           # history cost added per round of conflict, in Metal1 pitches
 OCCUPIED = 4            # cost of a resource another net holds, in Metal1 pitches
 HASH_PITCHES = 1        # spatial-hash cell: this many of the widest spacing look-around
-WINDOW = 4              # a search first stays within this many Metal1 pitches of its net (in x)
 
 
 @dataclass
@@ -516,12 +515,7 @@ class Router:
             forbid = set()
             for k in used:
                 forbid |= self.conflicts(k)[1]
-            # first inside a window around the tree and the targets (WINDOW Metal1 pitches
-            # beyond them in x), then over the whole grid
-            win = self._window(tree, tb, WINDOW * unit)
-            hit, prev = self._search(net, tree, targets, tb, forbid, pres, unit, win)
-            if hit is None:
-                hit, prev = self._search(net, tree, targets, tb, forbid, pres, unit)
+            hit, prev = self._search(net, tree, targets, tb, forbid, pres, unit)
             if hit is None and forbid:
                 # boxed in by its own earlier connections: search again without that rule
                 # (the finishing and the own check judge the result)
@@ -542,19 +536,8 @@ class Router:
             todo = [(g, v) for g, v in todo if not (g & tree)]
         return used
 
-    def _window(self, tree, tb, pad):
-        """The grid columns (x index range) within pad of the tree's and the targets' extent."""
-        bb = self._bbox(tree)
-        if bb is None or tb is None:
-            return None
-        x0, x1 = min(bb[0], tb[0]) - pad, max(bb[1], tb[1]) + pad
-        return (next((i for i, x in enumerate(self.xs) if x >= x0), 0),
-                next((i for i in range(len(self.xs) - 1, -1, -1) if self.xs[i] <= x1), len(self.xs) - 1))
-
-    def _search(self, net, tree, targets, tb, forbid, pres, unit, win=None):
-        """A* from the tree to the nearest target node; (hit node or None, predecessors).
-        win: (first, last) grid column the search may use (None: every column)."""
-        plane = self.nx * self.ny
+    def _search(self, net, tree, targets, tb, forbid, pres, unit):
+        """A* from the tree to the nearest target node; (hit node or None, predecessors)."""
         dist, prev, h = {}, {}, []
         for n in tree:
             dist[n] = 0
@@ -567,8 +550,6 @@ class Router:
                 return n, prev
             for m, rs in self.adj.get(n, ()):
                 if rs.id in forbid or not self._legal(rs, net):
-                    continue
-                if win is not None and m < self.n_nodes and not win[0] <= (m % plane) // self.ny <= win[1]:
                     continue
                 occ = sum(1 for o, v in self.occ[rs.id].items() if v > 0 and o != net)
                 c = rs.base + self.hist[rs.id] * unit + pres * occ * OCCUPIED * unit

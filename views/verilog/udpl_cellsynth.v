@@ -49,3 +49,48 @@ module ddpl_buf_x1 (A, A_N, CK, Y, Y_N
   endspecify
 endmodule
 `endcelldefine
+
+// ddpl_buf_x2: DDPL cell, behavioural (see the header of this file)
+`celldefine
+module ddpl_buf_x2 (A, A_N, CK, Y, Y_N
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, A_N, CK;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  reg y_q;           // Y: 1 once A has risen in evaluation
+  initial #0 if (CK === 1'b0) y_q = 1'b0;   // unknown until CK is seen low
+  always @(CK or A)
+    if (CK === 1'b0) y_q = 1'b0;
+    else if (CK === 1'b1) begin
+      if (A === 1'b1) y_q = 1'b1;
+      else if (A !== 1'b0 && y_q !== 1'b1) y_q = 1'bx;
+    end
+    else y_q = 1'bx;
+  buf g_y (Y, y_q);
+  reg y_n_q;           // Y_N: 1 once A_N has risen in evaluation
+  initial #0 if (CK === 1'b0) y_n_q = 1'b0;   // unknown until CK is seen low
+  always @(CK or A_N)
+    if (CK === 1'b0) y_n_q = 1'b0;
+    else if (CK === 1'b1) begin
+      if (A_N === 1'b1) y_n_q = 1'b1;
+      else if (A_N !== 1'b0 && y_n_q !== 1'b1) y_n_q = 1'bx;
+    end
+    else y_n_q = 1'bx;
+  buf g_y_n (Y_N, y_n_q);
+  specify
+    specparam tpd_A_Y_rise = 0.186;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_fall = 0.311;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_A_N_Y_N_rise = 0.186;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_N_fall = 0.311;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
+    (A => Y) = (tpd_A_Y_rise, tpd_CK_Y_fall);
+    (negedge CK => (Y : 1'b0)) = (tpd_A_Y_rise, tpd_CK_Y_fall);
+    (A_N => Y_N) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+    (negedge CK => (Y_N : 1'b0)) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+  endspecify
+endmodule
+`endcelldefine
