@@ -87,8 +87,10 @@ def test_mirror_map_by_isomorphism(cell, swapped, routed):
 
 
 def test_no_placement_file_needed():
-    assert not list((ROOT / "cells").glob("*.yaml")) or \
-        sorted(p.name for p in (ROOT / "cells").glob("*.yaml")) == ["suite.yaml"]
+    """No library cell has a file of hints beside its CDL (cells/<cell>.yaml): the CDL alone
+    lays it out.  Library-wide data (suite.yaml, beside.yaml) names no cell's file."""
+    cells = {p.stem for p in (ROOT / "cells").glob("*.cdl")}
+    assert [p.name for p in (ROOT / "cells").glob("*.yaml") if p.stem in cells] == []
 
 
 def test_same_cdl_same_bytes(tmp_path):
