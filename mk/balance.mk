@@ -8,7 +8,15 @@
 #   make balance-report    the same, written to the committed reports/balance_ddpl_buf_x1.md
 #   make balance-extended  spec balance.extended (all five sections x temps incl. 150 C):
 #                          build/balance/extended.{md,json}; 80 runs (68 new after `make balance`), 15 min on 3 jobs, not in CI
-.PHONY: balance balance-report balance-extended
+#   make balance-gates     the two-input gates (ddpl_and2_x1, ddpl_xor2_x1) beside ddpl_buf_x1: the
+#                          spec sweep of each, and for the gates both other rail orders between
+#                          their input pairs at 27 C MF 3; reports/balance_gates.md (side by
+#                          side) and build/balance/gates.{md,json}; gated like `make balance`
+#   make balance-gates-ci  the gates at 27 C MF 3 only (what tests/test_11b_gates_balance.py gates
+#                          in CI; 4 runs of about 4-6 min on an idle machine, run by `make all`)
+GATES ?= ddpl_and2_x1 ddpl_xor2_x1
+GATES_EXTRACTED := $(foreach c,$(GATES),build/extract/$(c)/$(c).pex.spice)
+.PHONY: balance balance-report balance-extended balance-gates balance-gates-ci
 balance: $(EXTRACTED)
 	$(PY) -m cellsynth.balance $(CELLS)
 
@@ -16,7 +24,15 @@ balance-report: $(EXTRACTED)
 	$(PY) -m cellsynth.balance --report reports/balance_ddpl_buf_x1.md --json build/balance/balance.json \
 	  $(if $(wildcard build/balance/extended.json),--with-extended build/balance/extended.json) $(CELLS)
 
+balance-gates: $(EXTRACTED) $(GATES_EXTRACTED)
+	$(PY) -m cellsynth.balance --orders --side-by-side reports/balance_gates.md \
+	  --report build/balance/gates.md --json build/balance/gates.json ddpl_buf_x1 $(GATES)
+
+balance-gates-ci: $(GATES_EXTRACTED)
+	$(PY) -m cellsynth.balance --ci-point --report build/balance/gates_ci.md \
+	  --json build/balance/gates_ci.json $(GATES)
+
 balance-extended: $(EXTRACTED)
 	$(PY) -m cellsynth.balance --extended $(CELLS)
 
-signoff: balance
+signoff: balance balance-gates-ci

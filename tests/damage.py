@@ -220,3 +220,57 @@ def netlist_with_extra_cap(text, rail, c_ff, vss="VSS"):
     end = max(i for i, l in enumerate(lines) if l.lower().startswith(".ends"))
     lines.insert(end, f"Cdamage {node} {vss} {c_ff:g}f")
     return "\n".join(lines) + "\n"
+
+
+def output_node(text, out):
+    """The dynamic node that drives output `out`: the gate of the PMOS that pulls `out` up
+    (its pull-down may be gated by the inverted clock)."""
+    gates = {g for _, _, d, g, s, _, m in _devices(text.splitlines())
+             if out in (d, s) and m == "sg13_lv_pmos"}
+    if len(gates) != 1:
+        raise ValueError(f"no single node drives {out}: {sorted(gates)}")
+    return gates.pop()
+
+
+def netlist_eval_half(text, rail, out="Y"):
+    """The netlist with every NMOS finger gated by `rail` that touches the dynamic node of output
+    `out` at half width (W, AD, AS, PD, PS scaled): one evaluation branch at half width."""
+    import re
+    node = output_node(text, out)
+    lines = text.splitlines()
+    hit = 0
+    for i, _, d, g, s, _, m in _devices(lines):
+        if m == "sg13_lv_nmos" and g == rail and node in (d, s):
+            def half(mo):
+                k, v, u = mo.group(1), float(mo.group(2)), mo.group(3)
+                return f"{k}={v / 2:.6g}{u}"
+            lines[i] = re.sub(r"\b(w|ad|as)=([0-9.eE+-]+)([a-zA-Z]*)", half, lines[i])
+            hit += 1
+    if not hit:
+        raise ValueError(f"no NMOS gated by {rail} on {node}")
+    return "\n".join(lines) + "\n"
+
+
+def cdl_damaged(text, kind, **kw):
+    """A damaged copy of a hand-written CDL (the kit LVS against the real one must fail):
+      swap      pins a and b exchanged on every device gate/terminal inside the subckt
+                (e.g. A with B_N: the layout drawn from it has those inputs swapped)
+      cut       the inner node `node` of a stack cut: the device `dev` reaches a new net
+                node_CUT instead (the stack is open there)
+      half      device `dev` at half width"""
+    import re
+    out = []
+    for l in text.splitlines():
+        t = l.split()
+        if t and t[0][0] in "Mm" and len(t) > 5:
+            if kind == "swap":
+                a, b = kw["a"], kw["b"]
+                t[1:5] = [b if x == a else a if x == b else x for x in t[1:5]]
+            elif kind == "cut" and t[0] == kw["dev"]:
+                t[1:4] = [f"{kw['node']}_CUT" if x == kw["node"] else x for x in t[1:4]]
+            elif kind == "half" and t[0] == kw["dev"]:
+                t = [re.sub(r"^W=([0-9.]+)u$", lambda mo: f"W={float(mo.group(1)) / 2:.3f}u", x)
+                     for x in t]
+            l = " ".join(t)
+        out.append(l)
+    return "\n".join(out) + "\n"

@@ -73,11 +73,13 @@ def test_dual_rail_cells_are_drawn_mirrored(suite_report):
 
 
 @pytest.mark.parametrize("cell,swapped,routed", [("ddpl_buf_x1", ("Y", "A"), True),
-                                                 ("ddpl_xor2_x1", ("Y", "A"), False),
+                                                 ("ddpl_xor2_x1", None, None),
                                                  ("ddpl_and2_x1", None, None)])
 def test_mirror_map_by_isomorphism(cell, swapped, routed):
-    """The XOR's halves are the same circuit under Y<->Y_N, A<->A_N (B fixed): placed as mirror
-    images, routed as one piece; the fan-in balanced AND's halves are not isomorphic."""
+    """The DDPL buffer's halves are the same circuit under Y<->Y_N, A<->A_N: placed and routed
+    as mirror images.  The XOR's and the AND's halves share the cell's inverted clock (CKN,
+    the pull-down of both outputs): a device that the swap maps onto itself belongs to no
+    half, so they are not drawn as mirror images (the AND's halves are not isomorphic either)."""
     from cellsynth import cdl, netlist
     m = netlist.mirror(cdl.load(cell))
     if swapped is None:

@@ -9,6 +9,12 @@ transition repeated) with UDPL_JOBS (default 3) one-thread ngspice runs, one per
               balance.mismatch_factor, and every MF of balance.mf_sweep at MF_SWEEP_TEMP_C;
               the reference at MF = mismatch_factor and every temperature (side by side)
   --extended  spec balance.extended sections x temps_c, MF = mismatch_factor, both cells
+  --orders    also, for a cell of two input pairs, the other rail orders between the pairs
+              (run.ORDERS: A's rails delta/2 before B's, and B's before A's) at MF =
+              mismatch_factor and MF_SWEEP_TEMP_C; the default bench raises both pairs' first
+              rails at the same instant
+  --side-by-side FILE   a short table of every cell's figures per point, side by side
+              (reports/balance_gates.md: the gates beside ddpl_buf_x1)
 
 Every figure is recomputed with numpy and checked against .meas; our cells are gated on NED /
 NSD (limits.yaml `limits`) and E_avg against their nominal (limits.yaml `energy`; in the
@@ -36,6 +42,15 @@ def default_points():
     return ours, ref
 
 
+def order_points(cell, net):
+    """The rail-order points of a cell (none for a cell of one input pair)."""
+    b = spec()["balance"]
+    pins = brun.subckt_pins(net, cell)
+    if len(brun.input_pairs(pins)) < 2:
+        return []
+    return [(b["section"], MF_SWEEP_TEMP_C, b["mismatch_factor"], o) for o in brun.ORDERS]
+
+
 def extended_points():
     e = spec()["balance"]["extended"]
     p = brun.points(e["sections"], e["temps_c"])
@@ -50,20 +65,34 @@ def main(argv=None):
     ap.add_argument("--extended", action="store_true", help="spec balance.extended sweep")
     ap.add_argument("--report", help="markdown report (default build/balance/<sweep>.md)")
     ap.add_argument("--json", help="figures as JSON (default build/balance/<sweep>.json)")
+    ap.add_argument("--orders", action="store_true", help="also the other rail orders (2 pairs)")
+    ap.add_argument("--ci-point", action="store_true",
+                    help="our cells at MF = mismatch_factor and MF_SWEEP_TEMP_C only (the point "
+                         "the CI tests of the gates gate; the reference as usual)")
+    ap.add_argument("--side-by-side", metavar="FILE", help="side-by-side summary (markdown)")
     ap.add_argument("--with-extended", metavar="JSON",
                     help="add a summary of an earlier extended sweep's JSON to the report")
     a = ap.parse_args(argv)
     ours, ref = extended_points() if a.extended else default_points()
+    if a.ci_point:
+        b = spec()["balance"]
+        ours = [(b["section"], MF_SWEEP_TEMP_C, b["mismatch_factor"])]
     name = "extended" if a.extended else "balance"
     t0 = time.time()
-    nets = {c: (extract.ensure(c), ours) for c in a.cells}
+    nets = {}
+    for c in a.cells:
+        net = extract.ensure(c)
+        nets[c] = (net, ours + (order_points(c, net) if a.orders and not a.extended else []))
     nets[REFERENCE] = (extract.extract_kit(REFERENCE), ref)
     dirs = brun.sweep(nets, None, spec()["balance"]["vdd_v"])
     results = {k: report.collect(d) for k, d in dirs.items()}
     secs = time.time() - t0
     bad = []
-    for key, r in sorted(results.items(), key=lambda x: (x[0][0], x[0][1], x[0][2], x[0][3])):
-        c, s, t, mf = key
+    for key, r in sorted(results.items(), key=lambda x: (x[0][0], x[0][1], x[0][2], x[0][3],
+                                                        x[0][4] if len(x[0]) > 4 else "")):
+        c, s, t, mf = key[:4]
+        if len(key) > 4:
+            s = f"{s} {key[4]}"
         n = r["np"]
         g = gate.check(n)
         eg, ebad = report.energy_gate(key, r)
@@ -90,6 +119,10 @@ def main(argv=None):
     md = report.write(a.report or BUILD / "balance" / f"{name}.md",
                       report.render(results, title, notes=notes, extra=extra))
     js = report.write(a.json or BUILD / "balance" / f"{name}.json", report.to_json(results))
+    if a.side_by_side:
+        sb = report.write(a.side_by_side, report.render_side_by_side(
+            results, [c for c in a.cells], notes=notes))
+        print(f"side-by-side {sb}")
     print(f"report {md}\njson   {js}\n{runs} runs in {secs:.1f} s")
     for m in bad:
         print(f"ERROR {m}")

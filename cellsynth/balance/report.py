@@ -67,8 +67,9 @@ def max_rel_de(r):
 
 def energy_gate(key, r):
     """E_avg gate of a run point: (status, failures); status 'pass', 'FAIL' or '-' (no
-    nominal stored for the point: not gated)."""
-    c, s, t, mf = key
+    nominal stored for the point: not gated).  A point of another rail order (a fifth key
+    element) is gated against the nominal of its (cell, section, temperature, MF)."""
+    c, s, t, mf = key[:4]
     nom = gate.energy_nominal(c, s, t, mf)
     if nom is None:
         return "-", []
@@ -111,7 +112,25 @@ def _ps(v):
 
 
 def _order(results, cells):
-    return sorted(results, key=lambda k: (cells.index(k[0]), k[1], k[3] != 3, k[2], k[3]))
+    return sorted(results, key=lambda k: (cells.index(k[0]), k[1], k[3] != 3, k[2], k[3],
+                                          k[4] if len(k) > 4 else ""))
+
+
+def _cellname(key):
+    """The cell column: the cell, and its rail order if the point has one."""
+    return key[0] if len(key) < 5 else f"{key[0]} ({key[4]})"
+
+
+def key_str(key):
+    c, s, t, m = key[:4]
+    return "|".join([c, s, str(t), f"{m:g}"] + list(key[4:]))
+
+
+def _first_manifest_per_cell(results, keys):
+    out = {}
+    for k in keys:
+        out.setdefault(k[0], results[k]["manifest"])
+    return out
 
 
 def render(results, title, lim=None, notes=(), extra=()):
@@ -131,7 +150,8 @@ def render(results, title, lim=None, notes=(), extra=()):
            "- Netlists: Magic extraction with parasitic capacitances (`cellsynth.extract`, "
            "ext2spice cthresh 0); sg13g2_buf_1 (the CMOS reference) extracted the same way "
            "from the kit's GDS.",
-           f"- Inputs: every input pin of every instance (CK, A, A_N; A of the reference) is "
+           f"- Inputs: every input pin of every instance "
+           f"({', '.join(sorted({p for k in keys for x in results[k]['manifest']['cases'].values() for p in x['inputs']}))}) is "
            f"driven by its own {any_man['driver']['cell']} (spec balance.input_driver) from the "
            f"kit's ngspice netlist ({any_man['driver']['source']}), fed by ideal ramps of "
            f"{tm['ramp'] * 1e12:.1f} ps 0-100 %; the drivers have their own supply, "
@@ -139,10 +159,13 @@ def render(results, title, lim=None, notes=(), extra=()):
            f"- VDD {any_man['vdd']} V; clock period {tm['period'] * 1e9:g} ns, duty {tm['duty']}; "
            f"DDPL rails {tm['delta'] * 1e12:g} ps apart, first rail {tm['in_delay'] * 1e9:g} ns "
            f"after CK rises (at the drivers' inputs).",
-           f"- Data words {' '.join(map(str, any_man['bits']))}: every input transition "
-           f"({', '.join(labels)}) {reps + 1} times; cycle 0 and the first pass are not measured, "
-           f"the figures are over the {reps} repetitions after it "
-           f"({len(any_man['windows'])} cycles per load case).",
+           *[f"- {c}: data words {' '.join(map(lambda b: ''.join(map(str, b)) if isinstance(b, list) else str(b), m['bits']))}: "
+             f"every input transition ({len({w['label'] for w in m['windows']})}: "
+             f"{', '.join(sorted({w['label'] for w in m['windows']}))}) "
+             f"{len(m['windows']) // len({w['label'] for w in m['windows']})} times, measured; "
+             f"the first {m['windows'][0]['cycle']} cycles (cycle 0 from the DC operating point) "
+             f"settle the cell and are not ({len(m['windows'])} cycles per load case)."
+             for c, m in _first_manifest_per_cell(results, keys).items()],
            f"- Cycle windows: from {q * 1e9:g} ns after the cycle's CK fall (the quiet middle "
            f"of the precharge) to the same point one period later: each holds CK rise, the "
            "rails' rise and fall and the next precharge, and ends on no edge.",
@@ -165,7 +188,7 @@ def render(results, title, lim=None, notes=(), extra=()):
         n = results[key]["np"]
         g = gate.check(n, lim)
         eg, _ = energy_gate(key, results[key])
-        out.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[3]:g} | {_fj(n['E_avg'])} | "
+        out.append(f"| {_cellname(key)} | {key[1]} | {key[2]} | {key[3]:g} | {_fj(n['E_avg'])} | "
                    f"{_fj(n['E_min'])} | {_fj(n['E_max'])} | {n['NED']:.3e} | {n['NSD']:.3e} | "
                    f"{n['CV_max']:.3g} | {n['CV_avg']:.4f} | {n['CV_eval_avg']:.4f} | "
                    f"{n['t_cv_over_ns']:.2f} | "
@@ -186,13 +209,13 @@ def render(results, title, lim=None, notes=(), extra=()):
             "| cell | T [C] | MF | pin | rise | fall |", "|---|---|---|---|---|---|"]
     for key in keys:
         for pin, e in results[key]["np"]["input_edges_20_80"].items():
-            out.append(f"| {key[0]} | {key[2]} | {key[3]:g} | {pin} | {_ps(e['rise'])} | "
+            out.append(f"| {_cellname(key)} | {key[2]} | {key[3]:g} | {pin} | {_ps(e['rise'])} | "
                        f"{_ps(e['fall'])} |")
     out += ["", "## Energy per cycle [fJ] (numpy / .meas, mean over the repetitions)", ""]
     for key in keys:
         r = results[key]
         labs = list(next(iter(r["np"]["E"].values())).keys())
-        out.append(f"**{key[0]} {key[1]} {key[2]} C MF {key[3]:g}** (largest spread between "
+        out.append(f"**{_cellname(key)} {key[1]} {key[2]} C MF {key[3]:g}** (largest spread between "
                    f"repetitions of one transition: {r['np']['repeat_spread']:.1e})")
         out.append("")
         out.append("| load case | " + " | ".join(labs) + " |")
@@ -212,15 +235,15 @@ def render(results, title, lim=None, notes=(), extra=()):
     for key in keys:
         r = results[key]
         m, n = r["meas"], r["np"]
-        out.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[3]:g} | {max_rel_de(r):.2e} | "
+        out.append(f"| {_cellname(key)} | {key[1]} | {key[2]} | {key[3]:g} | {max_rel_de(r):.2e} | "
                    f"{m['NED']:.4e} / {n['NED']:.4e} | {m['NSD']:.4e} / {n['NSD']:.4e} | "
                    f"{n['boundary_current_rel']:.1e} | {'yes' if not agreement(r) else 'NO'} |")
     return "\n".join(out) + "\n"
 
 
 def to_json(results):
-    return json.dumps({f"{c}|{s}|{t}|{m:g}": {"meas": r["meas"], "np": r["np"]}
-                       for (c, s, t, m), r in results.items()}, indent=1)
+    return json.dumps({key_str(k): {"meas": r["meas"], "np": r["np"]}
+                       for k, r in results.items()}, indent=1)
 
 
 def write(path, text):
@@ -228,3 +251,59 @@ def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def render_side_by_side(results, cells, notes=(), lim=None):
+    """Markdown: per run point, E_avg, NED, NSD and CV_avg of every cell side by side (the
+    gates beside ddpl_buf_x1), with each cell's gates; rail-order points after the rest."""
+    lim = lim or gate.limits()
+    cells = [c for c in cells if any(k[0] == c for k in results)]
+    pts = sorted({k[1:] for k in results if k[0] in cells},
+                 key=lambda p: (len(p) > 3, p[0], p[2] != 3, p[1], p[2], p[3:]))
+    out = ["# Power balance of the DDPL gates beside ddpl_buf_x1 (extracted)", "",
+           f"Generated by `python3 -m cellsynth.balance --side-by-side` (`make balance-gates`) "
+           f"on {datetime.date.today()}.  Bench: cellsynth/balance (every input through the "
+           "kit's sg13g2_buf_1, whole-cycle windows from the quiet middle of one precharge to "
+           "the next, every input transition repeated: 4 transitions of the buffer's bit, all "
+           "16 of the gates' two-bit word, each twice after the settling cycles; loads C_L1 on Y "
+           "and MF x C_L1 on Y_N and swapped).  Rail order: by default the first rails of A and "
+           "B rise at the same instant and the second rails delta later; `A_first` / `B_first` "
+           "move the other pair's rails delta/2 later.", "",
+           f"Limits (cellsynth/balance/limits.yaml): NED <= {lim['NED']:g}, NSD <= {lim['NSD']:g}; "
+           "E_avg within the window of the stored nominal.  Figures from numpy (.meas agrees).",
+           *[f"{n}" for n in notes], "",
+           "| section | T [C] | MF | order | " + " | ".join(
+               f"{c} E_avg [fJ] | NED | NSD | CV_avg" for c in cells) + " |",
+           "|---|---|---|---|" + "---|---|---|---|" * len(cells)]
+    bad = []
+    for p in pts:
+        row = [p[0], str(p[1]), f"{p[2]:g}", p[3] if len(p) > 3 else "same instant"]
+        for c in cells:
+            r = results.get((c, *p))
+            if r is None:
+                row += ["-"] * 4
+                continue
+            n = r["np"]
+            g = gate.check(n, lim)
+            eg, _ = energy_gate((c, *p), r)
+            if g or eg == "FAIL":
+                bad.append(f"{c} {p}: {', '.join(g) or 'E gate'}")
+            row += [f"{_fj(n['E_avg'])}{'' if eg != 'FAIL' else ' (E FAIL)'}",
+                    f"{n['NED']:.2e}{' FAIL' if 'NED' in gate.failed_figures(n, lim) else ''}",
+                    f"{n['NSD']:.2e}{' FAIL' if 'NSD' in gate.failed_figures(n, lim) else ''}",
+                    f"{n['CV_avg']:.4f}"]
+        out.append("| " + " | ".join(row) + " |")
+    out += ["", "Every point passes the NED / NSD and E gates." if not bad else
+            "Points that fail a gate: " + "; ".join(bad), ""]
+    out += ["## Worst figure per cell", "", "| cell | worst NED (point) | worst NSD (point) | "
+            "E_avg range [fJ] | largest spread between repetitions |", "|---|---|---|---|---|"]
+    for c in cells:
+        ks = [k for k in results if k[0] == c]
+        kn = max(ks, key=lambda k: results[k]["np"]["NED"])
+        ks2 = max(ks, key=lambda k: results[k]["np"]["NSD"])
+        es = [results[k]["np"]["E_avg"] for k in ks]
+        out.append(f"| {c} | {results[kn]['np']['NED']:.2e} ({'|'.join(map(str, kn[1:]))}) | "
+                   f"{results[ks2]['np']['NSD']:.2e} ({'|'.join(map(str, ks2[1:]))}) | "
+                   f"{_fj(min(es))}-{_fj(max(es))} | "
+                   f"{max(results[k]['np']['repeat_spread'] for k in ks):.1e} |")
+    return "\n".join(out) + "\n"

@@ -47,6 +47,12 @@ os.environ.setdefault("NGSPICE_MEAS_PRECISION", "10")   # .meas prints 5 digits 
 
 TSTEP = 10e-12
 TMAX_ENERGY = 3e-12
+# Cells of two input pairs: at 3 ps the difference between .meas (Simpson where the steps are
+# equal) and numpy (trapezoid) depends on the datum by about +-1e-5 of E (ddpl_and2_x1, 27 C
+# MF 3: 87 to 109 ppm by word), as large as the redesigned AND's whole per-word spread, and
+# their NED differed by 8 % (1.28e-4 / 1.39e-4), outside report.FIG_REL; the quadrature error
+# falls with the square of the step, so these cells run at 2 ps (1.5x the time).
+TMAX_ENERGY_2PAIRS = 2e-12
 DUAL, SINGLE = "dual", "single"
 NODE = {"A": "a", "A_N": "a_n", "CK": "ck"}
 
@@ -263,11 +269,16 @@ def sweep(cells, pts, vdd=None, stage="balance"):
     for c, n in cells.items():
         n, cp = (n if isinstance(n, tuple) else (n, pts))
         kind = kind_of(subckt_pins(n, c))
-        for s, t, m in cp:
+        for p in cp:
+            s, t, m = p[:3]
+            order = p[3] if len(p) > 3 else None
+            key = (c, s, t, m) if order is None else (c, s, t, m, order)
             for case, loads in balance_load_cases(kind, m).items():
-                todo.append(((c, s, t, m), dict(cell=c, netlist=n, section=s, temp_c=t, vdd=vdd,
-                                                mf=m, stage=stage, cases={case: loads},
-                                                tag=f"/{case}")))
+                kw = dict(cell=c, netlist=n, section=s, temp_c=t, vdd=vdd, mf=m, stage=stage,
+                          cases={case: loads}, tag=f"/{case}")
+                if order:
+                    kw["order"] = order
+                todo.append((key, kw))
     # longest runs first (the DDPL cells with their drivers), so that the jobs end together
     todo.sort(key=lambda x: x[0][0].startswith("sg13g2"))
     out = {}
@@ -312,18 +323,24 @@ def in_node(pin, case):
 
 
 def build_balance_deck(cell, netlist, section, temp_c, vdd, mf, cases=None, bits=None,
-                       measured=None, tmax=TMAX_ENERGY, driver=None, title="", opts=""):
-    """Deck text and manifest of the balance bench (see the module docstring)."""
+                       measured=None, tmax=None, driver=None, title="", opts="",
+                       order=None):
+    """Deck text and manifest of the balance bench (see the module docstring).  order: None
+    (every pair's first rail at the same instant) or a name of ORDERS (one pair's rails later
+    than the other's)."""
     pins = subckt_pins(netlist, cell)
     kind = kind_of(pins)
     cases = cases or balance_load_cases(kind, mf)
     tm = st.timing(vdd)
     pairs = input_pairs(pins) if kind == DUAL else []
+    if tmax is None:
+        tmax = TMAX_ENERGY_2PAIRS if len(pairs) >= 2 else TMAX_ENERGY
     if bits is None:
         bits, measured = st.balance_bits(max(1, len(pairs)))
     windows = [(k, st.label(bits, k), *st.window(tm, k)) for k in measured]
     tstop = windows[-1][3]
-    edges = (st.ddpl_edges_pairs(tm, bits, pairs, tstop) if kind == DUAL
+    skew = order_skew(order, pairs, tm)
+    edges = (st.ddpl_edges_pairs(tm, bits, pairs, tstop, skew) if kind == DUAL
              else st.cmos_edges_until(tm, bits, tstop))
     drv = driver_subckt(driver)
     ins = inputs(kind, pins)
@@ -382,14 +399,37 @@ def build_balance_deck(cell, netlist, section, temp_c, vdd, mf, cases=None, bits
                       "loads_f": loads} for c, loads in cases.items()},
         "trace": "trace.txt", "tstep": TSTEP, "tmax": tmax,
     }
+    if order:
+        manifest["order"] = order
+        manifest["skew_s"] = skew
     return "\n".join(lines) + "\n", manifest
+
+
+# Rail orders between the input pairs of a multi-input cell.  The default bench raises the first
+# rail of every pair at the same instant (and the second rails delta later).  A DDPL gate fed by
+# cells of different depths sees one pair's rails earlier than the other's; the DDPL timing
+# allows it while the skew stays under delta (else the output's rail gap shrinks to nothing):
+# ORDERS moves the second pair's rails by +-delta/2 (A's rails before B's, and B's before A's).
+ORDERS = {"A_first": 0.5, "B_first": -0.5}
+
+
+def order_skew(order, pairs, tm):
+    """{pair: seconds} of a rail order (None: no skew)."""
+    if not order:
+        return {}
+    if order not in ORDERS or len(pairs) < 2:
+        raise ValueError(f"rail order {order!r}: one of {sorted(ORDERS)}, on a cell of two pairs")
+    f = ORDERS[order] * tm.delta
+    # the later pair moves, so that no edge comes earlier than the bench's first-rail instant
+    return {pairs[1][0]: f} if f > 0 else {pairs[0][0]: -f}
 
 
 def run_balance(cell, netlist, section, temp_c, vdd, mf, stage="balance", tag="", **kw):
     """Run one balance deck (cached, see _run_cached); returns the run folder."""
     deck, manifest = build_balance_deck(cell, netlist, section, temp_c, vdd, mf, **kw)
     from ..paths import run_dir
-    d = run_dir(stage, cell, f"{section}_{temp_c}C_MF{mf:g}" + tag)
+    order = kw.get("order")
+    d = run_dir(stage, cell, f"{section}_{temp_c}C_MF{mf:g}" + (f"_{order}" if order else "") + tag)
     return _run_cached(d, deck, manifest, netlist)
 
 

@@ -130,12 +130,16 @@ def expected_first(bit):
 #
 # Each dual-rail input pair carries one bit per cycle; the cycle's data word is one symbol of
 # 2**n_pairs.  BALANCE_PATTERN(n) is a de Bruijn sequence of order 2 over those symbols: read
-# cyclically, every ordered pair of words (every input transition, 0->0, 0->1, 1->1, 1->0 for
-# one pair) occurs exactly once.  The bench plays a leading word (the pattern's last, so the
-# first transition is also one of the pattern's) and then the pattern WARMUP_PASSES +
-# BALANCE_REPEATS times; the first pass settles the cell and the drivers (cycle 0 starts from
-# the DC operating point) and is not measured, the following BALANCE_REPEATS passes are.
-WARMUP_PASSES = 1
+# cyclically, every ordered pair of words (every input transition: 0->0, 0->1, 1->1, 1->0 for
+# one pair, all 16 for two pairs) occurs exactly once.  The bench plays WARMUP_CYCLES + 1
+# leading words (the pattern's last ones, so that the transition into the first measured word
+# is also one of the pattern's) and then the pattern BALANCE_REPEATS times, every cycle of which
+# is measured.  The leading cycles settle the cell and the drivers (cycle 0 starts from the DC
+# operating point; every internal node of a DDPL cell is discharged at the end of each
+# evaluation, so one cycle already reaches the steady state) and are not measured.  For one
+# pair (the buffer) the leading words are one whole pass of the pattern plus one word, as
+# before; for two pairs (16-word pattern) the last 5 words, not a whole pass.
+WARMUP_CYCLES = 4
 BALANCE_REPEATS = 2
 
 
@@ -174,12 +178,12 @@ def word_label(w):
     return str(w) if isinstance(w, int) else "".join(map(str, w))
 
 
-def balance_bits(n_pairs=1, repeats=BALANCE_REPEATS, warmup=WARMUP_PASSES):
+def balance_bits(n_pairs=1, repeats=BALANCE_REPEATS, warmup=WARMUP_CYCLES):
     """(bits, measured cycles): the data word of every cycle and the cycles that are measured."""
     pat = [word(s, n_pairs) for s in de_bruijn2(2 ** n_pairs)]
-    bits = [pat[-1]] + pat * (warmup + repeats)
-    first = 1 + warmup * len(pat)
-    return tuple(bits), list(range(first, len(bits)))
+    lead = (pat * (2 + (warmup + 1) // len(pat)))[-(warmup + 1):]
+    bits = lead + pat * repeats
+    return tuple(bits), list(range(len(lead), len(bits)))
 
 
 def label(bits, k):
@@ -201,9 +205,12 @@ def window(tm, k):
     return tm.start(k) + q, tm.start(k + 1) + q
 
 
-def ddpl_edges_pairs(tm, bits, pairs, tstop):
+def ddpl_edges_pairs(tm, bits, pairs, tstop, skew=None):
     """{pin: edges} of CK and every input rail (pairs: [(P, P_N)]), up to tstop.  For each pair
-    the rail of the pair's bit (P for 1, P_N for 0) rises first, the other delta later."""
+    the rail of the pair's bit (P for 1, P_N for 0) rises first, the other delta later.
+    skew: {P: seconds} a pair's rails rise that much later than the bench's instants (its rail
+    order against the other pairs; none: every pair's first rail rises at the same instant)."""
+    skew = skew or {}
     ed = {"CK": []}
     for p, pn in pairs:
         ed[p], ed[pn] = [], []
@@ -215,8 +222,9 @@ def ddpl_edges_pairs(tm, bits, pairs, tstop):
             ws = (w,) if isinstance(w, int) else w
             for (p, pn), b in zip(pairs, ws):
                 first, second = (p, pn) if b else (pn, p)
-                ed[first].append((tm.first_rise(k), tm.vdd))
-                ed[second].append((tm.second_rise(k), tm.vdd))
+                s = skew.get(p, 0.0)
+                ed[first].append((tm.first_rise(k) + s, tm.vdd))
+                ed[second].append((tm.second_rise(k) + s, tm.vdd))
                 ed[p].append((tm.inputs_fall(k), 0.0))
                 ed[pn].append((tm.inputs_fall(k), 0.0))
         k += 1

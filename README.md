@@ -72,8 +72,9 @@ over any point instead of the narrowest, contacts over part of the fingers, a sh
 another negotiation schedule; a negotiation that finds no new fewest count of conflicts in 25
 rounds gives up).  A dual-rail cell whose halves are the same
 circuit under the pin swap is placed as mirror images, and routed as mirror images where
-no moved net touches both halves (the DDPL buffers; the XOR's input rails feed both halves,
-so it is placed mirrored and routed as one piece).  A cell routed as mirror images gets a
+no moved net touches both halves (the DDPL buffers; a cell whose input rails feed both halves
+is placed mirrored and routed as one piece; the DDPL AND and XOR share an inverted clock
+between their halves, a device the swap maps onto itself, and are drawn as one piece).  A cell routed as mirror images gets a
 GatPoly line of CK on the axis across the channel (`devices.axis_shields`): it stands between
 the halves' gates where they would face each other, and keeps ddpl_buf_x1's XA–XAN coupling
 at 6.7 aF (25 aF without it).  Metal2 is used inside a cell where the
