@@ -70,6 +70,10 @@ def main(argv=None):
                     help="our cells at MF = mismatch_factor and MF_SWEEP_TEMP_C only (the point "
                          "the CI tests of the gates gate; the reference as usual)")
     ap.add_argument("--side-by-side", metavar="FILE", help="side-by-side summary (markdown)")
+    ap.add_argument("--note", action="append", default=[], help="a line for the side-by-side report")
+    ap.add_argument("--stored", nargs="*", default=[], metavar="CELL",
+                    help="cells shown in the side-by-side table from limits.yaml `measured` "
+                         "instead of being run")
     ap.add_argument("--with-extended", metavar="JSON",
                     help="add a summary of an earlier extended sweep's JSON to the report")
     a = ap.parse_args(argv)
@@ -121,7 +125,7 @@ def main(argv=None):
     js = report.write(a.json or BUILD / "balance" / f"{name}.json", report.to_json(results))
     if a.side_by_side:
         sb = report.write(a.side_by_side, report.render_side_by_side(
-            results, [c for c in a.cells], notes=notes))
+            results, list(a.stored) + [c for c in a.cells], notes=notes + a.note, stored=a.stored))
         print(f"side-by-side {sb}")
     print(f"report {md}\njson   {js}\n{runs} runs in {secs:.1f} s")
     for m in bad:

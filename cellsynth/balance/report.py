@@ -253,10 +253,32 @@ def write(path, text):
     return path
 
 
-def render_side_by_side(results, cells, notes=(), lim=None):
+def stored_figures(cell, path=None):
+    """{(section, temp, mf): {'E_avg', 'NED', 'NSD', 'CV_avg'}} of a cell from limits.yaml
+    `measured` (the figures recorded when its nominal was stored), for a side-by-side table
+    whose sweep did not run that cell."""
+    import yaml
+    data = yaml.safe_load(Path(path or gate.LIMITS).read_text()).get("measured") or {}
+    out = {}
+    sec = (yaml.safe_load(Path(path or gate.LIMITS).read_text()).get("energy") or {}) \
+        .get(cell, {}).get("section", "mos_tt")
+    for t, x in (data.get(cell) or {}).items():
+        out[(sec, int(t), 3)] = x
+    for m, x in (data.get(f"{cell}_mf_27C") or {}).items():
+        out[(sec, 27, m)] = x
+    return {k: {"E_avg": v["E_avg_fJ"] * 1e-15, "NED": v["NED"], "NSD": v["NSD"],
+                "CV_avg": v.get("CV_avg", float("nan"))} for k, v in out.items()}
+
+
+def render_side_by_side(results, cells, notes=(), lim=None, stored=()):
     """Markdown: per run point, E_avg, NED, NSD and CV_avg of every cell side by side (the
-    gates beside ddpl_buf_x1), with each cell's gates; rail-order points after the rest."""
+    gates beside ddpl_buf_x1), with each cell's gates; rail-order points after the rest.
+    stored: cells whose figures come from limits.yaml `measured` (not run by this sweep)."""
     lim = lim or gate.limits()
+    results = dict(results)
+    for c in stored:
+        for p, f in stored_figures(c).items():
+            results.setdefault((c, *p), {"np": f, "stored": True})
     cells = [c for c in cells if any(k[0] == c for k in results)]
     pts = sorted({k[1:] for k in results if k[0] in cells},
                  key=lambda p: (len(p) > 3, p[0], p[2] != 3, p[1], p[2], p[3:]))
@@ -270,7 +292,8 @@ def render_side_by_side(results, cells, notes=(), lim=None):
            "B rise at the same instant and the second rails delta later; `A_first` / `B_first` "
            "move the other pair's rails delta/2 later.", "",
            f"Limits (cellsynth/balance/limits.yaml): NED <= {lim['NED']:g}, NSD <= {lim['NSD']:g}; "
-           "E_avg within the window of the stored nominal.  Figures from numpy (.meas agrees).",
+           "E_avg within the window of the stored nominal.  Figures from numpy; .meas against "
+           "numpy (report.agreement) below.",
            *[f"{n}" for n in notes], "",
            "| section | T [C] | MF | order | " + " | ".join(
                f"{c} E_avg [fJ] | NED | NSD | CV_avg" for c in cells) + " |",
@@ -285,7 +308,7 @@ def render_side_by_side(results, cells, notes=(), lim=None):
                 continue
             n = r["np"]
             g = gate.check(n, lim)
-            eg, _ = energy_gate((c, *p), r)
+            eg, _ = energy_gate((c, *p), r) if not r.get("stored") else ("-", [])
             if g or eg == "FAIL":
                 bad.append(f"{c} {p}: {', '.join(g) or 'E gate'}")
             row += [f"{_fj(n['E_avg'])}{'' if eg != 'FAIL' else ' (E FAIL)'}",
@@ -295,6 +318,15 @@ def render_side_by_side(results, cells, notes=(), lim=None):
         out.append("| " + " | ".join(row) + " |")
     out += ["", "Every point passes the NED / NSD and E gates." if not bad else
             "Points that fail a gate: " + "; ".join(bad), ""]
+    dis = [f"{_cellname(k)} {k[1]} {k[2]} C MF {k[3]:g}: {m}" for k in sorted(
+        (k for k in results if not results[k].get("stored") and k[0] in cells), key=str)
+        for m in agreement(results[k])]
+    out += [".meas against numpy: " + ("every point agrees." if not dis else
+                                        "; ".join(dis) + " (the two paths disagree beyond the "
+                                        f"tolerance: {FIG_REL:g} x value or {FIG_ABS:g})."), ""]
+    if stored:
+        out += [f"Figures of {', '.join(stored)}: recorded in cellsynth/balance/limits.yaml "
+                "`measured` (same bench and layout; not run by this invocation).", ""]
     out += ["## Worst figure per cell", "", "| cell | worst NED (point) | worst NSD (point) | "
             "E_avg range [fJ] | largest spread between repetitions |", "|---|---|---|---|---|"]
     for c in cells:
@@ -302,8 +334,9 @@ def render_side_by_side(results, cells, notes=(), lim=None):
         kn = max(ks, key=lambda k: results[k]["np"]["NED"])
         ks2 = max(ks, key=lambda k: results[k]["np"]["NSD"])
         es = [results[k]["np"]["E_avg"] for k in ks]
+        rs = [results[k]["np"]["repeat_spread"] for k in ks if "repeat_spread" in results[k]["np"]]
         out.append(f"| {c} | {results[kn]['np']['NED']:.2e} ({'|'.join(map(str, kn[1:]))}) | "
                    f"{results[ks2]['np']['NSD']:.2e} ({'|'.join(map(str, ks2[1:]))}) | "
                    f"{_fj(min(es))}-{_fj(max(es))} | "
-                   f"{max(results[k]['np']['repeat_spread'] for k in ks):.1e} |")
+                   f"{(f'{max(rs):.1e}' if rs else 'stored')} |")
     return "\n".join(out) + "\n"

@@ -133,3 +133,14 @@ both fail it; the second passes NED and NSD).  The balance bench drives every in
 the kit's sg13g2_buf_1 (15–25 ps 20–80 % at the pins, −40 to 125 °C) and measures whole cycles from the quiet
 middle of one precharge to the next, every input transition repeated.
 Details: `reports/balance_ddpl_buf_x1.md`, `reports/block_ddpl_chain.md`.
+
+The two-input gates (`reports/balance_gates.md`, `make balance-gates`; the bench drives all
+five inputs through the kit driver and plays all 16 transitions of the two-bit word twice;
+`--orders` adds A's rails delta/2 before B's and the reverse): with static output inverters
+the AND's energy depended on the word (short-circuit current of the output inverter follows
+how the dynamic node falls: NED 3.4e-3 extracted).  Both gates now pull their outputs down with
+an NMOS on CKN, the clock inverted inside the cell, so an output draws C*VDD whatever its node
+does; the AND's network is fan-in balanced (same graph in both halves).  ddpl_and2_x1 (16 T,
+11.04 x 3.78 um, was 12 T, 7.68 um): NED 1.39e-4, NSD 4.9e-5 at 27 C MF 3.  ddpl_xor2_x1 (16 T,
+6.72 um, was 14 T, 7.68 um): every word equal within a load case, but the load cases differ
+(NED 3.8e-3): UNMET.md.
