@@ -47,6 +47,15 @@ os.environ.setdefault("NGSPICE_MEAS_PRECISION", "10")   # .meas prints 5 digits 
 
 TSTEP = 10e-12
 TMAX_ENERGY = 3e-12
+# Cells of two input pairs run at the same 3 ps.  A finer step was tried for them: at 3 ps
+# the difference between .meas (Simpson where the steps are equal) and numpy (trapezoid)
+# depends on the datum by about +-1e-5 of E (ddpl_and2_x1, 27 C MF 3: 87 to 109 ppm by word),
+# as large as the redesigned AND's per-word spread; but at 2.0, 1.8, 1.62 and 1.46 ps ngspice
+# 45 stopped with "Timestep too small" at the input fall that ends cycle 24 (t = 499.833 ns),
+# on both gates and both load cases.  A run that stops so is tried again at 0.9x the step,
+# by count (TMAX_RETRIES); the failed deck is recorded and not run again.
+TMAX_ENERGY_2PAIRS = TMAX_ENERGY
+TMAX_RETRIES = 3
 DUAL, SINGLE = "dual", "single"
 NODE = {"A": "a", "A_N": "a_n", "CK": "ck"}
 
@@ -263,11 +272,16 @@ def sweep(cells, pts, vdd=None, stage="balance"):
     for c, n in cells.items():
         n, cp = (n if isinstance(n, tuple) else (n, pts))
         kind = kind_of(subckt_pins(n, c))
-        for s, t, m in cp:
+        for p in cp:
+            s, t, m = p[:3]
+            order = p[3] if len(p) > 3 else None
+            key = (c, s, t, m) if order is None else (c, s, t, m, order)
             for case, loads in balance_load_cases(kind, m).items():
-                todo.append(((c, s, t, m), dict(cell=c, netlist=n, section=s, temp_c=t, vdd=vdd,
-                                                mf=m, stage=stage, cases={case: loads},
-                                                tag=f"/{case}")))
+                kw = dict(cell=c, netlist=n, section=s, temp_c=t, vdd=vdd, mf=m, stage=stage,
+                          cases={case: loads}, tag=f"/{case}")
+                if order:
+                    kw["order"] = order
+                todo.append((key, kw))
     # longest runs first (the DDPL cells with their drivers), so that the jobs end together
     todo.sort(key=lambda x: x[0][0].startswith("sg13g2"))
     out = {}
@@ -312,18 +326,24 @@ def in_node(pin, case):
 
 
 def build_balance_deck(cell, netlist, section, temp_c, vdd, mf, cases=None, bits=None,
-                       measured=None, tmax=TMAX_ENERGY, driver=None, title="", opts=""):
-    """Deck text and manifest of the balance bench (see the module docstring)."""
+                       measured=None, tmax=None, driver=None, title="", opts="",
+                       order=None):
+    """Deck text and manifest of the balance bench (see the module docstring).  order: None
+    (every pair's first rail at the same instant) or a name of ORDERS (one pair's rails later
+    than the other's)."""
     pins = subckt_pins(netlist, cell)
     kind = kind_of(pins)
     cases = cases or balance_load_cases(kind, mf)
     tm = st.timing(vdd)
     pairs = input_pairs(pins) if kind == DUAL else []
+    if tmax is None:
+        tmax = TMAX_ENERGY_2PAIRS if len(pairs) >= 2 else TMAX_ENERGY
     if bits is None:
         bits, measured = st.balance_bits(max(1, len(pairs)))
     windows = [(k, st.label(bits, k), *st.window(tm, k)) for k in measured]
     tstop = windows[-1][3]
-    edges = (st.ddpl_edges_pairs(tm, bits, pairs, tstop) if kind == DUAL
+    skew = order_skew(order, pairs, tm)
+    edges = (st.ddpl_edges_pairs(tm, bits, pairs, tstop, skew) if kind == DUAL
              else st.cmos_edges_until(tm, bits, tstop))
     drv = driver_subckt(driver)
     ins = inputs(kind, pins)
@@ -382,15 +402,56 @@ def build_balance_deck(cell, netlist, section, temp_c, vdd, mf, cases=None, bits
                       "loads_f": loads} for c, loads in cases.items()},
         "trace": "trace.txt", "tstep": TSTEP, "tmax": tmax,
     }
+    if order:
+        manifest["order"] = order
+        manifest["skew_s"] = skew
     return "\n".join(lines) + "\n", manifest
 
 
+# Rail orders between the input pairs of a multi-input cell.  The default bench raises the first
+# rail of every pair at the same instant (and the second rails delta later).  A DDPL gate fed by
+# cells of different depths sees one pair's rails earlier than the other's; the DDPL timing
+# allows it while the skew stays under delta (else the output's rail gap shrinks to nothing):
+# ORDERS moves the second pair's rails by +-delta/2 (A's rails before B's, and B's before A's).
+ORDERS = {"A_first": 0.5, "B_first": -0.5}
+
+
+def order_skew(order, pairs, tm):
+    """{pair: seconds} of a rail order (None: no skew)."""
+    if not order:
+        return {}
+    if order not in ORDERS or len(pairs) < 2:
+        raise ValueError(f"rail order {order!r}: one of {sorted(ORDERS)}, on a cell of two pairs")
+    f = ORDERS[order] * tm.delta
+    # the later pair moves, so that no edge comes earlier than the bench's first-rail instant
+    return {pairs[1][0]: f} if f > 0 else {pairs[0][0]: -f}
+
+
 def run_balance(cell, netlist, section, temp_c, vdd, mf, stage="balance", tag="", **kw):
-    """Run one balance deck (cached, see _run_cached); returns the run folder."""
-    deck, manifest = build_balance_deck(cell, netlist, section, temp_c, vdd, mf, **kw)
+    """Run one balance deck (cached, see _run_cached); returns the run folder.  A deck that
+    ngspice stops with "Timestep too small" is recorded in the folder (failed_decks.json, so
+    that it is not run again) and the run is tried at 0.9x the maximum step, TMAX_RETRIES
+    times at most."""
     from ..paths import run_dir
-    d = run_dir(stage, cell, f"{section}_{temp_c}C_MF{mf:g}" + tag)
-    return _run_cached(d, deck, manifest, netlist)
+    order = kw.get("order")
+    d = run_dir(stage, cell, f"{section}_{temp_c}C_MF{mf:g}" + (f"_{order}" if order else "") + tag)
+    failed_f = d / "failed_decks.json"
+    tmax = kw.pop("tmax", None)
+    for attempt in range(TMAX_RETRIES + 1):
+        deck, manifest = build_balance_deck(cell, netlist, section, temp_c, vdd, mf, tmax=tmax, **kw)
+        tmax = manifest["tmax"]
+        key = hashlib.sha256((deck + hashlib.sha256(Path(netlist).read_bytes()).hexdigest())
+                             .encode()).hexdigest()
+        failed = json.loads(failed_f.read_text()) if failed_f.exists() else []
+        if key not in failed:
+            try:
+                return _run_cached(d, deck, manifest, netlist)
+            except RuntimeError as e:
+                if "Timestep too small" not in str(e) or attempt == TMAX_RETRIES:
+                    raise
+                failed_f.write_text(json.dumps(failed + [key], indent=1))
+        tmax = 0.9 * tmax
+    raise RuntimeError(f"{d}: every maximum step stopped with 'Timestep too small'")
 
 
 def meas_energies(manifest, meas):
