@@ -114,6 +114,27 @@ def axis_shields(s, axis, net):
     return out
 
 
+def axis_straps(s, pl):
+    """A mirrored cell whose halves share a supply diffusion on the axis: the Metal1 strap of
+    its contact column, in each row, drawn on along the axis to the channel edge of that row's
+    band.  It stands between the two halves' Metal1 where their routes come to the row's
+    channel side (Magic's Metal1 sidewall coupling stops at the first conductor between two
+    edges; poly does not shield metal).  Returns the added rects (fixed shapes: the router
+    keeps other nets' Metal1 off them)."""
+    from .place import ROWS
+    out = []
+    for r in ROWS:
+        edge, w = pl.bands[r]
+        to = edge + w if r == "n" else edge - w          # the band's channel side
+        for m in [q for q in s.rects if q.layer == "Metal1" and q.net in ("VDD", "VSS")
+                  and q.x0 < pl.axis < q.x1 and min(edge, to) <= q.cy <= max(edge, to)]:
+            if r == "n" and m.y1 < to:
+                out.append(s.add("Metal1", m.x0, m.y1, m.x1, to, m.net))
+            elif r == "p" and m.y0 > to:
+                out.append(s.add("Metal1", m.x0, to, m.x1, m.y0, m.net))
+    return out
+
+
 def mos_rows(pl, cover=1):
     """The placed fingers and diffusions of a Placement (cellsynth.place): Activ under every
     gate and in every diffusion slot (stepped where neighbours differ in width: the wider part

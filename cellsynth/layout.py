@@ -177,7 +177,10 @@ def _devices_and_router(sub, sig, pl, off, cover):
     terms += [Term(r.net, "Metal1", r, "rail") for r in rails]
     devices.tie_strip(s, "p", 0, W, "VSS")
     devices.tie_strip(s, "n", 0, W, "VDD")
-    if sig is not None:             # halves routed as mirror images: a shield on the axis
+    if sig is not None:                 # halves routed as mirror images: the shared supply
+        devices.axis_straps(s, pl)      # straps on the axis through the row bands, and
+    if sig is not None and pl.shield:   # where dynamic nodes' gates stand beside the axis, a
+                                        # poly shield on it
         net = next(n for n in SHIELD_NETS if n in sub.pins)
         for net, sh in devices.axis_shields(s, pl.axis, net):
             terms.append(Term(net, "GatPoly", sh, "axis shield"))

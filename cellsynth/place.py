@@ -27,6 +27,8 @@ EXACT_MAX = 7              # columns ordered exhaustively up to this many
 LOCAL_STEPS = 400          # improving moves of the local search for larger cells (a count)
 KICKS = 8                  # kicks of the iterated local search (a count)
 REACH = 12                 # a local move spans at most this many places (a count)
+PATHS_KEPT = 4             # orientation paths kept per end state of the row programme, for
+                           # orders searched exhaustively (a count; beyond EXACT_MAX columns one)
 SEED = 1                   # its generator's seed: the same CDL gives the same order
 DIGITS = 9                 # the spectral order's values rounded (ties then go by name: the same on every machine)
 
@@ -69,6 +71,8 @@ class Placement:
     bands: dict            # row -> (y of the rail-side edge, widest finger)
     axis: int = None       # mirror axis x (None: not mirrored)
     n_half: int = 0        # slots of half A (mirrored cells)
+    shield: bool = False   # the gates beside the axis carry dynamic nodes: a line of a
+                           # data-independent net between them (devices.axis_shields)
 
     def active_y(self, r, w):
         e = self.bands[r][0]
@@ -113,12 +117,15 @@ def columns(fs):
 
 # ------------------------------------------------------------------ order
 def score(order, axis_nets=(), avoid=()):
-    """(breaks, wire length, orientations) of a column order.  A finger's orientation 0 puts
-    its d on the left, 1 its s.  Dynamic programme over both rows' orientations."""
-    states = {(None, None): (0, ())}       # (right net of the last P finger, of the last N finger)
+    """(breaks, (axis penalty, wire length, density), orientations) of a column order.  A
+    finger's orientation 0 puts its d on the left, 1 its s.  Dynamic programme over both rows'
+    orientations; among the orientations with the fewest breaks, the shortest wire length
+    (for cells of up to EXACT_MAX columns: PATHS_KEPT paths per state)."""
+    states = {(None, None): [(0, ())]}     # (right net of the last P finger, of the last N finger)
+    keep = PATHS_KEPT if len(order) <= EXACT_MAX else 1
     for c in order:
         nxt = {}
-        for (rp, rn), (cost, path) in states.items():
+        for (rp, rn), (cost, path) in ((k, v) for k, kept in states.items() for v in kept):
             for op in ((0, 1) if c.f["p"] else (None,)):
                 for on in ((0, 1) if c.f["n"] else (None,)):
                     brk = False
@@ -133,16 +140,31 @@ def score(order, axis_nets=(), avoid=()):
                         if last is not None and last != left:
                             brk = True
                     key = (right["p"], right["n"])
-                    val = (cost + (1 if brk else 0), path + ((op, on),))
-                    if key not in nxt or val < nxt[key]:
-                        nxt[key] = val
-        states = nxt
+                    nxt.setdefault(key, []).append((cost + (1 if brk else 0), path + ((op, on),)))
+        # per state the `keep` best (fewest breaks, then by name): the wire length, not
+        # additive along the row, picks among them at the end
+        states = {k: sorted(v)[:keep] for k, v in nxt.items()}
     # nets in `avoid` (a mirrored cell's dynamic nodes) should not face their images across
-    # the axis: the end of half A
-    best = min((cost, sum(1 for n in key if n in avoid), path) for key, (cost, path) in states.items())
-    cost, pen, path = best
-    wl, dens = _wirelength(order, path, axis_nets)
-    return cost, (pen, wl, dens), path
+    # the axis, at the end of half A: neither a diffusion of one (its strap would face the
+    # image's a break apart) nor a gate of one beside an axis that the halves share (the end
+    # nets are axis nets: the two polys one contact apart).  Either costs more than any
+    # order's breaks (cellsynth.symmetry measures the coupling; a break elsewhere in the half
+    # is the cheaper cure)
+    last = order[-1] if order and avoid else None
+    face = len(order) + 1
+
+    def facing(key):
+        if last is None:
+            return False
+        if any(n in avoid for n in key):
+            return True
+        return all(n is None or n in axis_nets for n in key) and any(last.gate(r) in avoid for r in ROWS)
+    cands = [(cost + (face if facing(key) else 0), sum(1 for n in key if n in avoid), path)
+             for key, kept in states.items() for cost, path in kept]
+    least = min(c[:2] for c in cands)
+    best = min((*_wirelength(order, path, axis_nets), path) for b, pen, path in cands if (b, pen) == least)
+    wl, dens, path = best
+    return least[0], (least[1], wl, dens), path
 
 
 def key(sc, objective):
@@ -498,7 +520,9 @@ def place(fs, bands, sigma=None, reach=(), pins=(), objective="width"):
     W = 2 * axis
     if right + (axis - axis_raw) + m > W:
         raise LayoutError("mirrored placement does not close at the axis")
-    return Placement(sl, W, bands, axis=axis, n_half=_half_len(sl))
+    last = next(x for x in reversed(sl[:_half_len(sl)]) if isinstance(x, GSlot))
+    return Placement(sl, W, bands, axis=axis, n_half=_half_len(sl),
+                     shield=any(last.col.gate(r) in avoid for r in ROWS))
 
 
 def _shift(sl, dx):

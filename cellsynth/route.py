@@ -288,9 +288,15 @@ class Router:
             for layer, r in rs.rects:
                 self.rh.add(r, (rs, layer, r))
         self._conf = {}
-        # mirror images
+        # mirror images.  The dynamic nodes of a mirrored cell (the nets the mirror moves that
+        # are not pins) take no Metal2: above the channel a Metal2 route faces its image with
+        # no conductor between (Metal1 and GatPoly have the axis's supply straps and shields,
+        # finish.axis_straps, devices.axis_shields), and a dynamic node carries no more wire
+        # than it needs
         self.img = None
+        self.sensitive = set()
         if self.mirror is not None:
+            self.sensitive = {n for n, m in self.mirror[1].items() if n != m and n not in self.pin_nets}
             self.img = {}
             for rs in live:
                 k = self._mirror_key(rs.key)
@@ -499,6 +505,8 @@ class Router:
         return bad
 
     def _legal(self, rs, net):
+        if rs.kind == "via1" and net in self.sensitive:
+            return False            # a dynamic node of a mirrored cell stays off Metal2
         if rs.touch is not None and rs.touch != net:
             return False
         if self.img is not None:

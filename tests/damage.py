@@ -59,6 +59,20 @@ def precharge_removed(c, dev="MPA"):
     return c
 
 
+def axis_straps_removed(c):
+    """A mirrored cell's shared supply straps drawn back to their contact columns (the pieces
+    devices.axis_straps adds toward the channel deleted): the halves' Metal1 faces across the
+    axis again."""
+    c = _fresh(c)
+    pl = c.placement
+    (pe, pw), (ne, nw) = pl.bands["p"], pl.bands["n"]
+    drop = [r for r in c.shapes.rects if r.layer == "Metal1" and r.x0 < pl.axis < r.x1 and
+            ((r.net == "VDD" and r.y0 == pe - pw) or (r.net == "VSS" and r.y1 == ne + nw))]
+    assert len(drop) == 2, drop
+    c.shapes.rects = [r for r in c.shapes.rects if r not in drop]
+    return c
+
+
 def only_contact_removed(c, net="XA"):
     """The only contact of a gate node (Cont on GatPoly) removed."""
     c = _fresh(c)

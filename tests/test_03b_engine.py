@@ -1,6 +1,8 @@
 """3b. The engine's stages on their own: placement objectives and the search (deterministic,
-density where asked), the spectral start, and the axis shield primitive (its clearances from
-the rule table, none where the channel has no room)."""
+density where asked), the spectral start, the axis shield primitive (its clearances from
+the rule table, none where the channel has no room), and what keeps a mirrored cell's halves
+apart (no dynamic node beside the axis, none on Metal2, the shared supply straps on the
+axis through the row bands)."""
 import subprocess
 import sys
 
@@ -143,3 +145,70 @@ def test_bad_hint_stops(tmp_path, text):
     (tmp_path / "gen_stack4.yaml").write_text(text)
     with pytest.raises(LayoutError):
         layout.build("gen_stack4", p)
+
+
+# ------------------------------------------------------------------ halves kept apart
+
+MIRRORED = ["ddpl_buf_x1", "ddpl_buf_x2"]
+
+
+@pytest.fixture(scope="module")
+def built():
+    from cellsynth import layout
+    return {c: layout.build(c) for c in MIRRORED}
+
+
+def _dynamic(c):
+    return {n for n, m in c.netmap.items() if n != m and n not in c.subckt.pins}
+
+
+@pytest.mark.parametrize("cell", MIRRORED)
+def test_no_dynamic_node_beside_the_axis(built, cell):
+    """Half A's last slots: neither the diffusion at the axis nor, where the halves share it,
+    the gate beside it carries a dynamic node (XA would face XAN across one contact)."""
+    c = built[cell]
+    dyn = _dynamic(c)
+    assert dyn == {"XA", "XAN"}
+    half = c.placement.slots[:c.placement.n_half]
+    end, gate = half[-1], next(s for s in reversed(half) if isinstance(s, place.GSlot))
+    assert not {end.net[r] for r in place.ROWS} & dyn
+    shared = all(end.net[r] in (None, "VDD", "VSS", "CK") for r in place.ROWS)
+    assert not shared or not {gate.col.gate(r) for r in place.ROWS} & dyn
+
+
+def test_facing_costs_more_than_a_break():
+    """ddpl_buf_x2's half A: its only break-free orientations put an XA gate beside the shared
+    VDD/VSS (or XA on the axis); with the dynamic nodes to avoid, the placer pays a break
+    instead and puts the precharge column at the axis."""
+    sub = cdl.load("ddpl_buf_x2")
+    m = netlist.mirror(sub)
+    bands = place.row_bands(0)
+    fs = [f for f in netlist.fingers(sub, {r: bands[r][1] for r in bands}) if f.dev.name in set(m.half)]
+    cols = place.columns(fs)
+    pre = next(c for c in cols if c.gate("p") == "CK")
+    outs = [c for c in cols if c is not pre]
+    axis_nets = m.axis_nets()
+    avoid = {n for n, k in m.net.items() if n != k and n not in sub.pins}
+    facing = [pre] + outs
+    assert place.score(facing, axis_nets)[0] == 0          # XA gate beside the shared supply
+    assert place.score(facing, axis_nets, avoid)[0] == 1   # the same columns, a break instead
+    best, _ = place.order_columns(cols, axis_nets, avoid)
+    assert place.score(best, axis_nets, avoid)[0] == 1
+    assert best[-1] is pre                    # the precharge column (CK / A) at the axis
+
+
+@pytest.mark.parametrize("cell", MIRRORED)
+def test_dynamic_nodes_take_no_metal2(built, cell):
+    c = built[cell]
+    assert not [r for r in c.shapes.rects if r.layer in ("Metal2", "Via1") and r.net in ("XA", "XAN")]
+
+
+def test_shared_supply_straps_run_through_the_bands(built):
+    """ddpl_buf_x2's halves share VDD and VSS on the axis: each strap reaches its row band's
+    channel edge (devices.axis_straps)."""
+    c = built["ddpl_buf_x2"]
+    pl = c.placement
+    m1 = [r for r in c.shapes.rects if r.layer == "Metal1" and r.x0 < pl.axis < r.x1]
+    (pe, pw), (ne, nw) = pl.bands["p"], pl.bands["n"]
+    assert any(r.net == "VDD" and r.y0 <= pe - pw and r.y1 >= pe - pw for r in m1)
+    assert any(r.net == "VSS" and r.y0 <= ne + nw and r.y1 >= ne + nw for r in m1)

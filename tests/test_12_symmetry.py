@@ -276,13 +276,26 @@ def test_unknown_kit_is_nokit(tmp_path, env):
 
 @pytest.mark.parametrize("cell", SUITE_DUAL_RAIL)
 def test_every_dual_rail_suite_cell_meets_the_pair_gate(cell, tmp_path):
-    """Mirrored pairs within 1 % / 10 aF; the cross-half coupling gate either holds or the cell
-    is named in UNMET.md's cross-half coupling row (the one list of figures not yet met)."""
+    """Mirrored pairs within 1 % / 10 aF and the dynamic nodes' cross-half coupling within
+    10 aF, on every signed dual-rail cell of the suite."""
     assert (ROOT / "cells" / f"{cell}.cdl").is_file(), f"no schematic cells/{cell}.cdl"
     res = symmetry.run_cell(cell, run=tmp_path)
     assert res["pairs"], f"{cell}: no complementary pairs found"
-    pair = [f for f in res["failures"] if "cross-half" not in f]
-    assert pair == [], pair
-    cross = [f for f in res["failures"] if "cross-half" in f]
-    unmet = [l for l in (ROOT / "UNMET.md").read_text().splitlines() if "cross-half" in l]
-    assert not cross or any(cell in l for l in unmet), cross
+    assert res["failures"] == [], res["failures"]
+    assert res["ok"]
+
+
+def test_axis_straps_keep_buf_x2_under_the_coupling_gate(tmp_path):
+    """ddpl_buf_x2 shares VDD and VSS on its axis; the shared straps drawn on through the row
+    bands (devices.axis_straps) stand between XA's and XAN's Metal1 where they come to the
+    channel.  The same layout with those two pieces deleted fails the gate (34.8 aF when
+    written, against 5.2 aF)."""
+    from cellsynth.layout import build
+    c = build("ddpl_buf_x2")
+    sub = cdl.load("ddpl_buf_x2")
+    ok = symmetry.run_layout(c, sub, tmp_path / "ok.gds", tmp_path / "ok.pex.spice")
+    bad = symmetry.run_layout(damage.axis_straps_removed(c), sub, tmp_path / "dmg.gds",
+                              tmp_path / "dmg.pex.spice")
+    lim = symmetry.limits()["cross_half_coupling_af_max"]
+    assert coupling(ok, "XA", "XAN")["c_af"] <= lim and ok["ok"]
+    assert coupling(bad, "XA", "XAN")["c_af"] > lim and not bad["ok"]

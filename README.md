@@ -78,10 +78,22 @@ rounds gives up).  A dual-rail cell whose halves are the same
 circuit under the pin swap is placed as mirror images, and routed as mirror images where
 no moved net touches both halves (the DDPL buffers; a cell whose input rails feed both halves
 is placed mirrored and routed as one piece; the DDPL AND and XOR share an inverted clock
-between their halves, a device the swap maps onto itself, and are drawn as one piece).  A cell routed as mirror images gets a
-GatPoly line of CK on the axis across the channel (`devices.axis_shields`): it stands between
-the halves' gates where they would face each other, and keeps ddpl_buf_x1's XA–XAN coupling
-at 6.7 aF (25 aF without it).  Metal2 is used inside a cell where the
+between their halves, a device the swap maps onto itself, and are drawn as one piece).  The
+halves of a cell routed as mirror images are kept from coupling (Magic measures it: `make
+symmetry`, gate 10 aF between the halves' dynamic nodes):
+- the placer puts no dynamic node at the axis: neither its diffusion nor, where the halves
+  share a supply diffusion there, its gate beside it (either costs more than any order's
+  diffusion breaks, so a break elsewhere in the half is taken instead);
+- where the gates beside the axis do carry dynamic nodes (ddpl_buf_x1), a GatPoly line of CK
+  runs on the axis across the channel (`devices.axis_shields`): 6.7 aF (25 aF without it);
+- a shared supply diffusion on the axis has its Metal1 strap drawn on through the row band
+  to the channel (`devices.axis_straps`): ddpl_buf_x2's XA–XAN 5.2 aF (34.8 aF without those
+  two pieces; 45.5 aF in the narrower 3.84 um placement with XA's gates facing across the
+  axis contact);
+- the dynamic nodes take no Metal2 (above the channel nothing would stand between a route
+  and its image).
+Among the orientations with the fewest breaks the placer takes the shortest wire length (up
+to 7 columns it keeps four paths per end state).  Metal2 is used inside a cell where the
 router needs it, always under OBS in the LEF.
 
 Tests are numbered from primitives up (`tests/test_00_devices.py` … `test_16_datasheet.py`);
