@@ -5,7 +5,7 @@ MACRO ddpl_buf_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ddpl_buf_x2 0 0 ;
-  SIZE 3.84 BY 3.78 ;
+  SIZE 4.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -15,10 +15,11 @@ MACRO ddpl_buf_x2
       ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.55 0.625 1.87 ;
-        RECT 0.335 1.55 0.625 1.87 ;
-        RECT 0.35 1.46 0.61 1.62 ;
-        RECT 0.4 1.46 0.56 1.79 ;
+        RECT 1.775 1.38 2.065 1.7 ;
+        RECT 1.775 1.38 2.065 1.7 ;
+        RECT 1.84 1.46 2 1.79 ;
+        RECT 1.84 1.63 2.225 1.79 ;
+        RECT 2.015 1.63 2.275 1.79 ;
     END
   END A
   PIN A_N
@@ -28,10 +29,11 @@ MACRO ddpl_buf_x2
       ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.215 1.55 3.505 1.87 ;
-        RECT 3.215 1.55 3.505 1.87 ;
-        RECT 3.23 1.46 3.49 1.62 ;
-        RECT 3.28 1.46 3.44 1.79 ;
+        RECT 2.525 1.63 2.785 1.79 ;
+        RECT 2.575 1.63 2.96 1.79 ;
+        RECT 2.735 1.38 3.025 1.7 ;
+        RECT 2.735 1.38 3.025 1.7 ;
+        RECT 2.8 1.46 2.96 1.79 ;
     END
   END A_N
   PIN CK
@@ -41,30 +43,11 @@ MACRO ddpl_buf_x2
       ANTENNAGATEAREA 0.1820 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.515 2.06 0.775 2.22 ;
-        RECT 0.565 2.06 0.98 2.22 ;
-        RECT 0.815 1.98 1.105 2.3 ;
-        RECT 0.815 1.98 1.105 2.3 ;
-        RECT 0.82 2.06 1.04 2.22 ;
-        RECT 0.88 2.06 1.235 2.22 ;
-        RECT 1.075 2.06 1.49 2.22 ;
-        RECT 1.33 2.06 1.52 2.22 ;
-        RECT 1.36 2.06 1.745 2.22 ;
-        RECT 1.585 2.06 2 2.22 ;
-        RECT 1.64 1.96 1.84 2.06 ;
-        RECT 1.79 1.8 2.05 1.96 ;
-        RECT 1.84 1.8 2 2.13 ;
-        RECT 1.84 1.97 2 2.22 ;
-        RECT 1.84 2.06 2.255 2.22 ;
-        RECT 2 1.96 2.2 2.06 ;
-        RECT 2.095 2.06 2.48 2.22 ;
-        RECT 2.32 2.06 2.51 2.22 ;
-        RECT 2.35 2.06 2.765 2.22 ;
-        RECT 2.605 2.06 2.96 2.22 ;
-        RECT 2.735 1.98 3.025 2.3 ;
-        RECT 2.8 2.06 3.02 2.22 ;
-        RECT 2.86 2.06 3.275 2.22 ;
-        RECT 3.065 2.06 3.325 2.22 ;
+        RECT 1.76 2.24 2.02 2.4 ;
+        RECT 1.775 2.06 2.065 2.38 ;
+        RECT 1.775 2.06 2.065 2.38 ;
+        RECT 1.81 2.24 2 2.4 ;
+        RECT 1.84 2.14 2 2.4 ;
     END
   END CK
   PIN Y
@@ -73,14 +56,33 @@ MACRO ddpl_buf_x2
     ANTENNADIFFAREA 0.4940 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.265 2.86 1.33 2.965 ;
-        RECT 1.265 2.965 1.555 3.175 ;
-        RECT 1.295 2.54 1.585 2.86 ;
-        RECT 1.295 2.54 1.585 2.86 ;
-        RECT 1.33 2.57 1.49 2.83 ;
-        RECT 1.33 2.695 1.49 2.98 ;
-        RECT 1.33 2.82 1.49 3.15 ;
-        RECT 1.49 2.86 1.585 2.965 ;
+        RECT 0.4 0.95 0.56 1.24 ;
+        RECT 0.4 0.95 0.695 1.11 ;
+        RECT 0.4 1.08 0.56 1.28 ;
+        RECT 0.4 1.12 0.56 1.44 ;
+        RECT 0.4 1.28 0.56 1.45 ;
+        RECT 0.4 1.29 0.56 1.62 ;
+        RECT 0.4 1.46 0.56 1.79 ;
+        RECT 0.4 1.63 0.56 1.96 ;
+        RECT 0.4 1.8 0.56 2.13 ;
+        RECT 0.4 1.97 0.56 2.3 ;
+        RECT 0.4 2.14 0.56 2.4 ;
+        RECT 0.4 2.24 0.56 2.47 ;
+        RECT 0.4 2.31 0.56 2.5 ;
+        RECT 0.4 2.34 0.56 2.64 ;
+        RECT 0.4 2.48 0.695 2.64 ;
+        RECT 0.535 0.925 0.695 1.11 ;
+        RECT 0.535 0.925 0.95 1.085 ;
+        RECT 0.535 2.48 0.695 2.78 ;
+        RECT 0.535 2.62 0.95 2.78 ;
+        RECT 0.695 2.48 0.79 2.62 ;
+        RECT 0.695 2.48 0.815 2.62 ;
+        RECT 0.79 0.7 0.95 0.96 ;
+        RECT 0.79 0.78 0.95 1.085 ;
+        RECT 0.79 2.57 0.95 2.83 ;
+        RECT 0.79 2.62 1.04 2.78 ;
+        RECT 0.815 2.54 1.105 2.86 ;
+        RECT 0.815 2.54 1.105 2.86 ;
     END
   END Y
   PIN Y_N
@@ -89,14 +91,33 @@ MACRO ddpl_buf_x2
     ANTENNADIFFAREA 0.4940 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 2.54 2.545 2.86 ;
-        RECT 2.255 2.54 2.545 2.86 ;
-        RECT 2.255 2.86 2.35 2.965 ;
-        RECT 2.285 2.965 2.575 3.175 ;
-        RECT 2.35 2.57 2.51 2.83 ;
-        RECT 2.35 2.695 2.51 2.98 ;
-        RECT 2.35 2.82 2.51 3.15 ;
-        RECT 2.51 2.86 2.575 2.965 ;
+        RECT 3.695 2.54 3.985 2.86 ;
+        RECT 3.695 2.54 3.985 2.86 ;
+        RECT 3.76 2.62 4.01 2.78 ;
+        RECT 3.85 0.7 4.01 0.96 ;
+        RECT 3.85 0.78 4.01 1.085 ;
+        RECT 3.85 0.925 4.265 1.085 ;
+        RECT 3.85 2.57 4.01 2.83 ;
+        RECT 3.85 2.62 4.265 2.78 ;
+        RECT 3.985 2.48 4.105 2.62 ;
+        RECT 4.01 2.48 4.105 2.62 ;
+        RECT 4.105 0.925 4.265 1.11 ;
+        RECT 4.105 0.95 4.4 1.11 ;
+        RECT 4.105 2.48 4.265 2.78 ;
+        RECT 4.105 2.48 4.4 2.64 ;
+        RECT 4.24 0.95 4.4 1.24 ;
+        RECT 4.24 1.08 4.4 1.28 ;
+        RECT 4.24 1.12 4.4 1.44 ;
+        RECT 4.24 1.28 4.4 1.45 ;
+        RECT 4.24 1.29 4.4 1.62 ;
+        RECT 4.24 1.46 4.4 1.79 ;
+        RECT 4.24 1.63 4.4 1.96 ;
+        RECT 4.24 1.8 4.4 2.13 ;
+        RECT 4.24 1.97 4.4 2.3 ;
+        RECT 4.24 2.14 4.4 2.4 ;
+        RECT 4.24 2.24 4.4 2.47 ;
+        RECT 4.24 2.31 4.4 2.5 ;
+        RECT 4.24 2.34 4.4 2.64 ;
     END
   END Y_N
   PIN VDD
@@ -105,17 +126,27 @@ MACRO ddpl_buf_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.84 4 ;
-        RECT 0.82 2.995 0.98 3.255 ;
-        RECT 0.82 3.16 0.98 3.56 ;
-        RECT 0.82 3.4 0.98 3.86 ;
-        RECT 1.84 2.97 2 3.23 ;
-        RECT 1.84 3.045 2 3.32 ;
-        RECT 1.84 3.16 2 3.56 ;
-        RECT 1.84 3.4 2 3.86 ;
-        RECT 2.86 2.995 3.02 3.255 ;
-        RECT 2.86 3.16 3.02 3.56 ;
-        RECT 2.86 3.4 3.02 3.86 ;
+        RECT 0 3.56 4.8 4 ;
+        RECT 0.28 2.97 0.44 3.23 ;
+        RECT 0.28 3.045 0.44 3.32 ;
+        RECT 0.28 3.16 0.44 3.56 ;
+        RECT 0.28 3.4 0.44 3.86 ;
+        RECT 1.3 2.97 1.46 3.23 ;
+        RECT 1.3 3.045 1.46 3.32 ;
+        RECT 1.3 3.16 1.46 3.56 ;
+        RECT 1.3 3.4 1.46 3.86 ;
+        RECT 2.32 2.06 2.48 2.995 ;
+        RECT 2.32 2.995 2.48 3.255 ;
+        RECT 2.32 3.16 2.48 3.56 ;
+        RECT 2.32 3.4 2.48 3.86 ;
+        RECT 3.34 2.97 3.5 3.23 ;
+        RECT 3.34 3.045 3.5 3.32 ;
+        RECT 3.34 3.16 3.5 3.56 ;
+        RECT 3.34 3.4 3.5 3.86 ;
+        RECT 4.36 2.97 4.52 3.23 ;
+        RECT 4.36 3.045 4.52 3.32 ;
+        RECT 4.36 3.16 4.52 3.56 ;
+        RECT 4.36 3.4 4.52 3.86 ;
     END
   END VDD
   PIN VSS
@@ -124,87 +155,77 @@ MACRO ddpl_buf_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
-        RECT 0.82 -0.08 0.98 0.38 ;
-        RECT 0.82 0.22 0.98 0.6 ;
-        RECT 0.82 0.5 0.98 0.76 ;
-        RECT 1.84 -0.08 2 0.38 ;
-        RECT 1.84 0.22 2 0.6 ;
-        RECT 1.84 0.5 2 0.76 ;
-        RECT 2.86 -0.08 3.02 0.38 ;
-        RECT 2.86 0.22 3.02 0.6 ;
-        RECT 2.86 0.5 3.02 0.76 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.28 -0.08 0.44 0.38 ;
+        RECT 0.28 0.22 0.44 0.6 ;
+        RECT 0.28 0.5 0.44 0.76 ;
+        RECT 1.3 -0.08 1.46 0.38 ;
+        RECT 1.3 0.22 1.46 0.6 ;
+        RECT 1.3 0.5 1.46 0.76 ;
+        RECT 2.32 -0.08 2.48 0.38 ;
+        RECT 2.32 0.22 2.48 0.6 ;
+        RECT 2.32 0.44 2.48 0.71 ;
+        RECT 2.32 0.525 2.48 0.785 ;
+        RECT 2.32 0.785 2.48 1.44 ;
+        RECT 3.34 -0.08 3.5 0.38 ;
+        RECT 3.34 0.22 3.5 0.6 ;
+        RECT 3.34 0.5 3.5 0.76 ;
+        RECT 4.36 -0.08 4.52 0.38 ;
+        RECT 4.36 0.22 4.52 0.6 ;
+        RECT 4.36 0.5 4.52 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.245 0.9 0.535 1.11 ;
-      RECT 0.245 2.965 0.535 3.175 ;
-      RECT 0.31 0.875 0.47 1.135 ;
-      RECT 0.31 0.95 0.56 1.11 ;
-      RECT 0.31 2.645 0.47 2.905 ;
-      RECT 0.31 2.82 0.47 3.15 ;
-      RECT 0.4 0.95 0.725 1.11 ;
-      RECT 0.565 0.95 0.98 1.11 ;
-      RECT 0.82 0.95 0.98 1.24 ;
-      RECT 0.82 1.08 1.04 1.24 ;
-      RECT 0.88 1.08 1.04 1.28 ;
-      RECT 0.88 1.12 1.04 1.42 ;
-      RECT 0.88 1.26 1.04 1.44 ;
-      RECT 0.88 1.28 1.04 1.45 ;
-      RECT 0.88 1.29 1.235 1.45 ;
-      RECT 1.025 1.63 1.285 1.79 ;
-      RECT 1.075 1.29 1.235 1.62 ;
-      RECT 1.075 1.46 1.235 1.79 ;
-      RECT 1.265 0.9 1.555 1.11 ;
-      RECT 1.33 0.7 1.49 0.96 ;
-      RECT 1.33 0.78 1.49 1.085 ;
-      RECT 2.285 0.9 2.575 1.11 ;
-      RECT 2.35 0.7 2.51 0.96 ;
-      RECT 2.35 0.78 2.51 1.085 ;
-      RECT 2.555 1.63 2.815 1.79 ;
-      RECT 2.605 1.29 2.765 1.62 ;
-      RECT 2.605 1.29 2.96 1.45 ;
-      RECT 2.605 1.46 2.765 1.79 ;
-      RECT 2.8 1.08 2.96 1.28 ;
-      RECT 2.8 1.08 3.02 1.24 ;
-      RECT 2.8 1.12 2.96 1.42 ;
-      RECT 2.8 1.26 2.96 1.44 ;
-      RECT 2.8 1.28 2.96 1.45 ;
-      RECT 2.86 0.95 3.02 1.24 ;
-      RECT 2.86 0.95 3.275 1.11 ;
-      RECT 3.115 0.95 3.44 1.11 ;
-      RECT 3.28 0.95 3.53 1.11 ;
-      RECT 3.305 0.9 3.595 1.11 ;
-      RECT 3.305 2.965 3.595 3.175 ;
-      RECT 3.37 0.875 3.53 1.135 ;
-      RECT 3.37 2.645 3.53 2.905 ;
-      RECT 3.37 2.82 3.53 3.15 ;
-    LAYER Metal2 ;
-      RECT 0.245 0.905 0.535 1.105 ;
-      RECT 0.245 2.97 0.535 3.17 ;
-      RECT 0.29 0.905 0.49 1.64 ;
-      RECT 0.29 1.44 0.49 2.15 ;
-      RECT 0.29 1.95 0.49 2.66 ;
-      RECT 0.29 2.46 0.49 3.17 ;
-      RECT 1.265 0.905 1.555 1.105 ;
-      RECT 1.265 2.97 1.555 3.17 ;
-      RECT 1.31 0.905 1.51 1.64 ;
-      RECT 1.31 1.44 1.51 2.15 ;
-      RECT 1.31 1.95 1.51 2.66 ;
-      RECT 1.31 2.46 1.51 3.17 ;
-      RECT 2.285 0.905 2.575 1.105 ;
-      RECT 2.285 2.97 2.575 3.17 ;
-      RECT 2.33 0.905 2.53 1.64 ;
-      RECT 2.33 1.44 2.53 2.15 ;
-      RECT 2.33 1.95 2.53 2.66 ;
-      RECT 2.33 2.46 2.53 3.17 ;
-      RECT 3.305 0.905 3.595 1.105 ;
-      RECT 3.305 2.97 3.595 3.17 ;
-      RECT 3.35 0.905 3.55 1.64 ;
-      RECT 3.35 1.44 3.55 2.15 ;
-      RECT 3.35 1.95 3.55 2.66 ;
-      RECT 3.35 2.46 3.55 3.17 ;
+      RECT 1.25 1.46 1.51 1.62 ;
+      RECT 1.25 2.14 1.51 2.3 ;
+      RECT 1.3 1.08 1.46 1.28 ;
+      RECT 1.3 1.08 1.52 1.24 ;
+      RECT 1.3 1.12 1.46 1.44 ;
+      RECT 1.3 1.28 1.46 1.45 ;
+      RECT 1.3 1.29 1.46 1.62 ;
+      RECT 1.3 1.46 1.46 1.79 ;
+      RECT 1.3 1.63 1.46 1.96 ;
+      RECT 1.3 1.8 1.46 2.13 ;
+      RECT 1.3 1.97 1.46 2.3 ;
+      RECT 1.3 2.14 1.46 2.4 ;
+      RECT 1.3 2.24 1.46 2.47 ;
+      RECT 1.3 2.31 1.46 2.5 ;
+      RECT 1.3 2.34 1.52 2.5 ;
+      RECT 1.36 0.95 1.52 1.24 ;
+      RECT 1.36 0.95 1.97 1.11 ;
+      RECT 1.36 2.34 1.52 2.64 ;
+      RECT 1.36 2.48 1.52 2.78 ;
+      RECT 1.36 2.62 1.97 2.78 ;
+      RECT 1.46 2.3 1.52 2.34 ;
+      RECT 1.81 0.875 1.97 1.135 ;
+      RECT 1.81 2.645 1.97 2.905 ;
+      RECT 2.735 2.06 3.025 2.38 ;
+      RECT 2.78 2.24 3.04 2.4 ;
+      RECT 2.8 2.14 2.96 2.4 ;
+      RECT 2.83 0.875 2.99 1.135 ;
+      RECT 2.83 0.95 3.44 1.11 ;
+      RECT 2.83 2.62 3.44 2.78 ;
+      RECT 2.83 2.645 2.99 2.905 ;
+      RECT 3.28 0.95 3.44 1.24 ;
+      RECT 3.28 1.08 3.5 1.24 ;
+      RECT 3.28 2.3 3.34 2.34 ;
+      RECT 3.28 2.34 3.44 2.64 ;
+      RECT 3.28 2.34 3.5 2.5 ;
+      RECT 3.28 2.48 3.44 2.78 ;
+      RECT 3.29 1.46 3.55 1.62 ;
+      RECT 3.29 2.14 3.55 2.3 ;
+      RECT 3.34 1.08 3.5 1.28 ;
+      RECT 3.34 1.12 3.5 1.44 ;
+      RECT 3.34 1.28 3.5 1.45 ;
+      RECT 3.34 1.29 3.5 1.62 ;
+      RECT 3.34 1.46 3.5 1.79 ;
+      RECT 3.34 1.63 3.5 1.96 ;
+      RECT 3.34 1.8 3.5 2.13 ;
+      RECT 3.34 1.97 3.5 2.3 ;
+      RECT 3.34 2.14 3.5 2.4 ;
+      RECT 3.34 2.24 3.5 2.47 ;
+      RECT 3.34 2.31 3.5 2.5 ;
   END
 END ddpl_buf_x2
 

@@ -83,10 +83,10 @@ module ddpl_buf_x2 (A, A_N, CK, Y, Y_N
     else y_n_q = 1'bx;
   buf g_y_n (Y_N, y_n_q);
   specify
-    specparam tpd_A_Y_rise = 0.186;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
-    specparam tpd_CK_Y_fall = 0.311;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
-    specparam tpd_A_N_Y_N_rise = 0.186;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
-    specparam tpd_CK_Y_N_fall = 0.311;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_A_Y_rise = 0.184;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_fall = 0.308;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_A_N_Y_N_rise = 0.184;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_N_fall = 0.308;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
     (A => Y) = (tpd_A_Y_rise, tpd_CK_Y_fall);
     (negedge CK => (Y : 1'b0)) = (tpd_A_Y_rise, tpd_CK_Y_fall);
     (A_N => Y_N) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);

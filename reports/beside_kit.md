@@ -40,23 +40,23 @@ Kit Liberty per full cycle (rise + fall internal energy): 12.17 fJ, against 15.1
 
 | figure | ddpl_buf_x2 | sg13g2_buf_2 |
 |---|---|---|
-| area (LEF SIZE) | 3.84 x 3.78 = 14.52 um² (8 devices) | 2.4 x 3.78 = 9.072 um² (4 devices) |
-| input transition at the pins (20-80 %) [ps] | 18.9 (16.6-22.5) | 21.8 (20.8-22.9) |
-| delay 50-50 % [ps] | A->Y rise (first): 131.4 | A->X fall: 127.6 |
-| delay 50-50 % [ps] | A->Y rise (second): 131.2 | A->X rise: 129.8 |
-| delay 50-50 % [ps] | A_N->Y_N rise (first): 131.4 |  |
-| delay 50-50 % [ps] | A_N->Y_N rise (second): 131.2 |  |
-| delay 50-50 % [ps] | CK->Y fall: 153.7 |  |
-| delay 50-50 % [ps] | CK->Y_N fall: 153.7 |  |
-| output transition 20-80 % [ps] | A->Y rise (first): 117.9 | A->X fall: 73.1 |
-| output transition 20-80 % [ps] | A->Y rise (second): 117.9 | A->X rise: 89.9 |
-| output transition 20-80 % [ps] | A_N->Y_N rise (first): 117.9 |  |
-| output transition 20-80 % [ps] | A_N->Y_N rise (second): 117.9 |  |
-| output transition 20-80 % [ps] | CK->Y fall: 102.2 |  |
-| output transition 20-80 % [ps] | CK->Y_N fall: 102.2 |  |
+| area (LEF SIZE) | 4.8 x 3.78 = 18.14 um² (8 devices) | 2.4 x 3.78 = 9.072 um² (4 devices) |
+| input transition at the pins (20-80 %) [ps] | 18.7 (16.6-21.5) | 21.8 (20.8-22.9) |
+| delay 50-50 % [ps] | A->Y rise (first): 130.0 | A->X fall: 127.6 |
+| delay 50-50 % [ps] | A->Y rise (second): 130.0 | A->X rise: 129.8 |
+| delay 50-50 % [ps] | A_N->Y_N rise (first): 130.0 |  |
+| delay 50-50 % [ps] | A_N->Y_N rise (second): 130.0 |  |
+| delay 50-50 % [ps] | CK->Y fall: 151.6 |  |
+| delay 50-50 % [ps] | CK->Y_N fall: 151.6 |  |
+| output transition 20-80 % [ps] | A->Y rise (first): 117.2 | A->X fall: 73.1 |
+| output transition 20-80 % [ps] | A->Y rise (second): 117.2 | A->X rise: 89.9 |
+| output transition 20-80 % [ps] | A_N->Y_N rise (first): 117.2 |  |
+| output transition 20-80 % [ps] | A_N->Y_N rise (second): 117.2 |  |
+| output transition 20-80 % [ps] | CK->Y fall: 101.7 |  |
+| output transition 20-80 % [ps] | CK->Y_N fall: 101.7 |  |
 | energy per input toggle, E_int / E_supply [fJ] | - (DDPL: per cycle) | rise 13.29 / 66.58; fall 12.71 / 15.58 |
-| energy per cycle, E_int / E_supply [fJ] | 38.04 / 150.4 (every cycle, whatever the data) | 26 / 82.16 (a rise and a fall; a cycle without a toggle costs leakage only) |
-| our Liberty at 0.0186 ns / 39 fF (ddpl_buf_x2) | A->Y rise: delay 127.3 ps, transition 117.9 ps, energy 10.25 fJ; CK->Y fall: delay 245.2 ps, transition 102.2 ps, energy 25.47 fJ; A_N->Y_N rise: delay 127.3 ps, transition 117.9 ps, energy 10.25 fJ; CK->Y_N fall: delay 245.2 ps, transition 102.2 ps, energy 25.47 fJ |  |
+| energy per cycle, E_int / E_supply [fJ] | 36.76 / 149.1 (every cycle, whatever the data) | 26 / 82.16 (a rise and a fall; a cycle without a toggle costs leakage only) |
+| our Liberty at 0.0186 ns / 39 fF (ddpl_buf_x2) | A->Y rise: delay 125.8 ps, transition 117.2 ps, energy 9.917 fJ; CK->Y fall: delay 241.6 ps, transition 101.7 ps, energy 24.77 fJ; A_N->Y_N rise: delay 125.8 ps, transition 117.2 ps, energy 9.917 fJ; CK->Y_N fall: delay 241.6 ps, transition 101.7 ps, energy 24.77 fJ |  |
 | kit Liberty at 0.0186 ns / 46.8 fF (sg13g2_buf_2) |  | A->X rise: delay 126.2 ps, transition 104.1 ps, energy 10.7 fJ; A->X fall: delay 122.6 ps, transition 81.9 ps, energy 10.49 fJ |
 
 Kit Liberty per full cycle (rise + fall internal energy): 21.19 fJ, against 26 fJ on this bench (extracted, kit-driven edges).

@@ -6,19 +6,19 @@ DDPL (delay-based dual-rail precharge logic) cell, Y = A (BUF); NOT = Y and Y_N 
 
 | figure | ddpl_buf_x2 | sg13g2_buf_2 (kit) |
 |---|---|---|
-| area | 3.84 x 3.78 = 14.52 um² (8 devices) | 2.4 x 3.78 = 9.072 um² |
-| delay, output rise | 185.9 / 185.9 ps (rail -> output, evaluation) | 190.4 ps |
-| delay, output fall | 311.3 / 311.3 ps (CK fall -> output, precharge, chain condition) | 185.9 ps |
-| internal energy per operation (Liberty) | 68.94 fJ per DDPL cycle, whatever the data | 19.82 fJ per full cycle (rise 9.924, fall 9.891) |
-| beside-kit bench (typ, kit-driven edges, 39 fF; reports/beside_kit.md) | A->Y rise (first) 131.4 ps, CK->Y fall 153.7 ps; 38.04 fJ per cycle | A->X fall 127.6 ps, A->X rise 129.8 ps; 26 fJ per full cycle |
+| area | 4.8 x 3.78 = 18.14 um² (8 devices) | 2.4 x 3.78 = 9.072 um² |
+| delay, output rise | 183.9 / 183.9 ps (rail -> output, evaluation) | 190.4 ps |
+| delay, output fall | 307.5 / 307.5 ps (CK fall -> output, precharge, chain condition) | 185.9 ps |
+| internal energy per operation (Liberty) | 66.69 fJ per DDPL cycle, whatever the data | 19.82 fJ per full cycle (rise 9.924, fall 9.891) |
+| beside-kit bench (typ, kit-driven edges, 39 fF; reports/beside_kit.md) | A->Y rise (first) 130.0 ps, CK->Y fall 151.6 ps; 36.76 fJ per cycle | A->X fall 127.6 ps, A->X rise 129.8 ps; 26 fJ per full cycle |
 
 ## Pins
 
 | pin | direction | capacitance typ rise / fall [fF] | range typ (every case) [fF] | slow rise / fall [fF] | fast rise / fall [fF] |
 |---|---|---|---|---|---|
-| A | input | 1.987 / 1.76 | 1.405-2.006 | 1.906 / 1.681 | 2.074 / 1.847 |
-| A_N | input | 1.986 / 1.76 | 1.405-2.006 | 1.905 / 1.681 | 2.073 / 1.847 |
-| CK | input (clock) | 2.891 / 3.646 | 2.838-3.746 | 2.769 / 3.516 | 3.026 / 3.785 |
+| A | input | 2.041 / 1.74 | 1.41-2.058 | 1.96 / 1.661 | 2.128 / 1.826 |
+| A_N | input | 2.041 / 1.74 | 1.41-2.058 | 1.959 / 1.661 | 2.127 / 1.826 |
+| CK | input (clock) | 2.605 / 3.415 | 2.572-3.529 | 2.484 / 3.285 | 2.74 / 3.554 |
 | Y | output | max load 300 | | | |
 | Y_N | output | max load 300 | | | |
 | VDD | supply | | | | |
@@ -41,23 +41,23 @@ Liberty (views/lib) at the table point typ 0.174 ns / 39 fF, slow 0.174 ns / 39 
 
 | figure | typ (mos_tt, 1.2 V, 25 C) | slow (mos_ss, 1.08 V, 125 C) | fast (mos_ff, 1.32 V, -40 C) |
 |---|---|---|---|
-| A -> Y rise: delay [ps] | 185.9 | 265.3 | 128.8 |
-| A -> Y rise: transition 20-80 % [ps] | 118.3 | 182.6 | 77.0 |
-| A -> Y rise: internal energy [fJ] | 9.776 | 7.81 | 12.08 |
-| CK -> Y fall: delay [ps] | 311.3 | 454.1 | 221.5 |
-| CK -> Y fall: transition 20-80 % [ps] | 102.3 | 169.4 | 69.1 |
-| CK -> Y fall: internal energy [fJ] | 25.22 | 20.17 | 30.41 |
-| A_N -> Y_N rise: delay [ps] | 185.9 | 265.3 | 128.8 |
-| A_N -> Y_N rise: transition 20-80 % [ps] | 118.3 | 182.6 | 77.0 |
-| A_N -> Y_N rise: internal energy [fJ] | 9.776 | 7.81 | 12.08 |
-| CK -> Y_N fall: delay [ps] | 311.3 | 454.1 | 221.5 |
-| CK -> Y_N fall: transition 20-80 % [ps] | 102.3 | 169.4 | 69.1 |
-| CK -> Y_N fall: internal energy [fJ] | 25.22 | 20.17 | 30.41 |
-| CK rise, hidden (no output switches) [fJ] | -1.045 | -0.7387 | -1.456 |
+| A -> Y rise: delay [ps] | 183.9 | 262.6 | 127.2 |
+| A -> Y rise: transition 20-80 % [ps] | 117.5 | 181.5 | 76.3 |
+| A -> Y rise: internal energy [fJ] | 9.458 | 7.548 | 11.7 |
+| CK -> Y fall: delay [ps] | 307.5 | 448.4 | 219.5 |
+| CK -> Y fall: transition 20-80 % [ps] | 101.8 | 168.6 | 68.9 |
+| CK -> Y fall: internal energy [fJ] | 24.49 | 19.59 | 29.65 |
+| A_N -> Y_N rise: delay [ps] | 183.9 | 262.6 | 127.2 |
+| A_N -> Y_N rise: transition 20-80 % [ps] | 117.5 | 181.5 | 76.3 |
+| A_N -> Y_N rise: internal energy [fJ] | 9.458 | 7.548 | 11.7 |
+| CK -> Y_N fall: delay [ps] | 307.5 | 448.4 | 219.5 |
+| CK -> Y_N fall: transition 20-80 % [ps] | 101.8 | 168.6 | 68.9 |
+| CK -> Y_N fall: internal energy [fJ] | 24.49 | 19.59 | 29.65 |
+| CK rise, hidden (no output switches) [fJ] | -1.215 | -0.8795 | -1.653 |
 | leakage (mean of the static states) [pW] | 256.8 | 1254 | 481.8 |
-| internal energy per DDPL cycle (20 ns, sum of the above) [fJ] | 68.94 | 55.24 | 83.54 |
+| internal energy per DDPL cycle (20 ns, sum of the above) [fJ] | 66.69 | 53.43 | 81.06 |
 
-Both rail orders on the beside-kit bench (typ, 18.9 ps input edges, 39 fF, rails low before CK falls): A->Y rise (first) 131.4 ps; A->Y rise (second) 131.2 ps; A_N->Y_N rise (first) 131.4 ps; A_N->Y_N rise (second) 131.2 ps; CK->Y fall 153.7 ps; CK->Y_N fall 153.7 ps.
+Both rail orders on the beside-kit bench (typ, 18.7 ps input edges, 39 fF, rails low before CK falls): A->Y rise (first) 130.0 ps; A->Y rise (second) 130.0 ps; A_N->Y_N rise (first) 130.0 ps; A_N->Y_N rise (second) 130.0 ps; CK->Y fall 151.6 ps; CK->Y_N fall 151.6 ps.
 
 ## Power balance (balance bench, reports/balance_ddpl_buf_x2.md)
 
@@ -65,15 +65,15 @@ Extracted cell, every input through a kit sg13g2_buf_1, mos_tt, 1.2 V; C_L1 = 2 
 
 | T [C] | MF | E_avg [fJ] | E min-max [fJ] | NED | NSD | CV_avg | sg13g2_buf_2 E min-max [fJ] | sg13g2_buf_2 NED |
 |---|---|---|---|---|---|---|---|---|
-| -40 | 3 | 46.81 | 46.81-46.81 | 3.76e-05 | 1.88e-05 | 0.0174 | - | - |
-| 27 | 3 | 46.61 | 46.61-46.61 | 3.94e-05 | 1.97e-05 | 0.0204 | - | - |
-| 125 | 3 | 46.83 | 46.83-46.83 | 4.62e-05 | 2.31e-05 | 0.0159 | - | - |
-| 27 | 1 | 40.31 | 40.31-40.31 | 9.89e-12 | 3.82e-12 | 5.09e-08 | - | - |
-| 27 | 2 | 43.49 | 43.49-43.49 | 1.93e-05 | 9.67e-06 | 0.0129 | - | - |
-| 27 | 4 | 49.69 | 49.69-49.69 | 5.78e-05 | 2.89e-05 | 0.0242 | - | - |
-| 27 | 5 | 52.73 | 52.73-52.73 | 7.38e-05 | 3.69e-05 | 0.0287 | - | - |
+| -40 | 3 | 45.5 | 45.5-45.5 | 5.1e-06 | 2.55e-06 | 0.0167 | - | - |
+| 27 | 3 | 45.31 | 45.31-45.31 | 5.51e-06 | 2.75e-06 | 0.0197 | - | - |
+| 125 | 3 | 45.54 | 45.54-45.54 | 9.56e-06 | 4.78e-06 | 0.018 | - | - |
+| 27 | 1 | 39.01 | 39.01-39.01 | 2.15e-12 | 8.59e-13 | 4.87e-08 | - | - |
+| 27 | 2 | 42.19 | 42.19-42.19 | 2.75e-06 | 1.37e-06 | 0.0122 | - | - |
+| 27 | 4 | 48.39 | 48.39-48.39 | 8.01e-06 | 4.01e-06 | 0.0233 | - | - |
+| 27 | 5 | 51.43 | 51.43-51.43 | 1.02e-05 | 5.08e-06 | 0.0278 | - | - |
 
-NED at 27 C by mismatch factor: MF 1: 9.89e-12, MF 2: 1.93e-05, MF 3: 3.94e-05, MF 4: 5.78e-05, MF 5: 7.38e-05.
+NED at 27 C by mismatch factor: MF 1: 2.15e-12, MF 2: 2.75e-06, MF 3: 5.51e-06, MF 4: 8.01e-06, MF 5: 1.02e-05.
 
 ## Beside the kit's sg13g2_buf_2 (reports/beside_kit.md)
 
@@ -81,9 +81,9 @@ Both Magic-extracted by the project's extractor, one bench: kit-driven inputs, 3
 
 | figure | ddpl_buf_x2 | sg13g2_buf_2 |
 |---|---|---|
-| area [um²] | 14.52 | 9.072 |
-| delays [ps] | A->Y rise (first) 131.4; A->Y rise (second) 131.2; A_N->Y_N rise (first) 131.4; A_N->Y_N rise (second) 131.2; CK->Y fall 153.7; CK->Y_N fall 153.7 | A->X fall 127.6; A->X rise 129.8 |
-| internal energy [fJ] | 38.04 per DDPL cycle | rise toggle 13.29, fall toggle 12.71, full cycle 26 |
+| area [um²] | 18.14 | 9.072 |
+| delays [ps] | A->Y rise (first) 130.0; A->Y rise (second) 130.0; A_N->Y_N rise (first) 130.0; A_N->Y_N rise (second) 130.0; CK->Y fall 151.6; CK->Y_N fall 151.6 | A->X fall 127.6; A->X rise 129.8 |
+| internal energy [fJ] | 36.76 per DDPL cycle | rise toggle 13.29, fall toggle 12.71, full cycle 26 |
 | kit Liberty at 0.0186 ns / 46.8 fF | - | A->X rise 126.2 ps, 10.7 fJ; A->X fall 122.6 ps, 10.49 fJ |
 
 ## Plots (drawn by `make datasheets` into build/datasheets/, not committed)
