@@ -35,12 +35,6 @@ ROUNDS = 120            # negotiation rounds (a count)
 STALL = 25              # rounds without a new fewest-conflicts count before a try gives up (a count)
 COST = {"GatPoly": 4, "Metal1": 1, "Metal2": 3}     # cost per nm of wire, by layer
 VIA_COST = {"cont": 2, "via1": 3}                   # cost of a contact / via, in Metal1 pitches
-MAGIC_VIA1_MERGE = 220  # nm: the kit's Magic tech reads Via1 through grow 5 + grow 105 then shrinks
-#   (libs.tech/magic/ihp-sg13g2-cifin.tech, layer m2c): two cuts whose boxes come within 220 nm
-#   in x and in y (square growth) become one contact, which joins their Metal1 and Metal2.  Two
-#   Via1 of different nets at the kit's V1.b (exactly 220 nm) were read as a short by Magic
-#   (ddpl_xor2_x1: A_N to VDD) while the kit's LVS matched; the router keeps Via1 of different
-#   nets farther apart than this in x or in y (same-net cuts may merge: Magic joins one net)
 PRESENT = ((0.5, 1.6, False), (0.5, 1.3, False), (0.5, 1.15, False), (0.5, 1.3, True))
 #   PathFinder schedules (one per try of the layout): first present-congestion factor, its
 #   growth per round, and whether a round routes again only the nets in conflict
@@ -134,6 +128,10 @@ class Rules:
         self.wide_s = t("M1.e")
         self.width = {"GatPoly": t("Gat.a"), "Metal1": t("M1.a"), "Metal2": t("M2.a")}
         self.pad = max(self.same.values()) + self.wide_s
+        # Via1 of different nets: farther apart than Magic merges cuts (rule table, magic
+        # V1.merge).  At the kit's V1.b (exactly 220 nm) Magic read two cuts as one
+        # (ddpl_xor2_x1: A_N to VDD) while the kit's LVS matched
+        self.via1_merge = t.magic("V1.merge")
 
     def space(self, layer, a, b):
         if layer == "Metal1" and (min(a.w, a.h) > self.wide_w or min(b.w, b.h) > self.wide_w):
@@ -321,7 +319,7 @@ class Router:
                     conf.add(other.id)
                     if layer in ("Cont", "Via1") or (touch and not _clean_join(r, orr)):
                         bad.add(other.id)
-                elif layer == "Via1" and _cheb(r, orr) <= MAGIC_VIA1_MERGE:
+                elif layer == "Via1" and _cheb(r, orr) <= self.R.via1_merge:
                     conf.add(other.id)          # two nets: Magic would merge the cuts
         self._conf[k] = (conf, bad)
         return conf, bad
@@ -364,7 +362,7 @@ class Router:
                 elif fl == layer and layer in ("Cont", "Via1"):
                     if _touch(r, fr) or _dist(r, fr) < R.same[layer]:
                         return False, touch
-                    if layer == "Via1" and _cheb(r, fr) <= MAGIC_VIA1_MERGE:
+                    if layer == "Via1" and _cheb(r, fr) <= R.via1_merge:
                         touch.add(fr.net)       # legal only for that cut's net (Magic merge)
         return True, touch
 

@@ -38,8 +38,43 @@ def table_faults(table):
     return faults
 
 
+def magic_faults(table):
+    """Differences between the table's magic section and the kit's Magic files: a cut merge
+    distance is twice the grows of its cifin layer before the first shrink."""
+    root = kit.kit_root()
+    faults = []
+    for name, r in table["magic"].items():
+        text = (root / r["file"]).read_text()
+        scale = re.search(r"scalefactor\s+\d+\s+(\w+)", text)
+        if not scale or scale.group(1) != "nanometers":
+            faults.append(f"{name}: {r['file']} does not give its distances in nanometers")
+            continue
+        m = re.search(rf"^\s*layer\s+{re.escape(r['layer'])}\s+\S+\n((?:\s+.*\n)+?)\s*(?:\n|layer)", text, re.M)
+        if not m:
+            faults.append(f"{name}: no layer {r['layer']} in {r['file']}")
+            continue
+        grow = 0
+        for line in m.group(1).splitlines():
+            w = line.split()
+            if w and w[0] == "shrink":
+                break
+            if w and w[0] == "grow":
+                grow += int(w[1])
+        if abs(2 * grow / 1000 - float(r["um"])) > 1e-9:
+            faults.append(f"{name}: {r['um']} but {r['file']} grows {r['layer']} by {grow} nm a side")
+    return faults
+
+
 def test_rule_table_equals_kit():
     assert table_faults(tech().table) == []
+    assert magic_faults(tech().table) == []
+
+
+@pytest.mark.parametrize("delta", [+0.005, -0.005])
+def test_magic_value_one_grid_off_fails(delta):
+    t = yaml.safe_load((HERE / "sg13g2_rules.yaml").read_text())
+    t["magic"]["V1.merge"]["um"] = round(t["magic"]["V1.merge"]["um"] + delta, 3)
+    assert any("V1.merge" in f for f in magic_faults(t))
 
 
 @pytest.mark.parametrize("delta", [+0.005, -0.005])

@@ -46,6 +46,10 @@ class Tech:
         """Rule value in nm, e.g. t('M1.b') -> 180."""
         return self.rules[name].nm
 
+    def magic(self, name):
+        """A value the kit's Magic technology implies (rule table, section magic), in nm."""
+        return nm(float(self.table["magic"][name]["um"]))
+
     def area(self, name):
         """Area rule in nm^2."""
         return int(round(self.rules[name].um * 1e6))
