@@ -1,6 +1,8 @@
 """Finishing of a routed cell: same-net gaps below the spacing filled (no notch, no sliver),
 pieces below their minimum area grown, pin shapes chosen.  In a mirrored cell half A is
-finished and its image follows; a piece on the axis only changes symmetrically."""
+finished and its image follows; a piece on the axis only changes symmetrically; a cross net
+(routed whole, cellsynth.route) is finished where it lies, and an image is added only where
+it keeps its spacings too."""
 from .geom import Rect
 from .netlist import LayoutError
 from .route import _dist, _touch, _clean_join
@@ -11,7 +13,7 @@ FILL_ROUNDS = 4          # passes of the gap filler (a count)
 GROW_STEPS = 4           # lengths tried when a piece grows to its minimum area (a count)
 
 
-def fill_notches(s, name, axis=None, netmap=None):
+def fill_notches(s, name, axis=None, netmap=None, free=()):
     """A net's shapes on a layer closer than the spacing (a notch, or two pieces of one net)
     get the gap between them filled where that keeps every other net at its spacing and
     GatPoly off Activ (KLayout's space check on the net's merged shapes finds the gaps)."""
@@ -32,7 +34,8 @@ def fill_notches(s, name, axis=None, netmap=None):
                     b = db.Box(b.left // g * g, b.bottom // g * g, -(-b.right // g) * g, -(-b.top // g) * g)
                     if b.width() == 0 or b.height() == 0:
                         continue
-                    if axis is not None and b.left >= axis:
+                    mirrored = axis is not None and net not in free
+                    if mirrored and b.left >= axis:
                         continue
                     f = db.Region(b)
                     if not (others & f.sized(sp - 1)).is_empty():
@@ -40,11 +43,15 @@ def fill_notches(s, name, axis=None, netmap=None):
                     if layer == "GatPoly" and not (act & f.sized(t("Gat.d") - 1)).is_empty():
                         continue
                     r = Rect(layer, b.left, b.bottom, b.right, b.top, net)
-                    s.rects.append(r)
-                    added += 1
-                    if axis is not None and r.x1 <= axis and netmap:
+                    m = None
+                    if mirrored and r.x1 <= axis and netmap:
                         m = r.mirrored(2 * axis)
                         m.net = netmap.get(net, net)
+                        if free and not _clear_of(m, s.rects, sp):
+                            continue           # a cross net stands at the image
+                    s.rects.append(r)
+                    added += 1
+                    if m is not None:
                         s.rects.append(m)
         if not added:
             return
@@ -58,7 +65,7 @@ def _region(rects):
     return reg
 
 
-def min_areas(s, name, axis=None, netmap=None):
+def min_areas(s, name, axis=None, netmap=None, free=()):
     """Grow every Metal1 / Metal2 / GatPoly piece below its minimum area (M1.d, Mn.d, Gat.e)
     where the rules allow (where they do not, the own check reports it).  In a mirrored cell half A
     grows and its image follows; a piece on the axis grows along y only."""
@@ -79,21 +86,33 @@ def min_areas(s, name, axis=None, netmap=None):
                 if need <= 0:
                     continue
                 b = poly.bbox()
-                if axis is not None and b.left >= axis:
+                mirrored = axis is not None and net not in free
+                if mirrored and b.left >= axis:
                     continue                   # the image of a piece of half A
-                on_axis = axis is not None and b.right > axis
+                on_axis = mirrored and b.right > axis
                 mine = [r for r in rs if db.Box(r.x0, r.y0, r.x1, r.y1).inside(b)]
                 grown = grow(mine, need, layer, net, rects, space, only_y=on_axis,
-                              limit=axis if axis is not None and not on_axis else None)
+                              limit=axis if mirrored and not on_axis else None)
                 if grown is None:
                     continue       # the own check finds it, and the repair rounds move the route
-                s.rects.append(grown)
-                rects.append(grown)
-                if axis is not None and not on_axis:
+                m = None
+                if mirrored and not on_axis:
                     m = grown.mirrored(2 * axis)
                     m.net = netmap.get(net, net)
+                    if free and not _clear_of(m, rects, space):
+                        continue               # a cross net stands at the image
+                s.rects.append(grown)
+                rects.append(grown)
+                if m is not None:
                     s.rects.append(m)
                     rects.append(m)
+
+
+def _clear_of(r, rects, space):
+    """r keeps `space` to every shape of its layer of another net (a cross net's shapes are not
+    symmetric: an image must be checked on its own)."""
+    return all(o.layer != r.layer or o.net == r.net or (not _touch(r, o) and _dist(r, o) >= space)
+               for o in rects)
 
 
 def grow(mine, need, layer, net, rects, space, only_y=False, limit=None, rule_area=None):

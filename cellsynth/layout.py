@@ -125,12 +125,13 @@ def _placement(sub, found, extra, obj, cache):
 
 
 def _build(sub, found, extra, off=0, sch=0, cover=1, cache=None, obj=OBJECTIVES[0]):
-    """One try.  found: the mirror map (netlist.Mirror) or None; a map whose halves cannot be
-    routed as images still places them as images.  cache: the placements and routing grids of
-    earlier tries (a try that differs only in the negotiation schedule reuses them)."""
+    """One try.  found: the mirror map (netlist.Mirror) or None; the halves are placed and
+    routed as mirror images, the map's cross nets (moved nets that touch both halves: an
+    XOR's input rails) routed whole.  cache: the placements and routing grids of earlier tries
+    (a try that differs only in the negotiation schedule reuses them)."""
     t = tech()
     cache = {} if cache is None else cache
-    sig = found if found is not None and found.routed else None
+    sig = found
     pl = _placement(sub, found, extra, obj, cache)
     key = ("grid", extra, obj, off, cover)
     if key not in cache:
@@ -199,8 +200,9 @@ def _assemble(sub, sig, pl, base, rails, used, rt, W, H):
                 s.rects.append(Rect(layer, r.x0, r.y0, r.x1, r.y1, net))
             if res.kind == "pin":
                 s.pins.setdefault(net, []).append(res.rects[0][1])
-    finish.fill_notches(s, sub.name, pl.axis if sig else None, sig.net if sig else None)
-    finish.min_areas(s, sub.name, pl.axis if sig else None, sig.net if sig else None)
+    free = set(sig.cross) if sig else set()
+    finish.fill_notches(s, sub.name, pl.axis if sig else None, sig.net if sig else None, free)
+    finish.min_areas(s, sub.name, pl.axis if sig else None, sig.net if sig else None, free)
     finish.pins(s, sub)
     nw = t.r("nwell", "y")
     e = t.r("nwell", "x_ext")
@@ -251,14 +253,17 @@ def _router(sub, sig, pl, terms, fixed, W, H, off=0):
     ml = {"GatPoly": t("Gat.b"), "Metal1": t("M1.b"), "Metal2": t("M2.b")}
     bounds = ({k: t.snap_up(v // 2) for k, v in ml.items()}, {k: W - t.snap_up(v // 2) for k, v in ml.items()})
     mirror = (pl.axis, sig.net) if sig is not None else None
+    free = set(sig.cross) if sig is not None else set()
     rt = Router(xs, ys, fixed, terms, [p for p in sub.pins if p not in SUPPLIES], bounds, pin_xs,
-                mirror, sub.name)
+                mirror, sub.name, free=free)
     nets = {}
     axis_i = xs.index(pl.axis) if sig is not None else None
     for term in terms:
-        if sig is not None and term.rect.x0 >= pl.axis and not (term.rect.x0 <= pl.axis <= term.rect.x1):
+        if term.net in free:
+            pass                  # a cross net: every terminal, in both halves
+        elif sig is not None and term.rect.x0 >= pl.axis and not (term.rect.x0 <= pl.axis <= term.rect.x1):
             continue              # half B: the image of a term of half A
-        if sig is not None and sig.net.get(term.net, term.net) != term.net and term.rect.x1 > pl.axis:
+        elif sig is not None and sig.net.get(term.net, term.net) != term.net and term.rect.x1 > pl.axis:
             continue
         nodes = rt.term_nodes(term)
         if not nodes:
@@ -266,7 +271,7 @@ def _router(sub, sig, pl, terms, fixed, W, H, off=0):
         nets.setdefault(term.net, []).append((nodes, False))
     for net in list(nets):
         if net in sub.pins and net not in SUPPLIES:
-            pn = {n for (i, j), n in rt.pin_node.items() if sig is None or xs[i] <= pl.axis}
+            pn = {n for (i, j), n in rt.pin_node.items() if sig is None or net in free or xs[i] <= pl.axis}
             nets[net].append((pn, True))
         if sig is not None and sig.net.get(net, net) == net and net not in SUPPLIES:
             crosses = any(term.net == net and term.rect.x0 <= pl.axis <= term.rect.x1 for term in terms)

@@ -93,8 +93,10 @@ class Mirror:
     swapped: tuple = ()            # the pin pairs swapped
     devs: dict = field(default_factory=dict)    # device name -> Mos
     routed: bool = True    # False: a net the mirror moves touches both halves (e.g. an input
-    #                        rail of an XOR): the halves are placed as mirror images, but the
-    #                        routing is the whole cell's, each pair routed on its own
+    #                        rail of an XOR): such a net and its image cannot both cross the
+    #                        axis as each other's images (they would meet on it)
+    cross: tuple = ()      # those nets (pins: input rails that feed both halves): routed as
+    #                        whole nets; every other net of the halves is routed as mirror images
 
     def finger(self, f):
         """The image of a finger of half A: the image device, nets through the map."""
@@ -134,8 +136,8 @@ def mirror(sub):
                 half = _halves(sub, m, swapped)
                 if half is not None:
                     found.append(Mirror(m[0], m[1], half[0], swapped, {d.name: d for d in sub.devices},
-                                        half[1]))
-                    if half[1]:
+                                        not half[1], tuple(half[1])))
+                    if not half[1]:
                         return found[-1]
     return found[0] if found else None
 
@@ -252,11 +254,12 @@ def _halves(sub, m, swapped):
     if any((d in half) == (dmap[d] in half) for d in by):
         return None
     # a net the mirror moves must stay in one half to be routed as a mirror image: its image
-    # is drawn in the other half, and the two could only meet by crossing the axis
-    routed = True
-    for n, m in netmap.items():
+    # is drawn in the other half, and the two could only meet by crossing the axis.  Those
+    # that touch both halves (the cross nets) are routed whole
+    cross = []
+    for n, m in sorted(netmap.items()):
         if n != m and n not in ("VDD", "VSS"):
             sides = {by[d].name in half for d in by if n in (by[d].d, by[d].g, by[d].s)}
             if len(sides) > 1:
-                routed = False
-    return [d.name for d in sub.devices if d.name in half], routed
+                cross.append(n)
+    return [d.name for d in sub.devices if d.name in half], cross

@@ -19,7 +19,10 @@ round is polynomial in the grid size: the cost of the engine grows polynomially.
 
 Mirrored cells: only half A and the axis nets are routed; every resource a net takes, its
 mirror image is taken by the image net, and a resource whose image it conflicts with is not
-legal for a net that is not its own image.
+legal for a net that is not its own image.  The cross nets of a mirrored cell (nets the mirror
+moves that touch both halves: an XOR's input rails) are routed whole, with no image: a rail
+and its image cannot both cross the axis as each other's images.  The other nets then also
+pay for a cross net on the image of a resource they take.
 """
 import heapq
 import math
@@ -143,9 +146,11 @@ class Rules:
 
 class Router:
     """grid: xs, ys (sorted nm), fixed: [(layer, Rect with net)], terms: [Term],
-    pins: {net}, bounds: (x0, x1) of the routable area, mirror: None or (axis, netmap)."""
+    pins: {net}, bounds: (x0, x1) of the routable area, mirror: None or (axis, netmap),
+    free: the cross nets of a mirrored cell (routed whole)."""
 
-    def __init__(self, xs, ys, fixed, terms, pin_nets, bounds, pin_xs, mirror=None, name="", schedule=0):
+    def __init__(self, xs, ys, fixed, terms, pin_nets, bounds, pin_xs, mirror=None, name="", schedule=0,
+                 free=()):
         self.t = tech()
         self.R = Rules()
         self.name = name
@@ -157,6 +162,7 @@ class Router:
         self.bounds = bounds
         self.pin_xs = set(pin_xs)
         self.mirror = mirror
+        self.free = set(free) if mirror is not None else set()
         self.schedule = PRESENT[schedule]
         self.nl = len(LAYERS)
         self.n_nodes = self.nl * self.nx * self.ny
@@ -292,11 +298,14 @@ class Router:
         # are not pins) take no Metal2: above the channel a Metal2 route faces its image with
         # no conductor between (Metal1 and GatPoly have the axis's supply straps and shields,
         # finish.axis_straps, devices.axis_shields), and a dynamic node carries no more wire
-        # than it needs
+        # than it needs.  A cell with cross nets is the exception: their crossings of the axis
+        # take the channel's tracks too (an XOR's 18 devices did not close in any try without
+        # Metal2 for its dynamic nodes); cellsynth.symmetry measures what couples across
         self.img = None
         self.sensitive = set()
-        if self.mirror is not None:
+        if self.mirror is not None and not self.free:
             self.sensitive = {n for n, m in self.mirror[1].items() if n != m and n not in self.pin_nets}
+        if self.mirror is not None:
             self.img = {}
             for rs in live:
                 k = self._mirror_key(rs.key)
@@ -469,7 +478,7 @@ class Router:
         full = []
         for k in ids:
             full.append((net, k))
-            if self.img is not None:
+            if self.img is not None and net not in self.free:
                 m = self.img[k]
                 mnet = self.mirror[1].get(net, net)
                 if m is None:
@@ -486,7 +495,7 @@ class Router:
 
     def _ripup(self, net):
         nets = [net]
-        if self.mirror is not None:
+        if self.mirror is not None and net not in self.free:
             m = self.mirror[1].get(net, net)
             if m != net:
                 nets.append(m)
@@ -509,7 +518,7 @@ class Router:
             return False            # a dynamic node of a mirrored cell stays off Metal2
         if rs.touch is not None and rs.touch != net:
             return False
-        if self.img is not None:
+        if self.img is not None and net not in self.free:
             mnet = self.mirror[1].get(net, net)
             m = self.img[rs.id]
             if m is None:
@@ -575,6 +584,9 @@ class Router:
                 if rs.id in forbid or not self._legal(rs, net):
                     continue
                 occ = sum(1 for o, v in self.occ[rs.id].items() if v > 0 and o != net)
+                if self.free and net not in self.free:
+                    # the image this net's image takes: a cross net there is a conflict too
+                    occ += sum(1 for o, v in self.occ[self.img[rs.id]].items() if v > 0 and o in self.free)
                 c = rs.base + self.hist[rs.id] * unit + pres * occ * OCCUPIED * unit
                 nd = d + c
                 if nd < dist.get(m, math.inf):

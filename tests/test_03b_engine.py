@@ -1,8 +1,9 @@
 """3b. The engine's stages on their own: placement objectives and the search (deterministic,
 density where asked), the spectral start, the axis shield primitive (its clearances from
-the rule table, none where the channel has no room), and what keeps a mirrored cell's halves
+the rule table, none where the channel has no room), what keeps a mirrored cell's halves
 apart (no dynamic node beside the axis, none on Metal2, the shared supply straps on the
-axis through the row bands)."""
+axis through the row bands), and the cross nets of a mirrored cell whose input rails feed
+both halves (routed whole, every other net as mirror images)."""
 import subprocess
 import sys
 
@@ -212,3 +213,44 @@ def test_shared_supply_straps_run_through_the_bands(built):
     (pe, pw), (ne, nw) = pl.bands["p"], pl.bands["n"]
     assert any(r.net == "VDD" and r.y0 <= pe - pw and r.y1 >= pe - pw for r in m1)
     assert any(r.net == "VSS" and r.y0 <= ne + nw and r.y1 >= ne + nw for r in m1)
+
+
+# ------------------------------------------------------------------ cross nets
+
+CROSS = ROOT / "tests" / "cases" / "case_cross_nets.cdl"
+
+
+@pytest.fixture(scope="module")
+def cross():
+    from cellsynth import layout
+    return layout.build("case_cross_nets", CROSS)
+
+
+def test_cross_nets_are_the_moved_nets_on_both_halves():
+    """The XOR network's halves are images under Y<->Y_N, A<->A_N (B, B_N fixed): A and A_N,
+    moved by the map, reach devices of both halves; nothing else does."""
+    m = netlist.mirror(cdl.load("case_cross_nets", CROSS))
+    assert m.swapped == ("Y", "A") and m.routed is False and m.cross == ("A", "A_N")
+
+
+def test_cross_nets_routed_whole_the_rest_as_images(cross):
+    """Every shape of a net other than the cross nets has its mirror image with the image net
+    (the halves' own nets, the shared ones symmetric in themselves); A and A_N each cross the
+    axis, and their shapes are not images of each other; the own check is clean."""
+    from cellsynth.layout import own_check
+    c = cross
+    assert c.mirror is not None and own_check(c) == {}
+    shapes = {(r.layer, r.x0, r.y0, r.x1, r.y1, r.net) for r in c.shapes.rects}
+    free = set(c.mirror.cross)
+    for r in c.shapes.rects:
+        if r.layer in ("GatPoly", "Cont", "Metal1", "Via1", "Metal2") and r.net and r.net not in free:
+            m = r.mirrored(c.axis2)
+            assert (m.layer, m.x0, m.y0, m.x1, m.y1, c.netmap.get(r.net, r.net)) in shapes, r
+    for n in free:
+        rs = [r for r in c.shapes.rects if r.net == n and r.layer in ("Metal1", "Metal2")]
+        assert min(r.x0 for r in rs) < c.placement.axis < max(r.x1 for r in rs), n
+    routes = {n: {(r.layer, r.x0, r.y0, r.x1, r.y1) for r in c.shapes.rects if r.net == n
+                  and r.layer in ("Metal1", "Metal2", "Via1")} for n in free}
+    images = {(r.layer, *(lambda m: (m.x0, m.y0, m.x1, m.y1))(r.mirrored(c.axis2)))
+              for r in c.shapes.rects if r.net == "A" and r.layer in ("Metal1", "Metal2", "Via1")}
+    assert images != routes["A_N"]

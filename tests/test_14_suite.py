@@ -64,28 +64,32 @@ def test_unmet_suite_cells_are_in_unmet_md():
     assert [c for c in sorted(UNMET) if c not in text] == []
 
 
+MIRRORED = ("ddpl_buf", "ddpl_xor2")
+
+
 def test_dual_rail_cells_are_drawn_mirrored(suite_report):
-    """Halves found by graph isomorphism (no placement file): the DDPL buffers are routed as
-    mirror images; the XOR, whose input rails feed both halves, and the static single-rail
-    cells are not."""
+    """Halves found by graph isomorphism (no placement file): the DDPL buffers and the XOR are
+    drawn as mirror images (the XOR's input rails, which feed both halves, routed whole); the
+    AND, whose halves are not isomorphic, and the static single-rail cells are not."""
     for c, r in suite_report["cells"].items():
-        assert r["mirrored"] == c.startswith("ddpl_buf"), (c, r["mirrored"])
+        assert r["mirrored"] == c.startswith(MIRRORED), (c, r["mirrored"])
 
 
-@pytest.mark.parametrize("cell,swapped,routed", [("ddpl_buf_x1", ("Y", "A"), True),
-                                                 ("ddpl_xor2_x1", None, None),
-                                                 ("ddpl_and2_x1", None, None)])
-def test_mirror_map_by_isomorphism(cell, swapped, routed):
+@pytest.mark.parametrize("cell,swapped,routed,cross", [
+    ("ddpl_buf_x1", ("Y", "A"), True, ()),
+    ("ddpl_xor2_x1", ("Y", "A"), False, ("A", "A_N")),
+    ("ddpl_and2_x1", None, None, None)])
+def test_mirror_map_by_isomorphism(cell, swapped, routed, cross):
     """The DDPL buffer's halves are the same circuit under Y<->Y_N, A<->A_N: placed and routed
-    as mirror images.  The XOR's and the AND's halves share the cell's inverted clock (CKN,
-    the pull-down of both outputs): a device that the swap maps onto itself belongs to no
-    half, so they are not drawn as mirror images (the AND's halves are not isomorphic either)."""
+    as mirror images.  The XOR's are the same under Y<->Y_N, A<->A_N (B and B_N fixed), each
+    with its own inverter of the clock onto the shared CKN; A and A_N feed both halves (the
+    cross nets, routed whole).  The AND's halves are not isomorphic."""
     from cellsynth import cdl, netlist
     m = netlist.mirror(cdl.load(cell))
     if swapped is None:
         assert m is None
     else:
-        assert m.swapped == swapped and m.routed is routed
+        assert (m.swapped, m.routed, m.cross) == (swapped, routed, cross)
 
 
 def test_no_placement_file_needed():
