@@ -88,7 +88,7 @@ def test_every_input_is_driven_by_the_kit_driver(sweep):
         # E integrates the cell's own source only; the drivers have another one
         assert re.search(rf"^Vdd_{case} vdd_{case} 0 ", deck, re.M)
         assert re.search(r"^Vdrv vdrv 0 ", deck, re.M)
-        assert f"integ i(vdd_{case})" in deck and "integ i(vdrv)" not in deck
+        assert f"avg i(vdd_{case})" in deck and "avg i(vdrv)" not in deck
 
 
 def test_input_edges_are_the_kit_drivers(sweep):

@@ -3,7 +3,7 @@
     stimulus  DDPL and CMOS input waveforms (shared with cellsynth.postsim), from the spec; the
               balance bench's data words (every input transition repeated) and cycle windows
     run       ngspice decks (every input through the kit's balance.input_driver, the cell's own
-              VDD source, .meas integ of its current per window, wrdata traces), the sweep
+              VDD source, .meas avg of its current per window, wrdata traces), the sweep
     metrics   numpy: every figure again from the raw traces, independently of .meas
     gate      the project's NED / NSD limits and E_avg nominals (limits.yaml), the checks
     report    reports/balance_<cell>.md

@@ -1,16 +1,19 @@
 """Collect the two measurement paths of a sweep, check that they agree, write the report.
 
 Agreement of .meas (ngspice) and metrics.py (numpy) -- both integrate the same current
-samples over the same windows, ngspice with Simpson's rules where the steps are equal and the
-trapezoid rule elsewhere, numpy with the trapezoid rule throughout:
-  * E, each (case, measured cycle): within E_REL = 1e-3 relative.  Measured on the balance
-    bench (kit drivers, windows from the quiet middle of the precharge, 3 ps maximum step):
-    about 8e-5 on ddpl_buf_x1 (2e-6 at 2 ps, 1e-6 at 1 ps).
-  * NED, NSD: within max(FIG_REL * value, FIG_ABS), FIG_REL = 5 %, FIG_ABS = 5e-6.  The
-    quadrature difference is nearly the same for every cycle (same current shapes) and
-    cancels in max-min and sigma; what is left, the cycle-to-cycle spread of the relative
-    difference, enters NED and NSD directly.  5 % / 5e-6 leaves margin and still catches any
-    error in a window, a sign, VDD or a formula, which moves the figures by far more.
+samples over the same windows with the trapezoid rule, each by its own code: ngspice's .meas
+AVG times the window length (its trapezoid over the samples inside the window), numpy's
+trapezoid with the window's ends interpolated (the ends lie in the quiet precharge, so the
+two differ there by the leakage current over part of one step).  Until issue 6 .meas used
+INTEG, Simpson's rules wherever the steps are equal: its weights alias the current spikes
+that the maximum step under-resolves, by data word (cellsynth/balance/run.py), and the
+AND's NED read 1.28e-4 by .meas against 1.39e-4 by numpy.
+  * E, each (case, measured cycle): within E_REL = 1e-3 relative (what the two rules
+    differed by at the 3 ps step; with one rule on both paths the difference is far below).
+  * NED, NSD: within max(FIG_REL * value, FIG_ABS), FIG_REL = 5 %, FIG_ABS = 5e-6.  What is
+    left between the paths enters NED and NSD directly.  5 % / 5e-6 leaves margin and still
+    catches any error in a window, a sign, VDD or a formula, which moves the figures by far
+    more.
 """
 import copy
 import datetime

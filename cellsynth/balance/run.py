@@ -12,10 +12,13 @@ temperature, mismatch factor MF):
     C_L1 (`xl1`) and MF x C_L1 (`xl2`);
   * the data words of stimulus.balance_bits: every input transition several times, the
     first pass not measured;
-  * per case and measured cycle k, .meas integ i(Vdd_case) over stimulus.window(k): from the
+  * per case and measured cycle k, .meas avg i(Vdd_case) over stimulus.window(k): from the
     quiet middle of cycle k's precharge to the same point one period later, so that no window
-    ends on a CK or input edge (E = -VDD*Q: ngspice counts the current into the source's +
-    node);
+    ends on a CK or input edge; the window's ends are breakpoints of the run (time points),
+    the AVG's from/to reach EDGE beyond them (so that both end samples are inside whatever
+    the last bits of the time values), and a .meas param multiplies by the window's length:
+    Q = avg x length (printed with NGSPICE_MEAS_PRECISION digits; AVG itself prints 7),
+    E = -VDD*Q (ngspice counts the current into the source's + node);
   * wrdata writes the supply currents, the cell's pin voltages (driven inputs and outputs),
     for cellsynth.balance.metrics to recompute everything from the samples.  A manifest.json
     beside the trace says what is where.
@@ -24,11 +27,17 @@ run_one / build_deck are the older bench without drivers that cellsynth.postsim 
 delays (no .meas there).
 
 Integration: method=gear (with the default trapezoidal rule the current of the ideal VDD
-source rings from sample to sample at +-1e-7 A, which .meas's Simpson rule does not average
-out), output step 10 ps and a 2 ps maximum internal step for the energy runs: at a 10 ps
-maximum step the current spikes of a switching edge are sampled too coarsely and .meas
-(Simpson / trapezoid) and a trapezoid over the same samples differ by 1-3 % on
-sg13g2_buf_1; at 2 ps by about 1e-4, against a 1 ps run within 2e-4.
+source rings from sample to sample at +-1e-7 A), output step 10 ps and a 3 ps maximum
+internal step for the energy runs.  Both paths take the trapezoid rule over the run's own time
+points: .meas AVG (ngspice's trapezoid over the samples in the window, divided by their span)
+times the window's length, and numpy's trapezoid (metrics.py); they agree within 0.5 ppb per
+cycle.  .meas INTEG is not used: ngspice integrates with Simpson's 3/8 and 1/3 rules wherever
+consecutive steps are equal (com_measure2.c), and nearly every step here is the maximum step,
+edges included, so Simpson's alternating weights depend on where a current spike falls among
+the samples, i.e. on the data word (extracted ddpl_xor2_x1: words 3.4e-4 of E apart at 5 ps,
+NED 3.7e-5 at 3 ps, against the trapezoid's 3.9e-5 and 9.1e-6; ddpl_and2_x1 at 3 ps: NED
+1.28e-4 against 1.39e-4).  A numpy copy of ngspice's rule reproduced every INTEG value within
+0.2 ppb: the paths differed by the rule alone, not by the windows' ends or interpolation.
 """
 import fcntl
 import hashlib
@@ -47,15 +56,16 @@ os.environ.setdefault("NGSPICE_MEAS_PRECISION", "10")   # .meas prints 5 digits 
 
 TSTEP = 10e-12
 TMAX_ENERGY = 3e-12
-# Cells of two input pairs run at the same 3 ps.  A finer step was tried for them: at 3 ps
-# the difference between .meas (Simpson where the steps are equal) and numpy (trapezoid)
-# depends on the datum by about +-1e-5 of E (ddpl_and2_x1, 27 C MF 3: 87 to 109 ppm by word),
-# as large as the redesigned AND's per-word spread; but at 2.0, 1.8, 1.62 and 1.46 ps ngspice
-# 45 stopped with "Timestep too small" at the input fall that ends cycle 24 (t = 499.833 ns),
-# on both gates and both load cases.  A run that stops so is tried again at 0.9x the step,
-# by count (TMAX_RETRIES); the failed deck is recorded and not run again.
+# Cells of two input pairs run at the same 3 ps.  A finer step was tried for them when .meas
+# still used INTEG (Simpson, see above: at 3 ps its difference from the trapezoid depended on
+# the word by about +-1e-5 of E on ddpl_and2_x1): at 2.0, 1.8, 1.62 and 1.46 ps ngspice 45
+# stopped with "Timestep too small" at the input fall that ends cycle 24 (t = 499.833 ns), on
+# both gates and both load cases.  A run that stops so is tried again at 0.9x the step, by
+# count (TMAX_RETRIES); the failed deck is recorded and not run again.
 TMAX_ENERGY_2PAIRS = TMAX_ENERGY
 TMAX_RETRIES = 3
+EDGE = 1e-15   # s, the AVG window's reach beyond its end samples (the run's next time point
+#                after a breakpoint is at least 0.1 ps away)
 DUAL, SINGLE = "dual", "single"
 NODE = {"A": "a", "A_N": "a_n", "CK": "ck"}
 
@@ -357,6 +367,10 @@ def build_balance_deck(cell, netlist, section, temp_c, vdd, mf, cases=None, bits
     for pin in ins:
         lines.append(f"Vsrc_{pin.lower()} src_{pin.lower()} 0 "
                      f"{st.pwl(st.pwl_points(edges[pin], tm))}")
+    # the windows' ends as breakpoints (the corners of a source that stays at 0 V): every
+    # window starts and ends on a time point of the simulation, for .meas AVG and numpy alike
+    ends = sorted({x for _, _, a, b in windows for x in (a, b)})
+    lines.append("Vwin win 0 " + st.pwl([(0.0, 0.0)] + [(x, 0.0) for x in ends]))
     vecs_i, vecs_v = [], []
     for case, loads in cases.items():
         conn = []
@@ -381,7 +395,9 @@ def build_balance_deck(cell, netlist, section, temp_c, vdd, mf, cases=None, bits
     lines.append(f".tran {TSTEP:.3g} {tstop:.9g}" + (f" 0 {tmax:.3g}" if tmax else ""))
     for case in cases:
         for k, _, a, b in windows:
-            lines.append(f".meas tran q_{case}_{k} integ i(vdd_{case}) from={a:.9g} to={b:.9g}")
+            lines.append(f".meas tran iavg_{case}_{k} avg i(vdd_{case}) from={a - EDGE:.12g} "
+                         f"to={b + EDGE:.12g}")
+            lines.append(f".meas tran q_{case}_{k} param='iavg_{case}_{k}*{b - a:.12g}'")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata trace.txt {' '.join(vecs_i + vecs_v)}", ".endc", ".end"]
     q = st.quiet_offset(tm)
