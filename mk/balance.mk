@@ -13,9 +13,10 @@
 #                          their input pairs at 27 C MF 3; reports/balance_gates.md (side by
 #                          side) and build/balance/gates.{md,json}; gated like `make balance`
 #   make balance-gates-ci  the gates at 27 C MF 3 only (the point tests/test_11b_gates_balance.py
-#                          gates; 4 runs of about 3.5 min on 3 jobs).  Not yet part of `make all`:
-#                          the AND misses the .meas / numpy NED agreement at 3 ps (UNMET.md), on
-#                          which this target exits 1; the tests run the same decks themselves
+#                          gates, whose fixture then reuses these runs): 4 one-thread runs of
+#                          5-7.5 min (37 cycles at 3 ps), besides the reference's runs of
+#                          `make balance`; part of `make all` (about 18 min on a loaded 8-core
+#                          machine with both gates laid out first, 10 min of it the 4 runs)
 GATES ?= ddpl_and2_x1 ddpl_xor2_x1
 GATES_EXTRACTED := $(foreach c,$(GATES),build/extract/$(c)/$(c).pex.spice)
 .PHONY: balance balance-report balance-extended balance-gates balance-gates-ci
@@ -38,3 +39,4 @@ balance-extended: $(EXTRACTED)
 	$(PY) -m cellsynth.balance --extended $(CELLS)
 
 signoff: balance
+all: balance-gates-ci

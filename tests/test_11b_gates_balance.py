@@ -24,7 +24,7 @@ import yaml
 
 from cellsynth import BUILD, extract, paths
 from cellsynth.balance import __main__ as bmain
-from cellsynth.balance import gate, report
+from cellsynth.balance import gate, metrics, report
 from cellsynth.balance import run as brun
 from cellsynth.balance import stimulus as st
 from cellsynth.signoff import lvs
@@ -48,7 +48,7 @@ CI_POINT = (SECTION, 27, MF)
 def sweep():
     nets = {c: (extract.ensure(c), [CI_POINT]) for c in CELLS}
     dirs = brun.sweep(nets, None, B["vdd_v"])
-    return {k: report.collect(d) for k, d in dirs.items()}
+    return {k: dict(report.collect(d), dirs=d) for k, d in dirs.items()}
 
 
 def test_sweep_is_the_spec_point_with_both_load_cases(sweep):
@@ -79,7 +79,7 @@ def test_every_input_pair_is_driven_by_the_kit_driver(sweep):
         case = Path(run).name
         for pin in ("ck", "a", "a_n", "b", "b_n"):
             assert re.search(rf"^Xdrv_{case}_{pin} {pin}_{case} src_{pin} vdrv 0 drv_", deck, re.M)
-        assert f"integ i(vdd_{case})" in deck and "integ i(vdrv)" not in deck
+        assert f"avg i(vdd_{case})" in deck and "avg i(vdrv)" not in deck
 
 
 def test_all_16_transitions_each_repeated_in_steady_state(sweep):
@@ -132,30 +132,65 @@ def test_gates_work_in_every_measured_cycle(sweep):
         assert r["np"]["functional_errors"] == [], k
 
 
-def test_meas_and_numpy_agree_on_every_cycle(sweep):
-    """Each cycle's E by .meas and by numpy within report.E_REL.  (The NED / NSD agreement of
-    report.agreement, 5 % or 5e-6, is not met by ddpl_and2_x1 at the bench's 3 ps step: the
-    quadrature difference depends on the word by +-1e-5 of E, and its NED reads 1.28e-4 by
-    .meas, 1.39e-4 by numpy; `make balance-gates` reports it and exits 1, UNMET.md.  Both
-    paths are gated against the limits below.)"""
+def test_meas_and_numpy_agree(sweep):
+    """Each cycle's E by .meas and by numpy within report.E_REL, NED and NSD within 5 % or
+    5e-6 (report.agreement).  Both use the trapezoid rule on the same samples, each by its own
+    code (.meas AVG over a window whose ends are time points of the run, numpy's trapezoid);
+    with .meas INTEG (Simpson wherever the steps are equal) the AND's NED read 1.28e-4 against
+    numpy's 1.39e-4 (cellsynth/balance/run.py)."""
     for k, r in sweep.items():
-        bad = [m for m in report.agreement(r) if m.startswith("E ")]
-        assert bad == [], k
+        assert report.agreement(r) == [], k
         assert r["meas"]["E_cycles"] != r["np"]["E_cycles"]     # two separate numbers
 
 
-# ddpl_xor2_x1 misses NED / NSD on its extracted layout (3.8e-3 / 1.9e-3 at 27 C MF 3: its
-# halves, no longer mirror images, differ under the two load cases; UNMET.md): gated here once
-# it meets them, not before.
-BALANCED = ["ddpl_and2_x1"]
+def test_windows_end_on_time_points_of_the_run(sweep):
+    """The window ends are breakpoints: a sample of the trace lies on each (the AVG of .meas
+    and the trapezoid of numpy then span the same samples)."""
+    n = 0
+    for k, r in sweep.items():
+        for d in r["dirs"]:
+            t = metrics.read_trace(Path(d) / "trace.txt")["time"]
+            for w in r["manifest"]["windows"]:
+                for x in (w["t0"], w["t1"]):
+                    assert np.min(np.abs(t - x)) < 1e-15, (k, d, x)
+                    n += 1
+    assert n == sum(4 * len(r["manifest"]["windows"]) for r in sweep.values())
 
 
 def test_gates_pass_ned_and_nsd_by_both_paths(sweep):
     for k, r in sweep.items():
-        if k[0] not in BALANCED:
-            continue
         assert gate.check(r["np"]) == [], (k, r["np"]["NED"], r["np"]["NSD"])
         assert gate.check(r["meas"]) == [], (k, r["meas"]["NED"], r["meas"]["NSD"])
+
+
+def test_xor_halves_extract_as_images():
+    """What moves supply energy between the load cases is how each output is kicked at the
+    clock edges (CKN, CK, the dynamic nodes; ddpl_xor2_x1.cdl): on the extracted XOR every
+    coupling of a net of its halves (Y, XY, the stack nodes) equals its image's within the
+    spec's pair gate (1 % or 10 aF), except with the cross nets A and A_N, routed whole."""
+    from cellsynth import cdl, netlist, symmetry
+    c = "ddpl_xor2_x1"
+    ext = symmetry.parse(extract.ensure(c).read_text(), c)
+    sub = cdl.load(c)
+    names, _ = symmetry.schematic_names(ext, sub)
+    m = netlist.mirror(sub)
+    assert m.cross == ("A", "A_N")
+    caps = {}
+    for a, b, v in ext.caps:
+        k = frozenset((names.get(a, a), names.get(b, b)))
+        caps[k] = caps.get(k, 0.0) + v
+    half = {n for n, i in m.net.items() if n != i and n not in m.cross}
+    assert {"Y", "Y_N", "XY", "XYN", "PY_A", "PYN_AN"} <= half
+    lim = symmetry.limits()
+    checked = []
+    for k, v in caps.items():
+        if len(k) != 2 or k & set(m.cross) or not k & half:
+            continue
+        a, b = sorted(k)
+        img = caps.get(frozenset((m.net.get(a, a), m.net.get(b, b))), 0.0)
+        assert abs(v - img) <= symmetry.pair_limit_af(v, img, lim), (a, b, v, img)
+        checked.append((a, b))
+    assert {("CKN", "Y"), ("XY", "Y"), ("CKN", "XY")} <= set(checked) and len(checked) >= 20, checked
 
 
 def test_energy_nominal_is_stored_for_every_point_and_met(sweep):
