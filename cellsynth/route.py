@@ -299,8 +299,8 @@ class Router:
         # no conductor between (Metal1 and GatPoly have the axis's supply straps and shields,
         # finish.axis_straps, devices.axis_shields), and a dynamic node carries no more wire
         # than it needs.  A cell with cross nets is the exception: their crossings of the axis
-        # take the channel's tracks too (an XOR's 18 devices did not close in any try without
-        # Metal2 for its dynamic nodes); cellsynth.symmetry measures what couples across
+        # take the channel's tracks too (the XOR's 18 devices did not close in its first 51
+        # tries without Metal2 for its dynamic nodes); cellsynth.symmetry measures what couples
         self.img = None
         self.sensitive = set()
         if self.mirror is not None and not self.free:
