@@ -8,8 +8,9 @@ rail loads (papers: `../shared/references`).
 
 Cells signed off through every view (the Makefile's `CELLS`): `ddpl_buf_x1` and `ddpl_buf_x2`
 (DDPL NOT/BUFFER in two drives; the NOT is the same cell with its output rails swapped).
-`ddpl_and2_x1` and `ddpl_xor2_x1` are laid out kit-clean by the engine (the suite); their views
-are not yet made.  Binding numbers (corners, SDC, derates, limits, gates) are the project's own
+`ddpl_and2_x1` and `ddpl_xor2_x1` are laid out kit-clean by the engine (the suite) and meet the
+power-balance limits on their extracted layouts over the spec sweep; their views are not yet
+made.  Binding numbers (corners, SDC, derates, limits, gates) are the project's own
 `spec/library.yaml`, which the main job reads (a clone with nothing beside it builds and signs
 off the library); `tests/test_01b_spec.py` compares every value with the specification,
 `../shared/spec/library.yaml`.  What is not yet met is in [UNMET.md](UNMET.md).
@@ -75,12 +76,14 @@ does not close gives way to the next (a taller channel, the placement with the f
 over any point instead of the narrowest, contacts over part of the fingers, a shifted lattice,
 another negotiation schedule; a negotiation that finds no new fewest count of conflicts in 25
 rounds gives up).  A dual-rail cell whose halves are the same
-circuit under the pin swap is placed as mirror images, and routed as mirror images where
-no moved net touches both halves (the DDPL buffers; a cell whose input rails feed both halves
-is placed mirrored and routed as one piece; the DDPL AND and XOR share an inverted clock
-between their halves, a device the swap maps onto itself, and are drawn as one piece).  The
-halves of a cell routed as mirror images are kept from coupling (Magic measures it: `make
-symmetry`, gate 10 aF between the halves' dynamic nodes):
+circuit under the pin swap is placed and routed as mirror images (the DDPL buffers and the
+XOR).  Where a net the swap moves touches both halves (the XOR's input rails A, A_N: the
+cross nets) it cannot cross the axis as its image's image, so the cross nets are routed as
+whole nets and every other net as mirror images (the others pay for a cross net on their
+image; the finishing adds an image only where it is clear).  The AND's halves are not
+isomorphic: it is drawn as one piece.  The halves of a cell routed as mirror images are
+kept from coupling (Magic measures it: `make symmetry`, gate 10 aF between the halves'
+dynamic nodes):
 - the placer puts no dynamic node at the axis: neither its diffusion nor, where the halves
   share a supply diffusion there, its gate beside it (either costs more than any order's
   diffusion breaks, so a break elsewhere in the half is taken instead);
@@ -91,7 +94,9 @@ symmetry`, gate 10 aF between the halves' dynamic nodes):
   two pieces; 45.5 aF in the narrower 3.84 um placement with XA's gates facing across the
   axis contact);
 - the dynamic nodes take no Metal2 (above the channel nothing would stand between a route
-  and its image).
+  and its image), except in a cell with cross nets, whose crossings need the channel's
+  tracks too (the XOR did not close in its first 51 tries without it; its XY-XYN coupling
+  is 0 aF).
 Among the orientations with the fewest breaks the placer takes the shortest wire length (up
 to 7 columns it keeps four paths per end state).  Metal2 is used inside a cell where the
 router needs it, always under OBS in the LEF.
@@ -189,7 +194,12 @@ and E_avg within ±2 % of the cell's stored nominal at each point (a copy of the
 netlist without one precharge PMOS reads −49 %, one with 1 fF more on a dynamic node +4.2 %:
 both fail it; the second passes NED and NSD).  The balance bench drives every input through
 the kit's sg13g2_buf_1 (15–25 ps 20–80 % at the pins, −40 to 125 °C) and measures whole cycles from the quiet
-middle of one precharge to the next, every input transition repeated.
+middle of one precharge to the next, every input transition repeated.  E is taken twice from
+the same samples by the trapezoid rule, by ngspice (`.meas AVG` over a window whose ends are
+time points of the run) and by numpy: they agree within 1 ppb per cycle.  `.meas INTEG` is not
+used: where the steps are equal it integrates by Simpson's rules, whose alternating weights
+alias the current spikes by data word (the AND's NED read 1.28e-4 by INTEG, 1.39e-4 by the
+trapezoid; `cellsynth/balance/run.py`).
 Details: `reports/balance.md`, `reports/block_ddpl_chain.md`.
 
 The two-input gates (`reports/balance_gates.md`, `make balance-gates`; the bench drives all
@@ -198,7 +208,23 @@ five inputs through the kit driver and plays all 16 transitions of the two-bit w
 the AND's energy depended on the word (short-circuit current of the output inverter follows
 how the dynamic node falls: NED 3.4e-3 extracted).  Both gates now pull their outputs down with
 an NMOS on CKN, the clock inverted inside the cell, so an output draws C*VDD whatever its node
-does; the AND's network is fan-in balanced (same graph in both halves).  ddpl_and2_x1 (16 T,
-11.04 x 3.78 um, was 12 T, 7.68 um): NED 1.39e-4, NSD 4.9e-5 at 27 C MF 3.  ddpl_xor2_x1 (16 T,
-6.72 um, was 14 T, 7.68 um): every word equal within a load case, but the load cases differ
-(NED 3.8e-3): UNMET.md.
+does; the AND's network is fan-in balanced (same graph in both halves).  What is left between
+the load cases is each output's small load-dependent excess at the clock edges (kicked by CKN
+and its own node while the device holding it turns off): equal halves draw it equally.  The
+XOR's halves therefore each have their own inverter of the clock (onto the shared CKN): they
+are the same circuit under the swap and are drawn as mirror images (A, A_N routed whole);
+with one shared inverter the one-piece layout had put Y beside CKN and XY and its load cases
+differed by 0.18 fJ (NED 3.8e-3).  Extracted, `make balance-gates` (numpy; .meas agrees at
+every point; `make balance-gates-ci`, the 27 C MF 3 point that the tests gate, is part of
+`make all`):
+
+| cell | size | E 27 C MF 3 | NED / NSD at MF 3, -40 / 27 / 125 C | NED at 27 C, MF 1 ... 5 | NED, rail orders A_first / B_first (27 C MF 3) |
+|---|---|---|---|---|---|
+| ddpl_and2_x1 | 16 T, 11.04 x 3.78 um | 46.89 fJ | 1.71e-4 / 5.8e-5, 1.39e-4 / 4.9e-5, 8.62e-4 / 3.04e-4 | 1.44e-4, 2.15e-4, 1.39e-4, 2.75e-4, 4.78e-4 | 1.76e-4 / 1.85e-4 |
+| ddpl_xor2_x1 | 18 T, 11.52 x 3.78 um (was 16 T, 6.72 um) | 55.21 fJ (was 46.94) | 1.63e-5 / 6.5e-6, 1.18e-5 / 4.1e-6, 1.63e-5 / 5.7e-6 | 9.9e-6, 1.21e-5, 1.18e-5, 1.04e-5, 8.9e-6 | 3.4e-5 / 4.1e-5 |
+
+The AND's worst point is 125 C (NED 8.6e-4, NSD 3.0e-4: 14 % and 24 % under the limits):
+there its energy depends on the word (00 and 11 about 0.036 fJ above 01), not on the load
+case.  NED below about 1e-4 is within what the quadrature of the 3 ps samples resolves: the
+same traces integrated over every other sample (6 ps) read NED 3.6e-4 (AND) and 1.4e-4 (XOR)
+at 27 C MF 3.
