@@ -266,9 +266,10 @@ def test_precharge_removed_fails_the_energy_gate(damaged_runs, cell):
 
 
 # Whether the balance bench catches Y's A branch at half width (E_avg against the nominal,
-# one load case of the short bench): the AND reads -1.9 % (inside the 2 % window, NED 2.1e-4:
-# not caught, LVS catches it), the XOR -2.3 % (caught by the E gate, and by LVS).
-EVAL_HALF_CAUGHT_BY_BALANCE = {"ddpl_and2_x1": False, "ddpl_xor2_x1": True}
+# one load case of the short bench): the AND reads -1.9 % (inside the 2 % window, NED 2.1e-4),
+# the XOR -1.9 % (NED 1.1e-5; its version with one shared clock inverter read -2.3 %): neither
+# is caught here, both by LVS.
+EVAL_HALF_CAUGHT_BY_BALANCE = {"ddpl_and2_x1": False, "ddpl_xor2_x1": False}
 
 
 @pytest.mark.parametrize("cell", CELLS)
