@@ -44,10 +44,10 @@ reports in `reports/`, one datasheet per cell in `reports/datasheets/`.
 |---|---|---|
 | technology | `cellsynth/tech/` | `sg13g2_rules.yaml` (every rule with kit ID, value, deck file), `sg13g2_layers.yaml`, `sg13g2_row.yaml` |
 | schematic | `cellsynth/cdl.py` | `cells/<cell>.cdl` (hand-written; the CDL alone is enough, no placement file) |
-| analysis | `cellsynth/netlist.py` | fingers (m, nf, folding to the row band), pin pairs X/X_N, the mirror map of a dual-rail cell by graph isomorphism |
+| analysis | `cellsynth/netlist.py` | fingers (m, nf, folding to the row band), pin pairs X/X_N, the mirror map of a dual-rail cell by graph isomorphism, and its cross nets (moved nets that touch both halves) |
 | devices | `cellsynth/devices.py` | MOS fingers and diffusions (stepped, dog-bone), Cont/Via1 stacks, ntap/ptap strips, dantenna, the axis shield of a mirrored cell |
 | place | `cellsynth/place.py` | columns (P over N, same gate first), order and orientations computed under two objectives (fewest breaks, or fewest nets over any point of the row); exhaustive up to 7 columns, beyond from a greedy and a spectral start by iterated local search (counts, a fixed seed); slots and x from the rules; half A and its mirror image |
-| route | `cellsynth/route.py` | negotiated-congestion maze router (PathFinder) on GatPoly/Metal1/Metal2, every resource checked against the rules; mirrored cells route half A and its image |
+| route | `cellsynth/route.py` | negotiated-congestion maze router (PathFinder) on GatPoly/Metal1/Metal2, every resource checked against the rules; mirrored cells route half A and its image, cross nets whole |
 | finish | `cellsynth/finish.py` | same-net gaps filled, minimum areas grown, pin pieces |
 | layout | `cellsynth/layout.py` | the pipeline: tries by count (channel height, placement objective, contact coverage, lattice offset, negotiation schedule), repair rounds after the own check, rails, ties, wells, implants, GDS (gdstk, fixed timestamp) |
 | sign-off | `cellsynth/signoff/` | kit DRC and LVS, abutment array, row conventions, XOR vs kit, LEF vs GDS, own geometric check (`geomcheck.py`), the engine suite (`make suite`, `cells/suite.yaml`) |
