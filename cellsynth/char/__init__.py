@@ -14,18 +14,20 @@ Method (the kit's own conventions, see shared/notes/kit-facts.md):
     cell_leakage_power is their mean.
 
 Tables are 7x7 on the kit's own axes (cellsynth.char.grid reads them from the kit's Liberty
-of each corner).  One transient per table point holds three DDPL cycles, both rails
-evaluating and both precharging in each (deck.point_plan): rail A first, rail A_N first (the
-rails falling after CK falls: the chain condition), and rail A first with the rails low before
-CK falls (pin capacitances only).  Tables hold the slower case (max) of the two rail orders.
-The chain condition's rail fall (delay after CK, transition) comes from a three-cell chain on the
-same CK (deck.chain_plan), one per input transition.  CK's rise, which switches no output, is
-hidden power on CK; a CK fall precharges both rails and its window's energy is shared by the
-two precharge arcs.
+of each corner).  The cells are data (cells/ddpl.yaml, cellsynth.char.cells: clock, input pairs,
+outputs, function; the evaluation networks from the schematic).  One transient per table point
+holds one DDPL cycle per legal rail order (every input word with every order of the pairs: for
+a buffer rail A first, then rail A_N first), both outputs evaluating and both precharging in
+each, the rails falling after CK falls (the chain condition), and one more with the rails low
+before CK falls (pin capacitances only).  Delays and transitions hold the slower order (max),
+energies the mean of the orders.  The chain condition's rail fall (delay after CK, transition)
+comes from a three-cell chain on the same CK (deck.chain_plan), one per input transition.  CK's
+rise, and the rise of a rail that closes no network, switch no output: hidden power on the pin;
+a CK fall precharges both rails and its window's energy is shared by the two precharge arcs.
 """
-from .cells import DDPL_CELLS, ddpl_cell
+from .cells import ddpl_cell, names
 from .netlist import Netlist, NetlistMissing, choose_netlist
 from .run import characterise, characterise_all
 
-__all__ = ["DDPL_CELLS", "ddpl_cell", "Netlist", "NetlistMissing", "choose_netlist",
+__all__ = ["ddpl_cell", "names", "Netlist", "NetlistMissing", "choose_netlist",
            "characterise", "characterise_all"]

@@ -10,15 +10,17 @@ nothing is written when it is missing.  With --schematic the files carry a 'not 
 mark and go to build/char/schematic/lib unless --out is given; never commit them.
 """
 import argparse
+import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import BUILD, VIEWS
 from ..views import liberty
-from .cells import DDPL_CELLS
+from .cells import names as cell_names
 from .netlist import choose_netlist
-from .run import MAX_JOBS, characterise_all, corners
+from .run import MAX_JOBS, corners, submit
 
 
 def main(argv=None):
@@ -26,7 +28,7 @@ def main(argv=None):
     kit.kit_root()          # an unknown kit is nokit: nothing is read or written
     ap = argparse.ArgumentParser(prog="python3 -m cellsynth.char", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("cells", nargs="*", default=sorted(DDPL_CELLS))
+    ap.add_argument("cells", nargs="*", default=cell_names())
     ap.add_argument("--corners", nargs="+", default=None, help="default: every spec corner")
     ap.add_argument("--schematic", action="store_true",
                     help="characterise the hand-written schematic (development only)")
@@ -35,6 +37,13 @@ def main(argv=None):
     ap.add_argument("--out", type=Path, default=None, help="folder of the .lib files")
     ap.add_argument("--runs", type=Path, default=None, help="folder of the ngspice run folders")
     ap.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel ngspice runs (<= {MAX_JOBS})")
+    ap.add_argument("--rewrite", action="store_true",
+                    help="write the Liberty again from the stored results (results.json of the "
+                         "runs folder), no simulation; each result's netlist sha256 must be the "
+                         "netlist's now")
+    ap.add_argument("--points", nargs="+", default=None, metavar="I,J",
+                    help="only these table points (index_1,index_2): their figures go to "
+                         "<out>/<cell>_<corner>.points.json, no Liberty is written")
     a = ap.parse_args(argv)
     if a.netlist and len(a.cells) != 1:
         ap.error("--netlist needs exactly one cell")
@@ -45,14 +54,38 @@ def main(argv=None):
     names = a.corners or corners()
     t0 = time.time()
     nets = [choose_netlist(c, a.schematic, a.netlist) for c in a.cells]   # all or nothing
+    if a.rewrite:
+        by_corner = {c: [] for c in names}
+        for nl in nets:
+            for c in names:
+                f = runs / nl.cell / nl.kind / c / "results.json"
+                r = json.loads(f.read_text())
+                if r["netlist"]["sha256"] != nl.sha256:
+                    raise SystemExit(f"char: {f} was made from another netlist than {nl.source}")
+                by_corner[c].append(r)
+        for p in liberty.write(by_corner, out):
+            print(f"char: wrote {p} (from the stored results)")
+        return 0
+    points = [tuple(int(x) for x in p.split(",")) for p in a.points] if a.points else None
+    log = lambda m: print(f"{m} ({time.time() - t0:.1f} s)", flush=True)  # noqa: E731
+    jobs = max(1, min(a.jobs, MAX_JOBS))
     by_corner = {c: [] for c in names}
-    for nl in nets:
-        res = characterise_all(nl, names, runs, a.jobs,
-                               log=lambda m: print(f"{m} ({time.time() - t0:.1f} s)", flush=True))
-        for c in names:
-            by_corner[c].append(res[c])
-    for p in liberty.write(by_corner, out):
-        print(f"char: wrote {p}")
+    with ThreadPoolExecutor(max_workers=jobs) as ex:      # one pool: every cell's runs queued
+        collects = [submit(ex, nl, names, runs, points) for nl in nets]
+        for nl, collect in zip(nets, collects):
+            res = collect(log)
+            for c in names:
+                by_corner[c].append(res[c])
+    if points:
+        out.mkdir(parents=True, exist_ok=True)
+        for c, rs in by_corner.items():
+            for r in rs:
+                p = out / f"{r['cell']}_{c}.points.json"
+                p.write_text(json.dumps(r, indent=1, sort_keys=True))
+                print(f"char: wrote {p}")
+    else:
+        for p in liberty.write(by_corner, out):
+            print(f"char: wrote {p}")
     print(f"char: {len(nets)} cell(s), {len(names)} corner(s) in {time.time() - t0:.1f} s")
     return 0
 

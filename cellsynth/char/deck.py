@@ -3,15 +3,34 @@ from dataclasses import dataclass, field
 
 from .. import spice
 from ..spec import corner as spec_corner
+from ..spec import spec
 from . import grid
+from .measure import BASELINE_FRACTION
 
 # Time plan of the table-point transient: one edge per window of length
 #   WINDOW_BASE_NS + WINDOW_RAMPS * ramp + WINDOW_NS_PER_PF * load
 # (ramp = 0-100 % time of the input edge).  The measurement checks that every output has
 # settled before the next edge, so a window too short stops the run instead of biasing it.
+# Two exceptions in the evaluation of a cell of several input pairs (point_plan):
+#   * a rail whose rise closes no network and leaves no dynamic node sharing its charge switches
+#     no output: its window is WINDOW_BASE_NS + WINDOW_RAMPS * ramp (no load term);
+#   * a rail whose rise leaves the cell in an intermediate state (cells.DdplCell.intermediate:
+#     an output's network still open while one of its rails is up, so that its dynamic node may
+#     share its charge with the network's internal nodes) is followed by the next rail after the
+#     DDPL gap ddpl.delta_ps / (number of input pairs), as in a DDPL block, where a cell stays
+#     in such a state for at most about delta: an output that floats low creeps up if the state
+#     is held for nanoseconds (a DDPL gate has no keeper).  Such edges form a burst that ends
+#     with a window of full length; outputs are measured up to the burst's end and settle there.
+#     A cell of one pair never is in such a state (each rail closes its own output).
 WINDOW_BASE_NS = 1.0
 WINDOW_RAMPS = 2.0
 WINDOW_NS_PER_PF = 60.0
+# The rails-low cycle's rails fall before CK falls, 1 ps apart in pin order: ngspice-45 with the
+# kit's OSDI models stopped with 'Timestep too small' where the four rails of ddpl_xor2_x1 fell
+# at one instant (index_1[0], 0.3 pF), at every maximum step tried (1.55 to 1.09 ps, with
+# method=gear or rshunt too), and ran through with them 1 ps apart.  Nothing is measured on
+# that edge but the rails' own charges.
+LOW_FALL_STAGGER_NS = 0.001
 MAX_STEP_PS = 10.0                    # kit-facts: 10 ps gives delays within 0.1 ps of 1 ps
 STEPS_PER_RAMP = 20
 LEAK_OPTIONS = "abstol=1e-15"         # leakage currents are ~100 pA: resolve them to 0.1 %
@@ -24,10 +43,20 @@ def ramp_ns(transition_ns, corner):
     return transition_ns * th["slew_derate"] / (th["slew_hi"] - th["slew_lo"])
 
 
+def ddpl_gap_ns(cell):
+    """The time between consecutive rails of a DDPL cycle when the pairs are skewed evenly:
+    delta / number of pairs (the balance bench's rail orders between two pairs: delta/2)."""
+    return spec()["ddpl"]["delta_ps"] * 1e-3 / len(cell.pairs)
+
+
 @dataclass
 class Plan:
     """One transient: input edges (time_ns, pin, 'rise'|'fall', ramp_ns) and measurement
-    windows (start_ns, end_ns, kind, info).  Windows tile the time from the first edge on."""
+    windows (start_ns, end_ns, kind, info, quiet).  Windows tile the time from the first edge
+    on.  quiet = {'before': (a, b), 'after': (a, b): the intervals whose mean currents are the
+    quiescent currents before and after the window's edge; 'start': where the outputs' levels
+    before the edge are read; 'end': the end of the burst the window belongs to (its own end
+    outside a burst); 'short': True inside a burst}."""
     ramp: float
     window: float
     edges: list = field(default_factory=list)
@@ -37,48 +66,81 @@ class Plan:
 
 
 def point_plan(cell, corner, transition_ns, load_pf, chain):
-    """Three DDPL cycles at one table point, every input edge a linear ramp of the table's
+    """The DDPL cycles of one table point, every input edge a linear ramp of the table's
     transition except the rails' chain-condition fall:
 
-      cycle 0  CK rise, rail 0 rises, rail 1 rises, CK falls; the rails fall after CK, as the
-               outputs of a DDPL cell precharged by the same CK (chain condition: `chain` =
-               {'delay': CK 50 % -> rail 50 % (ns), 'ramp': 0-100 % time of the rail fall});
-      cycle 1  the same with rail 1 first;
-      cycle 2  rail 0 first, both rails fall before CK falls (inputs already low).
+      one cycle per legal rail order of the cell (cells.DdplCell.orders: every input word with
+      every order of the pairs; for a buffer rail A first, then rail A_N first): CK rises, the
+      rails rise one per window in that order, CK falls and the rails fall after CK, as the
+      outputs of a DDPL cell precharged by the same CK (chain condition: `chain` =
+      {'delay': CK 50 % -> rail 50 % (ns), 'ramp': 0-100 % time of the rail fall});
+      one more cycle in the first order with every rail falling before CK falls (inputs
+      already low: the rails' own fall, and the precharge with the inputs low).
 
-    Every cycle precharges both output rails.  Windows: 'ck_rise', 'eval' (info: the rail and
-    its position), 'rails_fall' (cycle 2), 'precharge' (info: 'chain' or 'low')."""
+    Every cycle evaluates and precharges both output rails.  Windows: 'ck_rise', 'eval' (info:
+    {'rail', 'pos', 'case', 'closes': the outputs whose network this rise closes, 'cond'}),
+    'rails_fall' (the last cycle), 'precharge' (info: 'chain' or 'low').  Window lengths: see
+    the top of this module (a full window, a window without load term for a rail that switches
+    nothing, the DDPL gap inside a burst of charge-sharing states)."""
     r = ramp_ns(transition_ns, corner)
     w = WINDOW_BASE_NS + WINDOW_RAMPS * r + WINDOW_NS_PER_PF * load_pf
+    wh = WINDOW_BASE_NS + WINDOW_RAMPS * r
+    gap = ddpl_gap_ns(cell)
     # the chain precharge window also holds the rails' fall, up to delay + ramp after CK
     wp = w + r + chain["delay"] + chain["ramp"]
     plan = Plan(r, w, chain=dict(chain))
     ck = cell.clock
-    r0, r1 = cell.inputs
+    orders = cell.orders()
+    cycles = [(lab, seq, "chain") for lab, _w, seq in orders] + [(orders[0][0], orders[0][2], "low")]
     t = w                                   # a quiet window first: the baseline of edge 0
-    for first, second, cond in ((r0, r1, "chain"), (r1, r0, "chain"), (r0, r1, "low")):
+    quiet = (w - BASELINE_FRACTION * w, w)  # the last quiescent interval
+    burst = []                              # windows of the burst not yet closed
+
+    def window(ts, te, kind, info, length=None, short=False):
+        nonlocal quiet, burst
+        q = {"before": quiet, "start": burst[0][0] if burst else ts, "short": short}
+        plan.windows.append((ts, te, kind, info, q))
+        if short:
+            burst.append(plan.windows[-1])
+            return
+        b = BASELINE_FRACTION * (length or w)
+        quiet = (te - b, te)
+        q["after"], q["end"] = quiet, te
+        for win in burst:                   # the burst ends with this window
+            win[4]["after"], win[4]["end"] = quiet, te
+        burst = []
+
+    for label, seq, cond in cycles:
         plan.edges.append((t, ck, "rise", r))
-        plan.windows.append((t, t + w, "ck_rise", None))
+        window(t, t + w, "ck_rise", None)
         t += w
-        for k, rail in enumerate((first, second)):
+        state = set()
+        for k, (rail, closes) in enumerate(cell.events(seq)):
+            state.add(rail)
             plan.edges.append((t, rail, "rise", r))
-            plan.windows.append((t, t + w, "eval", (rail, k)))
-            t += w
+            info = {"rail": rail, "pos": k, "case": label, "closes": closes, "cond": cond}
+            if cell.intermediate(state):
+                window(t, t + gap, "eval", info, short=True)
+                t += gap
+            else:
+                length = w if closes else wh
+                window(t, t + length, "eval", info, length)
+                t += length
         if cond == "low":
-            for rail in (r0, r1):
-                plan.edges.append((t, rail, "fall", r))
-            plan.windows.append((t, t + w, "rails_fall", None))
+            for n, rail in enumerate(cell.inputs):
+                plan.edges.append((t + n * LOW_FALL_STAGGER_NS, rail, "fall", r))
+            window(t, t + w, "rails_fall", None)
             t += w
             plan.edges.append((t, ck, "fall", r))
-            plan.windows.append((t, t + w, "precharge", "low"))
+            window(t, t + w, "precharge", "low")
             t += w
         else:
             plan.edges.append((t, ck, "fall", r))
             # rail 50 % = CK 50 % + delay; a linear ramp is at 50 % half-way
             tr = t + r / 2 + chain["delay"] - chain["ramp"] / 2
-            for rail in (r0, r1):
+            for rail in cell.inputs:
                 plan.edges.append((tr, rail, "fall", chain["ramp"]))
-            plan.windows.append((t, t + wp, "precharge", "chain"))
+            window(t, t + wp, "precharge", "chain")
             t += wp
     plan.stop = t
     return plan
@@ -86,21 +148,22 @@ def point_plan(cell, corner, transition_ns, load_pf, chain):
 
 def chain_plan(cell, corner, transition_ns, load_pf):
     """The source of the chain condition: three cells in a row on one CK (c0 <- ideal inputs,
-    c1 <- c0's outputs, c2 <- c1's outputs), one cycle (CK rise, rail 0 rises, rail 1 rises,
-    c0's inputs fall, CK falls).  c1 is in the chain condition itself; its outputs, loaded by
-    c2's inputs, are the rails of a DDPL cell in a chain."""
+    c1 <- c0's outputs, c2 <- c1's outputs: every input pair of a cell is the output pair of
+    the cell before it), one cycle (CK rise, c0's input rails rise one by one in pin order, they
+    fall together, CK falls).  c1 is in the chain condition itself; its outputs, loaded by c2's
+    inputs (one input pin per pair of c2 on each output rail), are the rails of a DDPL cell in
+    a chain."""
     r = ramp_ns(transition_ns, corner)
     w = WINDOW_BASE_NS + WINDOW_RAMPS * r + WINDOW_NS_PER_PF * load_pf
     plan = Plan(r, w)
-    r0, r1 = cell.inputs
     t = w
-    for pin, d in ((cell.clock, "rise"), (r0, "rise"), (r1, "rise")):
-        plan.edges.append((t, pin, d, r))
+    for pin in (cell.clock,) + cell.inputs:
+        plan.edges.append((t, pin, "rise", r))
         t += w
-    plan.edges += [(t, r0, "fall", r), (t, r1, "fall", r)]
+    plan.edges += [(t, rail, "fall", r) for rail in cell.inputs]
     t += w
     plan.edges.append((t, cell.clock, "fall", r))
-    plan.windows.append((t, t + 2 * w, "precharge", "chain_source"))
+    plan.windows.append((t, t + 2 * w, "precharge", "chain_source", None))
     plan.stop = t + 2 * w
     return plan
 
@@ -113,7 +176,8 @@ def chain_deck(netlist, cell, corner, plan, load_pf, out_file="wave.txt", attemp
     lines = head + [f"v{s.lower()} {node(s)} 0 {v}" for s, v in (("VDD", vdd), ("VSS", 0.0))]
     for pin in (cell.clock,) + cell.inputs:
         lines.append(f"{source(pin)} {node(pin)} 0 {pwl(plan, pin, vdd)}")
-    rail_out = dict(cell.rails)
+    # each input rail of c(k+1) is the output rail of c(k) of the same polarity
+    rail_out = {rail: cell.outputs[pos] for pair in cell.pairs for pos, rail in enumerate(pair)}
     for k in range(3):
         conn = {}
         for p in netlist.pins:

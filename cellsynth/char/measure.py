@@ -61,11 +61,9 @@ def at(t, y, t0):
     return float(np.interp(t0, t, y))
 
 
-def edge_charge_dyn(t, i, ts, te, tsw, w):
+def edge_charge_dyn(t, i, ts, te, tsw, before, after):
     """Charge of i over [ts, te] less the quiescent current before the switching time tsw
-    (mean over the last BASELINE_FRACTION of the window before ts) and after it (mean over the
-    last BASELINE_FRACTION of [ts, te])."""
-    b = BASELINE_FRACTION * w
-    before = mean(t, i, ts - b, ts)
-    after = mean(t, i, te - b, te)
-    return integral(t, i, ts, te) - before * (tsw - ts) - after * (te - tsw)
+    (the mean over the interval `before`, e.g. the last BASELINE_FRACTION of the window before
+    ts) and after it (the mean over `after`, e.g. the last BASELINE_FRACTION of [ts, te])."""
+    return (integral(t, i, ts, te) - mean(t, i, *before) * (tsw - ts)
+            - mean(t, i, *after) * (te - tsw))
