@@ -4,25 +4,30 @@
 
 Each DDPL cell is modelled rail by rail, as its transistors work: while CK is low the
 precharged node holds the output rail at 0; while CK is high the output rail goes to 1 when its
-input rail is 1 and then keeps 1 (the discharged dynamic node holds) until CK falls.  An input
-rail that is X while CK is high makes a low output X; a CK that is X makes every output X.
-An output is X until CK has been seen low (the precharge defines the state, as in silicon).
+evaluation network closes (the sum of products of input rails read from the schematic,
+cellsynth.char.cells: `A` for the buffer's Y, `(A & B) | (B & B_N)` for the AND's Y) and then
+keeps 1 (the discharged dynamic node holds) until CK falls.  A network that is X while CK is
+high makes a low output X; a CK that is X makes every output X.  An output is X until CK has
+been seen low (the precharge defines the state, as in silicon).
 
 The specify block's path delays are the typ Liberty's figures at one stated table point,
-TABLE_POINT = (index_1, index_2) positions: evaluation rise delays rail -> output and precharge
-fall delays CK -> output (an edge-sensitive path on negedge CK: the Liberty's precharge arc
-is a falling_edge arc).  A path has two slots (rise, fall); the slot that the cell never uses
-(a rail never makes its output fall, CK never makes it rise in a legal DDPL sequence) carries the
-other arc's figure so that every transition of the model has a delay.  Ports are in the
-schematic's pin order (cells/<cell>.cdl) without VDD/VSS, which come under USE_POWER_PINS.
-Delays apply with `iverilog -gspecify`; without it the model is zero-delay.
+TABLE_POINT = (index_1, index_2) positions: evaluation rise delays rail -> output (one path per
+evaluation arc of the Liberty: the output takes the delay of the rail that changed last, the
+one that closed its network) and precharge fall delays CK -> output (an edge-sensitive path on
+negedge CK: the Liberty's precharge arc is a falling_edge arc).  A path has two slots (rise,
+fall); the slot that the cell never uses (a rail never makes its output fall, CK never makes it
+rise in a legal DDPL sequence) carries another figure of the same output (a rail path's fall
+slot the precharge delay, the CK path's rise slot the first evaluation arc's delay), so that
+every transition of the model has a delay.  Ports are in the schematic's pin order (cells/<cell>.cdl) without
+VDD/VSS, which come under USE_POWER_PINS.  Delays apply with `iverilog -gspecify`; without it
+the model is zero-delay.
 """
 import argparse
 import sys
 from pathlib import Path
 
 from .. import ROOT, cdl, paths
-from ..char.cells import DDPL_CELLS
+from ..char import cells as ddpl
 from . import liberty
 
 TABLE_POINT = (2, 2)          # index_1[2] = 0.174 ns input transition, index_2[2] = 0.039 pF (kit 7x7 axes)
@@ -67,9 +72,17 @@ def path_head(cell_group, out, related):
     return f"({edge} {related} => ({out} : 1'b0))"
 
 
+def network_expr(cell, out):
+    """The output's evaluation network as a Verilog expression of its input rails."""
+    prods = [sorted(p, key=cell.inputs.index) for p in cell.network(out)]
+    if len(prods) == 1:
+        return " & ".join(prods[0])
+    return " | ".join("(" + " & ".join(p) + ")" if len(p) > 1 else p[0] for p in prods)
+
+
 def module_text(cell_group, lib_path):
     name = cell_group.name
-    d = DDPL_CELLS[name]
+    d = ddpl.ddpl_cell(name)
     pins = [p for p in cdl.load(name).pins if p not in SUPPLIES]
     ins = [p for p in pins if p in d.inputs or p == d.clock]
     outs = [p for p in pins if p in d.outputs]
@@ -85,36 +98,47 @@ def module_text(cell_group, lib_path):
          "`ifdef USE_POWER_PINS",
          f"  inout {', '.join(SUPPLIES)};",
          "`endif"]
-    for inp, out in d.rails:
+    for out in d.outputs:
         r = f"{out.lower()}_q"
-        L += [f"  reg {r};           // {out}: 1 once {inp} has risen in evaluation",
+        net = network_expr(d, out)
+        rails = sorted({x for p in d.network(out) for x in p}, key=d.inputs.index)
+        if len(rails) == 1:
+            cond, comment = net, f"{net} has risen"
+        else:
+            L.append(f"  wire {out.lower()}_net = {net};   // the evaluation network of {out}")
+            cond, comment = f"{out.lower()}_net", "its network has closed"
+        L += [f"  reg {r};           // {out}: 1 once {comment} in evaluation",
               f"  initial #0 if ({d.clock} === 1'b0) {r} = 1'b0;   // unknown until CK is seen low",
-              f"  always @({d.clock} or {inp})",
+              f"  always @({' or '.join([d.clock] + [cond] if len(rails) > 1 else [d.clock] + rails)})",
               f"    if ({d.clock} === 1'b0) {r} = 1'b0;",
               f"    else if ({d.clock} === 1'b1) begin",
-              f"      if ({inp} === 1'b1) {r} = 1'b1;",
-              f"      else if ({inp} !== 1'b0 && {r} !== 1'b1) {r} = 1'bx;",
+              f"      if ({cond} === 1'b1) {r} = 1'b1;",
+              f"      else if ({cond} !== 1'b0 && {r} !== 1'b1) {r} = 1'bx;",
               "    end",
               f"    else {r} = 1'bx;",
               f"  buf g_{out.lower()} ({out}, {r});"]
     L.append("  specify")
     paths_ = []
-    for inp, out in d.rails:
-        rise, tr, cl = arc_delay(cell_group, out, inp, "cell_rise")
+    for out in d.outputs:
         fall, tr2, cl2 = arc_delay(cell_group, out, d.clock, "cell_fall")
-        sp_r = f"tpd_{inp}_{out}_rise"
         sp_f = f"tpd_{d.clock}_{out}_fall"
-        L += [f"    specparam {sp_r} = {_ns(rise)};  // cell_rise {inp} -> {out} at {tr:g} ns, {cl:g} pF",
-              f"    specparam {sp_f} = {_ns(fall)};  // cell_fall {d.clock} -> {out} at {tr2:g} ns, {cl2:g} pF"]
-        paths_ += [f"    {path_head(cell_group, out, inp)} = ({sp_r}, {sp_f});",
-                   f"    {path_head(cell_group, out, d.clock)} = ({sp_r}, {sp_f});"]
+        arcs = [a for a in d.arcs() if a[0] == out]
+        specs = []
+        for _o, inp in arcs:
+            rise, tr, cl = arc_delay(cell_group, out, inp, "cell_rise")
+            sp_r = f"tpd_{inp}_{out}_rise"
+            specs.append(f"    specparam {sp_r} = {_ns(rise)};  // cell_rise {inp} -> {out} at {tr:g} ns, {cl:g} pF")
+            paths_.append(f"    {path_head(cell_group, out, inp)} = ({sp_r}, {sp_f});")
+        L += specs + [f"    specparam {sp_f} = {_ns(fall)};  // cell_fall {d.clock} -> {out} at {tr2:g} ns, {cl2:g} pF"]
+        first_rise = f"tpd_{arcs[0][1]}_{out}_rise"
+        paths_.append(f"    {path_head(cell_group, out, d.clock)} = ({first_rise}, {sp_f});")
     L += paths_ + ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(L)
 
 
 def file_text(lib_path):
     lib = liberty.read(Path(lib_path))
-    cells = sorted((c for c in lib.find("cell") if c.name in DDPL_CELLS), key=lambda c: c.name)
+    cells = sorted((c for c in lib.find("cell") if c.name in ddpl.names()), key=lambda c: c.name)
     if not cells:
         raise SystemExit(f"verilog: no DDPL cell in {lib_path}")
     i, j = TABLE_POINT
@@ -127,7 +151,7 @@ def file_text(lib_path):
             "// do not edit.  Path delays: the Liberty's cell_rise (rail -> output) and",
             f"// cell_fall (CK -> output) at table point index_1[{i}], index_2[{j}].",
             "// DDPL: CK low precharges (every output 0); CK high evaluates (an output rises",
-            "// after its input rail rises and holds 1 until CK falls).",
+            "// when its evaluation network closes and holds 1 until CK falls).",
             "`timescale 1ns/1ps",
             ""]
     return "\n".join(head) + "\n".join(module_text(c, lib_path) for c in cells)
