@@ -48,3 +48,23 @@ def scale_table_value(text, cell, pin, related_pin, table, i, j, factor):
     nums[j] = repr(float(nums[j]) * factor)
     a, b = v + row.start(1), v + row.end(1)
     return text[:a] + ", ".join(nums) + text[b:]
+
+
+def _timing_group(text, cell, pin, related_pin, group="timing"):
+    lo, hi = _block(text, text.index(f"cell ({cell})"))
+    lo, hi = _child(text, lo, hi, rf"\bpin \({re.escape(pin)}\)")
+    for m in re.finditer(rf"\b{group} \(\) ", text[lo:hi]):
+        o, c = _block(text, lo + m.start())
+        if re.search(rf'related_pin : "{re.escape(related_pin)}";', text[o:c]):
+            return o, c
+    raise KeyError(f"{group} {related_pin}")
+
+
+def edit_timing_group(text, cell, pin, related_pin, old, new):
+    """Replace every `old` with `new` inside one timing group (e.g. 'cell_rise (' ->
+    'cell_fall (' for a swapped edge, 'positive_unate' -> 'negative_unate' for a swapped sense)."""
+    o, c = _timing_group(text, cell, pin, related_pin)
+    body = text[o:c]
+    if old not in body:
+        raise KeyError(f"{old!r} not in the timing group {related_pin} -> {pin}")
+    return text[:o] + body.replace(old, new) + text[c:]

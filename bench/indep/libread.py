@@ -117,23 +117,36 @@ def time_unit_ns(lib):
 
 
 def ddpl_roles(cell):
-    """{'CK','R0','O0','R1','O1','VDD','VSS'} -> pin of a DDPL cell: the clock is the pin
-    related to every output; each output's other related pin is its input rail."""
-    outs = [p for p in groups(cell, "pin") if p["attrs"].get("direction") == "output"]
-    rel = {o["name"]: {t["attrs"]["related_pin"] for t in groups(o, "timing")} for o in outs}
+    """The roles of a DDPL cell's pins, from its Liberty group:
+      'CK'       the clock (the pin related to every output);
+      'outputs'  [true output, complement]: the two output pins, X and X_N;
+      'pairs'    [[true rail, complement], ...]: the other input pins paired by name (P, P_N),
+                 in the order of the cell's pin groups;
+      'rails'    every input rail, pair by pair;
+      'arcs'     {output: [input rails with an evaluation arc to it, in rail order]};
+      'VDD', 'VSS'.
+    The naming convention (a complement rail is its true rail's name with '_N') is the
+    library's (README, DDPL timing model)."""
+    pins = groups(cell, "pin")
+    outs = [p["name"] for p in pins if p["attrs"].get("direction") == "output"]
+    rel = {o: {t["attrs"]["related_pin"] for t in groups(group(cell, "pin", o), "timing")} for o in outs}
     if len(outs) != 2:
         raise ValueError(f"{cell['name']}: expected two output rails, got {len(outs)}")
     clock = set.intersection(*rel.values())
     if len(clock) != 1:
         raise ValueError(f"{cell['name']}: no single clock among {rel}")
     ck = clock.pop()
-    r = {"CK": ck, "VDD": "VDD", "VSS": "VSS"}
-    for h, o in enumerate(outs):
-        rails = rel[o["name"]] - {ck}
-        if len(rails) != 1:
-            raise ValueError(f"{cell['name']}: {o['name']} has rails {rails}")
-        r[f"R{h}"], r[f"O{h}"] = rails.pop(), o["name"]
-    return r
+    true_out = [o for o in outs if f"{o}_N" in outs]
+    if len(true_out) != 1:
+        raise ValueError(f"{cell['name']}: outputs {outs} are not a pair X, X_N")
+    ins = [p["name"] for p in pins if p["attrs"].get("direction") == "input" and p["name"] != ck]
+    pairs = [[p, f"{p}_N"] for p in ins if f"{p}_N" in ins]
+    if sorted(x for pr in pairs for x in pr) != sorted(ins):
+        raise ValueError(f"{cell['name']}: input rails {ins} are not pairs P, P_N")
+    rails = [x for pr in pairs for x in pr]
+    return {"CK": ck, "VDD": "VDD", "VSS": "VSS", "outputs": [true_out[0], f"{true_out[0]}_N"],
+            "pairs": pairs, "rails": rails,
+            "arcs": {o: sorted(rel[o] - {ck}, key=rails.index) for o in outs}}
 
 
 def header_netlists(text):
