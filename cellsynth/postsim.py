@@ -15,6 +15,12 @@ placed at the 50 % points of the analog ramps.  For every cycle both must show:
 Delays are measured on the analog traces at 50 %: A -> Y and A_N -> Y_N (rise),
 CK fall -> Y / Y_N fall (precharge), and the output gap delta_o between the two rails.
 """
+# Cells of two or more input pairs (the DDPL gates) take the same steps (postsim_pairs): the
+# data words of cellsynth.balance.stimulus.balance_bits(n) (its de Bruijn pattern once after
+# its lead: all 16 transitions of a 2-bit word, each pair's two rail orders given by its bit),
+# the pairs' first rails at the same instant and, in two more runs, the second pair delta/2
+# later and earlier (stimulus/balance.run ORDERS: the order of the pairs); the rail that rises
+# first must follow the cell's function (cells/ddpl.yaml) in silicon and in the model.
 import argparse
 import json
 import re
@@ -210,6 +216,209 @@ def postsim(cell="ddpl_buf_x1", netlist=None, corners=None, model=None):
     return res
 
 
+# --------------------------------------------------------------------- cells of several pairs
+
+PAIR_ORDERS = (None, "A_first", "B_first")     # None: every pair's first rail at one instant
+
+
+def deck_pairs(cell, netlist, corner, bits, order=None):
+    """(deck text, manifest) of a cell of several input pairs, ideal PWL sources (the
+    stimulus's edges), block_reg4.output_load_pf on each output; the analog trace only."""
+    from . import spice
+    from .char.cells import ddpl_cell
+    c = spec_corner(corner)
+    d = ddpl_cell(cell)
+    tm = st.timing(c["vdd_v"])
+    pins = brun.subckt_pins(netlist, cell)
+    pairs = [tuple(p) for p in d.pairs]
+    tstop = tm.tstop(len(bits))
+    skew = brun.order_skew(order, pairs, tm)
+    edges = st.ddpl_edges_pairs(tm, bits, pairs, tstop, skew)
+    load = spec()["block_reg4"]["output_load_pf"] * 1e-12
+    lines = [f"* postsim {cell} {corner} order {order or 'together'}",
+             spice.header(c["section"], c["temp_c"], "method=gear").rstrip(),
+             f".include {Path(netlist).resolve()}"]
+    for pin, e in edges.items():
+        lines.append(f"V{pin.lower()} {pin.lower()} 0 {st.pwl(st.pwl_points(e, tm))}")
+    lines.append(f"Vdd vdd 0 {c['vdd_v']}")
+    lines.append(f"X1 {' '.join('0' if p == 'VSS' else p.lower() for p in pins)} {cell}")
+    lines += [f"Cl_{o.lower()} {o.lower()} 0 {load:.6g}" for o in d.outputs]
+    vecs = [f"v({p.lower()})" for p in ("CK",) + d.inputs + d.outputs]
+    lines += [f".tran {brun.TSTEP:.3g} {tstop:.9g}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata trace.txt {' '.join(vecs)}", ".endc", ".end"]
+    man = {"cell": cell, "corner": corner, "vdd": c["vdd_v"], "order": order,
+           "bits": [list(b) for b in bits], "edges": edges, "skew": skew, "tstep": brun.TSTEP,
+           "timing": {k: getattr(tm, k) for k in ("period", "duty", "ramp", "in_delay", "delta")},
+           "trace": "trace.txt"}
+    return "\n".join(lines) + "\n", man
+
+
+def run_pairs(cell, netlist, corner, bits, order=None):
+    """Run (or reuse) one deck; returns the run folder."""
+    d = paths.run_dir("postsim", cell, f"{corner}_{order or 'together'}")
+    deck, man = deck_pairs(cell, netlist, corner, bits, order)
+    return brun._run_cached(d, deck, man, netlist)
+
+
+def _first_rises(tm, edges, k):
+    """{rail: the 50 % time of its rise in cycle k} (the stimulus's own instants)."""
+    a, z = tm.ck_rise(k), tm.ck_fall(k)
+    return {p: tm.mid(t0) for p, es in edges.items() if p != "CK"
+            for t0, v in es if v > 0 and a <= t0 < z}
+
+
+def analog_cycles_pairs(run_dir, cell):
+    from .char.cells import ddpl_cell
+    d = ddpl_cell(cell)
+    man, tr = metrics.load(run_dir)
+    tm = st.Timing(vdd=man["vdd"], **man["timing"])
+    t, vdd = tr["time"], man["vdd"]
+    outs = d.outputs
+    v = {o: tr[f"v({o.lower()})"] for o in outs}
+    out = []
+    for k, w in enumerate(man["bits"]):
+        word = tuple(w)
+        rise = {o: metrics.crossing(t, v[o], vdd / 2, tm.ck_rise(k), tm.ck_fall(k)) for o in outs}
+        ins = _first_rises(tm, man["edges"], k)
+        seq = sorted(ins, key=lambda p: (ins[p], d.inputs.index(p)))
+        rec = {"cycle": k, "word": "".join(map(str, word)), "order": _order_of(rise, outs),
+               "want": outs[0] if d.value(word) else outs[1],
+               "pre": {o: int(np.interp(tm.precharge_sample(k), t, v[o]) > vdd / 2) for o in outs},
+               "late": {o: int(np.interp(tm.eval_sample(k), t, v[o]) > vdd / 2) for o in outs},
+               "rise": rise, "seq": seq}
+        # the delay of each output after the rail that closed its network (the latest rail up
+        # when it closes; rails rising at one instant count as one)
+        closed = {o: next(i for i in range(len(seq)) if d.closes(o, seq[:i + 1])) for o in outs}
+        rec["d_rise"] = {o: rise[o] - ins[seq[closed[o]]] for o in outs}
+        rec["delta_o"] = abs(rise[outs[0]] - rise[outs[1]])
+        if k + 1 < len(man["bits"]):
+            fall0 = tm.mid(tm.ck_fall(k))
+            rec["d_fall"] = {o: metrics.crossing(t, v[o], vdd / 2, tm.ck_fall(k),
+                                                 tm.ck_fall(k) + tm.period / 2, rising=False)
+                             - fall0 for o in outs}
+        out.append(rec)
+    return out
+
+
+def _order_of(rise, outs):
+    if not all(np.isfinite(x) for x in rise.values()):
+        return "none" if not any(np.isfinite(x) for x in rise.values()) else \
+            min(rise, key=rise.get) + "_only"
+    if rise[outs[0]] == rise[outs[1]]:
+        return "tie"
+    return min(rise, key=rise.get)
+
+
+def testbench_pairs(cell, man):
+    """Testbench of a cell of several pairs on the run's own edges (50 % instants)."""
+    from .char.cells import ddpl_cell
+    d = ddpl_cell(cell)
+    tm = st.Timing(vdd=man["vdd"], **man["timing"])
+    ins = ("CK",) + d.inputs
+    ev = []
+    for pin, es in man["edges"].items():
+        for t0, val in es:
+            ev.append((tm.mid(t0), 1, f"{pin} = 1'b{1 if val > 0 else 0};"))
+    outs = ", ".join(d.outputs)
+    for k in range(len(man["bits"])):
+        ev.append((tm.precharge_sample(k), 2, f'$display("S pre {k} %b %b", {outs});'))
+        ev.append((tm.eval_sample(k), 2, f'$display("S late {k} %b %b", {outs});'))
+    ev.sort()
+    body, now = [], 0.001e-12
+    for tt, _, stmt in ev:
+        dt_ps = (tt - now) * 1e12
+        body.append(f"    #({dt_ps:.4f}) {stmt}" if dt_ps > 0 else f"    {stmt}")
+        now = tt
+    tend = (tm.tstop(len(man["bits"])) - now) * 1e12
+    return "\n".join([
+        "`timescale 1ps/1fs", "module tb;",
+        f"  reg {', '.join(ins)};",
+        f"  wire {outs};",
+        f"  {cell} dut (" + ", ".join(f".{p}({p})" for p in ins + d.outputs) + ");",
+        *[f'  always @({o}) $display("E %0.4f {o} %b", $realtime, {o});' for o in d.outputs],
+        "  initial begin",
+        "    #(0.001) " + " ".join(f"{p} = 1'b0;" for p in ins),
+        *body, f"    #({tend:.4f}) $finish;", "  end", "endmodule"]) + "\n"
+
+
+def digital_cycles_pairs(log, man, cell):
+    from .char.cells import ddpl_cell
+    d = ddpl_cell(cell)
+    tm = st.Timing(vdd=man["vdd"], **man["timing"])
+    outs = d.outputs
+    rises = {o: [] for o in outs}
+    samples = {}
+    for line in log.splitlines():
+        m = re.match(r"E\s+([0-9.]+)\s+(\S+)\s+(\S)", line)
+        if m and m.group(2) in rises and m.group(3) == "1":
+            rises[m.group(2)].append(float(m.group(1)) * 1e-12)
+        m = re.match(r"S\s+(pre|late)\s+(\d+)\s+(\S)\s+(\S)", line)
+        if m:
+            samples[(m.group(1), int(m.group(2)))] = {outs[0]: _lvl(m.group(3)), outs[1]: _lvl(m.group(4))}
+    out = []
+    for k in range(len(man["bits"])):
+        a, z = tm.ck_rise(k), tm.ck_fall(k)
+        rise = {o: next((tt for tt in rises[o] if a <= tt < z), float("inf")) for o in outs}
+        out.append({"cycle": k, "order": _order_of(rise, outs), "rise": rise,
+                    "pre": samples.get(("pre", k)), "late": samples.get(("late", k))})
+    return out
+
+
+def compare_pairs(analog, digital):
+    bad = []
+    for a, dg in zip(analog, digital):
+        k = a["cycle"]
+        if a["order"] != dg["order"]:
+            bad.append(f"cycle {k} word {a['word']}: rail order spice {a['order']} vs verilog {dg['order']}")
+        if a["order"] != a["want"]:
+            bad.append(f"cycle {k}: spice {a['order']} first, word {a['word']} wants {a['want']}")
+        for s in ("pre", "late"):
+            if a[s] != dg[s]:
+                bad.append(f"cycle {k}: {s} levels spice {a[s]} vs verilog {dg[s]}")
+    if len(analog) != len(digital):
+        bad.append(f"{len(analog)} analog cycles vs {len(digital)} digital")
+    return bad
+
+
+def postsim_pairs(cell, netlist=None, corners=None, model=None, orders=PAIR_ORDERS):
+    """Every signoff corner and pair order: {corner: {order: {'analog', 'digital', 'mismatch',
+    'delays', 'transitions'}}}."""
+    from .char.cells import ddpl_cell
+    netlist = netlist or paths.extracted(cell)
+    corners = corners or spec()["signoff_sim_corners"]
+    bits, _measured = st.balance_bits(len(ddpl_cell(cell).pairs), repeats=1)
+    jobs = [(c, o) for c in corners for o in orders]
+    with ThreadPoolExecutor(max_workers=brun.jobs()) as ex:
+        dirs = dict(zip(jobs, ex.map(lambda j: run_pairs(cell, netlist, j[0], bits, j[1]), jobs)))
+    res = {}
+    for c, o in jobs:
+        man, _ = metrics.load(dirs[(c, o)])
+        an = analog_cycles_pairs(dirs[(c, o)], cell)
+        vd = paths.run_dir("postsim", cell, f"verilog_{c}_{o or 'together'}")
+        (vd / "tb.v").write_text(testbench_pairs(cell, man))
+        log = _run_tb(vd, model)
+        dg = digital_cycles_pairs(log, man, cell)
+        res.setdefault(c, {})[o or "together"] = {
+            "analog": an, "digital": dg, "mismatch": compare_pairs(an, dg), "delays": delays(an),
+            "transitions": sorted({f"{''.join(map(str, bits[k - 1]))}->{''.join(map(str, bits[k]))}"
+                                   for k in range(1, len(bits))}),
+            "run_dir": str(dirs[(c, o)])}
+    return res
+
+
+def _run_tb(d, model=None):
+    model = Path(model or paths.verilog())
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "sim.vvp", "tb.v", str(model.resolve())],
+                       cwd=d, capture_output=True, text=True)
+    if p.returncode:
+        raise RuntimeError(f"iverilog failed in {d}:\n{p.stdout}{p.stderr}")
+    p = subprocess.run(["vvp", "-n", "sim.vvp"], cwd=d, capture_output=True, text=True)
+    (d / "vvp.out").write_text(p.stdout + p.stderr)
+    if p.returncode:
+        raise RuntimeError(f"vvp failed in {d}:\n{p.stdout}{p.stderr}")
+    return p.stdout
+
+
 def main(argv=None):
     from cellsynth import kit
     kit.kit_root()          # an unknown kit is nokit: nothing is read or written
@@ -218,12 +427,18 @@ def main(argv=None):
     ap.add_argument("--netlist")
     ap.add_argument("--model")
     a = ap.parse_args(argv)
-    res = postsim(a.cell, a.netlist, model=a.model)
+    from .char.cells import ddpl_cell
+    if len(ddpl_cell(a.cell).pairs) > 1:
+        res = postsim_pairs(a.cell, a.netlist, model=a.model)
+        flat = {f"{c} {o}": r for c, per in res.items() for o, r in per.items()}
+    else:
+        res = postsim(a.cell, a.netlist, model=a.model)
+        flat = res
     out = paths.run_dir("postsim", a.cell) / "postsim.json"
     out.write_text(json.dumps(res, indent=1, default=str))
     print(f"results {out}")
     bad = 0
-    for c, r in res.items():
+    for c, r in flat.items():
         print(f"{c}: {json.dumps(r['delays'])}")
         for m in r["mismatch"]:
             print(f"  MISMATCH {m}")

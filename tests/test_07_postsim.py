@@ -1,5 +1,7 @@
 """Extraction (Magic, parasitics) and post-layout simulation of ddpl_buf_x1 against its
-Verilog model at the spec's signoff_sim_corners.  See cellsynth/extract.py, cellsynth/postsim.py."""
+Verilog model at the spec's signoff_sim_corners, and of the two-input gates (mk/balance.mk GATES:
+every transition of the 2-bit word, each pair order).  See cellsynth/extract.py,
+cellsynth/postsim.py."""
 import re
 from pathlib import Path
 
@@ -125,3 +127,63 @@ def test_comparison_catches_a_wrong_model(results, model, what, tmp_path):
     log = postsim.run_verilog(CELL, vdd, CASES / model, tmp_path)
     bad = postsim.compare(r["analog"], postsim.digital_cycles(log, st.timing(vdd)))
     assert any(what in m for m in bad), bad
+
+
+# ----------------------------------------------------------------------------------------
+# The two-input DDPL gates (the Makefile's GATES): every input transition, both orders of the
+# pairs, at the signoff corners, against the Verilog model
+# ----------------------------------------------------------------------------------------
+
+def _gates():
+    m = re.search(r"^GATES\s*\?=\s*(.+)$", (Path(__file__).parent.parent / "mk" / "balance.mk").read_text(), re.M)
+    return m.group(1).split()
+
+
+@pytest.fixture(scope="module", params=_gates())
+def gate_results(request):
+    cell = request.param
+    net = paths.extracted(cell)
+    assert net.is_file(), f"{net} missing: `make views-char` extracts the gates"
+    return cell, postsim.postsim_pairs(cell, net)
+
+
+def test_gates_postlayout_agrees_with_verilog_model(gate_results):
+    from cellsynth.char.cells import ddpl_cell
+    cell, res = gate_results
+    d = ddpl_cell(cell)
+    bits, _ = st.balance_bits(len(d.pairs), repeats=1)
+    assert list(res) == spec()["signoff_sim_corners"]
+    for corner, per in res.items():
+        assert sorted(per) == sorted(o or "together" for o in postsim.PAIR_ORDERS)
+        for order, r in per.items():
+            assert r["mismatch"] == [], (cell, corner, order, r["mismatch"])
+            assert len(r["analog"]) == len(bits)
+            # every transition of the 2-bit word (both rail orders of each pair) is played
+            assert len(r["transitions"]) == 4 ** len(d.pairs), r["transitions"]
+            for a in r["analog"]:
+                assert a["order"] == a["want"], (corner, order, a)
+                assert a["pre"] == {"Y": 0, "Y_N": 0}, (corner, order, a)
+                assert a["late"] == {"Y": 1, "Y_N": 1}, (corner, order, a)
+            dl = r["delays"]
+            assert 0 < dl["rise_min_ps"] <= dl["rise_max_ps"] < spec()["ddpl"]["delta_ps"], (corner, dl)
+            assert 0 < dl["fall_min_ps"] <= dl["fall_max_ps"], (corner, dl)
+
+
+def test_gates_comparison_catches_a_wrong_model(gate_results, tmp_path):
+    """The same analog runs against a model whose output networks are swapped must disagree."""
+    cell, res = gate_results
+    text = paths.verilog().read_text()
+    m = re.search(rf"module {cell} .*?endmodule", text, re.S)
+    body = m.group(0)
+    nets = re.findall(r"^  wire (y_net|y_n_net) = (.*);", body, re.M)
+    assert len(nets) == 2, body
+    swapped = body
+    for (a, ea), (_b, eb) in zip(nets, nets[::-1]):
+        swapped = swapped.replace(f"  wire {a} = {ea};", f"  wire {a} = {eb};")
+    (tmp_path / "bad.v").write_text(text.replace(body, swapped))
+    r = res["typ"]["together"]
+    man, _ = postsim.metrics.load(r["run_dir"])
+    (tmp_path / "tb.v").write_text(postsim.testbench_pairs(cell, man))
+    log = postsim._run_tb(tmp_path, tmp_path / "bad.v")
+    bad = postsim.compare_pairs(r["analog"], postsim.digital_cycles_pairs(log, man, cell))
+    assert any("rail order" in b for b in bad), bad
