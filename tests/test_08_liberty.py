@@ -4,11 +4,12 @@
   * (c) a fresh characterisation (into build/, never views/) equals the committed Liberty within
     gates.liberty_regen_rel / liberty_regen_abs_ps, figure by figure;
   * the characteriser writes nothing without the extracted netlist; a schematic Liberty is marked;
-  * OpenSTA reads the three corners and times paths through both kinds of arc;
-  * the Verilog model compiles, is current, and behaves as DDPL with the Liberty's delays.
+  * OpenSTA reads the three corners and times paths through both kinds of arc.
+The Verilog model: tests/test_08d_verilog.py.
 
 The files are read with bench/indep's reader (libread.py), not with the writer's own.
 """
+import json
 import os
 import re
 import subprocess
@@ -16,6 +17,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench" / "indep"))
@@ -107,6 +109,7 @@ def test_header_follows_spec_and_kit(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_cells_pins_and_arcs(corner):
+    from cellsynth.char.cells import ddpl_cell
     lb = lib(corner)
     assert cells(lb)
     for cell in cells(lb):
@@ -115,15 +118,19 @@ def test_cells_pins_and_arcs(corner):
         got = {p["name"]: p["attrs"]["direction"] for p in L.groups(cell, "pin")}
         assert got == {p: {"I": "input", "O": "output"}[d] for p, d in want.items()}
         r = L.ddpl_roles(cell)
+        d = ddpl_cell(cell["name"])
+        # the evaluation arcs are those of the schematic's networks (cells/ddpl.yaml + CDL)
+        assert {(o, x) for o in r["outputs"] for x in r["arcs"][o]} == set(d.arcs()), cell["name"]
+        assert r["pairs"] == [list(p) for p in d.pairs] and r["outputs"] == list(d.outputs)
         # CK is the clock pin; the rails are data (STA must not carry the clock into them)
         assert L.group(cell, "pin", r["CK"])["attrs"].get("clock") == "true"
-        for h in (0, 1):
-            assert "clock" not in L.group(cell, "pin", r[f"R{h}"])["attrs"]
-        for h in (0, 1):
-            out = L.group(cell, "pin", r[f"O{h}"])
+        for rail in r["rails"]:
+            assert "clock" not in L.group(cell, "pin", rail)["attrs"]
+        for o in r["outputs"]:
+            out = L.group(cell, "pin", o)
             assert "function" not in out["attrs"], "DDPL is not boolean in the voltage domain"
-            for related, d in ((r[f"R{h}"], "rise"), (r["CK"], "fall")):
-                tg = L.timing(cell, out["name"], related)
+            for related, dd in [(x, "rise") for x in r["arcs"][o]] + [(r["CK"], "fall")]:
+                tg = L.timing(cell, o, related)
                 if related == r["CK"]:
                     # precharge: launched by the CK fall (an edge arc has no timing_sense)
                     assert tg["attrs"]["timing_type"] == "falling_edge"
@@ -131,11 +138,11 @@ def test_cells_pins_and_arcs(corner):
                 else:
                     assert tg["attrs"]["timing_sense"] == "positive_unate"
                     assert tg["attrs"]["timing_type"] == "combinational"
-                assert sorted(g["type"] for g in tg["groups"]) == [f"cell_{d}", f"{d}_transition"]
-                pg = L.power(cell, out["name"], related)
-                assert [g["type"] for g in pg["groups"]] == [f"{d}_power"]
+                assert sorted(g["type"] for g in tg["groups"]) == [f"cell_{dd}", f"{dd}_transition"]
+                pg = L.power(cell, o, related)
+                assert [g["type"] for g in pg["groups"]] == [f"{dd}_power"]
         assert L.groups(cell, "leakage_power") and "cell_leakage_power" in cell["attrs"]
-        # every table is 7x7 (the CK pin's hidden power: 7x1 on its transition)
+        # every table is 7x7 (an input pin's hidden power: 7x1 on its transition)
         for pin in L.groups(cell, "pin"):
             for g in L.groups(pin, "timing") + L.groups(pin, "internal_power"):
                 for tab in g["groups"]:
@@ -143,14 +150,20 @@ def test_cells_pins_and_arcs(corner):
                     assert len(t["index_1"]) == 7 and all(len(row) == 7 for row in t["values"])
                     assert len(t["values"]) == (7 if "index_2" in t else 1), (pin["name"], tab["type"])
         # pin capacitances: the nominal value inside its range, the range non-empty
-        for pin in (r["CK"], r["R0"], r["R1"]):
+        for pin in [r["CK"]] + r["rails"]:
             g = L.group(cell, "pin", pin)
-            for d in ("rise", "fall"):
-                lo, hi = L.numbers(g["complex"][f"{d}_capacitance_range"][0])[0]
-                assert 0 < lo <= float(g["attrs"][f"{d}_capacitance"]) <= hi, (pin, d)
-        # energy of every edge of a DDPL cycle: CK rise as CK's hidden power
+            for dd in ("rise", "fall"):
+                lo, hi = L.numbers(g["complex"][f"{dd}_capacitance_range"][0])[0]
+                assert 0 < lo <= float(g["attrs"][f"{dd}_capacitance"]) <= hi, (pin, dd)
+        # energy of every edge of a DDPL cycle: CK rise as CK's hidden power; a rail whose rise
+        # closes no network in some order (a two-input gate) has hidden rise power too
         hp = L.hidden_power(cell, r["CK"])
         assert [x["type"] for x in hp["groups"]] == ["rise_power"]
+        hidden = {x for _l, _w, seq in d.orders() for x, outs in d.events(seq) if not outs}
+        for rail in r["rails"]:
+            g = [x for x in L.groups(L.group(cell, "pin", rail), "internal_power")
+                 if not x["attrs"].get("related_pin")]
+            assert [[y["type"] for y in x["groups"]] for x in g] == ([["rise_power"]] if rail in hidden else []), rail
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -175,17 +188,39 @@ def test_header_states_the_precharge_condition(corner):
 # (c) regenerated == committed
 # ----------------------------------------------------------------------------------------
 
+def _make_words(var, mk):
+    m = re.search(rf"^{var}\s*\?=\s*(.+)$", (ROOT / mk).read_text(), re.M)
+    return m.group(1).split()
+
+
+# The Makefile's CELLS (the buffers) are regenerated whole here, as before the gates; the gates
+# (mk/balance.mk GATES, characterised through mk/char.mk CHAR_GATES) cost about 10x a buffer
+# per corner and are regenerated at the points of char_regen (tests/cases/char_indep.yaml) by
+# test_gates_regenerated_points_match_committed.  `make liberty-check` (UDPL_CHAR_FULL=1)
+# regenerates every cell whole in this test.
+FULL_CELLS = _make_words("CELLS", "Makefile")
+GATES = _make_words("GATES", "mk/balance.mk")
+REGEN_CASES = yaml.safe_load((CASES / "char_indep.yaml").read_text())["char_regen"]
+
+
+def _only(lb, names):
+    """A copy of a parsed library with only the cells `names`."""
+    return dict(lb, groups=[g for g in lb["groups"] if g["type"] != "cell" or g["name"] in names])
+
+
 def test_regenerated_liberty_matches_committed():
     for c in CORNERS:
         lib_text(c)
-    for cell in {c["name"] for c in cells(lib("typ"))}:
+    names = sorted({c["name"] for c in cells(lib("typ"))}) if os.environ.get("UDPL_CHAR_FULL") == "1" \
+        else FULL_CELLS
+    for cell in names:
         assert paths.extracted(cell).is_file(), \
             f"{paths.extracted(cell)} missing: the extraction (make all) comes first"
     out = REGEN / "lib"
     for p in out.glob("*.lib"):
         p.unlink()
     r = py(["-m", "cellsynth.char", "--out", str(out), "--runs", str(BUILD / "runs" / "char_regen"),
-            "--jobs", str(REGEN_JOBS)])
+            "--jobs", str(REGEN_JOBS), *names])
     assert r.returncode == 0, r.stdout + r.stderr
     rel, abs_ps = gate("liberty_regen_rel"), gate("liberty_regen_abs_ps")
     bad = []
@@ -193,7 +228,80 @@ def test_regenerated_liberty_matches_committed():
         fresh = out / paths.liberty(c).name
         assert fresh.is_file(), r.stdout
         assert all(k == "extracted" for k, _ in L.header_netlists(fresh.read_text()).values())
-        bad += [f"{c}: {x}" for x in compare.regen_failures(lib(c), L.read(fresh), rel, abs_ps)]
+        bad += [f"{c}: {x}" for x in compare.regen_failures(_only(lib(c), names), L.read(fresh), rel, abs_ps)]
+    assert not bad, f"{len(bad)} figures differ (run `make liberty` and commit):\n" + "\n".join(bad[:40])
+
+
+def points_failures(lb, text, fresh, rel, abs_ps):
+    """A committed library against a regeneration of some of its points (points.json of
+    `python3 -m cellsynth.char --points`): the netlist in the header is the one regenerated
+    (same sha256); every arc's delay, transition and energy at each point, the chain source of
+    each point's transition (header), the leakage, within the regeneration gate; every pin
+    charge case of the points inside the committed capacitance range (its allowance)."""
+    name, corner = fresh["cell"], fresh["corner"]
+    cell = L.group(lb, "cell", name)
+    unit = L.time_unit_ns(lb)
+    abs_t = abs_ps * 1e-3 / unit
+    bad = []
+    nets = re.findall(rf"^\s+{name}: (\S+) (\S+) sha256 ([0-9a-f]+)", text, re.M)
+    if [(k, s) for k, _p, s in nets] != [("extracted", fresh["netlist"]["sha256"])]:
+        bad.append(f"{name} {corner}: header netlist {nets}, regenerated from sha256 {fresh['netlist']['sha256']}")
+    for ij, p in fresh["points"].items():
+        i, j = (int(x) for x in ij.split(","))
+        for a in p["arcs"]:
+            d = a["edge"]
+            for kind, f, is_time in ((f"cell_{d}", "delay", True), (f"{d}_transition", "transition", True),
+                                     (f"{d}_power", "energy", False)):
+                g = L.timing(cell, a["pin"], a["related_pin"]) if is_time else L.power(cell, a["pin"], a["related_pin"])
+                v = L.table(L.group(g, kind))["values"][i][j]
+                if not compare.within(v, a[f], rel, abs_t if is_time else 0.0):
+                    bad.append(f"{name} {corner} {a['related_pin']}->{a['pin']} {kind}[{i}][{j}]: "
+                               f"committed {v:g}, regenerated {a[f]:g}")
+        for pin, cases in p["pincap"].items():
+            g = L.group(cell, "pin", pin)
+            for d, vals in cases.items():
+                lo, hi = L.numbers(g["complex"][f"{d}_capacitance_range"][0])[0]
+                for x in vals:
+                    if not (lo - compare.allowance(lo, rel) <= x <= hi + compare.allowance(hi, rel)):
+                        bad.append(f"{name} {corner} {pin} {d}: regenerated case {x:g} outside ({lo}, {hi})")
+    head = text[:text.index("*/")]
+    lines = [x for x in head.splitlines() if re.match(rf"^\s+{name} CK transition ", x)]
+    for i, ch in fresh["chain"].items():
+        m = re.search(r"rails fall (\S+) ns after CK, transition (\S+) ns$", lines[int(i)]) \
+            if int(i) < len(lines) else None
+        if not m or not (compare.within(float(m.group(1)), ch["delay"], rel, abs_t)
+                         and compare.within(float(m.group(2)), ch["transition"], rel, abs_t)):
+            bad.append(f"{name} {corner} chain source [{i}]: header {m and m.groups()}, regenerated {ch}")
+    for lk in L.groups(cell, "leakage_power"):
+        when = lk["attrs"]["when"]
+        if not compare.within(float(lk["attrs"]["value"]), fresh["leakage"][when], rel):
+            bad.append(f"{name} {corner} leakage {when}: committed {lk['attrs']['value']}, "
+                       f"regenerated {fresh['leakage'][when]:g}")
+    if not compare.within(float(cell["attrs"]["cell_leakage_power"]), fresh["cell_leakage"], rel):
+        bad.append(f"{name} {corner} cell_leakage_power: committed {cell['attrs']['cell_leakage_power']}")
+    return bad
+
+
+def test_gates_regenerated_points_match_committed():
+    """The gates' committed tables at the points of char_regen (both ends of both axes and the
+    datasheet's point at typ, the datasheet's point at slow and fast) against a fresh
+    characterisation of those points; the header names the netlist in build/extract (its
+    sha256).  Each point is one transient of its own, made by code that does not depend on the
+    point: a change of the characteriser or of the netlist shows at these points."""
+    out = REGEN / "points"
+    bad = []
+    rel, abs_ps = gate("liberty_regen_rel"), gate("liberty_regen_abs_ps")
+    for run in REGEN_CASES:
+        for p in out.glob("*.points.json"):
+            p.unlink()
+        r = py(["-m", "cellsynth.char", "--out", str(out), "--runs", str(BUILD / "runs" / "char_regen"),
+                "--jobs", str(REGEN_JOBS), "--corners", *run["corners"],
+                "--points", *[f"{i},{j}" for i, j in run["points"]], *GATES])
+        assert r.returncode == 0, r.stdout + r.stderr
+        for c in run["corners"]:
+            for g in GATES:
+                fresh = json.loads((out / f"{g}_{c}.points.json").read_text())
+                bad += points_failures(lib(c), lib_text(c), fresh, rel, abs_ps)
     assert not bad, f"{len(bad)} figures differ (run `make liberty` and commit):\n" + "\n".join(bad[:40])
 
 
@@ -217,11 +325,12 @@ def test_schematic_liberty_is_marked_not_for_commit():
     zeros = [[0.0] * len(i2) for _ in i1]
     cap = {"mean": 0.0, "min": 0.0, "max": 0.0}
     c = spec_corner("typ")
+    o, rail = r["outputs"][0], r["arcs"][r["outputs"][0]][0]
     res = {"cell": cell["name"], "corner": "typ", "section": c["section"], "vdd_v": c["vdd_v"],
            "temp_c": c["temp_c"], "netlist": {"kind": "schematic", "source": "cells/x.cdl", "sha256": "0"},
-           "index_text": [i1, i2], "clock": r["CK"], "inputs": [r["R0"], r["R1"]],
-           "outputs": [r["O0"], r["O1"]], "pins": {p: {"rise": cap, "fall": cap} for p in (r["CK"], r["R0"], r["R1"])},
-           "arcs": [{"pin": r["O0"], "related_pin": r["R0"], "edge": "rise", "timing_sense": "positive_unate",
+           "index_text": [i1, i2], "clock": r["CK"], "inputs": r["rails"],
+           "outputs": r["outputs"], "pins": {p: {"rise": cap, "fall": cap} for p in [r["CK"]] + r["rails"]},
+           "arcs": [{"pin": o, "related_pin": rail, "edge": "rise", "timing_sense": "positive_unate",
                      "timing_type": "combinational", "delay": zeros, "transition": zeros, "energy": zeros}],
            "leakage": {"!CK": 0.0}, "cell_leakage": 0.0}
     text = writer.library_text("typ", [res])
@@ -233,18 +342,24 @@ def test_schematic_liberty_is_marked_not_for_commit():
 # OpenSTA
 # ----------------------------------------------------------------------------------------
 
-def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
+def _lib_cells():
+    p = paths.liberty("typ")
+    return [c["name"] for c in cells(L.read(p))] if p.is_file() else ["(no Liberty)"]
+
+
+@pytest.mark.parametrize("name", _lib_cells())
+def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path, name):
     lb = lib("typ")
-    cell = cells(lb)[0]
+    cell = L.group(lb, "cell", name)
     r = L.ddpl_roles(cell)
     (t,) = L.groups(lb, "lu_table_template")
     i1, i2 = (L.numbers(t["complex"][k][0])[0] for k in ("index_1", "index_2"))
     i, j = 1, 1                      # a table point: no interpolation between the two
-    ports = [r["R0"], r["R1"], r["CK"], r["O0"], r["O1"]]
+    ports = r["rails"] + [r["CK"]] + r["outputs"]
     (tmp_path / "top.v").write_text(
         "module top (" + ", ".join(p.lower() for p in ports) + ");\n"
-        f"  input {r['R0'].lower()}, {r['R1'].lower()}, {r['CK'].lower()};\n"
-        f"  output {r['O0'].lower()}, {r['O1'].lower()};\n"
+        f"  input {', '.join(p.lower() for p in r['rails'] + [r['CK']])};\n"
+        f"  output {', '.join(p.lower() for p in r['outputs'])};\n"
         f"  {cell['name']} u0 (" + ", ".join(f".{p}({p.lower()})" for p in ports) + ");\n"
         "endmodule\n")
     digits = 6
@@ -255,9 +370,10 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
             f"set_input_transition {i1[i]} [all_inputs]", f"set_load {i2[j]} [all_outputs]"]
     checks = []
     for c in CORNERS:
-        for h in (0, 1):
-            checks.append((c, r[f"R{h}"], r[f"O{h}"], "rise", "cell_rise"))
-            checks.append((c, r["CK"], r[f"O{h}"], "fall", "cell_fall"))
+        for o in r["outputs"]:
+            for rail in r["arcs"][o]:
+                checks.append((c, rail, o, "rise", "cell_rise"))
+            checks.append((c, r["CK"], o, "fall", "cell_fall"))
     # evaluation arcs: unconstrained paths from the rail ports (no clock yet)
     for c, frm, to, d, _ in checks:
         if frm == r["CK"]:
@@ -266,11 +382,11 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
         tcl.append(f"report_checks -unconstrained -corner {c} -from [get_ports {frm.lower()}] "
                    f"-{d}_to [get_ports {to.lower()}] -digits {digits}")
     # precharge arcs (falling_edge): a clock on CK (propagated, so that the CK pin sees the
-    # input transition), the output constrained; the path starts at the CK fall, period / 2
+    # input transition), the outputs constrained; the path starts at the CK fall, period / 2
     tcl += [f"create_clock -name CK -period {period} -waveform {{0 {period / 2}}} "
             f"[get_ports {r['CK'].lower()}]",
             "set_propagated_clock [all_clocks]",
-            f"set_output_delay 0 -clock CK [get_ports {{{r['O0'].lower()} {r['O1'].lower()}}}]"]
+            f"set_output_delay 0 -clock CK [get_ports {{{' '.join(o.lower() for o in r['outputs'])}}}]"]
     for c, frm, to, d, _ in checks:
         if frm != r["CK"]:
             continue
@@ -299,87 +415,3 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path):
             m = re.search(rf"^\s*([-0-9.]+)\s+[-0-9.]+ v u0/{to} \(", b, re.M)
             assert m, b
         assert float(m.group(1)) == pytest.approx(want, abs=0.5 * 10 ** -digits), f"{c} {frm}->{to}\n{b}"
-
-
-# ----------------------------------------------------------------------------------------
-# Verilog
-# ----------------------------------------------------------------------------------------
-
-def verilog_text():
-    p = paths.verilog()
-    assert p.is_file(), f"{p} missing: run `make verilog`"
-    return p.read_text()
-
-
-def test_verilog_is_current(tmp_path):
-    out = tmp_path / "v.v"
-    r = py(["-m", "cellsynth.views.verilog", "--out", str(out)])
-    assert r.returncode == 0, r.stderr
-    assert out.read_text() == verilog_text(), "views/verilog is stale: run `make verilog`"
-
-
-@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]], ids=["plain", "power_pins"])
-def test_verilog_compiles_with_the_schematic_ports(tmp_path, defines):
-    text = verilog_text()
-    assert re.search(r"^`timescale 1ns/1ps", text, re.M)
-    p = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(tmp_path / "x.vvp"), str(paths.verilog())],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    for cell in cells(lib("typ")):
-        m = re.search(rf"module {cell['name']} \((.*?)\);", text, re.S)
-        assert m, cell["name"]
-        head = m.group(1)
-        if defines:
-            head = re.sub(r"`ifdef USE_POWER_PINS(.*?)`endif", r"\1", head, flags=re.S)
-        else:
-            head = re.sub(r"`ifdef USE_POWER_PINS.*?`endif", "", head, flags=re.S)
-        ports = [x.strip() for x in head.split(",") if x.strip()]
-        pins = cdl.load(cell["name"]).pins
-        assert ports == (pins if defines else [p for p in pins if p not in SUPPLIES])
-
-
-def test_verilog_behaviour_and_delays(tmp_path):
-    text = verilog_text()
-    m = re.search(r"table point index_1\[(\d+)\], index_2\[(\d+)\]", text)
-    assert m, "the Verilog header must state its table point"
-    i, j = int(m.group(1)), int(m.group(2))
-    prec = re.search(r"^`timescale\s+\S+\s*/\s*(\d+)ps", text, re.M)
-    step_ns = int(prec.group(1)) * 1e-3
-    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "tb.vvp"),
-                        str(paths.verilog()), str(CASES / "char_verilog_tb.v")],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    p = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    ev = [(float(t), s, v) for t, s, v in re.findall(r"^E (\S+) (\S+) (\S)$", p.stdout, re.M)]
-    assert ev, p.stdout
-    cell = L.group(lib("typ"), "cell", "ddpl_buf_x1")
-    d = {(o, frm): L.table(L.group(L.timing(cell, o, frm), k))["values"][i][j]
-         for o, frm, k in (("Y", "A", "cell_rise"), ("Y_N", "A_N", "cell_rise"),
-                           ("Y", "CK", "cell_fall"), ("Y_N", "CK", "cell_fall"))}
-
-    def times(sig, val):
-        return [t for t, s, v in ev if s == sig and v == val]
-
-    ck_r, ck_f = times("CK", "1"), times("CK", "0")
-    # cycle 1: both rails evaluate after their inputs, hold when the inputs fall, precharge
-    a_r, an_r = times("A", "1"), times("A_N", "1")
-    y_r, yn_r = times("Y", "1"), times("Y_N", "1")
-    y_f, yn_f = times("Y", "0"), times("Y_N", "0")
-    # the outputs start unknown and the first precharge (CK low from time 0) clears them
-    assert y_f[0] < ck_r[0] and yn_f[0] < ck_r[0], ev
-    y_f, yn_f = [t for t in y_f if t > ck_r[0]], [t for t in yn_f if t > ck_r[0]]
-    assert len(y_r) == 1 and len(yn_r) == 2, ev          # Y_N rises in cycles 1 and 2, Y in 1
-    assert y_r[0] == pytest.approx(a_r[0] + d[("Y", "A")], abs=step_ns)
-    assert yn_r[0] == pytest.approx(an_r[0] + d[("Y_N", "A_N")], abs=step_ns)
-    assert yn_r[1] == pytest.approx(an_r[1] + d[("Y_N", "A_N")], abs=step_ns)
-    # nothing falls before CK falls (the dynamic nodes hold when the inputs go low)
-    assert y_f[0] == pytest.approx(ck_f[0] + d[("Y", "CK")], abs=step_ns), ev
-    assert yn_f[0] == pytest.approx(ck_f[0] + d[("Y_N", "CK")], abs=step_ns), ev
-    assert yn_f[1] == pytest.approx(ck_f[1] + d[("Y_N", "CK")], abs=step_ns), ev
-    # cycle 2: Y stays low while only A_N evaluates
-    assert not [t for t in y_r if ck_r[1] <= t <= ck_f[1] + d[("Y", "CK")] + step_ns]
-    # cycle 3: an unknown rail makes its output unknown until the precharge clears it
-    y_x = times("Y", "x")
-    assert any(ck_r[2] < t < ck_f[2] for t in y_x), ev
-    assert any(t > ck_f[2] for t in y_f), ev

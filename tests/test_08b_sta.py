@@ -1,16 +1,17 @@
-"""A timing model a block can use: OpenSTA on two chained DDPL buffers (tests/cases/sta_ddpl_chain2.v).
+"""A timing model a block can use: OpenSTA on DDPL cells in a chain on one CK: two buffers
+(tests/cases/sta_ddpl_chain2.v) and a buffer, an AND and an XOR (tests/cases/sta_ddpl_gates3.v).
 
 The kit's sg13g2_stdcell typ Liberty and ours are read, a clock is created on CK, and
-`sta_problems` (one function, applied to both Liberty texts) checks that
+`sta_problems` (one function, applied to every Liberty text) checks that
 
   * the Liberty's CK is a clock pin (`clock : true`: OpenSTA's lib pin property is_clock), the
     rails are not;
-  * every instance's CK pin carries the clock, and no DDPL data pin (A, A_N, Y, Y_N of any
-    instance) carries one (OpenSTA's pin property `clocks`);
-  * the path a -> u0/A -> u0/Y -> u1/A -> u1/Y -> y is a data path (an output_delay check whose
-    launch clock path holds none of those pins);
-  * the precharge of u1 is launched by the CK fall: its clock path ends at u1/CK and the data
-    path starts at u1/Y.
+  * every instance's CK pin carries the clock, and no DDPL data pin (the input rails and the
+    outputs of any instance) carries one (OpenSTA's pin property `clocks`);
+  * the path from the first input port through every cell's A -> Y arc to the output y is a data
+    path (an output_delay check whose launch clock path holds none of those pins);
+  * the precharge of the last cell is launched by the CK fall: its clock path ends at its CK
+    pin and the data path starts at its Y.
 
 The committed Liberty (CK `clock : true`, precharge arcs `falling_edge`) must pass; the old form
 (CK -> Y / Y_N combinational, CK without `clock : true`), made from the same text by
@@ -32,11 +33,16 @@ import libread as L  # noqa: E402  (bench/indep's reader)
 from cellsynth import kit, paths  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-NETLIST = CASES / "sta_ddpl_chain2.v"
-TOP = "ddpl_chain2"
-INSTANCES = ("u0", "u1")
 PERIOD = 20.0                    # ns; any period: no figure of this test depends on it
 MARK = "UDPL_JSON"
+# the blocks: netlist, top, instances (cell of each), the input port of the data path
+BLOCKS = {
+    "chain2": {"netlist": CASES / "sta_ddpl_chain2.v", "top": "ddpl_chain2",
+               "cells": {"u0": "ddpl_buf_x1", "u1": "ddpl_buf_x1"}, "start": "a"},
+    "gates3": {"netlist": CASES / "sta_ddpl_gates3.v", "top": "ddpl_gates3",
+               "cells": {"u0": "ddpl_buf_x1", "u1": "ddpl_and2_x1", "u2": "ddpl_xor2_x1"},
+               "start": "a"},
+}
 
 
 def old_form(text):
@@ -49,36 +55,40 @@ def old_form(text):
     return t
 
 
-def _roles(lib_text):
-    cell = L.group(L.parse(lib_text), "cell", "ddpl_buf_x1")
-    return L.ddpl_roles(cell)
+def _roles(lib_text, cell):
+    return L.ddpl_roles(L.group(L.parse(lib_text), "cell", cell))
 
 
-def run_sta(lib_text, work):
-    """OpenSTA on the chain with the kit's typ Liberty and lib_text; returns its log."""
+def run_sta(lib_text, work, block):
+    """OpenSTA on a block with the kit's typ Liberty and lib_text; returns its log."""
+    bl = BLOCKS[block]
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / "udpl.lib").write_text(lib_text)
-    r = _roles(lib_text)
-    data_pins = [f"{u}/{r[k]}" for u in INSTANCES for k in ("R0", "R1", "O0", "O1")]
-    ck_pins = [f"{u}/{r['CK']}" for u in INSTANCES]
+    roles = {u: _roles(lib_text, c) for u, c in bl["cells"].items()}
+    data_pins = [f"{u}/{p}" for u, r in roles.items() for p in r["rails"] + r["outputs"]]
+    ck_pins = [f"{u}/{r['CK']}" for u, r in roles.items()]
+    ins = [p for p in re.search(r"input\s+([^;]+);", bl["netlist"].read_text()).group(1).replace(" ", "").split(",")
+           if p != "ck"]
     tcl = [f"read_liberty {kit.stdcell_lib('typ')}",
            "read_liberty udpl.lib",
-           f"read_verilog {NETLIST}",
-           f"link_design {TOP}",
+           f"read_verilog {bl['netlist']}",
+           f"link_design {bl['top']}",
            f"create_clock -name CK -period {PERIOD} -waveform {{0 {PERIOD / 2}}} [get_ports ck]",
            "set_propagated_clock [all_clocks]",
-           "set_input_delay 2 -clock CK [get_ports {a a_n}]",
+           f"set_input_delay 2 -clock CK [get_ports {{{' '.join(ins)}}}]",
            "set_output_delay 2 -clock CK [get_ports {y y_n}]"]
     for p in data_pins + ck_pins:
         tcl.append(f'set cl {{}}; foreach c [get_property [get_pins {p}] clocks] '
                    f'{{ lappend cl [get_name $c] }}; puts "UDPL_PIN {p} $cl"')
-    for k in ("CK", "R0", "R1"):
-        tcl.append(f'puts "UDPL_ISCLK {r[k]} '
-                   f'[get_property [get_lib_pins ddpl_buf_x1/{r[k]}] is_clock]"')
+    for u, r in roles.items():
+        for k in [r["CK"]] + r["rails"]:
+            tcl.append(f'puts "UDPL_ISCLK {bl["cells"][u]}/{k} '
+                       f'[get_property [get_lib_pins {bl["cells"][u]}/{k}] is_clock]"')
+    insts = list(roles)
+    through = " ".join(f"-rise_through [get_pins {u}/{roles[u]['outputs'][0]}]" for u in insts)
     tcl += [f'puts "{MARK} data"',
-            f"report_checks -from [get_ports a] -rise_through [get_pins u0/{r['O0']}] "
-            f"-through [get_pins u1/{r['R0']}] -rise_to [get_ports y] -format json",
+            f"report_checks -from [get_ports {bl['start']}] {through} -rise_to [get_ports y] -format json",
             f'puts "{MARK} precharge"',
             "report_checks -fall_to [get_ports y] -format json",
             f'puts "{MARK} end"']
@@ -88,7 +98,7 @@ def run_sta(lib_text, work):
     log = p.stdout + p.stderr
     (work / "sta.log").write_text(log)
     assert p.returncode == 0, log
-    return log, data_pins, ck_pins, r
+    return log, data_pins, ck_pins, roles
 
 
 def _json_block(log, name):
@@ -97,9 +107,10 @@ def _json_block(log, name):
     return json.loads(m.group(1))
 
 
-def sta_problems(lib_text, work):
+def sta_problems(lib_text, work, block="chain2"):
     """What keeps the Liberty from timing a DDPL block correctly (empty when it does)."""
-    log, data_pins, ck_pins, r = run_sta(lib_text, work)
+    bl = BLOCKS[block]
+    log, data_pins, ck_pins, roles = run_sta(lib_text, work, block)
     bad = []
     if re.search(r"(?i)\b(error|warning)\b", log):
         bad.append(f"OpenSTA reported: {log}")
@@ -112,27 +123,31 @@ def sta_problems(lib_text, work):
             bad.append(f"DDPL data pin {p} carries clock(s) {clocks.get(p)}")
     # the Liberty's own word: CK is the clock pin (`clock : true`), the rails are not
     isclk = dict(re.findall(r"^UDPL_ISCLK (\S+) (\S+)$", log, re.M))
-    for k in ("CK", "R0", "R1"):
-        want = "1" if k == "CK" else "0"
-        if isclk.get(r[k]) != want:
-            bad.append(f"lib pin ddpl_buf_x1/{r[k]} is_clock {isclk.get(r[k])}, expected {want}")
-    # the evaluation path through both cells: a data path
+    for u, r in roles.items():
+        for k in [r["CK"]] + r["rails"]:
+            want = "1" if k == r["CK"] else "0"
+            got = isclk.get(f"{bl['cells'][u]}/{k}")
+            if got != want:
+                bad.append(f"lib pin {bl['cells'][u]}/{k} is_clock {got}, expected {want}")
+    # the evaluation path through every cell's true rails: a data path
+    insts = list(roles)
     checks = _json_block(log, "data")["checks"]
     if len(checks) != 1:
-        bad.append(f"a -> y: {len(checks)} paths reported")
+        bad.append(f"{bl['start']} -> y: {len(checks)} paths reported")
     else:
         c = checks[0]
         src = [x["pin"] for x in c.get("source_path", [])]
         clk = [x["pin"] for x in c.get("source_clock_path", [])]
-        want = [f"u0/{r['R0']}", f"u0/{r['O0']}", f"u1/{r['R0']}", f"u1/{r['O0']}"]
-        if c.get("type") != "output_delay" or c.get("startpoint") != "a" or c.get("endpoint") != "y":
-            bad.append(f"a -> y is not an input-to-output data check: {c.get('type')} "
+        want = [f"{u}/{p}" for u in insts for p in ("A", roles[u]["outputs"][0])]
+        if c.get("type") != "output_delay" or c.get("startpoint") != bl["start"] or c.get("endpoint") != "y":
+            bad.append(f"{bl['start']} -> y is not an input-to-output data check: {c.get('type')} "
                        f"{c.get('startpoint')} -> {c.get('endpoint')}")
         if [p for p in src if p in want] != want:
-            bad.append(f"a -> y data path {src} does not go through {want}")
+            bad.append(f"{bl['start']} -> y data path {src} does not go through {want}")
         if set(clk) & set(want):
-            bad.append(f"a -> y: clock path {clk} holds DDPL data pins")
-    # the precharge of u1: launched at the CK fall, clock network ends at CK
+            bad.append(f"{bl['start']} -> y: clock path {clk} holds DDPL data pins")
+    # the precharge of the last cell: launched at the CK fall, clock network ends at CK
+    last = insts[-1]
     checks = _json_block(log, "precharge")["checks"]
     if len(checks) != 1:
         bad.append(f"fall to y: {len(checks)} paths reported")
@@ -142,10 +157,10 @@ def sta_problems(lib_text, work):
         clk = [x["pin"] for x in c.get("source_clock_path", [])]
         if c.get("source_clock_edge") != "fall":
             bad.append(f"precharge launched on the CK {c.get('source_clock_edge')} edge")
-        if not clk or clk[-1] != f"u1/{r['CK']}":
-            bad.append(f"precharge clock path {clk} does not end at u1/{r['CK']}")
-        if not src or src[0] != f"u1/{r['O0']}":
-            bad.append(f"precharge data path {src} does not start at u1/{r['O0']}")
+        if not clk or clk[-1] != f"{last}/{roles[last]['CK']}":
+            bad.append(f"precharge clock path {clk} does not end at {last}/{roles[last]['CK']}")
+        if not src or src[0] != f"{last}/{roles[last]['outputs'][0]}":
+            bad.append(f"precharge data path {src} does not start at {last}/{roles[last]['outputs'][0]}")
     return bad
 
 
@@ -155,19 +170,22 @@ def committed():
     return p.read_text()
 
 
-def test_committed_liberty_times_a_ddpl_chain(tmp_path):
-    bad = sta_problems(committed(), tmp_path)
+@pytest.mark.parametrize("block", sorted(BLOCKS))
+def test_committed_liberty_times_a_ddpl_chain(tmp_path, block):
+    bad = sta_problems(committed(), tmp_path, block)
     assert not bad, "\n".join(bad)
 
 
-def test_old_form_fails_the_same_check(tmp_path):
-    bad = sta_problems(old_form(committed()), tmp_path)
+@pytest.mark.parametrize("block", sorted(BLOCKS))
+def test_old_form_fails_the_same_check(tmp_path, block):
+    bad = sta_problems(old_form(committed()), tmp_path, block)
     assert bad, "the old Liberty form (CK -> Y combinational, no clock pin) passed"
     assert any("carries clock" in b for b in bad), bad
 
 
 @pytest.mark.parametrize("undo", ["clock_pin", "edge_arc"])
-def test_each_half_of_the_old_form_fails(tmp_path, undo):
+@pytest.mark.parametrize("block", sorted(BLOCKS))
+def test_each_half_of_the_old_form_fails(tmp_path, undo, block):
     """Either half alone (only `clock : true` removed, or only the arcs made combinational)
     is caught too."""
     text = committed()
@@ -177,4 +195,4 @@ def test_each_half_of_the_old_form_fails(tmp_path, undo):
         text = re.sub(r"^(\s*)timing_type : falling_edge;",
                       r"\1timing_sense : positive_unate;\n\1timing_type : combinational;", text, flags=re.M)
     assert text != committed()
-    assert sta_problems(text, tmp_path)
+    assert sta_problems(text, tmp_path, block)
