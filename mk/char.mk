@@ -1,21 +1,39 @@
 # Characterisation (cellsynth.char) and the views made from it.
-#   make liberty   characterise the extracted netlists (build/extract/<cell>/<cell>.pex.spice,
-#                  made by extract.mk's rule) at every spec corner and write
-#                  views/lib/udpl_cellsynth_{typ,slow,fast}.lib   (7x7 tables; about 3 min, 3 ngspice)
-#   make verilog   write views/verilog/udpl_cellsynth.v from views/lib/udpl_cellsynth_typ.lib
-#   make views-char   both, in that order
+#   make liberty        characterise the extracted netlists (build/extract/<cell>/<cell>.pex.spice,
+#                       made by extract.mk's rule) of $(CHAR_CELLS) at every spec corner and write
+#                       views/lib/udpl_cellsynth_{typ,slow,fast}.lib (7x7 tables; 3 ngspice at a
+#                       time: about 5 min per buffer and 40 min per two-input gate)
+#   make verilog        write views/verilog/udpl_cellsynth.v from views/lib/udpl_cellsynth_typ.lib
+#   make views-char     both, in that order: the one command after a change of a cell's layout,
+#                       schematic or extraction (then commit views/lib and views/verilog)
+#   make liberty-check  regenerate every cell whole into build/ and compare it with views/lib
+#                       (tests/test_08_liberty.py with UDPL_CHAR_FULL=1; as long as `make liberty`)
+#   make postsim-gates  post-layout simulation of the gates against the Verilog model (in `all`)
 # They rewrite committed views: run them after a change of layout or extraction and commit the
 # result.  The tests (test_08, test_09) regenerate into build/ and compare with the committed
-# files; they never write views/.  Not part of `all` for that reason.
+# files (the buffers whole, the gates at a few table points); they never write views/.
+# The two-input gates have their own variable: the stages that iterate CELLS (LEF, sign-off,
+# balance, beside, datasheets) do not handle them yet.
 CHAR_JOBS     ?= 3
-CHAR_NETLISTS := $(foreach c,$(CELLS),build/extract/$(c)/$(c).pex.spice)
+CHAR_GATES    ?= $(GATES)
+CHAR_CELLS    := $(CELLS) $(filter-out $(CELLS),$(CHAR_GATES))
+CHAR_NETLISTS := $(foreach c,$(CHAR_CELLS),build/extract/$(c)/$(c).pex.spice)
 
-.PHONY: liberty verilog views-char
+.PHONY: liberty verilog views-char liberty-check postsim-gates
 liberty: $(CHAR_NETLISTS)
-	$(PY) -m cellsynth.char --jobs $(CHAR_JOBS) $(CELLS)
+	$(PY) -m cellsynth.char --jobs $(CHAR_JOBS) $(CHAR_CELLS)
 
 verilog:
 	$(PY) -m cellsynth.views.verilog
 
 views-char: liberty
 	$(MAKE) verilog
+
+liberty-check: $(CHAR_NETLISTS)
+	UDPL_CHAR_FULL=1 $(PY) -m pytest -q tests/test_08_liberty.py -k test_regenerated_liberty_matches_committed
+
+postsim-gates: $(foreach c,$(CHAR_GATES),build/extract/$(c)/$(c).pex.spice)
+	for c in $(CHAR_GATES); do $(PY) -m cellsynth.postsim $$c || exit 1; done
+
+# the gates' extracted netlists are inputs of the tests (test_07, test_08, test_09)
+all: $(CHAR_NETLISTS) postsim-gates

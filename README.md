@@ -131,42 +131,87 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
 
 ## DDPL timing model (views/lib, views/verilog)
 
+- **Cells as data**: `cells/ddpl.yaml` gives each DDPL cell's clock, input pairs (true rail,
+  complement `P_N`), output pair and the Boolean function of the true output; which input rails
+  close each output rail's evaluation network is read from the schematic (`cellsynth/char/cells.py`:
+  the NMOS paths from the node that gates the output's pull-up to VSS) and checked against the
+  function.  A legal DDPL rail order is an input word with an order of the pairs: the pairs'
+  first rails in that order, then their second rails in the same order (one pair: A first or
+  A_N first; two pairs: 4 words x 2 pair orders).  An evaluation arc rail -> output exists
+  where some legal order's rail closes the output's network: the buffers A -> Y, A_N -> Y_N;
+  ddpl_and2_x1 (Y = A.B, networks Y: A.B + B.B_N, Y_N: A_N.B + B_N) A, B, B_N -> Y and A_N, B,
+  B_N -> Y_N; ddpl_xor2_x1 every rail -> both outputs.  The characteriser measures each arc in
+  every order that exercises it; an arc whose output does not rise is an error.
 - **CK is the clock pin** (`clock : true`).  The precharge arcs CK → Y and CK → Y_N (the outputs
   fall) are `timing_type : falling_edge` arcs with cell_fall / fall_transition tables: STA
   launches the precharge at the CK fall and ends the clock network at CK.  The evaluation arcs
-  A → Y and A_N → Y_N (the outputs rise) are combinational `positive_unate` data arcs with
-  rise tables only.  A combinational CK → Y arc (the form before issue 6) carries the clock into
-  every rail of a DDPL block; `tests/test_08b_sta.py` checks both forms on two chained cells in
-  OpenSTA (the old form must fail).  The Verilog model's specify block follows the Liberty:
-  `(A => Y)` and `(negedge CK => (Y : 1'b0))`.
+  (the outputs rise) are combinational `positive_unate` data arcs with rise tables only.  A
+  combinational CK → Y arc (the form before issue 6) carries the clock into every rail of a
+  DDPL block; `tests/test_08b_sta.py` checks both forms in OpenSTA on two chained buffers and
+  on a buffer → AND → XOR chain (the old form must fail).  The Verilog model's output rail rises
+  when its network closes (`(A & B) | (B & B_N)` for the AND's Y) and falls while CK is low; its
+  specify block follows the Liberty: one `(rail => Y)` path per evaluation arc (the rail that
+  changed last, the one that closed the network, gives the delay) and `(negedge CK => (Y : 1'b0))`.
 - **"DDPL inputs are low while CK is low"** (the evaluation NMOS has no footer) is handled by
   documentation, not by a timing constraint: in a DDPL block every rail comes from a DDPL cell
   precharged by the same CK (or from a converter that ANDs its data with CK), so the rails fall
   one precharge delay after CK falls.  A rail driven high through a CK-low phase is a design
   error that STA does not report.
+- **The gates' outputs float low in evaluation** (their pull-down is gated by the in-cell CKN,
+  not by the dynamic node): until its network closes an output is held low only by its load.
+  The CK rise kicks it below 0 V (down to -0.12 V at 1 fF), and a dynamic node that shares its
+  charge with its network (e.g. the AND's Y with A or B_N up and B low) lets it creep up when
+  that state is held for nanoseconds (0.2-0.7 V after a few ns at 1-39 fF, the AND's Y_N past
+  VDD/2 at 1 fF).  In a DDPL block the state lasts at most about delta, and at the DDPL
+  instants the creep stays within 2 mV; the characteriser keeps to that timing (below) and
+  stops on an output that crosses VDD/2 before its network closes.
 
 ## Characterisation (cellsynth/char, bench/indep)
 
 - **Tables 7x7 on the kit's own axes**: `cellsynth/char/grid.py` reads the kit Liberty's
   TIMING_DELAY_7x7ds1 axes of each corner at run time (input transition 0.0186–2.5074 ns,
-  load 0.001–0.3 pF); CK's hidden power is a 7x1 table on the same transitions.  `make liberty`
-  takes about 3 min (3 ngspice jobs, 3 × (49 points + 7 chain sources) transients).
-- **Every point is three DDPL cycles**, both rails evaluating and precharging in each: rail A
-  first, rail A_N first, and rail A first with the rails low before CK falls.  Tables hold the
-  slower (max) of the two rail orders; pin capacitances are the mean, and their ranges the
-  min/max, of every case (both orders, both precharge cases; CK falls with both rails
-  precharging).
+  load 0.001–0.3 pF); input pins' hidden power is a 7x1 table on the same transitions (the mean
+  over the loads).  `make views-char` (= `make liberty verilog`) characterises the Makefile's
+  CELLS and mk/char.mk's CHAR_GATES (= GATES) in one pool of 3 ngspice jobs: a buffer about
+  5 CPU-min per corner, a two-input gate about 30 (row index_1[0], at a 1.5 ps step, is half
+  of it).
+- **Every point is one DDPL cycle per legal rail order** (cells.DdplCell.orders), both outputs
+  evaluating and precharging in each, and one more in the first order with the rails low before
+  CK falls (pin capacitances and the rails-low precharge only).  The rails rise one per window
+  (a full window, or one without the load term for a rail that switches nothing); a rail that
+  leaves the cell in an intermediate state (an output still open while one of its rails is up)
+  is followed by the next after the DDPL gap ddpl.delta_ps / pairs, as in a DDPL block (the
+  balance bench's pair orders are delta/2 apart), and such a burst is measured to its end.
+  Delay and transition tables hold the slower (max) of the orders that exercise the arc; energy
+  tables the mean of those orders (so that a cycle summed from the tables is the mean cycle);
+  the results (build/runs/char/<cell>/extracted/<corner>/results.json) keep the faster case of
+  every figure (`fastest`, the datasheet's), the most energy, the cases and the lowest/highest
+  level of each floating output.  Pin capacitances are the mean, and their ranges the min/max,
+  of every case (every order, both precharge cases; CK falls with both rails precharging).
 - **Precharge in the chain condition**: the rails fall after CK falls, as the outputs of a DDPL
-  cell on the same CK.  Their delay after CK and transition come from a chain of three cells on
-  one CK (one run per CK transition; the header of each Liberty lists them).  At typ,
-  0.174 ns / 39 fF: CK→Y fall 364 ps and 16.4 fJ per rail in the chain condition against
-  270 ps and 5.9 fJ with the rails already low (the precharge PMOS fights the input NMOS until
-  the rail has fallen).
-- **Energy closes**: one cycle = CK rise (hidden power on CK) + the two evaluation arcs + the two
-  precharge arcs (a CK fall's window shared equally by CK→Y and CK→Y_N) + leakage × period.
-  `tests/test_09_independent.py` (e) compares this sum with bench/indep's simulation of one full
-  DDPL cycle (VDD·∫I(VDD) − the loads' C·VDD²) within `gates.energy_closure_rel` (3 %) at typ
-  and slow.
+  cell on the same CK.  Their delay after CK and transition come from a chain of three of the
+  same cell on one CK (every input pair of a cell driven by the output pair of the cell before
+  it; one run per CK transition; the header of each Liberty lists them).  At typ,
+  0.174 ns / 39 fF: the buffer's CK→Y fall 364 ps and 16.4 fJ per rail in the chain condition
+  against 270 ps and 5.9 fJ with the rails already low (the precharge PMOS fights the input
+  NMOS until the rail has fallen).
+- **Energy closes**: one DDPL cycle, the mean over the legal orders = CK rise (hidden power on
+  CK) + each evaluation arc's rise_power x the fraction of the orders in which it closes its
+  output + each rail's hidden rise_power x the fraction in which its rise closes nothing + the
+  two precharge arcs (a CK fall's window shared equally by CK→Y and CK→Y_N) + leakage x period;
+  the fractions are in the Liberty header (buffer: each arc 1; AND: e.g. B→Y 5/8).
+  `tests/test_09b_indep_controls.py` (e) compares this sum with bench/indep's simulation of one
+  full DDPL cycle per legal order at the DDPL instants (VDD·∫I(VDD) − the loads' C·VDD², mean)
+  within `gates.energy_closure_rel` (3 %) at typ and slow, for every cell.
+- **Independent bench** (bench/indep, tests/test_09*): its own decks, `meas` and Liberty reader;
+  it finds by simulation which rail closes which output in every order (a probe at the DDPL
+  instants), re-simulates every arc at four table points and checks every entry type (a delay
+  doubled, an edge or sense swapped, the fastest case for the slowest: each caught, for the
+  buffers and the gates).
+- **CI**: `tests/test_08_liberty.py` regenerates the buffers whole and the gates at the points
+  of `char_regen` (tests/cases/char_indep.yaml: typ (0,0), (2,2), (6,6), slow and fast (2,2)),
+  with the header's netlist sha256 equal to the extraction's; `make liberty-check` regenerates
+  everything.
 - ngspice-45 with the kit's OSDI models stopped a few runs with "Timestep too small" on a
   breakpoint with a 10 ps maximum step and not with 9 ps: such a run is run again with a step
   10 % smaller, at most three runs (`cellsynth/char/deck.py`, `tran`).
