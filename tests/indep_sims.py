@@ -338,17 +338,22 @@ def cycle_energy(lb, cell, weights, i, duration_ns):
 
 def weights_of(closers, r):
     """{'arcs': {'R->O': Fraction}, 'hidden': {rail: Fraction}} over the legal orders, from the
-    bench's closers (by simulation) and the orders (the bench's own enumeration)."""
+    bench's closers (by simulation), its orders and its window schedule (a rail that closes
+    nothing counts as hidden unless it follows an arc's closing rail in the same burst)."""
     n = len(closers)
     w = {"arcs": {}, "hidden": {}}
     for label, seq in indep.orders(r):
         cl = closers[label]
-        for rail in seq:
+        last = False
+        for rail, _ts, _te, short in indep_arcs._schedule(r, closers, seq, label, 0.0, 1.0, 1.0, 0.5):
             outs = [o for o in r["outputs"] if cl[o] == rail]
             for o in outs:
                 w["arcs"][f"{rail}->{o}"] = w["arcs"].get(f"{rail}->{o}", 0) + Fraction(1, n)
-            if not outs:
+                last = True
+            if not outs and not last:
                 w["hidden"][rail] = w["hidden"].get(rail, 0) + Fraction(1, n)
+            if not short:
+                last = False
     return w
 
 

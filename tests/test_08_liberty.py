@@ -188,6 +188,14 @@ def test_header_states_the_precharge_condition(corner):
 # (c) regenerated == committed
 # ----------------------------------------------------------------------------------------
 
+def not_characterised(text):
+    """{cell: [(i, j), ...]} named in a Liberty header as not characterised at its corner."""
+    out = {}
+    for m in re.finditer(r"^ NOT CHARACTERISED at this corner \(UNMET\.md\): (\S+), at (.*):$", text, re.M):
+        out[m.group(1)] = [tuple(int(x) for x in p) for p in re.findall(r"\[(\d+)\]\[(\d+)\]", m.group(2))]
+    return out
+
+
 def _make_words(var, mk):
     m = re.search(rf"^{var}\s*\?=\s*(.+)$", (ROOT / mk).read_text(), re.M)
     return m.group(1).split()
@@ -300,9 +308,46 @@ def test_gates_regenerated_points_match_committed():
         assert r.returncode == 0, r.stdout + r.stderr
         for c in run["corners"]:
             for g in GATES:
+                if g in not_characterised(lib_text(c)):
+                    continue                # test_not_characterised_points_still_fail
                 fresh = json.loads((out / f"{g}_{c}.points.json").read_text())
+                assert "failed" not in fresh, fresh
                 bad += points_failures(lib(c), lib_text(c), fresh, rel, abs_ps)
     assert not bad, f"{len(bad)} figures differ (run `make liberty` and commit):\n" + "\n".join(bad[:40])
+
+
+def test_every_cell_at_every_corner_or_unmet():
+    """Every cell of the Makefile's CELLS and GATES is in every corner's Liberty, or the header
+    names it as not characterised there, and UNMET.md has a row that names the cell and the
+    corner."""
+    unmet = (ROOT / "UNMET.md").read_text()
+    rows = [r for r in unmet.splitlines() if r.startswith("|")]
+    for c in CORNERS:
+        have = {x["name"] for x in cells(lib(c))}
+        nc = not_characterised(lib_text(c))
+        assert not (have & set(nc)), (c, have & set(nc))
+        for cell in FULL_CELLS + GATES:
+            assert cell in have or cell in nc, f"{cell} missing from the {c} Liberty"
+            if cell in nc:
+                assert any(cell in r and c in r for r in rows), f"UNMET.md has no row for {cell} at {c}"
+
+
+def test_not_characterised_points_still_fail():
+    """The points a header names as not characterised still stop the characteriser (the cell is
+    left out of that corner for a reason that holds, not by a stale file)."""
+    out = REGEN / "failing"
+    seen = 0
+    for c in CORNERS:
+        for cell, pts in not_characterised(lib_text(c)).items():
+            for p in out.glob("*.points.json"):
+                p.unlink()
+            r = py(["-m", "cellsynth.char", "--out", str(out), "--runs", str(BUILD / "runs" / "char_regen"),
+                    "--jobs", str(REGEN_JOBS), "--corners", c, "--points", *[f"{i},{j}" for i, j in pts], cell])
+            assert r.returncode == 0, r.stdout + r.stderr
+            fresh = json.loads((out / f"{cell}_{c}.points.json").read_text())
+            assert sorted(tuple(f[:2]) for f in fresh.get("failed", [])) == sorted(pts), fresh
+            seen += 1
+    assert seen == sum(len(not_characterised(lib_text(c))) for c in CORNERS)
 
 
 def test_char_writes_nothing_without_the_extracted_netlist(tmp_path):
@@ -364,12 +409,13 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path, name):
         "endmodule\n")
     digits = 6
     period = 20.0                    # the precharge arc is launched at the CK fall, period / 2
-    tcl = [f"define_corners {' '.join(CORNERS)}"]
-    tcl += [f"read_liberty -corner {c} {paths.liberty(c)}" for c in CORNERS]
+    corners = [c for c in CORNERS if L.groups(lib(c), "cell", name)]     # see UNMET.md
+    tcl = [f"define_corners {' '.join(corners)}"]
+    tcl += [f"read_liberty -corner {c} {paths.liberty(c)}" for c in corners]
     tcl += ["read_verilog top.v", "link_design top",
             f"set_input_transition {i1[i]} [all_inputs]", f"set_load {i2[j]} [all_outputs]"]
     checks = []
-    for c in CORNERS:
+    for c in corners:
         for o in r["outputs"]:
             for rail in r["arcs"][o]:
                 checks.append((c, rail, o, "rise", "cell_rise"))
@@ -401,7 +447,7 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path, name):
     assert not re.search(r"(?i)\b(error|warning)\b", log), log
     blocks = log.split("CHECK ")[1:]
     assert len(blocks) == len(checks), log
-    libs = {c: lib(c) for c in CORNERS}
+    libs = {c: lib(c) for c in corners}
     for (c, frm, to, d, kind), b in zip(checks, blocks):
         m = re.search(r"([-0-9.]+)\s+data arrival time", b)
         assert m, b

@@ -227,8 +227,10 @@ def test_b_corners_in_order():
     by_speed = sorted(CORNERS, key=lambda c: (spec_corner(c)["vdd_v"], -spec_corner(c)["temp_c"]))
     assert by_speed == ["slow", "typ", "fast"], by_speed
     bad = []
+    # the cells characterised at every corner (a cell left out of one is in UNMET.md, test_08)
+    every = set.intersection(*({x["name"] for x in cells(libs[c])} for c in CORNERS))
     for gen, order in ((_time_tables, ["fast", "typ", "slow"]), (_power_tables, by_speed)):
-        tabs = {c: dict(gen(libs[c])) for c in CORNERS}
+        tabs = {c: {k: v for k, v in gen(libs[c]) if k[0] in every} for c in CORNERS}
         assert all(set(tabs[c]) == set(tabs[order[0]]) for c in CORNERS)
         for key in tabs[order[0]]:
             vals = [tabs[c][key]["values"] for c in order]

@@ -12,8 +12,9 @@ arc    one DDPL cycle per legal order, and one more in the first order with the 
        than the characteriser's) or, when the rail closed nothing, a window without load term.
        Delays and transitions of each output from its closer; the energy of each window
        1/2*VDD*(Q_VDD+Q_VSS) - quiescent currents - 1/2*C*VDD*|dV| of each output, the window
-       of a closer going to its arc and the window of a rail that closes nothing to the rail's
-       hidden energy; CK rise energy (hidden); the precharge in the chain condition (rails
+       of a closer going to its arc, the window of a rail that closes nothing to the arc closed
+       last in the same burst (its output still rises there) or else to the rail's hidden
+       energy; CK rise energy (hidden); the precharge in the chain condition (rails
        falling after CK as `chain` measured) and with the rails low; every pin's charge.
 """
 from indep import (QUIET, WIN_BASE, WIN_PER_PF, WIN_PER_RAMP, Meas, ddpl_gap, dut, inputs, loads,
@@ -212,22 +213,26 @@ def _collect(res, plan, roles, closers, vdd, load, derate):
         for r in roles["rails"]:
             out["pin_cap"][r]["fall"].append(res[f"q_rf{k}_{r.lower()}"] * 1e12 / vdd)
         closer_of = {closers[c["label"]][o]: (h, o) for h, o in enumerate(outs)}
-        for n, x in enumerate(c["wins"]):
+        last = None                         # the arc closed last in the current burst
+        for n, (x, (_r, _ts, _te, short)) in enumerate(zip(c["wins"], c["rails"])):
             out["pin_cap"][x["rail"]]["rise"].append(-res[f"q_rr{k}_{n}"] * 1e12 / vdd)
-            if c["cond"] != "chain":
-                continue
-            if x["rail"] not in closer_of:
-                out["hidden"].setdefault(x["rail"], []).append(
-                    _energy(res, f"r{k}_{n}", x["ts"], x["te"], res[f"t_in{k}_{n}"] * 1e9, vdd,
-                            load, len(outs)))
-                continue
-            h, o = closer_of[x["rail"]]
-            out["arcs"].setdefault(f"{x['rail']}->{o}", []).append({
-                "case": c["label"], "delay": res[f"d_ev{h}_{k}"] * 1e9,
-                "transition": res[f"s_ev{h}_{k}"] * 1e9 / derate,
-                "energy": _energy(res, f"r{k}_{n}", x["ts"], x["te"], res[f"t_ev{h}_{k}"] * 1e9,
-                                  vdd, load, len(outs)),
-                "out_dir": "rise" if res[f"v1_ev{h}_{k}"] > res[f"v0_ev{h}_{k}"] else "fall"})
+            if c["cond"] == "chain":
+                e_in = _energy(res, f"r{k}_{n}", x["ts"], x["te"], res[f"t_in{k}_{n}"] * 1e9, vdd,
+                               load, len(outs))
+                if x["rail"] in closer_of:
+                    h, o = closer_of[x["rail"]]
+                    last = {"case": c["label"], "delay": res[f"d_ev{h}_{k}"] * 1e9,
+                            "transition": res[f"s_ev{h}_{k}"] * 1e9 / derate,
+                            "energy": _energy(res, f"r{k}_{n}", x["ts"], x["te"],
+                                              res[f"t_ev{h}_{k}"] * 1e9, vdd, load, len(outs)),
+                            "out_dir": "rise" if res[f"v1_ev{h}_{k}"] > res[f"v0_ev{h}_{k}"] else "fall"}
+                    out["arcs"].setdefault(f"{x['rail']}->{o}", []).append(last)
+                elif last is not None:
+                    last["energy"] += e_in  # that arc's output still rises in this window
+                else:
+                    out["hidden"].setdefault(x["rail"], []).append(e_in)
+            if not short:
+                last = None                 # the burst ends with this window
         e_pc = _energy(res, f"pc{k}", c["ck_f"], c["pc_end"], res[f"t_pcm{k}"] * 1e9, vdd, load, len(outs))
         for h, o in enumerate(outs):
             out["precharge"][o][c["cond"]].append({

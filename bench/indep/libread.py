@@ -132,14 +132,17 @@ def ddpl_roles(cell):
     rel = {o: {t["attrs"]["related_pin"] for t in groups(group(cell, "pin", o), "timing")} for o in outs}
     if len(outs) != 2:
         raise ValueError(f"{cell['name']}: expected two output rails, got {len(outs)}")
-    clock = set.intersection(*rel.values())
-    if len(clock) != 1:
-        raise ValueError(f"{cell['name']}: no single clock among {rel}")
-    ck = clock.pop()
     true_out = [o for o in outs if f"{o}_N" in outs]
     if len(true_out) != 1:
         raise ValueError(f"{cell['name']}: outputs {outs} are not a pair X, X_N")
-    ins = [p["name"] for p in pins if p["attrs"].get("direction") == "input" and p["name"] != ck]
+    allin = [p["name"] for p in pins if p["attrs"].get("direction") == "input"]
+    paired = {x for p in allin if f"{p}_N" in allin for x in (p, f"{p}_N")}
+    # the clock: the input that is no rail of a pair and is related to every output
+    clock = (set(allin) - paired) & set.intersection(*rel.values())
+    if len(clock) != 1:
+        raise ValueError(f"{cell['name']}: no single clock among {rel} (inputs {allin})")
+    ck = clock.pop()
+    ins = [p for p in allin if p != ck]
     pairs = [[p, f"{p}_N"] for p in ins if f"{p}_N" in ins]
     if sorted(x for pr in pairs for x in pr) != sorted(ins):
         raise ValueError(f"{cell['name']}: input rails {ins} are not pairs P, P_N")

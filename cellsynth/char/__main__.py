@@ -37,6 +37,9 @@ def main(argv=None):
     ap.add_argument("--out", type=Path, default=None, help="folder of the .lib files")
     ap.add_argument("--runs", type=Path, default=None, help="folder of the ngspice run folders")
     ap.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel ngspice runs (<= {MAX_JOBS})")
+    ap.add_argument("--reuse", action="store_true",
+                    help="measure again the waveforms of run folders whose deck is the same, run "
+                         "through (after a change of the measurement only); simulate the others")
     ap.add_argument("--rewrite", action="store_true",
                     help="write the Liberty again from the stored results (results.json of the "
                          "runs folder), no simulation; each result's netlist sha256 must be the "
@@ -54,6 +57,9 @@ def main(argv=None):
     names = a.corners or corners()
     t0 = time.time()
     nets = [choose_netlist(c, a.schematic, a.netlist) for c in a.cells]   # all or nothing
+    if a.reuse:
+        from . import run as run_mod
+        run_mod.REUSE = True
     if a.rewrite:
         by_corner = {c: [] for c in names}
         for nl in nets:
@@ -63,9 +69,7 @@ def main(argv=None):
                 if r["netlist"]["sha256"] != nl.sha256:
                     raise SystemExit(f"char: {f} was made from another netlist than {nl.source}")
                 by_corner[c].append(r)
-        for p in liberty.write(by_corner, out):
-            print(f"char: wrote {p} (from the stored results)")
-        return 0
+        return _write(by_corner, out, nets, names, t0)
     points = [tuple(int(x) for x in p.split(",")) for p in a.points] if a.points else None
     log = lambda m: print(f"{m} ({time.time() - t0:.1f} s)", flush=True)  # noqa: E731
     jobs = max(1, min(a.jobs, MAX_JOBS))
@@ -76,6 +80,8 @@ def main(argv=None):
             res = collect(log)
             for c in names:
                 by_corner[c].append(res[c])
+    if not points:
+        return _write(by_corner, out, nets, names, t0)
     if points:
         out.mkdir(parents=True, exist_ok=True)
         for c, rs in by_corner.items():
@@ -83,9 +89,23 @@ def main(argv=None):
                 p = out / f"{r['cell']}_{c}.points.json"
                 p.write_text(json.dumps(r, indent=1, sort_keys=True))
                 print(f"char: wrote {p}")
-    else:
-        for p in liberty.write(by_corner, out):
-            print(f"char: wrote {p}")
+        return 0
+
+
+def _write(by_corner, out, nets, names, t0):
+    """Write the Liberty files.  A cell that could not be characterised at a corner is left out
+    of that corner's file and named in its header; the command then exits 1 (UNMET.md says
+    why: the project's one list of what is not met)."""
+    missing = {c: {r["cell"]: r["failed"] for r in rs if "failed" in r} for c, rs in by_corner.items()}
+    by_corner = {c: [r for r in rs if "failed" not in r] for c, rs in by_corner.items()}
+    for p in liberty.write(by_corner, out, missing):
+        print(f"char: wrote {p}")
+    bad = [f"{cell} at {c}: {len(f)} point(s), e.g. [{f[0][0]}][{f[0][1]}] {f[0][2]}"
+           for c, m in missing.items() for cell, f in m.items()]
+    for b in bad:
+        print(f"char: NOT CHARACTERISED {b}", file=sys.stderr)
+    if bad:
+        return 1
     print(f"char: {len(nets)} cell(s), {len(names)} corner(s) in {time.time() - t0:.1f} s")
     return 0
 

@@ -71,6 +71,27 @@ class DdplCell:
         return any(not self.closes(o, state) and set(self.rails_of(o)) & set(state)
                    for o in self.outputs)
 
+    def schedule(self, seq):
+        """[(rail, closes, short, owner)] of a rising order: `closes` the outputs the rail's rise
+        closes; `short` True when the cell is then in an intermediate state (the next rail
+        follows after the DDPL gap: a burst); `owner` the Liberty group the rail's window's
+        energy goes to: ('arc', output, rail) for a rail that closes an output; for a rail that
+        closes nothing, the last arc closed earlier in the same burst (that output is still
+        rising in the window: its energy is the arc's, not the rail's) or else ('hidden', rail)."""
+        out, state, last = [], set(), None
+        for rail, closes in self.events(seq):
+            state.add(rail)
+            short = self.intermediate(state)
+            if closes:
+                owner = ("arc", closes[0], rail)
+                last = owner
+            else:
+                owner = last or ("hidden", rail)
+            out.append((rail, closes, short, owner))
+            if not short:
+                last = None                 # the burst ends with this window
+        return out
+
     def value(self, word):
         """The function's value (0/1) for a word (one bit per pair)."""
         return _eval(self.function, {p[0]: b for p, b in zip(self.pairs, word)}, self.name)

@@ -21,6 +21,8 @@ from .measure import BASELINE_FRACTION
 #     in such a state for at most about delta: an output that floats low creeps up if the state
 #     is held for nanoseconds (a DDPL gate has no keeper).  Such edges form a burst that ends
 #     with a window of full length; outputs are measured up to the burst's end and settle there.
+#     Inside a burst the window of a rail that closes nothing after a rail that closed an output
+#     goes to that arc (the output is still rising in it: cells.DdplCell.schedule).
 #     A cell of one pair never is in such a state (each rail closes its own output).
 WINDOW_BASE_NS = 1.0
 WINDOW_RAMPS = 2.0
@@ -114,12 +116,11 @@ def point_plan(cell, corner, transition_ns, load_pf, chain):
         plan.edges.append((t, ck, "rise", r))
         window(t, t + w, "ck_rise", None)
         t += w
-        state = set()
-        for k, (rail, closes) in enumerate(cell.events(seq)):
-            state.add(rail)
+        for k, (rail, closes, short, owner) in enumerate(cell.schedule(seq)):
             plan.edges.append((t, rail, "rise", r))
-            info = {"rail": rail, "pos": k, "case": label, "closes": closes, "cond": cond}
-            if cell.intermediate(state):
+            info = {"rail": rail, "pos": k, "case": label, "closes": closes, "cond": cond,
+                    "owner": owner}
+            if short:
                 window(t, t + gap, "eval", info, short=True)
                 t += gap
             else:

@@ -19,10 +19,30 @@ def corners():
     return list(spec()["corners"])
 
 
+REUSE = False          # --reuse: a run folder whose deck.sp is the same deck, run through, is
+                       # measured again without simulating (measurement changes only)
+
+
+def _reusable(run_dir, text):
+    d = Path(run_dir)
+    try:
+        if (d / "deck.sp").read_text() != text or not (d / "wave.txt").is_file():
+            return False
+        log = (d / "deck.out").read_text()
+    except OSError:
+        return False
+    return "Timestep too small" not in log and not spice._errors(log)
+
+
 def _wave(make_deck, run_dir):
     """Run make_deck(attempt) -> (text, names); a run stopped by 'Timestep too small' is run
     again with the next attempt's smaller step (deck.tran), at most deck.TRAN_TRIES runs."""
+    reuse = [make_deck(k) for k in range(dk.TRAN_TRIES) if REUSE]
+    reuse = [names for text, names in reuse if _reusable(run_dir, text)]
     for attempt in range(dk.TRAN_TRIES):
+        if reuse:
+            names = reuse[0]
+            break
         text, names = make_deck(attempt)
         try:
             spice.run(text, run_dir, name="deck")
@@ -112,6 +132,7 @@ def measure_point(w, cell, corner, plan, load_pf):
         return e
 
     closes_at = {}                          # output -> end of the burst it rises in
+    case = {}                               # owner ('arc', output, rail) -> its case dict
     for win in plan.windows:
         ts, te, kind, info, q = win
         vck = w[f"v({dk.node(ck)})"]
@@ -144,16 +165,21 @@ def measure_point(w, cell, corner, plan, load_pf):
                 settled(win, {o: vdd for o, e in closes_at.items() if e == te}, what)
             if info["cond"] != "chain":
                 continue                    # the rails-low cycle: pin capacitances only
-            if not closes:
+            owner = tuple(info["owner"])
+            if owner[0] == "hidden":
                 # the rail closes no network: its energy is the rail's hidden power
                 out["hidden"].setdefault(rail, {"rise": [], "fall": []})["rise"].append(
                     energy(win, t_in))
-                continue
-            o = closes[0]
-            vo = w[f"v({dk.node(o)})"]
-            out["arcs"].setdefault((o, rail, "rise"), []).append(
-                {"delay": t_out - t_in, "transition": _slew(t, vo, "rise", th, vdd, ts, end),
-                 "energy": energy(win, t_out), "case": info["case"]})
+            elif not closes:
+                # later in the burst of the arc that owns it: the output still rises here
+                case[owner]["energy"] += energy(win, t_in)
+            else:
+                o = closes[0]
+                vo = w[f"v({dk.node(o)})"]
+                case[owner] = {"delay": t_out - t_in, "case": info["case"],
+                               "transition": _slew(t, vo, "rise", th, vdd, ts, end),
+                               "energy": energy(win, t_out)}
+                out["arcs"].setdefault((o, rail, "rise"), []).append(case[owner])
         elif kind == "rails_fall":
             for rail in cell.inputs:
                 cap(rail, "fall", ts, te)
@@ -276,9 +302,28 @@ def submit(ex, netlist, corner_names=None, run_root=None, points=None):
                                            futures[(c, "chain", i)], base / f"p{i}_{j}")
 
     def collect(log=None):
+        """{corner: results}; a corner where a point's measurement stops (MeasureError: an arc
+        whose output does not rise, an output that rises before its network closes, ...) gets
+        {'cell', 'corner', 'failed': [[i, j, message], ...]} for every such point instead."""
         results = {}
         for c in corner_names:
-            pts = {ij: futures[(c, *ij)].result() for ij in grid_of[c]}
+            pts, failed = {}, []
+            for ij in grid_of[c]:
+                try:
+                    pts[ij] = futures[(c, *ij)].result()
+                except MeasureError as e:
+                    failed.append([*ij, str(e).split(": ", 1)[-1]])
+            if failed:
+                results[c] = {"cell": cell.name, "corner": c, "failed": failed,
+                              "netlist": {"kind": netlist.kind, "source": netlist.source,
+                                          "sha256": netlist.sha256}}
+                d = run_root / netlist.cell / netlist.kind / c
+                (d / ("results.json" if points is None else "points.json")).write_text(
+                    json.dumps(results[c], indent=1, sort_keys=True))
+                if log:
+                    log(f"char: {netlist.cell} {c} NOT CHARACTERISED: {len(failed)} point(s) failed, "
+                        f"[{failed[0][0]}][{failed[0][1]}] {failed[0][2]}")
+                continue
             chains = {i: futures[(c, "chain", i)].result() for i in sorted({i for i, _ in grid_of[c]})}
             leak = futures[(c, "leak")].result()
             if points is None:
@@ -397,10 +442,10 @@ def _assemble(netlist, cell, corner, pts, leak, chains):
     orders = cell.orders()
     weights = {"arcs": {}, "hidden": {}}
     for _l, _w, seq in orders:
-        for rail, closes in cell.events(seq):
+        for rail, closes, _short, owner in cell.schedule(seq):
             for o in closes:
                 weights["arcs"][f"{rail}->{o}"] = weights["arcs"].get(f"{rail}->{o}", 0) + 1
-            if not closes:
+            if owner[0] == "hidden":
                 weights["hidden"][rail] = weights["hidden"].get(rail, 0) + 1
     weights["orders"] = len(orders)
     order = [n for n in leak]

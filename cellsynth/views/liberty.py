@@ -125,8 +125,10 @@ def cell_text(r):
     return "\n".join(L)
 
 
-def library_text(corner, results):
-    """The whole Liberty file of one corner; results: list of per-cell results dicts."""
+def library_text(corner, results, missing=None):
+    """The whole Liberty file of one corner; results: list of per-cell results dicts; missing:
+    {cell: [[i, j, message], ...]} of the cells that could not be characterised at this
+    corner (left out, named in the header)."""
     if not results:
         raise ValueError("no cells")
     for r in results:
@@ -156,8 +158,10 @@ def library_text(corner, results):
          " window; a rail that leaves an output's network open while one of its rails is up",
          " (its dynamic node may share charge, its floating output creep) is followed by the",
          " next after the DDPL gap ddpl.delta_ps/pairs (as in a DDPL block: no DDPL gate holds",
-         " such a state for long), outputs measured to the end of such a burst; and one more",
-         " cycle with the rails low before CK falls",
+         " such a state for long), outputs measured to the end of such a burst, the window of a",
+         " rail that closes nothing after one that closed an output in the same burst counted",
+         " in that arc's energy (its output still rises there); and one more cycle with the",
+         " rails low before CK falls",
          " (pin capacitances and the rails-low precharge only).  Delay and transition tables",
          " hold the slower case (max) of the orders that exercise the arc; energy tables the",
          " mean of those orders; *_capacitance is the mean and *_capacitance_range the min/max",
@@ -177,7 +181,8 @@ def library_text(corner, results):
           " mean over the legal rail orders) = CK rise (pin CK internal_power rise_power: hidden",
           " power, no output switches) + each evaluation arc's rise_power x the fraction of the",
           " orders in which its rail closes its output + each input rail's hidden rise_power (a",
-          " rise that closes no network) x the fraction of the orders in which it does so",
+          " rise that closes no network, outside an arc's burst) x the fraction of the orders in",
+          " which it does so",
           " + CK -> Y fall_power + CK -> Y_N fall_power (the CK fall and, in the chain condition,",
           " the rails' fall inside it) + cell_leakage_power x period; the loads' C*VDD^2 per",
           " output per cycle is not in these figures.  The fractions, per cell:"]
@@ -203,6 +208,11 @@ def library_text(corner, results):
     for r in results:
         n = r["netlist"]
         L.append(f"   {r['cell']}: {n['kind']} {n['source']} sha256 {n['sha256']}")
+    for cell, failed in sorted((missing or {}).items()):
+        L.append(f" NOT CHARACTERISED at this corner (UNMET.md): {cell}, at "
+                 + "; ".join(f"[{i}][{j}]" for i, j, _m in failed) + ":")
+        for i, j, msg in failed:
+            L.append(f"   {cell} [{i}][{j}]: {msg}")
     if dev:
         L.append(f" {DEV_MARK}")
     L += ["*/", "", f"library ({name}) {{"]
@@ -244,14 +254,15 @@ def library_text(corner, results):
     return "\n".join(L)
 
 
-def write(results_by_corner, out_dir=None):
-    """results_by_corner: {corner: [results, ...]}.  Returns the paths written."""
+def write(results_by_corner, out_dir=None, missing=None):
+    """results_by_corner: {corner: [results, ...]}; missing: {corner: {cell: failures}} (see
+    library_text).  Returns the paths written."""
     out_dir = Path(out_dir) if out_dir else VIEWS / "lib"
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for corner, results in results_by_corner.items():
         p = out_dir / f"{library_name(corner)}.lib"
-        p.write_text(library_text(corner, results))
+        p.write_text(library_text(corner, results, (missing or {}).get(corner)))
         written.append(p)
     return written
 

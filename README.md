@@ -181,7 +181,10 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   (a full window, or one without the load term for a rail that switches nothing); a rail that
   leaves the cell in an intermediate state (an output still open while one of its rails is up)
   is followed by the next after the DDPL gap ddpl.delta_ps / pairs, as in a DDPL block (the
-  balance bench's pair orders are delta/2 apart), and such a burst is measured to its end.
+  balance bench's pair orders are delta/2 apart), and such a burst is measured to its end; in a
+  burst, the window of a rail that closes nothing after a rail that closed an output belongs to
+  that arc (its output still rises there), so that a rail's hidden power holds only its own
+  edge and does not depend on the load (its table has no load index).
   Delay and transition tables hold the slower (max) of the orders that exercise the arc; energy
   tables the mean of those orders (so that a cycle summed from the tables is the mean cycle);
   the results (build/runs/char/<cell>/extracted/<corner>/results.json) keep the faster case of
@@ -197,9 +200,12 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   NMOS until the rail has fallen).
 - **Energy closes**: one DDPL cycle, the mean over the legal orders = CK rise (hidden power on
   CK) + each evaluation arc's rise_power x the fraction of the orders in which it closes its
-  output + each rail's hidden rise_power x the fraction in which its rise closes nothing + the
+  output + each rail's hidden rise_power x the fraction in which its rise closes nothing
+  (outside an arc's burst) + the
   two precharge arcs (a CK fall's window shared equally by CK→Y and CK→Y_N) + leakage x period;
   the fractions are in the Liberty header (buffer: each arc 1; AND: e.g. B→Y 5/8).
+  Results of a changed measurement (no change of the decks) need no new simulation:
+  `python3 -m cellsynth.char --reuse` measures the stored waveforms again.
   `tests/test_09b_indep_controls.py` (e) compares this sum with bench/indep's simulation of one
   full DDPL cycle per legal order at the DDPL instants (VDD·∫I(VDD) − the loads' C·VDD², mean)
   within `gates.energy_closure_rel` (3 %) at typ and slow, for every cell.
