@@ -3,8 +3,63 @@
 // do not edit.  Path delays: the Liberty's cell_rise (rail -> output) and
 // cell_fall (CK -> output) at table point index_1[2], index_2[2].
 // DDPL: CK low precharges (every output 0); CK high evaluates (an output rises
-// after its input rail rises and holds 1 until CK falls).
+// when its evaluation network closes and holds 1 until CK falls).
 `timescale 1ns/1ps
+// ddpl_and2_x1: DDPL cell, behavioural (see the header of this file)
+`celldefine
+module ddpl_and2_x1 (A, A_N, B, B_N, CK, Y, Y_N
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, A_N, B, B_N, CK;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  wire y_net = (A & B) | (B & B_N);   // the evaluation network of Y
+  reg y_q;           // Y: 1 once its network has closed in evaluation
+  initial #0 if (CK === 1'b0) y_q = 1'b0;   // unknown until CK is seen low
+  always @(CK or y_net)
+    if (CK === 1'b0) y_q = 1'b0;
+    else if (CK === 1'b1) begin
+      if (y_net === 1'b1) y_q = 1'b1;
+      else if (y_net !== 1'b0 && y_q !== 1'b1) y_q = 1'bx;
+    end
+    else y_q = 1'bx;
+  buf g_y (Y, y_q);
+  wire y_n_net = (A_N & B) | B_N;   // the evaluation network of Y_N
+  reg y_n_q;           // Y_N: 1 once its network has closed in evaluation
+  initial #0 if (CK === 1'b0) y_n_q = 1'b0;   // unknown until CK is seen low
+  always @(CK or y_n_net)
+    if (CK === 1'b0) y_n_q = 1'b0;
+    else if (CK === 1'b1) begin
+      if (y_n_net === 1'b1) y_n_q = 1'b1;
+      else if (y_n_net !== 1'b0 && y_n_q !== 1'b1) y_n_q = 1'bx;
+    end
+    else y_n_q = 1'bx;
+  buf g_y_n (Y_N, y_n_q);
+  specify
+    specparam tpd_A_Y_rise = 0.249;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_B_Y_rise = 0.236;  // cell_rise B -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_B_N_Y_rise = 0.248;  // cell_rise B_N -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_fall = 0.434;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_A_N_Y_N_rise = 0.252;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_B_Y_N_rise = 0.238;  // cell_rise B -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_B_N_Y_N_rise = 0.272;  // cell_rise B_N -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_N_fall = 0.435;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
+    (A => Y) = (tpd_A_Y_rise, tpd_CK_Y_fall);
+    (B => Y) = (tpd_B_Y_rise, tpd_CK_Y_fall);
+    (B_N => Y) = (tpd_B_N_Y_rise, tpd_CK_Y_fall);
+    (negedge CK => (Y : 1'b0)) = (tpd_A_Y_rise, tpd_CK_Y_fall);
+    (A_N => Y_N) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+    (B => Y_N) = (tpd_B_Y_N_rise, tpd_CK_Y_N_fall);
+    (B_N => Y_N) = (tpd_B_N_Y_N_rise, tpd_CK_Y_N_fall);
+    (negedge CK => (Y_N : 1'b0)) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+  endspecify
+endmodule
+`endcelldefine
+
 // ddpl_buf_x1: DDPL cell, behavioural (see the header of this file)
 `celldefine
 module ddpl_buf_x1 (A, A_N, CK, Y, Y_N
@@ -83,14 +138,73 @@ module ddpl_buf_x2 (A, A_N, CK, Y, Y_N
     else y_n_q = 1'bx;
   buf g_y_n (Y_N, y_n_q);
   specify
-    specparam tpd_A_Y_rise = 0.186;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
-    specparam tpd_CK_Y_fall = 0.311;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
-    specparam tpd_A_N_Y_N_rise = 0.186;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
-    specparam tpd_CK_Y_N_fall = 0.311;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_A_Y_rise = 0.184;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_fall = 0.308;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_A_N_Y_N_rise = 0.184;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_N_fall = 0.308;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
     (A => Y) = (tpd_A_Y_rise, tpd_CK_Y_fall);
     (negedge CK => (Y : 1'b0)) = (tpd_A_Y_rise, tpd_CK_Y_fall);
     (A_N => Y_N) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
     (negedge CK => (Y_N : 1'b0)) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+  endspecify
+endmodule
+`endcelldefine
+
+// ddpl_xor2_x1: DDPL cell, behavioural (see the header of this file)
+`celldefine
+module ddpl_xor2_x1 (A, A_N, B, B_N, CK, Y, Y_N
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, A_N, B, B_N, CK;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  wire y_net = (A & B_N) | (A_N & B);   // the evaluation network of Y
+  reg y_q;           // Y: 1 once its network has closed in evaluation
+  initial #0 if (CK === 1'b0) y_q = 1'b0;   // unknown until CK is seen low
+  always @(CK or y_net)
+    if (CK === 1'b0) y_q = 1'b0;
+    else if (CK === 1'b1) begin
+      if (y_net === 1'b1) y_q = 1'b1;
+      else if (y_net !== 1'b0 && y_q !== 1'b1) y_q = 1'bx;
+    end
+    else y_q = 1'bx;
+  buf g_y (Y, y_q);
+  wire y_n_net = (A & B) | (A_N & B_N);   // the evaluation network of Y_N
+  reg y_n_q;           // Y_N: 1 once its network has closed in evaluation
+  initial #0 if (CK === 1'b0) y_n_q = 1'b0;   // unknown until CK is seen low
+  always @(CK or y_n_net)
+    if (CK === 1'b0) y_n_q = 1'b0;
+    else if (CK === 1'b1) begin
+      if (y_n_net === 1'b1) y_n_q = 1'b1;
+      else if (y_n_net !== 1'b0 && y_n_q !== 1'b1) y_n_q = 1'bx;
+    end
+    else y_n_q = 1'bx;
+  buf g_y_n (Y_N, y_n_q);
+  specify
+    specparam tpd_A_Y_rise = 0.268;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_A_N_Y_rise = 0.268;  // cell_rise A_N -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_B_Y_rise = 0.262;  // cell_rise B -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_B_N_Y_rise = 0.264;  // cell_rise B_N -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_fall = 0.391;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_A_Y_N_rise = 0.259;  // cell_rise A -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_A_N_Y_N_rise = 0.259;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_B_Y_N_rise = 0.258;  // cell_rise B -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_B_N_Y_N_rise = 0.256;  // cell_rise B_N -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_N_fall = 0.386;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
+    (A => Y) = (tpd_A_Y_rise, tpd_CK_Y_fall);
+    (A_N => Y) = (tpd_A_N_Y_rise, tpd_CK_Y_fall);
+    (B => Y) = (tpd_B_Y_rise, tpd_CK_Y_fall);
+    (B_N => Y) = (tpd_B_N_Y_rise, tpd_CK_Y_fall);
+    (negedge CK => (Y : 1'b0)) = (tpd_A_Y_rise, tpd_CK_Y_fall);
+    (A => Y_N) = (tpd_A_Y_N_rise, tpd_CK_Y_N_fall);
+    (A_N => Y_N) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+    (B => Y_N) = (tpd_B_Y_N_rise, tpd_CK_Y_N_fall);
+    (B_N => Y_N) = (tpd_B_N_Y_N_rise, tpd_CK_Y_N_fall);
+    (negedge CK => (Y_N : 1'b0)) = (tpd_A_Y_N_rise, tpd_CK_Y_N_fall);
   endspecify
 endmodule
 `endcelldefine
