@@ -2,10 +2,13 @@
 #   make liberty        characterise the extracted netlists (build/extract/<cell>/<cell>.pex.spice,
 #                       made by extract.mk's rule) of $(CHAR_CELLS) at every spec corner and write
 #                       views/lib/udpl_cellsynth_{typ,slow,fast}.lib (7x7 tables; 3 ngspice at a
-#                       time: about 5 min per buffer and 40 min per two-input gate)
+#                       time; CPU: about 5 min per buffer and corner, 20-30 min per gate and corner:
+#                       all four cells 78 min on 2 jobs)
 #   make verilog        write views/verilog/udpl_cellsynth.v from views/lib/udpl_cellsynth_typ.lib
 #   make views-char     both, in that order: the one command after a change of a cell's layout,
-#                       schematic or extraction (then commit views/lib and views/verilog)
+#                       schematic or extraction (then commit views/lib and views/verilog).  A cell
+#                       that cannot be characterised at a corner is left out of that corner's file
+#                       and named in its header; the command then exits 1 (UNMET.md says why)
 #   make liberty-check  regenerate every cell whole into build/ and compare it with views/lib
 #                       (tests/test_08_liberty.py with UDPL_CHAR_FULL=1; as long as `make liberty`)
 #   make postsim-gates  post-layout simulation of the gates against the Verilog model (in `all`)
@@ -26,8 +29,11 @@ liberty: $(CHAR_NETLISTS)
 verilog:
 	$(PY) -m cellsynth.views.verilog
 
-views-char: liberty
-	$(MAKE) verilog
+# the Verilog view is written even when `liberty` names a cell it could not characterise at a
+# corner (it exits 1: UNMET.md); views-char then exits 1 too
+views-char: $(CHAR_NETLISTS)
+	$(PY) -m cellsynth.char --jobs $(CHAR_JOBS) $(CHAR_CELLS); s=$$?; \
+	  $(PY) -m cellsynth.views.verilog && exit $$s
 
 liberty-check: $(CHAR_NETLISTS)
 	UDPL_CHAR_FULL=1 $(PY) -m pytest -q tests/test_08_liberty.py -k test_regenerated_liberty_matches_committed

@@ -262,13 +262,26 @@ def _time_group(cell, out, related, in_dir, s, other, kind, rel, abs_ns, i, j):
     return bad
 
 
-def power_failures(lb, sims, corner, i, j, only=None):
+def hidden_ranges(text):
+    """{(cell, pin, 'rise'|'fall', i): (lo, hi)} of the header's HIDDEN POWER RANGE lines: an
+    input pin's hidden power that varies with the load beyond the arc gate (the table holds
+    the mean over the loads; UNMET.md)."""
+    import re
+    out = {}
+    for m in re.finditer(r"^\s+(\S+) (\S+) (rise|fall)_power index_1\[(\d+)\]: (\S+) \.\. (\S+) \(table",
+                         text[:text.index("*/")], re.M):
+        out[(m.group(1), m.group(2), m.group(3), int(m.group(4)))] = (float(m.group(5)), float(m.group(6)))
+    return out
+
+
+def power_failures(lb, sims, corner, i, j, only=None, text=None):
     """Every internal_power group of the outputs against the bench's mean energy of the
     cases (evaluation: the orders that exercise the arc; precharge: the chain condition), nearer
     its own than the other edge's; the hidden power of CK and of the rails (a rise that closes
     no network) against the bench's mean; the pins that have hidden power are those the bench
     saw."""
     rel = gate("arc_resim_rel")
+    ranges = hidden_ranges(text if text is not None else lib_text(corner))
     bad = []
     for cell in cells(lb):
         if only and cell["name"] != only:
@@ -309,9 +322,16 @@ def power_failures(lb, sims, corner, i, j, only=None):
                 bad.append(f"{cell['name']} {pin}: hidden power not a table of the input transition")
             v = t["values"][0][i]
             es = res["hidden"].get(pin, [])
-            if es and not compare.within(v, sum(es) / len(es), rel):
-                bad.append(f"{cell['name']} {pin} hidden rise_power[{i}] {v:.6g} pJ, sim mean "
-                           f"{sum(es) / len(es):.6g} of {[round(x, 7) for x in es]}")
+            s = sum(es) / len(es) if es else None
+            if es and not compare.within(v, s, rel):
+                # a hidden power the header states as load-dependent (the table is the mean over
+                # the loads): the table must lie in the stated range and the simulation at this
+                # load in it too (within the gate's allowance)
+                rng = ranges.get((cell["name"], pin, "rise", i))
+                if not (rng and rng[0] <= v <= rng[1]
+                        and rng[0] - compare.allowance(rng[0], rel) <= s <= rng[1] + compare.allowance(rng[1], rel)):
+                    bad.append(f"{cell['name']} {pin} hidden rise_power[{i}] {v:.6g} pJ, sim mean "
+                               f"{s:.6g} of {[round(x, 7) for x in es]}" + (f", stated range {rng}" if rng else ""))
         if got != want:
             bad.append(f"{cell['name']}: hidden power on {sorted(got)}, the simulation saw rises "
                        f"that switch no output on {sorted(want)}")

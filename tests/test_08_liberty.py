@@ -302,9 +302,9 @@ def test_gates_regenerated_points_match_committed():
     for run in REGEN_CASES:
         for p in out.glob("*.points.json"):
             p.unlink()
-        r = py(["-m", "cellsynth.char", "--out", str(out), "--runs", str(BUILD / "runs" / "char_regen"),
+        r = py(["-m", "cellsynth.char", *GATES, "--out", str(out), "--runs", str(BUILD / "runs" / "char_regen"),
                 "--jobs", str(REGEN_JOBS), "--corners", *run["corners"],
-                "--points", *[f"{i},{j}" for i, j in run["points"]], *GATES])
+                "--points", *[f"{i},{j}" for i, j in run["points"]]])
         assert r.returncode == 0, r.stdout + r.stderr
         for c in run["corners"]:
             for g in GATES:
@@ -332,6 +332,23 @@ def test_every_cell_at_every_corner_or_unmet():
                 assert any(cell in r and c in r for r in rows), f"UNMET.md has no row for {cell} at {c}"
 
 
+def test_hidden_power_ranges_are_in_unmet():
+    """An input pin's hidden power that the header states as varying with the load beyond the
+    arc gate (HIDDEN POWER RANGE) has a row in UNMET.md naming the cell and 'hidden power'; the
+    table value lies inside its stated range."""
+    rows = [r for r in (ROOT / "UNMET.md").read_text().splitlines() if r.startswith("|")]
+    for c in CORNERS:
+        text = lib_text(c)
+        for m in re.finditer(r"^\s+(\S+) (\S+) (rise|fall)_power index_1\[(\d+)\]: (\S+) \.\. (\S+) "
+                             r"\(table (\S+)\)$", text[:text.index("*/")], re.M):
+            cell, pin, d, i, lo, hi, v = m.groups()
+            assert float(lo) <= float(v) <= float(hi), m.group(0)
+            g = [x for x in L.groups(L.group(L.group(lib(c), "cell", cell), "pin", pin), "internal_power")
+                 if not x["attrs"].get("related_pin")][0]
+            assert L.table(L.group(g, f"{d}_power"))["values"][0][int(i)] == pytest.approx(float(v), rel=1e-5)
+            assert any(cell in r and "hidden power" in r for r in rows), f"UNMET.md: no row for {cell} hidden power"
+
+
 def test_not_characterised_points_still_fail():
     """The points a header names as not characterised still stop the characteriser (the cell is
     left out of that corner for a reason that holds, not by a stale file)."""
@@ -341,8 +358,8 @@ def test_not_characterised_points_still_fail():
         for cell, pts in not_characterised(lib_text(c)).items():
             for p in out.glob("*.points.json"):
                 p.unlink()
-            r = py(["-m", "cellsynth.char", "--out", str(out), "--runs", str(BUILD / "runs" / "char_regen"),
-                    "--jobs", str(REGEN_JOBS), "--corners", c, "--points", *[f"{i},{j}" for i, j in pts], cell])
+            r = py(["-m", "cellsynth.char", cell, "--out", str(out), "--runs", str(BUILD / "runs" / "char_regen"),
+                    "--jobs", str(REGEN_JOBS), "--corners", c, "--points", *[f"{i},{j}" for i, j in pts]])
             assert r.returncode == 0, r.stdout + r.stderr
             fresh = json.loads((out / f"{cell}_{c}.points.json").read_text())
             assert sorted(tuple(f[:2]) for f in fresh.get("failed", [])) == sorted(pts), fresh

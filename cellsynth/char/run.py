@@ -424,14 +424,17 @@ def _assemble(netlist, cell, corner, pts, leak, chains):
                        "n": len(vals)}
         pins[pin] = caps
     # hidden power: input edges that switch no output, per input transition (mean over loads)
-    hidden = {}
+    # and its range over the loads (a gate's outputs float: the CK rise leaves them at a level
+    # that depends on their load, and a rail's edge then draws a load-dependent charge)
+    hidden, hidden_range = {}, {}
     for pin in sorted({q for p in pts.values() for q in p["hidden"]}):
-        hidden[pin] = {}
+        hidden[pin], hidden_range[pin] = {}, {}
         for d in ("rise", "fall"):
             if not pts[(0, 0)]["hidden"][pin][d]:
                 continue
-            hidden[pin][d] = [_mean([_mean(pts[(i, j)]["hidden"][pin][d]) for j in range(len(cls))])
-                              for i in range(len(trs))]
+            per = [[_mean(pts[(i, j)]["hidden"][pin][d]) for j in range(len(cls))] for i in range(len(trs))]
+            hidden[pin][d] = [_mean(row) for row in per]
+            hidden_range[pin][d] = [[min(row), max(row)] for row in per]
     # the lowest and highest level of each floating output before its network closes
     floating = {}
     for p in pts.values():
@@ -455,6 +458,7 @@ def _assemble(netlist, cell, corner, pts, leak, chains):
             "index_1": list(trs), "index_2": list(cls), "index_text": list(grid.axis_text(corner)),
             "clock": cell.clock, "inputs": list(cell.inputs), "outputs": list(cell.outputs),
             "arcs": arcs, "precharge_low": low, "pins": pins, "hidden": hidden,
+            "hidden_range": hidden_range,
             "cycle_weights": weights, "pairs": [list(p) for p in cell.pairs],
             "floating_levels": floating,
             "chain": [{"index_1": tr, **ch} for tr, ch in zip(trs, chains)],

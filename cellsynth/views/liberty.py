@@ -15,6 +15,7 @@ from pathlib import Path
 
 from .. import VIEWS, paths
 from ..char import grid
+from ..spec import gate as spec_gate
 
 FIG = 6                               # significant digits of every figure
 DELAY_TEMPLATE = "udpl_delay"            # index_1 input transition x index_2 output load
@@ -194,6 +195,21 @@ def library_text(corner, results, missing=None):
         parts = [f"{k.replace('->', ' -> ')} {Fraction(v, n)}" for k, v in cw["arcs"].items()]
         parts += [f"{k} hidden {Fraction(v, n)}" for k, v in cw["hidden"].items()]
         L.append(f"   {r['cell']} cycle: " + ", ".join(parts))
+    spread = []
+    rel = spec_gate("arc_resim_rel")
+    for r in results:
+        for pin, dd in r.get("hidden_range", {}).items():
+            for d, rows in dd.items():
+                for i, (lo, hi) in enumerate(rows):
+                    m = r["hidden"][pin][d][i]
+                    if max(abs(lo - m), abs(hi - m)) > rel * abs(m):
+                        spread.append(f"   {r['cell']} {pin} {d}_power index_1[{i}]: {fmt(lo)} .. "
+                                      f"{fmt(hi)} (table {fmt(m)})")
+    if spread:
+        L += [" HIDDEN POWER RANGE: an input pin's hidden power has no load index; the tables hold",
+              " the mean over the loads.  Where it varies with the load by more than",
+              f" gates.arc_resim_rel ({fmt(rel)}) around that mean (UNMET.md), its range over the",
+              " loads (pJ):"] + spread
     L += [" DDPL: the outputs are precharged low while CK is low; in evaluation (CK high) an",
           " output rises when its evaluation network closes, i.e. after the input rail that",
           " completes it rises.  Arcs: input rail -> output (rise, combinational positive_unate",
