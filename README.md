@@ -163,8 +163,16 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   charge with its network (e.g. the AND's Y with A or B_N up and B low) lets it creep up when
   that state is held for nanoseconds (0.2-0.7 V after a few ns at 1-39 fF, the AND's Y_N past
   VDD/2 at 1 fF).  In a DDPL block the state lasts at most about delta, and at the DDPL
-  instants the creep stays within 2 mV; the characteriser keeps to that timing (below) and
-  stops on an output that crosses VDD/2 before its network closes.
+  instants the creep stays within 16 mV at typ and slow; the characteriser keeps to that timing
+  (below) and stops on an output that crosses VDD/2 before its network closes.  At the fast
+  corner, 1 fF, index_1[0] and [1], the AND's Y_N still does so on A_N alone within delta/2:
+  ddpl_and2_x1 is left out of udpl_cellsynth_fast.lib (its header names the points; UNMET.md).
+  The CK rise also leaves a floating output at a load-dependent level, so that CK's and the
+  rails' hidden power depend on the load, which Liberty cannot index (HIDDEN POWER RANGE in the
+  header; UNMET.md).
+- **Figures at 0.174 ns / 39 fF** (typ; slow): ddpl_and2_x1 B→Y 236; 362 ps, A→Y 249; 376,
+  B_N→Y_N 272; 404 ps (the slowest arc), CK→Y fall 434; 654 ps; ddpl_xor2_x1 rail→output
+  256-268; 384-401 ps, CK→Y fall 391; 582 ps; ddpl_buf_x1 A→Y 257; 381 ps, CK→Y fall 364; 548 ps.
 
 ## Characterisation (cellsynth/char, bench/indep)
 
@@ -173,8 +181,8 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   load 0.001–0.3 pF); input pins' hidden power is a 7x1 table on the same transitions (the mean
   over the loads).  `make views-char` (= `make liberty verilog`) characterises the Makefile's
   CELLS and mk/char.mk's CHAR_GATES (= GATES) in one pool of 3 ngspice jobs: a buffer about
-  5 CPU-min per corner, a two-input gate about 30 (row index_1[0], at a 1.5 ps step, is half
-  of it).
+  5 CPU-min per corner, ddpl_and2_x1 about 28 and ddpl_xor2_x1 about 18 (row index_1[0], at a
+  1.5 ps step, is a third of it); all four cells took 78 min on 2 jobs (150 CPU-min).
 - **Every point is one DDPL cycle per legal rail order** (cells.DdplCell.orders), both outputs
   evaluating and precharging in each, and one more in the first order with the rails low before
   CK falls (pin capacitances and the rails-low precharge only).  The rails rise one per window
@@ -214,10 +222,13 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   instants), re-simulates every arc at four table points and checks every entry type (a delay
   doubled, an edge or sense swapped, the fastest case for the slowest: each caught, for the
   buffers and the gates).
-- **CI**: `tests/test_08_liberty.py` regenerates the buffers whole and the gates at the points
-  of `char_regen` (tests/cases/char_indep.yaml: typ (0,0), (2,2), (6,6), slow and fast (2,2)),
-  with the header's netlist sha256 equal to the extraction's; `make liberty-check` regenerates
-  everything.
+- **CI**: `tests/test_08_liberty.py` regenerates the buffers whole (14 min on 2 jobs) and the
+  gates at the points of `char_regen` (tests/cases/char_indep.yaml: typ (0,0), (2,2), (6,6),
+  slow and fast (2,2); with the failing points of a cell left out of a corner, 2.7 min), with
+  the header's netlist sha256 equal to the extraction's: each point is a transient of its own,
+  made by code that does not branch on the point, so that a change of code or netlist shows
+  there; the aggregates of all points (pin capacitance ranges, hidden power) are checked by
+  containment and by bench/indep.  `make liberty-check` regenerates everything.
 - ngspice-45 with the kit's OSDI models stopped a few runs with "Timestep too small" on a
   breakpoint with a 10 ps maximum step and not with 9 ps: such a run is run again with a step
   10 % smaller, at most three runs (`cellsynth/char/deck.py`, `tran`).
