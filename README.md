@@ -222,7 +222,7 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   instants), re-simulates every arc at four table points and checks every entry type (a delay
   doubled, an edge or sense swapped, the fastest case for the slowest: each caught, for the
   buffers and the gates).
-- **CI**: `tests/test_08_liberty.py` regenerates the buffers whole (14 min on 2 jobs) and the
+- **CI**: `tests/test_08_liberty.py` regenerates the buffers whole (15 min on 2 jobs) and the
   gates at the points of `char_regen` (tests/cases/char_indep.yaml: typ (0,0), (2,2), (6,6),
   slow and fast (2,2); with the failing points of a cell left out of a corner, 2.7 min), with
   the header's netlist sha256 equal to the extraction's: each point is a transient of its own,
