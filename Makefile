@@ -5,7 +5,11 @@
 # project's venv (.venv, from requirements.txt) and every recipe runs that interpreter.
 VENV    := .venv
 PY      ?= $(CURDIR)/$(VENV)/bin/python
-CELLS   ?= ddpl_buf_x1 ddpl_buf_x2
+CELLS   ?= ddpl_buf_x1 ddpl_buf_x2 ddpl_and2_x1 ddpl_xor2_x1
+# the two-input gates among CELLS: balance.mk runs their own sweep (both other rail orders), the
+# buffers the spec sweep beside the kit's sg13g2_buf_1
+GATES   ?= ddpl_and2_x1 ddpl_xor2_x1
+BUFS    := $(filter-out $(GATES),$(CELLS))
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

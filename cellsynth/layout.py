@@ -9,6 +9,7 @@ A cell the engine cannot draw stops with a message naming the device or net, bef
 is written.  Tries, in order and by count, channels of growing height between the rows
 (narrower fingers, more of them) until the routing closes and the own check is clean."""
 import datetime
+import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -331,7 +332,9 @@ def to_gds(c, path):
         r = rs[0]
         gc.add(gdstk.Label(net, (r.cx / 1000, r.cy / 1000), layer=lt, texttype=dt))
     path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path), timestamp=EPOCH)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    lib.write_gds(str(tmp), timestamp=EPOCH)
+    os.replace(tmp, path)       # whole or not at all: a reader in a parallel stage never sees half
     return path
 
 

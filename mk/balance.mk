@@ -1,6 +1,6 @@
 # Power balance (E per cycle, NED, NSD, CV) of the extracted cells, sg13g2_buf_1 as reference,
 # every input driven by the kit's balance.input_driver (cellsynth/balance/run.py).
-#   make balance           spec balance sweep: MF = mismatch_factor at every temps_c and MF =
+#   make balance           spec balance sweep of the buffers (the Makefile's BUFS): MF = mismatch_factor at every temps_c and MF =
 #                          mf_sweep at 27 C (reference: MF 3 at every temperature), one deck per
 #                          load case, 20 one-thread runs: about 3-6 min on 3 jobs (5.5 min on a
 #                          shared machine); build/balance/balance.{md,json}, gated against
@@ -17,17 +17,17 @@
 #                          5-7.5 min (37 cycles at 3 ps), besides the reference's runs of
 #                          `make balance`; part of `make all` (about 18 min on a loaded 8-core
 #                          machine with both gates laid out first, 10 min of it the 4 runs)
-GATES ?= ddpl_and2_x1 ddpl_xor2_x1
 GATES_EXTRACTED := $(foreach c,$(GATES),build/extract/$(c)/$(c).pex.spice)
+BUFS_EXTRACTED  := $(foreach c,$(BUFS),build/extract/$(c)/$(c).pex.spice)
 .PHONY: balance balance-report balance-extended balance-gates balance-gates-ci
-balance: $(EXTRACTED)
-	$(PY) -m cellsynth.balance $(CELLS)
+balance: $(BUFS_EXTRACTED)
+	$(PY) -m cellsynth.balance $(BUFS)
 
-balance-report: $(EXTRACTED)
+balance-report: $(BUFS_EXTRACTED)
 	$(PY) -m cellsynth.balance --report reports/balance.md --json build/balance/balance.json \
-	  $(if $(wildcard build/balance/extended.json),--with-extended build/balance/extended.json) $(CELLS)
+	  $(if $(wildcard build/balance/extended.json),--with-extended build/balance/extended.json) $(BUFS)
 
-balance-gates: $(EXTRACTED) $(GATES_EXTRACTED)
+balance-gates: $(BUFS_EXTRACTED) $(GATES_EXTRACTED)
 	$(PY) -m cellsynth.balance --orders --side-by-side reports/balance_gates.md \
 	  --report build/balance/gates.md --json build/balance/gates.json ddpl_buf_x1 $(GATES)
 
@@ -35,8 +35,8 @@ balance-gates-ci: $(GATES_EXTRACTED)
 	$(PY) -m cellsynth.balance --ci-point --report build/balance/gates_ci.md \
 	  --json build/balance/gates_ci.json $(GATES)
 
-balance-extended: $(EXTRACTED)
-	$(PY) -m cellsynth.balance --extended $(CELLS)
+balance-extended: $(BUFS_EXTRACTED)
+	$(PY) -m cellsynth.balance --extended $(BUFS)
 
 signoff: balance
 all: balance-gates-ci

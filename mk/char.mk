@@ -11,18 +11,14 @@
 #                       and named in its header; the command then exits 1 (UNMET.md says why)
 #   make liberty-check  regenerate every cell whole into build/ and compare it with views/lib
 #                       (tests/test_08_liberty.py with UDPL_CHAR_FULL=1; as long as `make liberty`)
-#   make postsim-gates  post-layout simulation of the gates against the Verilog model (in `all`)
 # They rewrite committed views: run them after a change of layout or extraction and commit the
 # result.  The tests (test_08, test_09) regenerate into build/ and compare with the committed
 # files (the buffers whole, the gates at a few table points); they never write views/.
-# The two-input gates have their own variable: the stages that iterate CELLS (LEF, sign-off,
-# balance, beside, datasheets) do not handle them yet.
 CHAR_JOBS     ?= 3
-CHAR_GATES    ?= $(GATES)
-CHAR_CELLS    := $(CELLS) $(filter-out $(CELLS),$(CHAR_GATES))
+CHAR_CELLS    ?= $(CELLS)
 CHAR_NETLISTS := $(foreach c,$(CHAR_CELLS),build/extract/$(c)/$(c).pex.spice)
 
-.PHONY: liberty verilog views-char liberty-check postsim-gates
+.PHONY: liberty verilog views-char liberty-check
 liberty: $(CHAR_NETLISTS)
 	$(PY) -m cellsynth.char --jobs $(CHAR_JOBS) $(CHAR_CELLS)
 
@@ -38,8 +34,6 @@ views-char: $(CHAR_NETLISTS)
 liberty-check: $(CHAR_NETLISTS)
 	UDPL_CHAR_FULL=1 $(PY) -m pytest -q tests/test_08_liberty.py -k test_regenerated_liberty_matches_committed
 
-postsim-gates: $(foreach c,$(CHAR_GATES),build/extract/$(c)/$(c).pex.spice)
-	for c in $(CHAR_GATES); do $(PY) -m cellsynth.postsim $$c || exit 1; done
-
-# the gates' extracted netlists are inputs of the tests (test_07, test_08, test_09)
-all: $(CHAR_NETLISTS) postsim-gates
+# the extracted netlists are inputs of the tests (test_07, test_08, test_09); the post-layout
+# simulation of every cell against the Verilog model is extract.mk's `postsim` (in `signoff`)
+all: $(CHAR_NETLISTS)

@@ -15,7 +15,7 @@ define EXTRACT_RULE
 build/extract/$(1)/$(1).pex.spice: build/gds/$(1).gds cellsynth/extract.py cells/$(1).cdl
 	$$(PY) -m cellsynth.extract $(1)
 endef
-$(foreach c,$(CELLS) $(filter-out $(CELLS),$(GATES)),$(eval $(call EXTRACT_RULE,$(c))))
+$(foreach c,$(CELLS),$(eval $(call EXTRACT_RULE,$(c))))
 
 define EXTRACT_KIT_RULE
 build/extract/$(1)/$(1).pex.spice: cellsynth/extract.py

@@ -6,6 +6,6 @@
 # Part of `all` (about 10 s a cell); tests/test_12_symmetry.py checks the same gates.
 .PHONY: symmetry
 symmetry: | venv
-	$(PY) -m cellsynth.symmetry ddpl_buf_x1 ddpl_buf_x2
+	$(PY) -m cellsynth.symmetry $(CELLS)
 
 all: symmetry

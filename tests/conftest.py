@@ -12,14 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def _make_cells():
-    """The library's signed cells: the Makefile's CELLS (the main job signs off these)."""
+def make_words(var, mk="Makefile"):
+    """The words of a make variable set with `VAR ?= ...` in the Makefile (or an mk/ file)."""
     import re
-    m = re.search(r"^CELLS\s*\?=\s*(.+)$", (ROOT / "Makefile").read_text(), re.M)
+    m = re.search(rf"^{var}\s*\?=\s*(.+)$", (ROOT / mk).read_text(), re.M)
     return m.group(1).split()
 
 
-LIBRARY = _make_cells()
+LIBRARY = make_words("CELLS")               # the library's signed cells (the main job's CELLS)
+GATES = make_words("GATES")                 # the two-input gates among them
+BUFS = [c for c in LIBRARY if c not in GATES]   # the buffers (the Makefile's BUFS)
 sys.path.insert(0, str(ROOT))
 
 

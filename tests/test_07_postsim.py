@@ -1,5 +1,5 @@
 """Extraction (Magic, parasitics) and post-layout simulation of ddpl_buf_x1 against its
-Verilog model at the spec's signoff_sim_corners, and of the two-input gates (mk/balance.mk GATES:
+Verilog model at the spec's signoff_sim_corners, and of the two-input gates (the Makefile's GATES:
 every transition of the 2-bit word, each pair order).  See cellsynth/extract.py,
 cellsynth/postsim.py."""
 import re
@@ -10,6 +10,7 @@ import pytest
 from cellsynth import cdl, extract, paths, postsim
 from cellsynth.balance import stimulus as st
 from cellsynth.spec import spec
+from conftest import GATES
 
 CELL = "ddpl_buf_x1"
 CASES = Path(__file__).parent / "cases"
@@ -134,12 +135,7 @@ def test_comparison_catches_a_wrong_model(results, model, what, tmp_path):
 # pairs, at the signoff corners, against the Verilog model
 # ----------------------------------------------------------------------------------------
 
-def _gates():
-    m = re.search(r"^GATES\s*\?=\s*(.+)$", (Path(__file__).parent.parent / "mk" / "balance.mk").read_text(), re.M)
-    return m.group(1).split()
-
-
-@pytest.fixture(scope="module", params=_gates())
+@pytest.fixture(scope="module", params=GATES)
 def gate_results(request):
     cell = request.param
     net = paths.extracted(cell)

@@ -28,6 +28,7 @@ import libread as L  # noqa: E402
 from cellsynth import BUILD, cdl, kit, paths  # noqa: E402
 from cellsynth.spec import corner as spec_corner  # noqa: E402
 from cellsynth.spec import gate, spec  # noqa: E402
+from conftest import BUFS, GATES, LIBRARY  # noqa: E402
 
 CORNERS = list(spec()["corners"])
 CASES = ROOT / "tests" / "cases"
@@ -196,18 +197,12 @@ def not_characterised(text):
     return out
 
 
-def _make_words(var, mk):
-    m = re.search(rf"^{var}\s*\?=\s*(.+)$", (ROOT / mk).read_text(), re.M)
-    return m.group(1).split()
-
-
-# The Makefile's CELLS (the buffers) are regenerated whole here, as before the gates; the gates
-# (mk/balance.mk GATES, characterised through mk/char.mk CHAR_GATES) cost about 10x a buffer
+# The Makefile's BUFS (the buffers) are regenerated whole here; the gates (the Makefile's GATES,
+# characterised by `make liberty` with the other CELLS) cost about 10x a buffer
 # per corner and are regenerated at the points of char_regen (tests/cases/char_indep.yaml) by
 # test_gates_regenerated_points_match_committed.  `make liberty-check` (UDPL_CHAR_FULL=1)
 # regenerates every cell whole in this test.
-FULL_CELLS = _make_words("CELLS", "Makefile")
-GATES = _make_words("GATES", "mk/balance.mk")
+FULL_CELLS = BUFS
 REGEN_CASES = yaml.safe_load((CASES / "char_indep.yaml").read_text())["char_regen"]
 
 
@@ -317,7 +312,7 @@ def test_gates_regenerated_points_match_committed():
 
 
 def test_every_cell_at_every_corner_or_unmet():
-    """Every cell of the Makefile's CELLS and GATES is in every corner's Liberty, or the header
+    """Every cell of the Makefile's CELLS is in every corner's Liberty, or the header
     names it as not characterised there, and UNMET.md has a row that names the cell and the
     corner."""
     unmet = (ROOT / "UNMET.md").read_text()
@@ -326,7 +321,7 @@ def test_every_cell_at_every_corner_or_unmet():
         have = {x["name"] for x in cells(lib(c))}
         nc = not_characterised(lib_text(c))
         assert not (have & set(nc)), (c, have & set(nc))
-        for cell in FULL_CELLS + GATES:
+        for cell in LIBRARY:
             assert cell in have or cell in nc, f"{cell} missing from the {c} Liberty"
             if cell in nc:
                 assert any(cell in r and c in r for r in rows), f"UNMET.md has no row for {cell} at {c}"

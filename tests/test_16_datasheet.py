@@ -13,7 +13,7 @@ import pytest
 from cellsynth import BUILD, paths
 from cellsynth.balance import report
 from cellsynth.views import datasheet as ds
-from tests.conftest import run_py
+from tests.conftest import GATES, LIBRARY, run_py
 
 CELL = "ddpl_buf_x1"
 REGEN = BUILD / "datasheets" / "regen"
@@ -24,17 +24,44 @@ def fresh_balance():
     if not ds.BALANCE_JSON.exists():      # `make all` writes it (make balance); else run it
         r = run_py(["-m", "cellsynth.balance", CELL])
         assert ds.BALANCE_JSON.exists(), r.stdout + r.stderr
-    return ds.balance_summary(ds.BALANCE_JSON)
+    return ds.fresh_summary()
 
 
-def test_committed_datasheet_equals_regenerated():
-    p = ds.write(CELL, REGEN)
-    assert p.read_text() == (ds.OUT / f"{CELL}.md").read_text(), \
-        f"reports/datasheets/{CELL}.md is stale: run make datasheets"
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_committed_datasheet_equals_regenerated(cell):
+    p = ds.write(cell, REGEN)
+    assert p.read_text() == (ds.OUT / f"{cell}.md").read_text(), \
+        f"reports/datasheets/{cell}.md is stale: run make datasheets"
 
 
-def test_regeneration_is_deterministic():
-    assert ds.render(CELL) == ds.render(CELL)
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_regeneration_is_deterministic(cell):
+    assert ds.render(cell) == ds.render(cell)
+
+
+def test_every_cell_in_the_committed_balance_summary(fresh_balance):
+    """Every cell of the library has its balance figures in the committed summary, and each
+    gate's CI point (the one `make all` runs) agrees with it (test below)."""
+    committed = json.loads(ds.BALANCE_SUMMARY.read_text())
+    assert set(LIBRARY) <= set(committed["points"])
+    assert set(LIBRARY) <= set(fresh_balance["points"])
+
+
+def test_a_gate_missing_from_the_fresh_figures_is_caught(fresh_balance):
+    committed = json.loads(ds.BALANCE_SUMMARY.read_text())
+    c = copy.deepcopy(fresh_balance)
+    gate = next(g for g in c.get("partial", []) or [x for x in LIBRARY if x != CELL])
+    c["points"].pop(gate)
+    assert any(gate in m for m in ds.compare_balance(committed, c))
+
+
+def test_cycle_energy_weights_arcs_by_their_share():
+    """A gate's cycle energy counts each evaluation arc by its share of the rail orders (the
+    Liberty header's closure), not every arc once."""
+    f = ds.corner_figures("ddpl_and2_x1", "typ", ds.beside.data()["sheet_point"])
+    flat = dict(f, fractions={k: 1.0 for k in f["fractions"]})
+    assert ds.cycle_energy_pj(f, 10) < ds.cycle_energy_pj(flat, 10)
+    assert f["fractions"][("A", "Y")] == 0.25 and f["fractions"][("B", "Y")] == 0.625
 
 
 def test_committed_balance_summary_matches_a_fresh_run(fresh_balance):
@@ -88,6 +115,13 @@ def test_datasheet_holds_what_the_issue_asks_for():
         assert s in t, s
     for temp in (-40, 27, 125):
         assert re.search(rf"^\| {temp} \| 3 \| ", t, re.M), temp
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_plots_are_drawn(tmp_path, fresh_balance, cell):
+    p1, p2 = ds.plots(cell, tmp_path)
+    d1 = xml.dom.minidom.parse(str(p1))
+    assert len(d1.getElementsByTagName("polyline")) >= 2 * 16     # 2 load cases x 16 transitions
 
 
 def test_plots_are_svg_of_every_trace(tmp_path, fresh_balance):

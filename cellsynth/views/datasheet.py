@@ -6,6 +6,7 @@ in build/datasheets/.
     python3 -m cellsynth.views.datasheet --plots [CELL ...]    # the SVGs only (build/datasheets/)
     python3 -m cellsynth.views.datasheet --balance-summary     # reports/datasheets/balance.json
                                                                # from build/balance/balance.json
+                                                               # and build/balance/gates.json
     python3 -m cellsynth.views.datasheet --check [CELL ...]    # regenerate into build/datasheets/,
                                                                # compare with the committed files
 
@@ -13,7 +14,8 @@ The Markdown comes from committed inputs only (and the kit's own files under $PD
 views/lib/udpl_cellsynth_{typ,slow,fast}.lib, views/lef/<cell>.lef, cells/<cell>.cdl (pins),
 cells/beside.yaml (function table, kit cell, the stated table point),
 reports/datasheets/balance.json (the balance figures, a rounded summary of `make balance`'s
-build/balance/balance.json) and reports/beside_kit.json (`make beside-report`), and the kit's
+build/balance/balance.json and `make balance-gates`'s build/balance/gates.json; the check of
+`make all` compares it with the buffers' sweep and the gates' CI point, gates_ci.json) and reports/beside_kit.json (`make beside-report`), and the kit's
 Liberty and LEF for the kit cell.  Figures carry 4 significant digits (NED/NSD 3), so the file is
 the same wherever it is regenerated; tests/test_16_datasheet.py regenerates it and compares.
 The plots need the balance bench's traces (build/runs/balance/, `make balance`): every
@@ -22,6 +24,7 @@ every measured repetition) and CV(t) across them.
 """
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -33,7 +36,9 @@ from . import liberty, svg
 OUT = ROOT / "reports" / "datasheets"
 PLOTS = BUILD / "datasheets"
 BALANCE_SUMMARY = OUT / "balance.json"
-BALANCE_JSON = BUILD / "balance" / "balance.json"
+BALANCE_JSON = BUILD / "balance" / "balance.json"          # make balance: the buffers, the kit cell
+GATES_JSON = BUILD / "balance" / "gates.json"              # make balance-gates: the gates' sweep
+GATES_CI_JSON = BUILD / "balance" / "gates_ci.json"        # make balance-gates-ci: their CI point
 CORNERS = ("typ", "slow", "fast")
 KEEP = ("E_avg", "E_min", "E_max", "NED", "NSD", "CV_avg", "CV_eval_avg", "t_cv_over_ns")
 
@@ -58,10 +63,17 @@ def fJ(x_pj):
 # balance summary (a committed input, from make balance)
 # ---------------------------------------------------------------------------------------
 
-def balance_summary(path=BALANCE_JSON):
+def balance_summary(path=BALANCE_JSON, gates=GATES_JSON):
     """{'source', 'points': {cell: [{section, temp_c, mf, E_avg_fJ, ..., NED, NSD, ...}]}}
-    of a balance.json, rounded (4 significant digits, NED/NSD/CV 3)."""
+    of a balance.json and the gates' JSON (their points that the first does not hold; the
+    other rail orders left out), rounded (4 significant digits, NED/NSD/CV 3).  From the
+    gates' CI point only (gates_ci.json) the summary names the gates 'partial': a comparison
+    then looks only at the points it has."""
     data = json.loads(Path(path).read_text())
+    extra = json.loads(Path(gates).read_text()) if gates and Path(gates).exists() else {}
+    have = {k.split("|")[0] for k in data}
+    added = {k: r for k, r in extra.items() if k not in data and len(k.split("|")) == 4}
+    data = dict(data, **added)
     pts = {}
     for key, r in data.items():
         c, s, t, mf = key.split("|")
@@ -79,8 +91,19 @@ def balance_summary(path=BALANCE_JSON):
     for c in pts:
         pts[c].sort(key=lambda p: (p["section"], p["mf"] != spec()["balance"]["mismatch_factor"],
                                    p["temp_c"], p["mf"]))
-    return {"source": "build/balance/balance.json (make balance), numpy figures",
-            "points": dict(sorted(pts.items()))}
+    src = [f"{Path(path).relative_to(ROOT) if Path(path).is_relative_to(ROOT) else path}"]
+    if added:
+        src.append(f"{Path(gates).relative_to(ROOT) if Path(gates).is_relative_to(ROOT) else gates}")
+    out = {"source": " + ".join(src) + " (make balance, make balance-gates), numpy figures",
+           "points": dict(sorted(pts.items()))}
+    if added and Path(gates).name == GATES_CI_JSON.name:
+        out["partial"] = sorted({k.split("|")[0] for k in added} - have)
+    return out
+
+
+def fresh_summary():
+    """The summary of what `make all` ran: the buffers' sweep and the gates' CI point."""
+    return balance_summary(BALANCE_JSON, GATES_CI_JSON if GATES_CI_JSON.exists() else GATES_JSON)
 
 
 def compare_balance(committed, fresh):
@@ -89,10 +112,15 @@ def compare_balance(committed, fresh):
     the time over the CV threshold within 0.05 ns."""
     from ..balance import report
     bad = []
+    partial = set(fresh.get("partial", []))
     for c, cps in committed["points"].items():
         fps = {(p["section"], p["temp_c"], p["mf"]): p for p in fresh["points"].get(c, [])}
+        if c in partial and not fps:
+            bad.append(f"{c}: not in the fresh figures")
         for p in cps:
             k = (p["section"], p["temp_c"], p["mf"])
+            if k not in fps and c in partial:
+                continue                  # the gates' other points: make balance-gates
             if k not in fps:
                 bad.append(f"{c} {k}: not in the fresh figures")
                 continue
@@ -123,9 +151,34 @@ def _nearest_index(axis, x):
     return min(range(len(axis)), key=lambda i: abs(axis[i] - x))
 
 
+def _lib_path(corner, lib_dir=None):
+    return (Path(lib_dir) / paths.liberty(corner).name) if lib_dir else paths.liberty(corner)
+
+
 def lib_cell(corner, cell, lib_dir=None):
-    p = (Path(lib_dir) / paths.liberty(corner).name) if lib_dir else paths.liberty(corner)
-    return liberty.read(p).one("cell", cell)
+    return liberty.read(_lib_path(corner, lib_dir)).one("cell", cell)
+
+
+def in_corner(cell, corner, lib_dir=None):
+    """Is the cell in that corner's Liberty (a cell that could not be characterised at a corner
+    is left out of its file and named in its header, UNMET.md says why)?"""
+    return any(g.name == cell for g in liberty.read(_lib_path(corner, lib_dir)).find("cell"))
+
+
+def cycle_fractions(text, cell):
+    """{('A', 'Y') or ('A', 'hidden'): fraction} of one DDPL cycle, from the Liberty header's
+    closure ("<cell> cycle: A -> Y 1, A hidden 1/2, ..."): the share of the legal rail orders
+    in which that arc (or that input rail's hidden power) happens."""
+    from fractions import Fraction
+    m = re.search(rf"^\s+{re.escape(cell)} cycle: (.+)$", text, re.M)
+    if not m:
+        raise SystemExit(f"datasheet: no '{cell} cycle:' line in the Liberty header")
+    out = {}
+    for item in m.group(1).split(", "):
+        w = item.split()
+        key = (w[0], w[2]) if w[1] == "->" else (w[0], "hidden")
+        out[key] = float(Fraction(w[-1]))
+    return out
 
 
 def corner_figures(cell, corner, point, lib_dir=None):
@@ -133,7 +186,8 @@ def corner_figures(cell, corner, point, lib_dir=None):
     capacitances of one corner at the table point nearest to `point` (Liberty units: ns, pF,
     pJ, pW)."""
     c = lib_cell(corner, cell, lib_dir)
-    out = {"arcs": {}, "pins": {}, "point": None}
+    out = {"arcs": {}, "pins": {}, "point": None,
+           "fractions": cycle_fractions(_lib_path(corner, lib_dir).read_text(), cell)}
     for pin in c.find("pin"):
         a = pin.attrs
         if a.get("direction") == "input":
@@ -181,10 +235,19 @@ def corner_figures(cell, corner, point, lib_dir=None):
 
 
 def cycle_energy_pj(f, period_ns):
-    """Internal energy of one DDPL cycle from the Liberty (its header's closure): CK rise
-    hidden energy + every arc's energy + leakage x period."""
-    e = sum(p.get("hidden_rise_pj", 0.0) + p.get("hidden_fall_pj", 0.0) for p in f["pins"].values())
-    e += sum(a.get("energy", 0.0) for a in f["arcs"].values())
+    """Internal energy of one DDPL cycle from the Liberty, as its header closes it: CK's hidden
+    energy + each evaluation arc's rise energy x the fraction of the rail orders in which it
+    happens + each input rail's hidden rise x its fraction + both precharge arcs + leakage x
+    period."""
+    fr = f["fractions"]
+    e = 0.0
+    for pin, p in f["pins"].items():
+        if p.get("clock"):
+            e += p.get("hidden_rise_pj", 0.0) + p.get("hidden_fall_pj", 0.0)
+        else:
+            e += p.get("hidden_rise_pj", 0.0) * fr.get((pin, "hidden"), 0.0)
+    for (rel, o, d), a in f["arcs"].items():
+        e += a.get("energy", 0.0) * (fr.get((rel, o), 0.0) if d == "rise" else 1.0)
     return e + f["leakage_pw"] * 1e-12 * period_ns * 1e-9 * 1e12
 
 
@@ -206,7 +269,12 @@ def render(cell, lib_dir=None, balance=None, beside_json=None):
     point = d["sheet_point"]
     sub = cdl.load(cell)
     period_ns = spec()["block_reg4"]["clock_period_ns"]
-    figs = {c: corner_figures(cell, c, point, lib_dir) for c in CORNERS}
+    figs = {c: corner_figures(cell, c, point, lib_dir) if in_corner(cell, c, lib_dir) else None
+            for c in CORNERS}
+    NC = "not characterised (UNMET.md)"
+
+    def col(c, fn):
+        return fn(figs[c]) if figs[c] else NC
     w, h = beside.lef_size(paths.lef(cell).read_text(), cell)
     kw, kh = beside.lef_size(kit.stdcell_lef().read_text(), kc)
     bal = json.loads(Path(balance or BALANCE_SUMMARY).read_text())["points"]
@@ -273,7 +341,7 @@ def render(cell, lib_dir=None, balance=None, beside_json=None):
             extra = " (clock)" if t["clock"] else ""
             L.append(f"| {p} | {dr}{extra} | {fF(t['rise'])} / {fF(t['fall'])} | "
                      f"{fF(t['range'][0])}-{fF(t['range'][1])} | "
-                     + " | ".join(f"{fF(figs[c]['pins'][p]['rise'])} / {fF(figs[c]['pins'][p]['fall'])}"
+                     + " | ".join(col(c, lambda f: f"{fF(f['pins'][p]['rise'])} / {fF(f['pins'][p]['fall'])}")
                                   for c in ("slow", "fast")) + " |")
         elif t:
             L.append(f"| {p} | {dr} | max load {fF(t['max_cap'])} | | | |")
@@ -292,11 +360,12 @@ def render(cell, lib_dir=None, balance=None, beside_json=None):
     for c in CORNERS:
         sc = spec_corner(c)
         hdr.append(f"{c} ({sc['section']}, {sc['vdd_v']:g} V, {sc['temp_c']:g} C)")
-    pts = {c: figs[c]["point"] for c in CORNERS}
+    pts = {c: figs[c]["point"] for c in CORNERS if figs[c]}
     L += [f"## Delays and energies at three corners ({g4(pt[0])} ns input transition, "
           f"{fF(pt[1])} fF load)", "",
           "Liberty (views/lib) at the table point " + ", ".join(
-              f"{c} {g4(pts[c][0])} ns / {fF(pts[c][1])} fF" for c in CORNERS) + ". "
+              f"{c} {g4(pts[c][0])} ns / {fF(pts[c][1])} fF" if c in pts else f"{c} {NC}"
+              for c in CORNERS) + ". "
           "The tables hold the slower of the two rail orders (rail first or second, max); the "
           "characteriser keeps only that one in the Liberty. The faster order is measured by the "
           "beside-kit bench (typ only, below). Precharge arcs (CK fall -> output fall) are in the "
@@ -305,19 +374,21 @@ def render(cell, lib_dir=None, balance=None, beside_json=None):
     for key in figs["typ"]["arcs"]:
         rel, o, dd = key
         L.append(f"| {rel} -> {o} {dd}: delay [ps] | "
-                 + " | ".join(ps(figs[c]["arcs"][key]["delay"]) for c in CORNERS) + " |")
+                 + " | ".join(col(c, lambda f: ps(f["arcs"][key]["delay"])) for c in CORNERS) + " |")
         L.append(f"| {rel} -> {o} {dd}: transition 20-80 % [ps] | "
-                 + " | ".join(ps(figs[c]["arcs"][key]["transition"]) for c in CORNERS) + " |")
+                 + " | ".join(col(c, lambda f: ps(f["arcs"][key]["transition"])) for c in CORNERS) + " |")
         L.append(f"| {rel} -> {o} {dd}: internal energy [fJ] | "
-                 + " | ".join(fJ(figs[c]["arcs"][key]["energy"]) for c in CORNERS) + " |")
+                 + " | ".join(col(c, lambda f: fJ(f["arcs"][key]["energy"])) for c in CORNERS) + " |")
     for p, v in figs["typ"]["pins"].items():
         if "hidden_rise_pj" in v:
             L.append(f"| {p} rise, hidden (no output switches) [fJ] | "
-                     + " | ".join(fJ(figs[c]["pins"][p]["hidden_rise_pj"]) for c in CORNERS) + " |")
+                     + " | ".join(col(c, lambda f: fJ(f["pins"][p]["hidden_rise_pj"])) for c in CORNERS) + " |")
     L.append("| leakage (mean of the static states) [pW] | "
-             + " | ".join(g4(figs[c]["leakage_pw"]) for c in CORNERS) + " |")
-    L.append(f"| internal energy per DDPL cycle ({period_ns:g} ns, sum of the above) [fJ] | "
-             + " | ".join(fJ(cycle_energy_pj(figs[c], period_ns)) for c in CORNERS) + " |")
+             + " | ".join(col(c, lambda f: g4(f["leakage_pw"])) for c in CORNERS) + " |")
+    L.append(f"| internal energy per DDPL cycle ({period_ns:g} ns; the above, each evaluation arc "
+             "and input hidden rise weighted by its share of the rail orders, as the Liberty "
+             "header closes it) [fJ] | "
+             + " | ".join(col(c, lambda f: fJ(cycle_energy_pj(f, period_ns))) for c in CORNERS) + " |")
     L.append("")
     if bs:
         o = bs["ours"]
@@ -430,7 +501,7 @@ def write(cell, out_dir=OUT, **kw):
 def main(argv=None):
     kit.kit_root()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("cells", nargs="*", default=["ddpl_buf_x1"])
+    ap.add_argument("cells", nargs="*")
     ap.add_argument("--out", type=Path, help="folder of the Markdown (default reports/datasheets)")
     ap.add_argument("--plots", action="store_true", help="draw the SVGs only")
     ap.add_argument("--balance-summary", action="store_true",
@@ -443,6 +514,8 @@ def main(argv=None):
         BALANCE_SUMMARY.write_text(json.dumps(balance_summary(), indent=1) + "\n")
         print(f"datasheet: wrote {BALANCE_SUMMARY}")
         return 0
+    if not a.cells:
+        ap.error("name the cells")
     if a.plots:
         for c in a.cells:
             for p in plots(c):
@@ -450,7 +523,7 @@ def main(argv=None):
         return 0
     if a.check:
         bad = []
-        fresh = balance_summary()
+        fresh = fresh_summary()
         bad += [f"balance summary: {m}" for m in
                 compare_balance(json.loads(BALANCE_SUMMARY.read_text()), fresh)]
         for c in a.cells:
