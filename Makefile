@@ -10,6 +10,10 @@ CELLS   ?= ddpl_buf_x1 ddpl_buf_x2 ddpl_and2_x1 ddpl_xor2_x1
 # buffers the spec sweep beside the kit's sg13g2_buf_1
 GATES   ?= ddpl_and2_x1 ddpl_xor2_x1
 BUFS    := $(filter-out $(GATES),$(CELLS))
+# Stages run side by side, three at a time (each runs at most 3 one-thread ngspice, Magic or
+# KLayout jobs of its own); a stage's output is printed whole when it ends.  Stages that share
+# files are ordered by their prerequisites (e.g. balance-gates-ci after balance).
+MAKEFLAGS += --jobs=3 --output-sync=target
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

@@ -43,7 +43,9 @@ def kit_gds_copy():
     dst = BUILD / "kit" / src.name
     if not dst.exists() or dst.stat().st_size != src.stat().st_size:
         dst.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(src, dst)
+        tmp = dst.with_name(f".{dst.name}.{os.getpid()}.tmp")
+        shutil.copyfile(src, tmp)
+        os.replace(tmp, dst)        # parallel stages never read a half-copied file
     return dst
 
 

@@ -334,6 +334,9 @@ def to_gds(c, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     lib.write_gds(str(tmp), timestamp=EPOCH)
+    if path.exists() and path.read_bytes() == tmp.read_bytes():
+        tmp.unlink()            # the same bytes: the file (and its time, which make and
+        return path             # extract.ensure compare) stays as it is
     os.replace(tmp, path)       # whole or not at all: a reader in a parallel stage never sees half
     return path
 

@@ -27,11 +27,13 @@ balance-report: $(BUFS_EXTRACTED)
 	$(PY) -m cellsynth.balance --report reports/balance.md --json build/balance/balance.json \
 	  $(if $(wildcard build/balance/extended.json),--with-extended build/balance/extended.json) $(BUFS)
 
-balance-gates: $(BUFS_EXTRACTED) $(GATES_EXTRACTED)
+balance-gates: $(BUFS_EXTRACTED) $(GATES_EXTRACTED) balance
 	$(PY) -m cellsynth.balance --orders --side-by-side reports/balance_gates.md \
 	  --report build/balance/gates.md --json build/balance/gates.json ddpl_buf_x1 $(GATES)
 
-balance-gates-ci: $(GATES_EXTRACTED)
+# after `balance`: both run the reference (sg13g2_buf_1) at the same points in the same run
+# folders, which the second reuses (never two writers of one folder under make -j)
+balance-gates-ci: $(GATES_EXTRACTED) balance
 	$(PY) -m cellsynth.balance --ci-point --report build/balance/gates_ci.md \
 	  --json build/balance/gates_ci.json $(GATES)
 
