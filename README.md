@@ -7,12 +7,16 @@ and evaluate every cycle, so the energy per cycle does not depend on the data, e
 rail loads (papers: `../shared/references`).
 
 Cells signed off through every view (the Makefile's `CELLS`): `ddpl_buf_x1` and `ddpl_buf_x2`
-(DDPL NOT/BUFFER in two drives; the NOT is the same cell with its output rails swapped).
-`ddpl_and2_x1` and `ddpl_xor2_x1` are laid out kit-clean by the engine (the suite) and meet the
-power-balance limits on their extracted layouts over the spec sweep; their views are not yet
-made.  Binding numbers (corners, SDC, derates, limits, gates) are the project's own
-`spec/library.yaml`, which the main job reads (a clone with nothing beside it builds and signs
-off the library); `tests/test_01b_spec.py` compares every value with the specification,
+(DDPL NOT/BUFFER in two drives; the NOT is the same cell with its output rails swapped),
+`ddpl_and2_x1` (AND/NAND; OR/NOR is the same cell with its rails swapped) and `ddpl_xor2_x1`
+(XOR/XNOR), each with fan-in balanced halves: layout by the engine, kit DRC alone and in the
+abutment array, kit LVS, Magic extraction, post-layout simulation against the Verilog model,
+LEF, Liberty typ/slow/fast, Verilog, the independent bench, power balance, the kit cell beside
+it and a datasheet (`reports/datasheets/`).  The buffers' balance is the spec sweep beside
+sg13g2_buf_1 (`make balance`); the gates' is their own sweep with the other rail orders
+(`make balance-gates`; `make all` runs their 27 C MF 3 point).  Binding numbers (corners,
+SDC, derates, limits, gates) are the project's own `spec/library.yaml`, which the main job
+reads (a clone with nothing beside it builds and signs off the library); `tests/test_01b_spec.py` compares every value with the specification,
 `../shared/spec/library.yaml`.  What is not yet met is in [UNMET.md](UNMET.md).
 
 ## Set-up and use (a fresh machine of the `chip` kind: tools and kit in the image)
@@ -33,7 +37,8 @@ make test
 
 Each works on its own in a new shell: the first target that needs Python makes the
 project's venv (`.venv`, from `requirements.txt`) and every recipe runs that interpreter.
-(`make test` first runs `make all`, then `pytest -n 4 tests`.)  Outputs go to `build/`
+(`make test` first runs `make all`, then `pytest -n 4 tests`; make runs three stages at a
+time, `--jobs=3` in the Makefile.)  Outputs go to `build/`
 (never committed).  Lay out any hand-written CDL of sg13_lv_nmos / sg13_lv_pmos M lines with
 `.venv/bin/python -m cellsynth.layout --cdl FILE CELL` (GDS in `build/gds/`).  Committed views: `views/lef`, `views/lib`, `views/verilog`; short
 reports in `reports/`, one datasheet per cell in `reports/datasheets/`.
@@ -185,7 +190,7 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   TIMING_DELAY_7x7ds1 axes of each corner at run time (input transition 0.0186–2.5074 ns,
   load 0.001–0.3 pF); input pins' hidden power is a 7x1 table on the same transitions (the mean
   over the loads).  `make views-char` (= `make liberty verilog`) characterises the Makefile's
-  CELLS and mk/char.mk's CHAR_GATES (= GATES) in one pool of 3 ngspice jobs: a buffer about
+  CELLS (mk/char.mk's CHAR_CELLS) in one pool of 3 ngspice jobs: a buffer about
   5 CPU-min per corner, ddpl_and2_x1 about 28 and ddpl_xor2_x1 about 18 (row index_1[0], at a
   1.5 ps step, is a third of it); all four cells took 78 min on 2 jobs (150 CPU-min).
 - **Every point is one DDPL cycle per legal rail order** (cells.DdplCell.orders), both outputs
