@@ -12,6 +12,15 @@
 #   make liberty-check  regenerate every cell whole into build/ and compare it with views/lib
 #                       (tests/test_08_liberty.py with UDPL_CHAR_FULL=1; as long as `make liberty`)
 #   make postsim-gates  post-layout simulation of the gates against the Verilog model (in `all`)
+#   make constraints    the input rails' setup/hold constraint arcs of $(CHAR_CELLS) at every
+#                       spec corner (python3 -m cellsynth.char --constraints; 4x4 on the kit's
+#                       CONSTRAINT_4x4 axes, 80 ngspice runs per cell and corner): stored as
+#                       build/runs/char/<cell>/extracted/<corner>/constraints.json, the
+#                       delay/power results untouched (CPU: about 6 min per buffer and corner,
+#                       CONS_MK per gate and corner)
+#   make liberty-rewrite  views/lib from the stored results (results.json) with the stored
+#                       constraints (constraints.json), each from the netlist now, then the
+#                       Verilog: no simulation (after `make liberty` and `make constraints`)
 # They rewrite committed views: run them after a change of layout or extraction and commit the
 # result.  The tests (test_08, test_09) regenerate into build/ and compare with the committed
 # files (the buffers whole, the gates at a few table points); they never write views/.
@@ -22,7 +31,7 @@ CHAR_GATES    ?= $(GATES)
 CHAR_CELLS    := $(CELLS) $(filter-out $(CELLS),$(CHAR_GATES))
 CHAR_NETLISTS := $(foreach c,$(CHAR_CELLS),build/extract/$(c)/$(c).pex.spice)
 
-.PHONY: liberty verilog views-char liberty-check postsim-gates
+.PHONY: liberty verilog views-char liberty-check postsim-gates constraints liberty-rewrite
 liberty: $(CHAR_NETLISTS)
 	$(PY) -m cellsynth.char --jobs $(CHAR_JOBS) $(CHAR_CELLS)
 
@@ -33,6 +42,13 @@ verilog:
 # corner (it exits 1: UNMET.md); views-char then exits 1 too
 views-char: $(CHAR_NETLISTS)
 	$(PY) -m cellsynth.char --jobs $(CHAR_JOBS) $(CHAR_CELLS); s=$$?; \
+	  $(PY) -m cellsynth.views.verilog && exit $$s
+
+constraints: $(CHAR_NETLISTS)
+	$(PY) -m cellsynth.char --constraints --jobs $(CHAR_JOBS) $(CHAR_CELLS)
+
+liberty-rewrite: $(CHAR_NETLISTS)
+	$(PY) -m cellsynth.char --rewrite $(CHAR_CELLS); s=$$?; \
 	  $(PY) -m cellsynth.views.verilog && exit $$s
 
 liberty-check: $(CHAR_NETLISTS)

@@ -78,7 +78,7 @@ def state_of(when, r):
 
 def axes(lb):
     """(index_1, index_2) of the library's delay template (input transition, load)."""
-    (t,) = L.groups(lb, "lu_table_template")
+    t = L.delay_template(lb)
     return L.numbers(t["complex"]["index_1"][0])[0], L.numbers(t["complex"]["index_2"][0])[0]
 
 

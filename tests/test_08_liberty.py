@@ -99,7 +99,7 @@ def test_header_follows_spec_and_kit(corner):
     # the table axes are the kit's own 7x7 axes (the same numbers the kit's cells use)
     kt = L.group(kit_head, "lu_table_template", "TIMING_DELAY_7x7ds1")
     for k in ("index_1", "index_2"):
-        ours = L.numbers(L.groups(lb, "lu_table_template")[0]["complex"][k][0])[0]
+        ours = L.numbers(L.delay_template(lb)["complex"][k][0])[0]
         theirs = L.numbers(kt["complex"][k][0])[0]
         assert ours == theirs and len(ours) == 7, k
         for g in L.groups(lb, "power_lut_template"):
@@ -142,13 +142,18 @@ def test_cells_pins_and_arcs(corner):
                 pg = L.power(cell, o, related)
                 assert [g["type"] for g in pg["groups"]] == [f"{dd}_power"]
         assert L.groups(cell, "leakage_power") and "cell_leakage_power" in cell["attrs"]
-        # every table is 7x7 (an input pin's hidden power: 7x1 on its transition)
+        # every table is 7x7 (an input pin's hidden power: 7x1 on its transition); an input
+        # rail's constraint arcs (tests/test_08e_constraints.py), where the file has them, are
+        # 4x4 on the kit's constraint axes
         for pin in L.groups(cell, "pin"):
             for g in L.groups(pin, "timing") + L.groups(pin, "internal_power"):
+                cons = g["attrs"].get("timing_type") in L.CONSTRAINT_TYPES
+                assert not cons or pin["name"] in r["rails"], (pin["name"], g["attrs"])
                 for tab in g["groups"]:
                     t = L.table(tab)
-                    assert len(t["index_1"]) == 7 and all(len(row) == 7 for row in t["values"])
-                    assert len(t["values"]) == (7 if "index_2" in t else 1), (pin["name"], tab["type"])
+                    n = 4 if cons else 7
+                    assert len(t["index_1"]) == n and all(len(row) == n for row in t["values"])
+                    assert len(t["values"]) == (n if "index_2" in t else 1), (pin["name"], tab["type"])
         # pin capacitances: the nominal value inside its range, the range non-empty
         for pin in [r["CK"]] + r["rails"]:
             g = L.group(cell, "pin", pin)
@@ -174,7 +179,7 @@ def test_header_states_the_precharge_condition(corner):
     head = text[:text.index("*/")]
     assert "PRECHARGE CONDITION" in head and "chain condition" in head
     lb = L.parse(text)
-    (t,) = L.groups(lb, "lu_table_template")
+    t = L.delay_template(lb)
     i1 = L.numbers(t["complex"]["index_1"][0])[0]
     for cell in cells(lb):
         got = re.findall(rf"^\s+{cell['name']} CK transition (\S+) ns: rails fall (\S+) ns after CK, "
@@ -236,7 +241,10 @@ def test_regenerated_liberty_matches_committed():
         fresh = out / paths.liberty(c).name
         assert fresh.is_file(), r.stdout
         assert all(k == "extracted" for k, _ in L.header_netlists(fresh.read_text()).values())
-        bad += [f"{c}: {x}" for x in compare.regen_failures(_only(lib(c), names), L.read(fresh), rel, abs_ps)]
+        # the constraint arcs (not made by this command: `--constraints`) are compared by
+        # tests/test_08e_constraints.py at their own regenerated points
+        bad += [f"{c}: {x}" for x in compare.regen_failures(L.without_constraints(_only(lib(c), names)),
+                                                            L.read(fresh), rel, abs_ps)]
     assert not bad, f"{len(bad)} figures differ (run `make liberty` and commit):\n" + "\n".join(bad[:40])
 
 
@@ -381,7 +389,7 @@ def test_schematic_liberty_is_marked_not_for_commit():
     lb = lib("typ")
     cell = cells(lb)[0]
     r = L.ddpl_roles(cell)
-    (t,) = L.groups(lb, "lu_table_template")
+    t = L.delay_template(lb)
     i1 = [x.strip() for x in t["complex"]["index_1"][0].strip('"').split(",")]
     i2 = [x.strip() for x in t["complex"]["index_2"][0].strip('"').split(",")]
     zeros = [[0.0] * len(i2) for _ in i1]
@@ -414,7 +422,7 @@ def test_opensta_reads_every_corner_and_times_both_arcs(tmp_path, name):
     lb = lib("typ")
     cell = L.group(lb, "cell", name)
     r = L.ddpl_roles(cell)
-    (t,) = L.groups(lb, "lu_table_template")
+    t = L.delay_template(lb)
     i1, i2 = (L.numbers(t["complex"][k][0])[0] for k in ("index_1", "index_2"))
     i, j = 1, 1                      # a table point: no interpolation between the two
     ports = r["rails"] + [r["CK"]] + r["outputs"]

@@ -169,3 +169,61 @@ def test_verilog_gates_behaviour_and_delays(tmp_path):
         assert want, name
         assert xs == want, (name, xs, want)
 
+
+
+# ----------------------------------------------------------------------------------------
+# Constraint checks (issue 6 item 2), from the Liberty with the constraint arcs
+# ----------------------------------------------------------------------------------------
+
+def test_verilog_constraint_checks(tmp_path):
+    """The Verilog written from the Liberty with constraint arcs (tests/cons_lib.py) carries,
+    per input rail, $setup (and $hold where the hold is positive) with the Liberty's values at
+    the stated constraint point, and its model flags violations (tests/cases/
+    char_verilog_cons_tb.v): a rail falling after its setup, one rising before its (negative)
+    hold allows, one still high when CK rises; every output X until CK falls; none in the legal
+    cycles.  The committed file until views/lib has the arcs: test_verilog_is_current."""
+    sys.path.insert(0, str(ROOT / "tests"))
+    import cons_lib
+    from cellsynth.char.cells import ddpl_cell
+    lib_path = cons_lib.cons_lib("typ")
+    out = tmp_path / "cons.v"
+    r = py(["-m", "cellsynth.views.verilog", "--lib", str(lib_path), "--out", str(out)])
+    assert r.returncode == 0, r.stderr
+    text = out.read_text()
+    m = re.search(r"constraint point index_1\[(\d+)\], index_2\[(\d+)\]", text)
+    assert m, "the Verilog header must state its constraint point"
+    ci, cj = int(m.group(1)), int(m.group(2))
+    lb = L.read(lib_path)
+    val = {}
+    for name in cons_lib.current_cells("typ"):
+        cell = L.group(lb, "cell", name)
+        d = ddpl_cell(name)
+        body = re.search(rf"module {name} \(.*?endmodule", text, re.S).group(0)
+        for rail in d.inputs:
+            su = L.table(L.constraint(cell, rail, "setup_rising")["groups"][0])["values"][ci][cj]
+            hd = L.table(L.constraint(cell, rail, "hold_rising")["groups"][0])["values"][ci][cj]
+            val[(name, rail)] = (su, hd)
+            assert re.search(rf"\$setup\(negedge {rail}, posedge {d.clock}, {su:.3f}, notifier\);", body), (name, rail)
+            assert bool(re.search(rf"\$hold\(posedge {d.clock}, posedge {rail}, ", body)) == (round(hd, 3) > 0)
+            assert f"TSU_{rail} = {su:.3f};" in body and f"THD_{rail} = {hd:.3f};" in body
+    # the testbench's late fall and early rise are violations by the Liberty's figures
+    su, hd = val[("ddpl_buf_x1", "A")]
+    assert su > 0.01 and hd > -0.1, (su, hd)
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "tb.vvp"), str(out),
+                        str(CASES / "char_verilog_cons_tb.v")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    viol = [(k, rail, float(t)) for k, rail, t in
+            re.findall(r"^UDPL VIOLATION (\S+) ddpl_buf_x1 (\S+) (\S+)", p.stdout, re.M)]
+    assert viol == [("setup", "A", 45.0), ("hold", "A", 65.0), ("hold", "A_N", 105.0)], p.stdout
+    ev = [(float(t), s, v) for t, s, v in re.findall(r"^E (\S+) (\S+) (\S)$", p.stdout, re.M)]
+    for t0, t1 in ((45, 55), (65, 75), (105, 115)):
+        for o in ("Y", "Y_N"):
+            # X from the violation (after the path delay) until CK falls (then the precharge)
+            assert any(s == o and v == "x" and t0 <= t < t0 + 1 for t, s, v in ev), (o, t0, ev)
+            assert not any(s == o and v != "x" and t0 <= t <= t1 for t, s, v in ev), (o, t0, ev)
+    # the legal cycles evaluate: cycle 1 and 7, both rails rise
+    for t0 in (5, 125):
+        for o in ("Y", "Y_N"):
+            assert any(s == o and v == "1" and t0 < t < t0 + 10 for t, s, v in ev), (o, t0, ev)

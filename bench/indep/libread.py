@@ -158,3 +158,53 @@ def header_netlists(text):
     for m in re.finditer(r"^\s+(\S+): (extracted|schematic) (\S+) sha256 ([0-9a-f]+)", text, re.M):
         out[m.group(1)] = (m.group(2), m.group(3))
     return out
+
+
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+
+
+def delay_template(lib):
+    """The lu_table_template of the delay tables (variable_2 the output load)."""
+    r = [t for t in groups(lib, "lu_table_template")
+         if t["attrs"].get("variable_2") == "total_output_net_capacitance"]
+    if len(r) != 1:
+        raise KeyError(f"{len(r)} delay templates")
+    return r[0]
+
+
+def constraint(cell, pin, timing_type, related="CK"):
+    """The constraint timing group (setup_rising / hold_rising) of an input pin."""
+    r = [t for t in groups(group(cell, "pin", pin), "timing")
+         if t["attrs"].get("timing_type") == timing_type and t["attrs"].get("related_pin") == related]
+    if len(r) != 1:
+        raise KeyError(f"{cell['name']}: {len(r)} {timing_type} groups {related} -> {pin}")
+    return r[0]
+
+
+def without_constraints(lib):
+    """A copy of a parsed library without constraint arcs (the timing groups of type
+    setup_rising / hold_rising) and without templates that only they use."""
+    used = set()
+
+    def strip(g):
+        kids = []
+        for c in g["groups"]:
+            if c["type"] == "timing" and c["attrs"].get("timing_type") in CONSTRAINT_TYPES:
+                used.update(x["name"] for x in c["groups"])
+                continue
+            kids.append(strip(c))
+        return dict(g, groups=kids)
+
+    out = strip(lib)
+    other = set()
+
+    def names(g):
+        for c in g["groups"]:
+            if c["type"] in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                             "rise_power", "fall_power", "rise_constraint", "fall_constraint"):
+                other.add(c["name"])
+            names(c)
+    names(out)
+    gone = used - other
+    return dict(out, groups=[g for g in out["groups"]
+                             if not (g["type"] == "lu_table_template" and g["name"] in gone)])

@@ -4,6 +4,13 @@
     python3 -m cellsynth.char --out build/char/regen      # same, into another folder
     python3 -m cellsynth.char --schematic                 # DEVELOPMENT ONLY: the hand-written
                                                           # schematic, into build/char/schematic/
+    python3 -m cellsynth.char --constraints [CELL ...]    # the input rails' setup/hold arcs only:
+                                                          # <runs>/<cell>/<kind>/<corner>/constraints.json
+    python3 -m cellsynth.char --rewrite                   # Liberty from the stored results, with
+                                                          # the stored constraints where they exist
+    python3 -m cellsynth.char --constraints-into LIB ... --out DIR
+                                                          # a Liberty with the stored constraints
+                                                          # added (same netlists), into DIR
 
 Without --schematic the extracted netlist (build/extract/<cell>/<cell>.pex.spice) is required:
 nothing is written when it is missing.  With --schematic the files carry a 'not for commit'
@@ -17,9 +24,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import BUILD, VIEWS
-from ..views import liberty
+from ..views import liberty, liberty_cons
 from .cells import names as cell_names
 from .netlist import choose_netlist
+from . import constraints
 from .run import MAX_JOBS, corners, submit
 
 
@@ -47,6 +55,14 @@ def main(argv=None):
     ap.add_argument("--points", nargs="+", default=None, metavar="I,J",
                     help="only these table points (index_1,index_2): their figures go to "
                          "<out>/<cell>_<corner>.points.json, no Liberty is written")
+    ap.add_argument("--constraints", action="store_true",
+                    help="characterise only the input rails' setup/hold constraint arcs "
+                         "(cellsynth.char.constraints) and store them beside results.json; with "
+                         "--points, only those points of the 4x4 constraint axes")
+    ap.add_argument("--constraints-into", nargs="+", type=Path, default=None, metavar="LIB",
+                    help="write these Liberty files again into --out with the stored constraint "
+                         "arcs of their cells added (each netlist sha256 the Liberty header's and "
+                         "the netlist's now); no simulation")
     a = ap.parse_args(argv)
     if a.netlist and len(a.cells) != 1:
         ap.error("--netlist needs exactly one cell")
@@ -60,6 +76,12 @@ def main(argv=None):
     if a.reuse:
         from . import run as run_mod
         run_mod.REUSE = True
+    if a.constraints_into:
+        if not a.out:
+            ap.error("--constraints-into needs --out (never the committed views)")
+        return _into(a.constraints_into, a.out, nets, runs)
+    if a.constraints:
+        return _constraints(a, nets, names, runs, out, t0)
     if a.rewrite:
         by_corner = {c: [] for c in names}
         for nl in nets:
@@ -68,6 +90,9 @@ def main(argv=None):
                 r = json.loads(f.read_text())
                 if r["netlist"]["sha256"] != nl.sha256:
                     raise SystemExit(f"char: {f} was made from another netlist than {nl.source}")
+                cons = constraints.load(runs, nl, c)
+                if cons and "failed" not in cons:
+                    r["cons"] = cons
                 by_corner[c].append(r)
         return _write(by_corner, out, nets, names, t0)
     points = [tuple(int(x) for x in p.split(",")) for p in a.points] if a.points else None
@@ -90,6 +115,65 @@ def main(argv=None):
                 p.write_text(json.dumps(r, indent=1, sort_keys=True))
                 print(f"char: wrote {p}")
         return 0
+
+
+def _cpu():
+    import resource
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
+def _constraints(a, nets, names, runs, out, t0):
+    """--constraints: every cell's constraint search at every corner (one pool); a summary per
+    cell and corner (runs, ngspice CPU); exits 1 when a point could not be characterised."""
+    points = [tuple(int(x) for x in p.split(",")) for p in a.points] if a.points else None
+    log = lambda m: print(f"{m} ({time.time() - t0:.1f} s)", flush=True)  # noqa: E731
+    cpu0 = _cpu()
+    got = constraints.characterise(nets, names, runs, a.jobs, points, log)
+    bad = 0
+    for cell, by in got.items():
+        for c, r in by.items():
+            if "failed" in r:
+                bad += 1
+                for i, j, m in r["failed"]:
+                    print(f"char: constraints NOT CHARACTERISED {cell} {c} [{i}][{j}]: {m}", file=sys.stderr)
+            if points:
+                out.mkdir(parents=True, exist_ok=True)
+                p = out / f"{cell}_{c}.constraints.points.json"
+                p.write_text(json.dumps(r, indent=1, sort_keys=True))
+                print(f"char: wrote {p}")
+            print(f"char: constraints {cell} {c}: {r['runs']} runs, {r['cpu_s']:.0f} s ngspice")
+    print(f"char: constraints of {len(nets)} cell(s), {len(names)} corner(s) in "
+          f"{time.time() - t0:.1f} s, {_cpu() - cpu0:.0f} CPU-s")
+    return 1 if bad else 0
+
+
+def _into(libs, out, nets, runs):
+    """--constraints-into: each Liberty written again into `out` with its cells' stored
+    constraint arcs added; a cell without stored constraints, or whose netlist differs from the
+    Liberty's header or from the netlist now, stops the command (nothing written)."""
+    by = {nl.cell: nl for nl in nets}
+    texts = {}
+    for lib in libs:
+        text = lib.read_text()
+        corner = liberty.read(text).name.rsplit("_", 1)[-1]
+        cons = {}
+        for cell, sha in liberty_cons.header_netlists(text).items():
+            if cell not in by:
+                continue
+            r = constraints.load(runs, by[cell], corner)
+            if r is None or "failed" in r:
+                raise SystemExit(f"char: no stored constraints of {cell} at {corner} in {runs}")
+            if sha != r["netlist"]["sha256"]:
+                raise SystemExit(f"char: {lib}: {cell} was characterised from another netlist "
+                                 f"(sha256 {sha[:12]}) than its constraints ({r['netlist']['sha256'][:12]})")
+            cons[cell] = r
+        texts[out / lib.name] = liberty_cons.add_constraints(text, cons)
+    out.mkdir(parents=True, exist_ok=True)
+    for p, t in texts.items():
+        p.write_text(t)
+        print(f"char: wrote {p}")
+    return 0
 
 
 def _write(by_corner, out, nets, names, t0):

@@ -89,3 +89,35 @@ def thresholds(corner):
     return {"delay_in": pair("input_threshold_pct"), "delay_out": pair("output_threshold_pct"),
             "slew_lo": pair("slew_lower_threshold_pct"), "slew_hi": pair("slew_upper_threshold_pct"),
             "slew_derate": float(h["slew_derate_from_library"])}
+
+
+KIT_CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+
+
+def _constraint_body(corner):
+    text = _kit_text(corner)
+    m = re.search(r"lu_table_template\s*\(\s*" + re.escape(KIT_CONSTRAINT_TEMPLATE) + r"\s*\)\s*\{(.*?)\}",
+                  text, re.S)
+    if not m:
+        raise SystemExit(f"char: kit Liberty has no template {KIT_CONSTRAINT_TEMPLATE}")
+    body = m.group(1)
+    var = dict(re.findall(r"(variable_[12])\s*:\s*(\w+)\s*;", body))
+    if var != {"variable_1": "constrained_pin_transition", "variable_2": "related_pin_transition"}:
+        raise SystemExit(f"char: kit template {KIT_CONSTRAINT_TEMPLATE} has variables {var}")
+    return body
+
+
+def constraint_axis_text(corner):
+    """The kit's constraint axes as it writes them: (constrained pin transition, related pin
+    transition), from its CONSTRAINT_4x4 template of the same corner."""
+    body = _constraint_body(corner)
+    out = []
+    for k in ("index_1", "index_2"):
+        mm = re.search(k + r'\s*\(\s*"([^"]+)"\s*\)', body)
+        out.append(tuple(x.strip() for x in mm.group(1).split(",")))
+    return tuple(out)
+
+
+def constraint_axes(corner):
+    """(constrained pin transitions, related pin transitions) in ns: the kit's 4x4 axes."""
+    return tuple(tuple(float(x) for x in ax) for ax in constraint_axis_text(corner))

@@ -16,6 +16,7 @@ from pathlib import Path
 from .. import VIEWS, paths
 from ..char import grid
 from ..spec import gate as spec_gate
+from . import liberty_cons as lc
 
 FIG = 6                               # significant digits of every figure
 DELAY_TEMPLATE = "udpl_delay"            # index_1 input transition x index_2 output load
@@ -91,6 +92,7 @@ def cell_text(r):
               f"      fall_capacitance : {fmt(c['fall']['mean'])};",
               f"      fall_capacitance_range ({fmt(c['fall']['min'])}, {fmt(c['fall']['max'])});",
               f"      max_transition : {max_tr};"]
+        L += lc.constraint_groups(r.get("cons"), pin, "      ")
         hid = r.get("hidden", {}).get(pin, {})
         if hid:
             L.append("      internal_power () {")
@@ -210,17 +212,15 @@ def library_text(corner, results, missing=None):
               " the mean over the loads.  Where it varies with the load by more than",
               f" gates.arc_resim_rel ({fmt(rel)}) around that mean (UNMET.md), its range over the",
               " loads (pJ):"] + spread
+    L += lc.constraint_header(results)
     L += [" DDPL: the outputs are precharged low while CK is low; in evaluation (CK high) an",
           " output rises when its evaluation network closes, i.e. after the input rail that",
           " completes it rises.  Arcs: input rail -> output (rise, combinational positive_unate",
           " data arcs; one from each rail that closes the output's network in some legal order),",
           " CK -> output (fall, timing_type falling_edge: the precharge is launched by the CK",
-          " fall; CK is the clock pin, clock : true), so that STA ends the clock network at CK and",
-          " the rails stay data.  No function: DDPL is not boolean in the voltage domain.  The",
-          " rule 'DDPL inputs are low while CK is low' (no footer) is not a timing check of this",
-          " file: it is documented (README, DDPL timing model) and holds in a DDPL chain, where",
-          " the rails come from cells precharged by the same CK.",
-         " Netlists:"]
+          " fall; CK is the clock pin, clock : true), so that STA ends the clock network at CK and"]
+    L += lc.TAIL_CONS if any(r.get("cons") for r in results) else lc.TAIL_NO_CONS
+    L += [" Netlists:"]
     for r in results:
         n = r["netlist"]
         L.append(f"   {r['cell']}: {n['kind']} {n['source']} sha256 {n['sha256']}")
@@ -264,6 +264,7 @@ def library_text(corner, results, missing=None):
           "    variable_1 : input_transition_time;",
           f'    index_1 ("{", ".join(i1)}");',
           "  }"]
+    L += lc.template_lines([r["cons"] for r in results if r.get("cons")])
     for r in sorted(results, key=lambda r: r["cell"]):
         L.append(cell_text(r))
     L += ["}", ""]

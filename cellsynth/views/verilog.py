@@ -31,6 +31,8 @@ from ..char import cells as ddpl
 from . import liberty
 
 TABLE_POINT = (2, 2)          # index_1[2] = 0.174 ns input transition, index_2[2] = 0.039 pF (kit 7x7 axes)
+CONS_POINT = (0, 0)           # constraint tables (kit CONSTRAINT_4x4): 0.0186 ns rail and CK
+                              # transitions, the nearest point to a DDPL block's edges
 SUPPLIES = ("VDD", "VSS")
 CORNER = "typ"
 
@@ -72,6 +74,83 @@ def path_head(cell_group, out, related):
     return f"({edge} {related} => ({out} : 1'b0))"
 
 
+def constraint(cell_group, rail, clock, timing_type):
+    """(value, constrained transition, related transition) of the rail's constraint arc at
+    CONS_POINT, or None when the Liberty has none."""
+    pin = cell_group.one("pin", rail)
+    tm = [t for t in pin.find("timing") if t.attrs.get("related_pin") == clock
+          and t.attrs.get("timing_type") == timing_type]
+    if not tm:
+        return None
+    kind = {"setup_rising": "fall_constraint", "hold_rising": "rise_constraint"}[timing_type]
+    tab = tm[0].one(kind)
+    i, j = CONS_POINT
+    return tab.floats("values")[i][j], tab.floats("index_1")[0][i], tab.floats("index_2")[0][j]
+
+
+def checks_text(cell_group, d):
+    """(module lines, specify lines) of the rails' constraint checks, empty without them.
+    Behavioural (every simulator, Icarus too, which ignores timing checks): at CK's rise a rail
+    that fell less than its setup before, or is high and rose earlier than its hold allows (a
+    negative hold: that long before CK), and a rail that rises less than a positive hold after
+    CK's rise, is a violation: `notifier` toggles, a line `UDPL VIOLATION <kind> <cell> <rail>`
+    is printed and every output of the cell is X until CK falls.  The specify block has the
+    same limits as $setup / $hold (a $hold only where the hold is positive) on `notifier`."""
+    lim = {}
+    for rail in d.inputs:
+        su = constraint(cell_group, rail, d.clock, "setup_rising")
+        hd = constraint(cell_group, rail, d.clock, "hold_rising")
+        if su is None and hd is None:
+            continue
+        if su is None or hd is None:
+            raise SystemExit(f"verilog: {cell_group.name} {rail}: setup and hold arcs come together")
+        if su[0] <= 0:
+            raise SystemExit(f"verilog: {cell_group.name} {rail}: setup {su[0]} ns <= 0 has no check here")
+        lim[rail] = (su, hd)
+    if not lim:
+        return [], []
+    ck = d.clock
+    L = ["  // constraint arcs (the Liberty's setup_rising / hold_rising at the point below)",
+         "  reg notifier;",
+         "  reg viol = 1'b0;     // a violation in this cycle: every output X until CK falls",
+         "  real t_ck = -1.0e9;"]
+    for rail, (su, hd) in lim.items():
+        r = rail.lower()
+        L += [f"  localparam real TSU_{rail} = {_ns(su[0])};  // setup_rising fall_constraint at {su[1]:g} ns, {su[2]:g} ns",
+              f"  localparam real THD_{rail} = {_ns(hd[0])};  // hold_rising rise_constraint at {hd[1]:g} ns, {hd[2]:g} ns",
+              f"  real t_rise_{r} = -1.0e9, t_fall_{r} = -1.0e9;"]
+    L += ["  task violation(input [8*8-1:0] kind, input [8*8-1:0] rail);",
+          "    begin",
+          "      notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;",
+          f'      $display("UDPL VIOLATION %0s {cell_group.name} %0s %0.3f %m", kind, rail, $realtime);',
+          "    end",
+          "  endtask",
+          "  always @(notifier) viol = 1'b1;",
+          f"  always @(negedge {ck}) viol = 1'b0;",
+          f"  always @(posedge {ck}) begin",
+          "    t_ck = $realtime;"]
+    for rail in lim:
+        r = rail.lower()
+        L += [f'    if (t_fall_{r} > $realtime - TSU_{rail}) violation("setup", "{rail}");',
+              f"    if ({rail} === 1'b1 && t_rise_{r} < $realtime + THD_{rail}) "
+              f'violation("hold", "{rail}");']
+    L.append("  end")
+    for rail in lim:
+        r = rail.lower()
+        L += [f"  always @(negedge {rail}) t_fall_{r} = $realtime;",
+              f"  always @(posedge {rail}) begin",
+              f"    t_rise_{r} = $realtime;",
+              f"    if ({ck} === 1'b1 && THD_{rail} > 0.0 && $realtime - t_ck < THD_{rail}) "
+              f'violation("hold", "{rail}");',
+              "  end"]
+    S = []
+    for rail, (su, hd) in lim.items():
+        S.append(f"    $setup(negedge {rail}, posedge {ck}, {_ns(su[0])}, notifier);")
+        if hd[0] > 0:
+            S.append(f"    $hold(posedge {ck}, posedge {rail}, {_ns(hd[0])}, notifier);")
+    return L, S
+
+
 def network_expr(cell, out):
     """The output's evaluation network as a Verilog expression of its input rails."""
     prods = [sorted(p, key=cell.inputs.index) for p in cell.network(out)]
@@ -98,6 +177,8 @@ def module_text(cell_group, lib_path):
          "`ifdef USE_POWER_PINS",
          f"  inout {', '.join(SUPPLIES)};",
          "`endif"]
+    chk, spec_chk = checks_text(cell_group, d)
+    L += chk
     for out in d.outputs:
         r = f"{out.lower()}_q"
         net = network_expr(d, out)
@@ -115,8 +196,12 @@ def module_text(cell_group, lib_path):
               f"      if ({cond} === 1'b1) {r} = 1'b1;",
               f"      else if ({cond} !== 1'b0 && {r} !== 1'b1) {r} = 1'bx;",
               "    end",
-              f"    else {r} = 1'bx;",
-              f"  buf g_{out.lower()} ({out}, {r});"]
+              f"    else {r} = 1'bx;"]
+        if chk:
+            L += [f"  wire {r}v = viol ? 1'bx : {r};",
+                  f"  buf g_{out.lower()} ({out}, {r}v);"]
+        else:
+            L.append(f"  buf g_{out.lower()} ({out}, {r});")
     L.append("  specify")
     paths_ = []
     for out in d.outputs:
@@ -132,7 +217,7 @@ def module_text(cell_group, lib_path):
         L += specs + [f"    specparam {sp_f} = {_ns(fall)};  // cell_fall {d.clock} -> {out} at {tr2:g} ns, {cl2:g} pF"]
         first_rise = f"tpd_{arcs[0][1]}_{out}_rise"
         paths_.append(f"    {path_head(cell_group, out, d.clock)} = ({first_rise}, {sp_f});")
-    L += paths_ + ["  endspecify", "endmodule", "`endcelldefine", ""]
+    L += paths_ + spec_chk + ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(L)
 
 
@@ -152,9 +237,20 @@ def file_text(lib_path):
             f"// cell_fall (CK -> output) at table point index_1[{i}], index_2[{j}].",
             "// DDPL: CK low precharges (every output 0); CK high evaluates (an output rises",
             "// when its evaluation network closes and holds 1 until CK falls).",
+            *([f"// Constraint checks (cells with setup_rising / hold_rising arcs): the Liberty's",
+               f"// fall_constraint / rise_constraint at constraint point index_1[{CONS_POINT[0]}], "
+               f"index_2[{CONS_POINT[1]}];",
+               "// a violation prints 'UDPL VIOLATION', toggles the cell's notifier and makes its",
+               "// outputs X until CK falls ($setup / $hold in specify carry the same limits)."]
+              if any(c.find("pin") and _has_cons(c) for c in cells) else []),
             "`timescale 1ns/1ps",
             ""]
     return "\n".join(head) + "\n".join(module_text(c, lib_path) for c in cells)
+
+
+def _has_cons(cell_group):
+    return any(t.attrs.get("timing_type") in ("setup_rising", "hold_rising")
+               for p in cell_group.find("pin") for t in p.find("timing"))
 
 
 def write(lib_path=None, out=None):

@@ -157,11 +157,12 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   when its network closes (`(A & B) | (B & B_N)` for the AND's Y) and falls while CK is low; its
   specify block follows the Liberty: one `(rail => Y)` path per evaluation arc (the rail that
   changed last, the one that closed the network, gives the delay) and `(negedge CK => (Y : 1'b0))`.
-- **"DDPL inputs are low while CK is low"** (the evaluation NMOS has no footer) is handled by
-  documentation, not by a timing constraint: in a DDPL block every rail comes from a DDPL cell
-  precharged by the same CK (or from a converter that ANDs its data with CK), so the rails fall
-  one precharge delay after CK falls.  A rail driven high through a CK-low phase is a design
-  error that STA does not report.
+- **"DDPL inputs are low while CK is low"** (the evaluation NMOS has no footer) is checked by
+  constraint arcs, not removed by a footer: each input rail has `setup_rising` (fall_constraint)
+  and `hold_rising` (rise_constraint) arcs to CK's rise (Characterisation, below).  In a DDPL
+  block every rail comes from a DDPL cell precharged by the same CK, so STA checks that its
+  precharge (the fall launched at CK's fall) ends its setup before the next CK rise, and that
+  no rail rises earlier than its hold allows (the Verilog model flags both).
 - **The gates' outputs float low in evaluation** (their pull-down is gated by the in-cell CKN,
   not by the dynamic node): until its network closes an output is held low only by its load.
   The CK rise kicks it below 0 V (down to -0.12 V at 1 fF), and a dynamic node that shares its
@@ -234,6 +235,64 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   made by code that does not branch on the point, so that a change of code or netlist shows
   there; the aggregates of all points (pin capacitance ranges, hidden power) are checked by
   containment and by bench/indep.  `make liberty-check` regenerates everything.
+- **Constraint arcs of the input rails** (`cellsynth/char/constraints.py`, decks
+  `cons_deck.py`, data `constraints.yaml`): the rule "DDPL inputs are low while CK is low" is
+  checked by STA (chosen) rather than removed by a footer (cost below).  Per input rail, related
+  to CK's rise: `setup_rising` with a `fall_constraint` table (CK 50 % minus the rail's falling
+  50 %: how long before CK rises the rail must have fallen) and `hold_rising` with a
+  `rise_constraint` table (the rail's rising 50 % minus CK's: how early it may rise; negative =
+  before CK).  Tables 4x4 on the kit's own CONSTRAINT_4x4 axes (rail transition x CK
+  transition, 0.0186–2.5074 ns), read from the kit's Liberty of each corner at run time
+  (`grid.constraint_axes`); template `CONSTRAINT_4x4` as the kit's.
+  **Correct** (one copy of the cell): at CK's rising 50 % crossing every dynamic node (the gate
+  of an output's pull-up PMOS, found in the netlist) is at or above 0.9 VDD (`node_margin`
+  0.1: the output pull-up then sees |Vgs| ≤ 0.13 V) and every output rail at or below 0.1 VDD
+  (`low_level`), for setup the constrained rail too (it has fallen); then the evaluation, the
+  rails at the DDPL instants in a legal order (setup: the first in which the rail rises second
+  and, were it still up, would close an output early; hold: the first in which it rises first),
+  brings every output within 2 % of VDD (the characteriser's SETTLED_FRACTION), in the order of
+  the rails that close them, none more than half a DDPL gap before the reference copy (setup:
+  the same evaluation with the rail falling right after CK).  The fractions are in
+  `constraints.yaml` with their reasons and in the Liberty header (CONSTRAINT CRITERION).
+  **Search**: per table point one ngspice run per step holds, for every (kind, rail) still
+  searched, 3 copies at offsets splitting the interval in 4 (the first run also both ends and a
+  reference copy; every copy has its own rail sources, CK shared per kind): an N-ary search of
+  5 runs in ±(0.3 ns + (rail ramp + CK ramp)/2), the interval 4^5 = 1024 times smaller
+  (0.65 ps at the smallest transitions, 8.8 ps at the largest); the table holds the passing
+  end (conservative).  The passing end must pass (else the point is not characterised); where
+  the failing end passes too the entry is the search's end and marked unbounded (header:
+  UNBOUNDED), e.g. the AND's A, A_N, B hold: alone they close no network, nothing fights the
+  precharge.  Run count: 5 runs per point, 80 per cell and corner (16 points); ngspice time
+  (one thread) per corner at typ on a shared machine: ddpl_buf_x1 380 s, CONS_TIMES.
+  **Figures** (typ, ddpl_buf_x1, rail A = A_N): setup 64 ps at 0.0186/0.0186 ns to 1.68 ns at
+  2.5 ns rail transitions (there it is the rail's own fall to 0.1 VDD: 0.4 of its ramp), hold
+  −14 ps at 0.0186/0.0186 ns, −564 ps at a 2.5 ns rail and fast CK, +140 ps at 2.5/2.5 ns (a
+  slow CK leaves the precharge PMOS on past its 50 %).  CONS_FIGURES
+  Results: `build/runs/char/<cell>/extracted/<corner>/constraints.json` beside results.json
+  (netlist sha256, criterion, search, values, intervals, bounded flags, orders, runs, ngspice
+  seconds).  `make constraints` (`python3 -m cellsynth.char --constraints`) makes them without
+  touching the delay/power results; `python3 -m cellsynth.char --rewrite` writes the Liberty
+  from the stored results with the stored constraints (each sha256 the netlist's now);
+  `--constraints-into LIB --out DIR` adds them to an existing Liberty of the same netlists.
+  The Verilog model (`make verilog`) takes the typ values at constraint point [0][0]:
+  `$setup(negedge R, posedge CK, ...)` (and `$hold` where the hold is positive) in specify, and
+  a behavioural check (Icarus ignores timing checks) that prints `UDPL VIOLATION`, toggles the
+  cell's notifier and makes its outputs X until CK falls.
+  **Footer, not chosen**: an NMOS gated by CK in series with each half's evaluation network (one
+  per dynamic node) would remove the rule: +1 NMOS per half, 2 per cell (ddpl_buf_x1 8 → 10
+  devices, about +3.6 um² at the library's 1.8 um² per device, +25 %; the gates +2 on 16 and
+  18, about +12 %), +2 gate loads on CK, and a series device in every evaluation path: a quick
+  schematic simulation of one buffer half (typ, 0.174 ns ramp of 20-80 %, 39 fF) reads A → Y
+  240.9 ps without it and 259.8 ps with a 0.5 um footer (+19 ps, +7.9 %); both devices at
+  1.0 um give 231.4 ps back at twice the input NMOS's width (rail load) and area.  It would
+  also remove the precharge fight of the chain condition (16.4 vs 5.9 fJ per rail).
+  Tests: `tests/test_08e_constraints.py` (stored results for every cell and corner, the Liberty
+  groups, --rewrite = --constraints-into, regenerated points, OpenSTA: a rail arriving half its
+  setup before CK's rise is a setup violation on u0/A of the buffer -> AND -> XOR block, one
+  0.1 ns before CK a hold violation, none at the spec's 2 ns input delay), `test_08d` (Verilog
+  checks), `tests/test_09c_indep_constraints.py` (bench/indep/cons.py: its own decks and
+  bisection re-measure the buffer's setup and hold at [0][0] within gates.arc_resim; the setup
+  doubled, the edges swapped and setup/hold swapped each fail).
 - ngspice-45 with the kit's OSDI models stopped a few runs with "Timestep too small" on a
   breakpoint with a 10 ps maximum step and not with 9 ps: such a run is run again with a step
   10 % smaller, at most three runs (`cellsynth/char/deck.py`, `tran`).
