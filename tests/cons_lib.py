@@ -66,7 +66,7 @@ def _make():
 def cons_libs():
     """{corner: path of the Liberty with constraint arcs} (made once per session)."""
     OUT.mkdir(parents=True, exist_ok=True)
-    uid = os.environ.get("PYTEST_XDIST_TESTRUNUID", "single")
+    uid = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"pid{os.getpid()}"   # one session
     with open(OUT / "make.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         mark = OUT / f"made.{uid}"

@@ -25,8 +25,8 @@ from . import grid
 QUIET_NS = 0.1                 # the first edge starts here (after the operating point)
 # the maximum step: the kit-facts' 10 ps (delays within 0.1 ps of 1 ps steps), or a fifth of
 # the faster ramp (the PWL corners are breakpoints and ngspice's truncation error control takes
-# its own small steps on the edges: the characteriser's ramp/20 gave the same searched values
-# within the search's resolution at four times the run time, see README)
+# its own small steps on the edges: the characteriser's ramp/20 gave the same four values,
+# to the last digit, of ddpl_buf_x1 typ [0][0] in a 4-step search, in 2.5 times the run time)
 STEPS_PER_RAMP = 5
 STOP_AFTER_NS = 0.05           # the transient ends this long after the outputs' final levels
 
@@ -100,7 +100,9 @@ def point_plan(cell, corner, tr_in, tr_ck, search):
     n = len(cell.pairs)
     last = (n - 1) * gap + delta
     load = grid.axes(corner)[1][0]
-    settle = dk.WINDOW_BASE_NS + dk.WINDOW_RAMPS * r_in + dk.WINDOW_NS_PER_PF * load
+    # the last rail at VDD, then the characteriser's window without its ramp term (the outputs
+    # follow their rails; a reference copy that has not settled stops the point)
+    settle = dk.WINDOW_BASE_NS + dk.WINDOW_NS_PER_PF * load
     end = t0 + e + last + r_in / 2 + settle
     return PointPlan(r_in, r_ck, w, t0, e, gap, delta, end, end + STOP_AFTER_NS, load)
 

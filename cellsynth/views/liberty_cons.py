@@ -52,8 +52,9 @@ def constraint_header(results):
          " legal order: setup, one where the rail rises second and would close an output early",
          " were it still up; hold, one where it rises first) brings every output within settled",
          " of VDD, in the order of the rails that close them, none earlier than early_gap DDPL",
-         " gaps before the reference copy (setup).  Found by an N-ary search of `copies` copies",
-         f" per run, `steps` runs, in +-(base_ns + ramps/2); the table holds the passing end.",
+         " gaps before the reference copy (setup); the outputs drive the smallest load of the",
+         " delay tables.  Found by a search of `copies` copies per search and run, `steps` runs,",
+         " in +-(base_ns + (rail ramp + CK ramp)/2); the table holds the passing end.",
          f" CONSTRAINT CRITERION: node_margin {lb.fmt(cr['node_margin'])}, low_level "
          f"{lb.fmt(cr['low_level'])}, early_gap {lb.fmt(cr['early_gap'])}, settled "
          f"{lb.fmt(c0['settled_fraction'])}; search: copies {se['copies']}, steps {se['steps']}, "

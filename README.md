@@ -254,16 +254,20 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   the rails that close them, none more than half a DDPL gap before the reference copy (setup:
   the same evaluation with the rail falling right after CK).  The fractions are in
   `constraints.yaml` with their reasons and in the Liberty header (CONSTRAINT CRITERION).
-  **Search**: per table point one ngspice run per step holds, for every (kind, rail) still
-  searched, 3 copies at offsets splitting the interval in 4 (the first run also both ends and a
-  reference copy; every copy has its own rail sources, CK shared per kind): an N-ary search of
-  5 runs in ±(0.3 ns + (rail ramp + CK ramp)/2), the interval 4^5 = 1024 times smaller
-  (0.65 ps at the smallest transitions, 8.8 ps at the largest); the table holds the passing
-  end (conservative).  The passing end must pass (else the point is not characterised); where
-  the failing end passes too the entry is the search's end and marked unbounded (header:
-  UNBOUNDED), e.g. the AND's A, A_N, B hold: alone they close no network, nothing fights the
-  precharge.  Run count: 5 runs per point, 80 per cell and corner (16 points); ngspice time
-  (one thread) per corner at typ on a shared machine: ddpl_buf_x1 380 s, CONS_TIMES.
+  **Search**: per table point, the setup and the hold of every rail (2 x rails searches) are
+  searched side by side, one ngspice run per step holding `copies` copies of the cell per
+  search at offsets that split its interval evenly (the first run also both ends and one
+  reference copy per search; every copy has its own rail sources, CK is shared per kind), in
+  ±(0.3 ns + (rail ramp + CK ramp)/2); after `steps` runs the interval is (copies+1)^steps
+  = 1024 times smaller (0.65 ps at the smallest transitions, 8.8 ps at the largest) and the
+  table holds its passing end (conservative).  The passing end must pass (else the point is not
+  characterised); where the failing end passes too the entry is the search's end and marked
+  unbounded (header: UNBOUNDED), e.g. the AND's A, A_N and B hold: alone they close no network
+  and nothing fights the precharge.  An N-ary search (copies 3, steps 5: 5 runs per point)
+  and a bisection (copies 1, steps 10: 10 runs per point) gave the same values to the last digit
+  on ddpl_buf_x1 typ [0][0] and [3][0]; the bisection needs 13 copy-runs per search against 18
+  (ddpl_buf_x1 typ [3][0]: 29.5 against 46.2 s of ngspice) and is the one used.  Run count: 10
+  runs per table point, 160 per cell and corner.  CONS_TIMES
   **Figures** (typ, ddpl_buf_x1, rail A = A_N): setup 64 ps at 0.0186/0.0186 ns to 1.68 ns at
   2.5 ns rail transitions (there it is the rail's own fall to 0.1 VDD: 0.4 of its ramp), hold
   −14 ps at 0.0186/0.0186 ns, −564 ps at a 2.5 ns rail and fast CK, +140 ps at 2.5/2.5 ns (a
