@@ -34,7 +34,7 @@ from cellsynth import BUILD, kit, paths  # noqa: E402
 from cellsynth.spec import gate, spec  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-REGEN_POINTS = [("ddpl_buf_x1", "typ", (0, 0)), ("ddpl_and2_x1", "typ", (3, 3))]
+REGEN_POINTS = [("ddpl_buf_x1", "typ", (3, 3)), ("ddpl_and2_x1", "typ", (0, 0))]
 
 
 def _make_words(var, mk):

@@ -283,10 +283,11 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   a behavioural check (Icarus ignores timing checks) that prints `UDPL VIOLATION`, toggles the
   cell's notifier and makes its outputs X until CK falls.
   **Footer, not chosen**: an NMOS gated by CK in series with each half's evaluation network (one
-  per dynamic node) would remove the rule: +1 NMOS per half, 2 per cell (ddpl_buf_x1 8 → 10
-  devices, about +3.6 um² at the library's 1.8 um² per device, +25 %; the gates +2 on 16 and
-  18, about +12 %), +2 gate loads on CK, and a series device in every evaluation path: a quick
-  schematic simulation of one buffer half (typ, 0.174 ns ramp of 20-80 %, 39 fF) reads A → Y
+  per dynamic node) would remove the rule: +1 NMOS per half, 2 per cell (area at the cells'
+  own density per device: ddpl_buf_x1 8 → 10 devices, 14.5 → about 18.1 um², +25 %;
+  ddpl_and2_x1 16 → 18, 41.7 → about 46.9 um², +12.5 %; ddpl_xor2_x1 18 → 20, +11 %), two more
+  gate loads on CK, and a series device in every evaluation path: a quick schematic simulation
+  of one buffer half (typ, 0.174 ns 20-80 % input transition, 39 fF) reads A → Y
   240.9 ps without it and 259.8 ps with a 0.5 um footer (+19 ps, +7.9 %); both devices at
   1.0 um give 231.4 ps back at twice the input NMOS's width (rail load) and area.  It would
   also remove the precharge fight of the chain condition (16.4 vs 5.9 fJ per rail).

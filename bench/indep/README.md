@@ -24,6 +24,11 @@ tests/indep_sims.py; its reader and gates by tests/test_08_liberty.py too).  Sha
   the chain condition (rails falling after CK as `chain` measured) and in one more cycle with
   the rails low: every evaluation arc in every order that exercises it, the precharge arcs,
   CK's and the rails' hidden energies, every pin's charge;
+- `cons.py` (`cons.sp.tmpl`): the setup / hold constraint of one input rail at one point of the
+  constraint axes, by the definition the Liberty header states (CONSTRAINT ARCS, CONSTRAINT
+  CRITERION): one copy per run, its own time plan and span, its own search (a bisection of 13
+  runs), the dynamic nodes read from the netlist by itself, levels and crossings by `meas`
+  (tests/test_09c_indep_constraints.py);
 - `libread.py`: a Liberty reader of its own (`ddpl_roles`: clock, pairs P / P_N by name,
   outputs, each output's arcs); `compare.py`: the gates (tolerances passed in, from the spec);
   `libedit.py`: damaged copies for the just-past tests.
