@@ -62,14 +62,13 @@ def constraint_header(results):
     ub = []
     for c in cons:
         for a in c["constraints"]:
-            for i, row in enumerate(a["bounded"]):
-                for j, b in enumerate(row):
-                    if not b:
-                        ub.append(f"{c['cell']} {a['pin']} {a['timing_type']}[{i}][{j}]")
+            n = sum(1 for row in a["bounded"] for b in row if not b)
+            if n:
+                ub.append(f"{c['cell']} {a['pin']} {a['timing_type']} ({n} of "
+                          f"{sum(len(row) for row in a['bounded'])} entries)")
     if ub:
-        L += [" UNBOUNDED (no failure within the search; the table holds the search's end, the",
-              " constraint is at least that loose): " + ", ".join(ub[:6])
-              + (f" and {len(ub) - 6} more" if len(ub) > 6 else "")]
+        L += [" UNBOUNDED (no failure within the search: the entry is the search's end, the",
+              " constraint is at least that loose):"] + [f"   {x}" for x in ub]
     return L
 
 
