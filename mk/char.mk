@@ -14,10 +14,11 @@
 #   make postsim-gates  post-layout simulation of the gates against the Verilog model (in `all`)
 #   make constraints    the input rails' setup/hold constraint arcs of $(CHAR_CELLS) at every
 #                       spec corner (python3 -m cellsynth.char --constraints; 4x4 on the kit's
-#                       CONSTRAINT_4x4 axes, 80 ngspice runs per cell and corner): stored as
+#                       CONSTRAINT_4x4 axes, 160 ngspice runs per cell and corner): stored as
 #                       build/runs/char/<cell>/extracted/<corner>/constraints.json, the
-#                       delay/power results untouched (CPU: about 6 min per buffer and corner,
-#                       CONS_MK per gate and corner)
+#                       delay/power results untouched (ngspice: 5-9 min per buffer and corner,
+#                       13-29 min per gate and corner; all four cells at three corners 58 min
+#                       on 3 jobs)
 #   make liberty-rewrite  views/lib from the stored results (results.json) with the stored
 #                       constraints (constraints.json), each from the netlist now, then the
 #                       Verilog: no simulation (after `make liberty` and `make constraints`)

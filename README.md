@@ -267,11 +267,21 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   and a bisection (copies 1, steps 10: 10 runs per point) gave the same values to the last digit
   on ddpl_buf_x1 typ [0][0] and [3][0]; the bisection needs 13 copy-runs per search against 18
   (ddpl_buf_x1 typ [3][0]: 29.5 against 46.2 s of ngspice) and is the one used.  Run count: 10
-  runs per table point, 160 per cell and corner.  CONS_TIMES
+  runs per table point, 160 per cell and corner, 1920 for the four cells at three corners.
+  ngspice time (one thread each; elapsed, on a machine shared at load 8-12 on 8 cores) per
+  corner typ / slow / fast: ddpl_buf_x1 339 / 335 / 298 s, ddpl_buf_x2 454 / 511 / 521 s,
+  ddpl_and2_x1 1742 / 1716 / 1418 s, ddpl_xor2_x1 973 / 785 / 985 s: 10,079 s (2.8 h) in all,
+  58 min of wall time on 3 jobs.
   **Figures** (typ, ddpl_buf_x1, rail A = A_N): setup 64 ps at 0.0186/0.0186 ns to 1.68 ns at
   2.5 ns rail transitions (there it is the rail's own fall to 0.1 VDD: 0.4 of its ramp), hold
   −14 ps at 0.0186/0.0186 ns, −564 ps at a 2.5 ns rail and fast CK, +140 ps at 2.5/2.5 ns (a
-  slow CK leaves the precharge PMOS on past its 50 %).  CONS_FIGURES
+  slow CK leaves the precharge PMOS on past its 50 %); slow / fast at [0][0]: setup 106 / 39 ps,
+  hold −18.7 / −10.3 ps.  ddpl_buf_x2 typ: setup 75 ps at [0][0] (to 1.68 ns), hold −13.6 ps
+  (−484 to +140 ps).  ddpl_and2_x1 typ: B_N, which alone discharges Y_N's node (top and foot of
+  its stack), setup 67.2 ps and hold −20.0 ps at [0][0] (hold −597 to +26 ps); A, A_N and B
+  setup 12.9 ps (their own fall to 0.1 VDD) and hold unbounded (−331 ps to −4.48 ns, the
+  search's end).  ddpl_xor2_x1: no rail alone closes a network: setup 12.9 ps to 1.68 ns (the
+  rail's own fall) and hold unbounded on every rail, at every corner.
   Results: `build/runs/char/<cell>/extracted/<corner>/constraints.json` beside results.json
   (netlist sha256, criterion, search, values, intervals, bounded flags, orders, runs, ngspice
   seconds).  `make constraints` (`python3 -m cellsynth.char --constraints`) makes them without
