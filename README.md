@@ -264,9 +264,10 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   characterised); where the failing end passes too the entry is the search's end and marked
   unbounded (header: UNBOUNDED), e.g. the AND's A, A_N and B hold: alone they close no network
   and nothing fights the precharge.  An N-ary search (copies 3, steps 5: 5 runs per point)
-  and a bisection (copies 1, steps 10: 10 runs per point) gave the same values to the last digit
-  on ddpl_buf_x1 typ [0][0] and [3][0]; the bisection needs 13 copy-runs per search against 18
-  (ddpl_buf_x1 typ [3][0]: 29.5 against 46.2 s of ngspice) and is the one used.  Run count: 10
+  and a bisection (copies 1, steps 10: 10 runs per point) gave the same values to 0.1 ps on
+  ddpl_buf_x1 typ [0][0] and [3][0]; the bisection needs 13 copy-runs per search against 18
+  and is the one used (ddpl_buf_x1 typ [3][0]: 29.5 s of ngspice, with the outputs' settling
+  window shortened to the characteriser's window less its ramp term, against 46.2 s).  Run count: 10
   runs per table point, 160 per cell and corner, 1920 for the four cells at three corners.
   ngspice time (one thread each; elapsed, on a machine shared at load 8-12 on 8 cores) per
   corner typ / slow / fast: ddpl_buf_x1 339 / 335 / 298 s, ddpl_buf_x2 454 / 511 / 521 s,
