@@ -162,11 +162,12 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   when its network closes (`(A & B) | (B & B_N)` for the AND's Y) and falls while CK is low; its
   specify block follows the Liberty: one `(rail => Y)` path per evaluation arc (the rail that
   changed last, the one that closed the network, gives the delay) and `(negedge CK => (Y : 1'b0))`.
-- **"DDPL inputs are low while CK is low"** (the evaluation NMOS has no footer) is handled by
-  documentation, not by a timing constraint: in a DDPL block every rail comes from a DDPL cell
-  precharged by the same CK (or from a converter that ANDs its data with CK), so the rails fall
-  one precharge delay after CK falls.  A rail driven high through a CK-low phase is a design
-  error that STA does not report.
+- **"DDPL inputs are low while CK is low"** (the evaluation NMOS has no footer) is checked by
+  constraint arcs, not removed by a footer: each input rail has `setup_rising` (fall_constraint)
+  and `hold_rising` (rise_constraint) arcs to CK's rise (Characterisation, below).  In a DDPL
+  block every rail comes from a DDPL cell precharged by the same CK, so STA checks that its
+  precharge (the fall launched at CK's fall) ends its setup before the next CK rise, and that
+  no rail rises earlier than its hold allows (the Verilog model flags both).
 - **The gates' outputs float low in evaluation** (their pull-down is gated by the in-cell CKN,
   not by the dynamic node): until its network closes an output is held low only by its load.
   The CK rise kicks it below 0 V (down to -0.12 V at 1 fF), and a dynamic node that shares its
@@ -239,6 +240,80 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   made by code that does not branch on the point, so that a change of code or netlist shows
   there; the aggregates of all points (pin capacitance ranges, hidden power) are checked by
   containment and by bench/indep.  `make liberty-check` regenerates everything.
+- **Constraint arcs of the input rails** (`cellsynth/char/constraints.py`, decks
+  `cons_deck.py`, data `constraints.yaml`): the rule "DDPL inputs are low while CK is low" is
+  checked by STA (chosen) rather than removed by a footer (cost below).  Per input rail, related
+  to CK's rise: `setup_rising` with a `fall_constraint` table (CK 50 % minus the rail's falling
+  50 %: how long before CK rises the rail must have fallen) and `hold_rising` with a
+  `rise_constraint` table (the rail's rising 50 % minus CK's: how early it may rise; negative =
+  before CK).  Tables 4x4 on the kit's own CONSTRAINT_4x4 axes (rail transition x CK
+  transition, 0.0186–2.5074 ns), read from the kit's Liberty of each corner at run time
+  (`grid.constraint_axes`); template `CONSTRAINT_4x4` as the kit's.
+  **Correct** (one copy of the cell): at CK's rising 50 % crossing every dynamic node (the gate
+  of an output's pull-up PMOS, found in the netlist) is at or above 0.9 VDD (`node_margin`
+  0.1: the output pull-up then sees |Vgs| ≤ 0.13 V) and every output rail at or below 0.1 VDD
+  (`low_level`), for setup the constrained rail too (it has fallen); then the evaluation, the
+  rails at the DDPL instants in a legal order (setup: the first in which the rail rises second
+  and, were it still up, would close an output early; hold: the first in which it rises first),
+  brings every output within 2 % of VDD (the characteriser's SETTLED_FRACTION), in the order of
+  the rails that close them, none more than half a DDPL gap before the reference copy (setup:
+  the same evaluation with the rail falling right after CK).  The fractions are in
+  `constraints.yaml` with their reasons and in the Liberty header (CONSTRAINT CRITERION).
+  **Search**: per table point, the setup and the hold of every rail (2 x rails searches) are
+  searched side by side, one ngspice run per step holding `copies` copies of the cell per
+  search at offsets that split its interval evenly (the first run also both ends and one
+  reference copy per search; every copy has its own rail sources, CK is shared per kind), in
+  ±(0.3 ns + (rail ramp + CK ramp)/2); after `steps` runs the interval is (copies+1)^steps
+  = 1024 times smaller (0.65 ps at the smallest transitions, 8.8 ps at the largest) and the
+  table holds its passing end (conservative).  The passing end must pass (else the point is not
+  characterised); where the failing end passes too the entry is the search's end and marked
+  unbounded (header: UNBOUNDED), e.g. the AND's A, A_N and B hold: alone they close no network
+  and nothing fights the precharge.  An N-ary search (copies 3, steps 5: 5 runs per point)
+  and a bisection (copies 1, steps 10: 10 runs per point) gave the same values to 0.1 ps on
+  ddpl_buf_x1 typ [0][0] and [3][0]; the bisection needs 13 copy-runs per search against 18
+  and is the one used (ddpl_buf_x1 typ [3][0]: 29.5 s of ngspice, with the outputs' settling
+  window shortened to the characteriser's window less its ramp term, against 46.2 s).  Run count: 10
+  runs per table point, 160 per cell and corner, 1920 for the four cells at three corners.
+  ngspice time (one thread each; elapsed, on a machine shared at load 8-12 on 8 cores) per
+  corner typ / slow / fast: ddpl_buf_x1 339 / 335 / 298 s, ddpl_buf_x2 454 / 511 / 521 s,
+  ddpl_and2_x1 1742 / 1716 / 1418 s, ddpl_xor2_x1 973 / 785 / 985 s: 10,079 s (2.8 h) in all,
+  58 min of wall time on 3 jobs.
+  **Figures** (typ, ddpl_buf_x1, rail A = A_N): setup 64 ps at 0.0186/0.0186 ns to 1.68 ns at
+  2.5 ns rail transitions (there it is the rail's own fall to 0.1 VDD: 0.4 of its ramp), hold
+  −14 ps at 0.0186/0.0186 ns, −564 ps at a 2.5 ns rail and fast CK, +140 ps at 2.5/2.5 ns (a
+  slow CK leaves the precharge PMOS on past its 50 %); slow / fast at [0][0]: setup 106 / 39 ps,
+  hold −18.7 / −10.3 ps.  ddpl_buf_x2 typ: setup 75 ps at [0][0] (to 1.68 ns), hold −13.6 ps
+  (−484 to +140 ps).  ddpl_and2_x1 typ: B_N, which alone discharges Y_N's node (top and foot of
+  its stack), setup 67.2 ps and hold −20.0 ps at [0][0] (hold −597 to +26 ps); A, A_N and B
+  setup 12.9 ps (their own fall to 0.1 VDD) and hold unbounded (−331 ps to −4.48 ns, the
+  search's end).  ddpl_xor2_x1: no rail alone closes a network: setup 12.9 ps to 1.68 ns (the
+  rail's own fall) and hold unbounded on every rail, at every corner.
+  Results: `build/runs/char/<cell>/extracted/<corner>/constraints.json` beside results.json
+  (netlist sha256, criterion, search, values, intervals, bounded flags, orders, runs, ngspice
+  seconds).  `make constraints` (`python3 -m cellsynth.char --constraints`) makes them without
+  touching the delay/power results; `python3 -m cellsynth.char --rewrite` writes the Liberty
+  from the stored results with the stored constraints (each sha256 the netlist's now);
+  `--constraints-into LIB --out DIR` adds them to an existing Liberty of the same netlists.
+  The Verilog model (`make verilog`) takes the typ values at constraint point [0][0]:
+  `$setup(negedge R, posedge CK, ...)` (and `$hold` where the hold is positive) in specify, and
+  a behavioural check (Icarus ignores timing checks) that prints `UDPL VIOLATION`, toggles the
+  cell's notifier and makes its outputs X until CK falls.
+  **Footer, not chosen**: an NMOS gated by CK in series with each half's evaluation network (one
+  per dynamic node) would remove the rule: +1 NMOS per half, 2 per cell (area at the cells'
+  own density per device: ddpl_buf_x1 8 → 10 devices, 14.5 → about 18.1 um², +25 %;
+  ddpl_and2_x1 16 → 18, 41.7 → about 46.9 um², +12.5 %; ddpl_xor2_x1 18 → 20, +11 %), two more
+  gate loads on CK, and a series device in every evaluation path: a quick schematic simulation
+  of one buffer half (typ, 0.174 ns 20-80 % input transition, 39 fF) reads A → Y
+  240.9 ps without it and 259.8 ps with a 0.5 um footer (+19 ps, +7.9 %); both devices at
+  1.0 um give 231.4 ps back at twice the input NMOS's width (rail load) and area.  It would
+  also remove the precharge fight of the chain condition (16.4 vs 5.9 fJ per rail).
+  Tests: `tests/test_08e_constraints.py` (stored results for every cell and corner, the Liberty
+  groups, --rewrite = --constraints-into, regenerated points, OpenSTA: a rail arriving half its
+  setup before CK's rise is a setup violation on u0/A of the buffer -> AND -> XOR block, one
+  0.1 ns before CK a hold violation, none at the spec's 2 ns input delay), `test_08d` (Verilog
+  checks), `tests/test_09c_indep_constraints.py` (bench/indep/cons.py: its own decks and
+  bisection re-measure the buffer's setup and hold at [0][0] within gates.arc_resim; the setup
+  doubled, the edges swapped and setup/hold swapped each fail).
 - ngspice-45 with the kit's OSDI models stopped a few runs with "Timestep too small" on a
   breakpoint with a 10 ps maximum step and not with 9 ps: such a run is run again with a step
   10 % smaller, at most three runs (`cellsynth/char/deck.py`, `tran`).
