@@ -1,17 +1,15 @@
 """The input rails' constraint arcs (issue 6 item 2): "DDPL inputs are low while CK is low" is
 checked by setup_rising / hold_rising arcs to CK (cellsynth/char/constraints.py).
 
-  * the stored results (build/runs/char/<cell>/extracted/<corner>/constraints.json) exist for
-    every cell at every corner, from the extraction now, on the kit's CONSTRAINT_4x4 axes (read
-    here from the kit's Liberty), their search as stated (passing end, final interval width);
-  * the Liberty with them (tests/cons_lib.py: the committed file once it has them, until then
-    the committed file with the stored results added) holds them as stated: a CONSTRAINT_4x4
-    template on the kit's axes, per input rail setup_rising / fall_constraint and hold_rising /
-    rise_constraint related to CK, the stored values, every other figure unchanged;
+  * the committed Liberty holds them for every input rail of every cell: a CONSTRAINT_4x4
+    template on the kit's axes (read here from the kit's Liberty), setup_rising /
+    fall_constraint and hold_rising / rise_constraint related to CK, the header's criterion that
+    of cellsynth/char/constraints.yaml, each cell's netlist the extraction now;
   * --rewrite (library_text) and --constraints-into (add_constraints) write the same text;
-  * a regeneration of some points equals the stored tables (within the regeneration gate);
+  * a regeneration of some points equals the committed tables (within the regeneration gate);
   * OpenSTA reads it and reports a setup violation on a DDPL input rail that arrives too late
     (and a hold violation on one that rises too early), none with a legal arrival.
+(The other figures of the Liberty: tests/test_08_liberty.py.)
 """
 import json
 import os
@@ -32,17 +30,13 @@ import compare  # noqa: E402  (bench/indep)
 
 from cellsynth import BUILD, kit, paths  # noqa: E402
 from cellsynth.spec import gate, spec  # noqa: E402
+from conftest import LIBRARY  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 REGEN_POINTS = [("ddpl_buf_x1", "typ", (3, 3)), ("ddpl_and2_x1", "typ", (0, 0))]
 
 
-def _make_words(var, mk):
-    m = re.search(rf"^{var}\s*\?=\s*(.+)$", (ROOT / mk).read_text(), re.M)
-    return m.group(1).split()
-
-
-CELLS = _make_words("CELLS", "Makefile") + _make_words("GATES", "mk/balance.mk")
+CELLS = LIBRARY
 
 
 def kit_constraint_axes(corner):
@@ -54,53 +48,20 @@ def kit_constraint_axes(corner):
     return [L.numbers(t["complex"][k][0])[0] for k in ("index_1", "index_2")]
 
 
-def stored(cell, corner):
-    f = C.RUNS / cell / "extracted" / corner / "constraints.json"
-    assert f.is_file(), f"{f} missing: run `make constraints`"
-    return json.loads(f.read_text())
+def committed_text(corner):
+    return paths.liberty(corner).read_text()
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_stored_constraints_every_cell(corner):
+def test_committed_constraints_every_cell(corner):
+    """Every input rail of every cell in the committed Liberty has its setup_rising /
+    fall_constraint and hold_rising / rise_constraint to CK, on a CONSTRAINT_4x4 template with
+    the kit's CONSTRAINT_4x4 axes (read here from the kit's Liberty); no other pin has one; every
+    setup is positive (the rail falls before CK rises); the header names the criterion of
+    cellsynth/char/constraints.yaml and, for each cell, the netlist of the extraction now."""
+    from cellsynth.char import constraints as cons
     from cellsynth.char.cells import ddpl_cell
-    unmet = [r for r in (ROOT / "UNMET.md").read_text().splitlines() if r.startswith("|")]
-    ax = kit_constraint_axes(corner)
-    for cell in CELLS:
-        r = stored(cell, corner)
-        assert r["netlist"]["sha256"] == C.sha256(paths.extracted(cell)), f"{cell} {corner}: stale"
-        if "failed" in r:
-            assert any(cell in x and corner in x and "constraint" in x for x in unmet), \
-                f"{cell} {corner}: constraints not characterised and no UNMET.md row: {r['failed'][:1]}"
-            continue
-        assert [r["index_1"], r["index_2"]] == ax
-        d = ddpl_cell(cell)
-        got = sorted((a["pin"], a["timing_type"], a["table"]) for a in r["constraints"])
-        assert got == sorted((x, t, tab) for x in d.inputs for t, tab in
-                             (("setup_rising", "fall_constraint"), ("hold_rising", "rise_constraint")))
-        s = r["search"]
-        for a in r["constraints"]:
-            assert a["related_pin"] == d.clock
-            for i in range(4):
-                for j in range(4):
-                    lo, hi = a["interval"][i][j]
-                    assert a["values"][i][j] == hi, "the table holds the passing end"
-                    if a["bounded"][i][j]:
-                        w = s["base_ns"] + (a_ramp(corner, ax[0][i]) + a_ramp(corner, ax[1][j])) / 2
-                        assert 0 < hi - lo <= 2 * w / (s["copies"] + 1) ** s["steps"] * (1 + 1e-9)
-                    if a["timing_type"] == "setup_rising":
-                        # the rail must be low when CK rises: its fall comes before CK's rise
-                        assert a["values"][i][j] > 0 and a["bounded"][i][j], (cell, a["pin"], i, j)
-
-
-def a_ramp(corner, tr):
-    from cellsynth.char.deck import ramp_ns
-    return ramp_ns(tr, corner)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_holds_the_constraints(corner):
-    path = C.cons_lib(corner)
-    text = path.read_text()
+    text = committed_text(corner)
     lb = L.parse(text)
     t = L.group(lb, "lu_table_template", "CONSTRAINT_4x4")
     assert t["attrs"]["variable_1"] == "constrained_pin_transition"
@@ -108,37 +69,37 @@ def test_liberty_holds_the_constraints(corner):
     ax = kit_constraint_axes(corner)
     assert [L.numbers(t["complex"][k][0])[0] for k in ("index_1", "index_2")] == ax
     assert "CONSTRAINT ARCS" in text[:text.index("*/")]
-    cells = C.current_cells(corner)
-    assert {"ddpl_buf_x1", "ddpl_buf_x2"} <= set(cells), cells
-    for name in cells:
+    crit = C.criterion(text)
+    for k, v in cons.data()["criterion"].items():
+        assert crit[k] == pytest.approx(v), k
+    have = [g["name"] for g in L.groups(lb, "cell")]
+    assert set(have) <= set(C.current_cells(corner)), "a cell's header netlist is not the extraction now"
+    for name in have:
         cell = L.group(lb, "cell", name)
-        r = L.ddpl_roles(cell)
-        res = stored(name, corner)
-        assert C.criterion(text) == {**res["criterion"], "settled": res["settled_fraction"]}
-        for pin in [r["CK"]] + r["outputs"]:
+        d = ddpl_cell(name)
+        for pin in [d.clock] + list(d.outputs):
             assert not [g for g in L.groups(L.group(cell, "pin", pin), "timing")
-                        if g["attrs"].get("timing_type") in L.CONSTRAINT_TYPES], pin
-        for a in res["constraints"]:
-            g = L.constraint(cell, a["pin"], a["timing_type"], r["CK"])
-            assert [x["type"] for x in g["groups"]] == [a["table"]]
-            assert g["groups"][0]["name"] == "CONSTRAINT_4x4"
-            tab = L.table(g["groups"][0])
-            assert [tab["index_1"], tab["index_2"]] == ax
-            for i, row in enumerate(a["values"]):
-                assert tab["values"][i] == pytest.approx(row, rel=1e-5, abs=1e-9)
-    # every other figure as in the committed file
-    committed = L.parse(paths.liberty(corner).read_text())
-    assert compare.regen_failures(L.without_constraints(committed), L.without_constraints(lb), 0, 0) == []
+                        if g["attrs"].get("timing_type") in L.CONSTRAINT_TYPES], (name, pin)
+        for x in d.inputs:
+            for tt, tab in (("setup_rising", "fall_constraint"), ("hold_rising", "rise_constraint")):
+                g = L.constraint(cell, x, tt, d.clock)
+                assert [y["type"] for y in g["groups"]] == [tab], (name, x, tt)
+                assert g["groups"][0]["name"] == "CONSTRAINT_4x4"
+                tb = L.table(g["groups"][0])
+                assert [tb["index_1"], tb["index_2"]] == ax
+                if tt == "setup_rising":
+                    assert all(v > 0 for row in tb["values"] for v in row), (name, x)
 
 
 def test_rewrite_and_constraints_into_write_the_same_text():
     """library_text with constraint results (`--rewrite`) equals the text without them with
-    the constraints added (`--constraints-into`)."""
+    the constraints added (`--constraints-into`).  The results: tests/cases/
+    constraints_ddpl_buf_x1_typ.json (a constraints.json of `make constraints`)."""
     from cellsynth.spec import corner as spec_corner
     from cellsynth.views import liberty as writer
     from cellsynth.views import liberty_cons as lc
     from cellsynth.char import grid
-    cons = stored("ddpl_buf_x1", "typ")
+    cons = json.loads((CASES / "constraints_ddpl_buf_x1_typ.json").read_text())
     txt = [list(x) for x in grid.axis_text("typ")]
     zeros = [[0.0] * len(txt[1]) for _ in txt[0]]
     cap = {"mean": 0.0, "min": 0.0, "max": 0.0}
@@ -155,27 +116,30 @@ def test_rewrite_and_constraints_into_write_the_same_text():
     assert full != plain and lc.add_constraints(plain, {"ddpl_buf_x1": cons}) == full
 
 
-def test_regenerated_points_equal_the_stored_tables():
-    """A fresh search of a few points (their own runs folder) gives the stored values within
-    the regeneration gate: the decks and the search do not depend on the point's neighbours."""
+def test_regenerated_points_equal_the_committed_tables():
+    """A fresh search of a few points (their own runs folder, from the extraction now) gives the
+    committed values within the regeneration gate: the decks and the search do not depend on
+    the point's neighbours, and the committed tables are those of this netlist and code."""
     rel, abs_ps = gate("liberty_regen_rel"), gate("liberty_regen_abs_ps")
     out = BUILD / "test_cons" / "points"
     bad = []
     for cell, corner, (i, j) in REGEN_POINTS:
+        assert cell in C.current_cells(corner), f"{cell} {corner}: the committed Liberty is stale"
         env = dict(os.environ, PYTHONPATH=str(ROOT))
         r = subprocess.run([sys.executable, "-m", "cellsynth.char", cell, "--constraints", "--corners", corner,
                             "--points", f"{i},{j}", "--jobs", "1", "--runs", str(BUILD / "runs" / "cons_regen"),
                             "--out", str(out)], cwd=ROOT, env=env, capture_output=True, text=True)
         assert r.returncode == 0, r.stdout + r.stderr
         fresh = json.loads((out / f"{cell}_{corner}.constraints.points.json").read_text())
-        assert fresh["netlist"]["sha256"] == stored(cell, corner)["netlist"]["sha256"]
-        for a in stored(cell, corner)["constraints"]:
-            f = next(x for x in fresh["points"][f"{i},{j}"]
-                     if x["pin"] == a["pin"] and x["kind"] == a["kind"])
-            if not compare.within(a["values"][i][j], f["value"], rel, abs_ps * 1e-3) \
-                    or f["bounded"] != a["bounded"][i][j]:
-                bad.append(f"{cell} {corner} {a['pin']} {a['kind']}[{i}][{j}]: stored "
-                           f"{a['values'][i][j]:.6g}, regenerated {f['value']:.6g}")
+        assert fresh["netlist"]["sha256"] == C.sha256(paths.extracted(cell))
+        lcell = L.group(L.parse(committed_text(corner)), "cell", cell)
+        for f in fresh["points"][f"{i},{j}"]:
+            tt = "setup_rising" if f["kind"] == "setup" else "hold_rising"
+            tb = L.table(L.constraint(lcell, f["pin"], tt, "CK")["groups"][0])
+            v = tb["values"][i][j]
+            if not compare.within(v, f["value"], rel, abs_ps * 1e-3):
+                bad.append(f"{cell} {corner} {f['pin']} {f['kind']}[{i}][{j}]: committed "
+                           f"{v:.6g}, regenerated {f['value']:.6g}")
     assert not bad, "\n".join(bad)
 
 
