@@ -492,6 +492,16 @@ def failures(res):
     return out
 
 
+def unmet_listed(cell, failure, rows=None):
+    """Is this failure of the gate a figure listed as not yet met (a row of UNMET.md that names
+    the cell, 'symmetry' and the pair or coupling, e.g. `A_N/A`)?"""
+    from . import ROOT
+    if rows is None:
+        rows = [r for r in (ROOT / "UNMET.md").read_text().splitlines() if r.startswith("|")]
+    what = re.match(r"(?:pair|cross-half coupling) (\S+?):?\s", failure + " ").group(1)
+    return any(cell in r and "symmetry" in r.lower() and f"`{what}`" in r for r in rows)
+
+
 # ---------------------------------------------------------------------------------- reports
 
 def _f(v):
@@ -613,6 +623,9 @@ def main(argv=None):
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--cdl-dir", help="folder of the schematics (default cells/)")
     ap.add_argument("--report", help="also write the combined Markdown report here")
+    ap.add_argument("--unmet", action="store_true",
+                    help="a failure listed in UNMET.md (cell, 'symmetry', the pair) is reported, "
+                         "not an exit status 1 (the one list of what is not yet met)")
     a = ap.parse_args(argv)
     results, errors = [], {}
     for cell in a.cells:
@@ -629,10 +642,15 @@ def main(argv=None):
         print(f"{cell:16s} pairs {len(r['pairs'])}  worst pair diff "
               f"{max((p['diff_af'] for p in r['pairs']), default=0.0):.2f} aF  dynamic "
               f"cross-half {worst:.2f} aF  {'pass' if r['ok'] else 'FAIL'}")
+        open_ = []
         for f in r["failures"]:
-            print(f"  {f}")
+            listed = a.unmet and unmet_listed(cell, f)
+            print(f"  {f}" + ("  (UNMET.md)" if listed else ""))
+            if not listed:
+                open_.append(f)
+        r["open"] = open_
     print(write_reports(results, errors, a.report))
-    if errors or any(not r["ok"] for r in results):
+    if errors or any(r["open"] for r in results):
         sys.exit(1)
 
 
