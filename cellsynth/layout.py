@@ -354,6 +354,7 @@ def main(argv):
     cells = [build(c, cdl_path, use_hints) for c in (argv or ["ddpl_buf_x1"])]
     for c in cells:
         p = to_gds(c, paths.gds(c.name))
+        os.utime(p)             # `make layout` made it now (to_gds keeps the time of equal bytes)
         print(f"{c.name}: {c.width / 1000:.2f} x {c.height / 1000:.2f} um -> {p}")
 
 
