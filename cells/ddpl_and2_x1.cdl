@@ -27,48 +27,24 @@
 * before CKN turns the pull-downs on, so the precharge draws little short-circuit current and
 * the same every cycle.
 *
-* Stack-node precharge (issue 6, the fast corner): MPYS and MPYNS, a PMOS gated by CK from
-* each dynamic node to its stack node (XY-SY, XYN-SYN), identical in both halves (W 0.30u
-* L 0.13u): in the precharge the stack node is charged to VDD through it and the node's own
-* precharge PMOS; in evaluation it is off.  Without them a stack node is discharged at the
-* end of every evaluation (all rails high) and nothing charges it again, so a top rail that
-* rises before its foot (A_N with B still low, order 01 A>B; A or B_N with B low) joins the
-* precharged dynamic node to a node at 0 V: the node shares its charge, falls below
-* VDD - |Vtp| and the output PMOS pulls the output, held low only by its load, up before the
-* network closes.  Extracted cell at the fast corner (mos_ff, 1.32 V, -40 C, 1 fF, 18.6 ps
-* input transition, rails falling after CK): Y_N reached 758 mV with the B pair delta/2 behind
-* the A pair and 1277 mV with it delta behind (typ 279 / 715 mV, slow 24 / 306 mV), so the
-* fast Liberty could not be characterised.  With the stack nodes precharged every node a top
-* device joins is already at VDD: no charge moves until the foot closes, and the floating
-* outputs stay at or below the CK rise's kick (about 10 mV) at fast, typ and slow over all 16
-* word transitions with either pair first or both together (bench/glitch/margin.py).
-* Drawn from the dynamic node rather than from VDD, each sits in series with its node's
-* precharge PMOS (VDD-XY-SY on one diffusion, above its own stack): a PMOS from VDD let the
-* placer put the two output PMOS side by side (XY-XYN 264 aF, past the 10 aF gate of
-* `make symmetry`); drawn so, the halves stay apart (SY-SYN 6 aF, every other pair of
-* dynamic nodes 0 aF).
-*
 * Fan-in balancing (cf. Bellizia et al., SC-DDPL, section III-B, Fig. 5a): both halves have
 * the same network graph -- two devices in parallel from the dynamic node to a stack node,
-* two in parallel from the stack node to VSS, a precharge PMOS from VDD to the dynamic node
-* and one from the dynamic node to the stack node -- all
-* NMOS W=1.00u L=0.13u, no dummy gate on a supply: XY and XYN each carry two NMOS drains, two
-* precharge PMOS junctions and one output PMOS gate; SY and SYN each carry four NMOS junctions
-* and one precharge PMOS junction; every discharge path is two devices in series; each rail of a pair
-* drives the same gate width (A and A_N one device each, at the top of a stack; B and B_N three
-* each), so the cell loads the rails of a driving DDPL cell equally.  Every input rail
-* switches every cycle, and every node -- dynamic node and stack node of both halves -- is
-* discharged at the end of each evaluation (all rails high) and charged to VDD again in the
-* precharge: the state at the start of a cycle, and the charge drawn per cycle, do not depend
-* on the data.
+* two in parallel from the stack node to VSS -- all W=1.00u L=0.13u, no dummy gate on a
+* supply: XY and XYN each carry two NMOS drains, one precharge PMOS drain and one output
+* PMOS gate; SY and SYN each carry four junctions; every discharge path is two devices in
+* series; each rail of a pair drives the same gate width (A and A_N one device each, at the
+* top of a stack; B and B_N three each), so the cell loads the rails of a driving DDPL cell
+* equally.  Every input rail switches every cycle, every node is discharged at the end of each
+* evaluation (all rails high) and charged again in the precharge: the state at the start of
+* a cycle does not depend on the data.
 * Left unbalanced: B sits only at the foot of stacks and B_N at the top of two and the foot
-* of one, and A / A_N only at the top, so the pairs differ in Miller charge and in the order in
-* which a half's two nodes fall (foot first: the stack node, then the dynamic node when a top
-* device turns on; top first: both together through the foot): the fall of the dynamic nodes
-* still depends on the datum, but with the CKN pull-down it does not move the supply energy
-* (what is left is the difference between the halves' output nodes under the two load
-* cases).  The outputs are held low only by their load during evaluation until they rise (a
-* dynamic low, as the dynamic nodes are a dynamic high).
+* of one, and A / A_N only at the top, so the pairs differ in Miller charge and in where
+* charge sharing happens (A or B_N rising while the foot is off shares XY with SY): the fall of
+* the dynamic nodes still depends on the datum, but with the CKN pull-down it no longer moves
+* the supply energy (extracted: per-word spread about 1e-5 of E; what is left is the
+* difference between the halves' output nodes under the two load cases).  The outputs are
+* held low only by their load during evaluation until they rise (a dynamic low, as the
+* dynamic nodes are a dynamic high).
 .SUBCKT ddpl_and2_x1 A A_N B B_N CK Y Y_N VDD VSS
 *.PININFO A:I A_N:I B:I B_N:I CK:I Y:O Y_N:O VDD:B VSS:B
 * the clock inverted inside the cell (slow on purpose, see above)
@@ -76,8 +52,6 @@ MPCK   CKN CK  VDD VDD sg13_lv_pmos W=0.30u L=0.26u
 MNCK   CKN CK  VSS VSS sg13_lv_nmos W=0.30u L=0.26u
 * half Y (AND)
 MPY    XY  CK  VDD VDD sg13_lv_pmos W=0.50u L=0.13u
-* the stack node's precharge (see above)
-MPYS   SY  CK  XY  VDD sg13_lv_pmos W=0.30u L=0.13u
 MNYA   XY  A   SY  VSS sg13_lv_nmos W=1.00u L=0.13u
 MNYBN  XY  B_N SY  VSS sg13_lv_nmos W=1.00u L=0.13u
 MNYB   SY  B   VSS VSS sg13_lv_nmos W=1.00u L=0.13u
@@ -86,7 +60,6 @@ MPYO   Y   XY  VDD VDD sg13_lv_pmos W=0.80u L=0.13u
 MNYO   Y   CKN VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 * half Y_N (NAND)
 MPYN   XYN CK  VDD VDD sg13_lv_pmos W=0.50u L=0.13u
-MPYNS  SYN CK  XYN VDD sg13_lv_pmos W=0.30u L=0.13u
 MNYNA  XYN A_N SYN VSS sg13_lv_nmos W=1.00u L=0.13u
 MNYNBN XYN B_N SYN VSS sg13_lv_nmos W=1.00u L=0.13u
 MNYNB  SYN B   VSS VSS sg13_lv_nmos W=1.00u L=0.13u

@@ -16,13 +16,16 @@ kicks a floating output below 0 first: the rise is what the rails add, charge sh
 Stimulus, per (corner, input transition): for each pair timing (`A>B`: the B pair's rails a gap
 after the A pair's, `B>A`, `same`: both pairs at one instant) a train of 17 cycles that holds
 every one of the 16 transitions between two-bit words (previous word -> word), each rail pair
-first rail then second rail delta later, the rails falling after CK (chain order).  The gap
+first rail then second rail delta later, the rails falling 50 ps after CK begins to fall
+(chain order, though faster than the characteriser's chain condition) or, with --rails-first,
+before it (every stack node left at 0 V, the hardest case for charge sharing).  The gap
 is delta/2 (the DDPL gap of two pairs, as the characteriser's bursts) and, as a stress, delta
 (the intermediate state held for the largest skew at which the second rails still follow the
 order of the first).  delta = spec ddpl.delta_ps at every corner, as the characteriser.
 
     .venv/bin/python bench/glitch/margin.py ddpl_and2_x1 [--extracted | --cdl FILE]
-        [--netlist FILE] [--corners fast typ slow] [--slews 0 6] [--load-index 0] [--gaps 0.5 1.0] [--jobs 3]
+        [--netlist FILE] [--corners fast typ slow] [--slews 0 6] [--load-index 0] [--gaps 0.5 1.0]
+        [--rails-first] [--jobs 3] [--reuse]
 
 Prints a table and writes build/glitch/<cell>_<kind>.json.  Runs in build/runs/glitch/.
 """
@@ -72,6 +75,9 @@ def words_sequence():
     return seq
 
 
+RAILS_FIRST = False      # --rails-first: the rails fall before CK (inputs low in the precharge)
+
+
 def plan(cell, corner, transition_ns, gap_frac):
     """(Plan, cycles): the edges and, per cycle, {'t_ck', 'word', 'timing', 'close': {out: t}}."""
     r = dk.ramp_ns(transition_ns, corner)
@@ -102,8 +108,12 @@ def plan(cell, corner, transition_ns, gap_frac):
                     if o not in close and cell.closes(o, state):
                         close[o] = tt
             t_fall = rises[-1][0] + r + 1.0
+            if RAILS_FIRST:                            # the rails fall, then CK
+                for k, rail in enumerate(cell.inputs):
+                    p.edges.append((t_fall + 0.001 * k, rail, "fall", r))
+                t_fall += r + 0.5
             p.edges.append((t_fall, cell.clock, "fall", r))
-            for rail in cell.inputs:                   # the rails fall after CK (chain order)
+            for rail in cell.inputs if not RAILS_FIRST else ():   # after CK (chain order)
                 p.edges.append((t_fall + r / 2 + 0.05, rail, "fall", r))
             cycles.append({"t_ck": t_ck, "word": word, "timing": timing, "close": close,
                            "t_first": rises[0][0]})
@@ -161,11 +171,13 @@ def main(argv=None):
     ap.add_argument("--gaps", nargs="+", type=float, default=[0.5, 1.0], help="pair gap / delta")
     ap.add_argument("--jobs", type=int, default=MAX_JOBS)
     ap.add_argument("--tag", default=None)
+    ap.add_argument("--rails-first", action="store_true",
+                    help="the rails fall before CK (stack nodes left at 0 V), not after it")
     ap.add_argument("--reuse", action="store_true", help="measure again a run folder whose deck "
                     "is the same (no simulation)")
     a = ap.parse_args(argv)
-    global REUSE
-    REUSE = a.reuse
+    global REUSE, RAILS_FIRST
+    REUSE, RAILS_FIRST = a.reuse, a.rails_first
     if a.extracted:
         nl, kind = extracted(a.cell), "extracted"
     elif a.netlist:
