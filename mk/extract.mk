@@ -7,7 +7,7 @@ KIT_REF_CELLS ?= sg13g2_buf_1
 
 KIT_EXTRACTED := $(foreach c,$(KIT_REF_CELLS),build/extract/$(c)/$(c).pex.spice)
 
-.PHONY: extract extract-kit postsim
+.PHONY: extract extract-kit postsim $(foreach c,$(CELLS),postsim-$(c))
 extract: $(EXTRACTED)
 extract-kit: $(KIT_EXTRACTED)
 
@@ -23,7 +23,12 @@ build/extract/$(1)/$(1).pex.spice: cellsynth/extract.py
 endef
 $(foreach c,$(KIT_REF_CELLS),$(eval $(call EXTRACT_KIT_RULE,$(c))))
 
-postsim: $(EXTRACTED)
-	for c in $(CELLS); do $(PY) -m cellsynth.postsim $$c || exit 1; done
+# one target per cell, so that make -j runs them side by side
+postsim: $(foreach c,$(CELLS),postsim-$(c))
+define POSTSIM_RULE
+postsim-$(1): build/extract/$(1)/$(1).pex.spice
+	$$(PY) -m cellsynth.postsim $(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call POSTSIM_RULE,$(c))))
 
 signoff: postsim
