@@ -4,6 +4,10 @@
 // cell_fall (CK -> output) at table point index_1[2], index_2[2].
 // DDPL: CK low precharges (every output 0); CK high evaluates (an output rises
 // when its evaluation network closes and holds 1 until CK falls).
+// Constraint checks (cells with setup_rising / hold_rising arcs): the Liberty's
+// fall_constraint / rise_constraint at constraint point index_1[0], index_2[0];
+// a violation prints 'UDPL VIOLATION', toggles the cell's notifier and makes its
+// outputs X until CK falls ($setup / $hold in specify carry the same limits).
 `timescale 1ns/1ps
 // ddpl_and2_x1: DDPL cell, behavioural (see the header of this file)
 `celldefine
@@ -17,6 +21,61 @@ module ddpl_and2_x1 (A, A_N, B, B_N, CK, Y, Y_N
 `ifdef USE_POWER_PINS
   inout VDD, VSS;
 `endif
+  // constraint arcs (the Liberty's setup_rising / hold_rising at the point below)
+  reg notifier;
+  reg viol = 1'b0;     // a violation in this cycle: every output X until CK falls
+  real t_ck = -1.0e9;
+  localparam real TSU_A = 0.013;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_A = -0.331;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_a = -1.0e9, t_fall_a = -1.0e9;
+  localparam real TSU_A_N = 0.013;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_A_N = -0.331;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_a_n = -1.0e9, t_fall_a_n = -1.0e9;
+  localparam real TSU_B = 0.013;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_B = -0.331;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_b = -1.0e9, t_fall_b = -1.0e9;
+  localparam real TSU_B_N = 0.067;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_B_N = -0.020;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_b_n = -1.0e9, t_fall_b_n = -1.0e9;
+  task violation(input [8*8-1:0] kind, input [8*8-1:0] rail);
+    begin
+      notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
+      $display("UDPL VIOLATION %0s ddpl_and2_x1 %0s %0.3f %m", kind, rail, $realtime);
+    end
+  endtask
+  always @(notifier) viol = 1'b1;
+  always @(negedge CK) viol = 1'b0;
+  always @(posedge CK) begin
+    t_ck = $realtime;
+    if (t_fall_a > $realtime - TSU_A) violation("setup", "A");
+    if (A === 1'b1 && t_rise_a < $realtime + THD_A) violation("hold", "A");
+    if (t_fall_a_n > $realtime - TSU_A_N) violation("setup", "A_N");
+    if (A_N === 1'b1 && t_rise_a_n < $realtime + THD_A_N) violation("hold", "A_N");
+    if (t_fall_b > $realtime - TSU_B) violation("setup", "B");
+    if (B === 1'b1 && t_rise_b < $realtime + THD_B) violation("hold", "B");
+    if (t_fall_b_n > $realtime - TSU_B_N) violation("setup", "B_N");
+    if (B_N === 1'b1 && t_rise_b_n < $realtime + THD_B_N) violation("hold", "B_N");
+  end
+  always @(negedge A) t_fall_a = $realtime;
+  always @(posedge A) begin
+    t_rise_a = $realtime;
+    if (CK === 1'b1 && THD_A > 0.0 && $realtime - t_ck < THD_A) violation("hold", "A");
+  end
+  always @(negedge A_N) t_fall_a_n = $realtime;
+  always @(posedge A_N) begin
+    t_rise_a_n = $realtime;
+    if (CK === 1'b1 && THD_A_N > 0.0 && $realtime - t_ck < THD_A_N) violation("hold", "A_N");
+  end
+  always @(negedge B) t_fall_b = $realtime;
+  always @(posedge B) begin
+    t_rise_b = $realtime;
+    if (CK === 1'b1 && THD_B > 0.0 && $realtime - t_ck < THD_B) violation("hold", "B");
+  end
+  always @(negedge B_N) t_fall_b_n = $realtime;
+  always @(posedge B_N) begin
+    t_rise_b_n = $realtime;
+    if (CK === 1'b1 && THD_B_N > 0.0 && $realtime - t_ck < THD_B_N) violation("hold", "B_N");
+  end
   wire y_net = (A & B) | (B & B_N);   // the evaluation network of Y
   reg y_q;           // Y: 1 once its network has closed in evaluation
   initial #0 if (CK === 1'b0) y_q = 1'b0;   // unknown until CK is seen low
@@ -27,7 +86,8 @@ module ddpl_and2_x1 (A, A_N, B, B_N, CK, Y, Y_N
       else if (y_net !== 1'b0 && y_q !== 1'b1) y_q = 1'bx;
     end
     else y_q = 1'bx;
-  buf g_y (Y, y_q);
+  wire y_qv = viol ? 1'bx : y_q;
+  buf g_y (Y, y_qv);
   wire y_n_net = (A_N & B) | B_N;   // the evaluation network of Y_N
   reg y_n_q;           // Y_N: 1 once its network has closed in evaluation
   initial #0 if (CK === 1'b0) y_n_q = 1'b0;   // unknown until CK is seen low
@@ -38,7 +98,8 @@ module ddpl_and2_x1 (A, A_N, B, B_N, CK, Y, Y_N
       else if (y_n_net !== 1'b0 && y_n_q !== 1'b1) y_n_q = 1'bx;
     end
     else y_n_q = 1'bx;
-  buf g_y_n (Y_N, y_n_q);
+  wire y_n_qv = viol ? 1'bx : y_n_q;
+  buf g_y_n (Y_N, y_n_qv);
   specify
     specparam tpd_A_Y_rise = 0.249;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
     specparam tpd_B_Y_rise = 0.236;  // cell_rise B -> Y at 0.174 ns, 0.039 pF
@@ -56,6 +117,10 @@ module ddpl_and2_x1 (A, A_N, B, B_N, CK, Y, Y_N
     (B => Y_N) = (tpd_B_Y_N_rise, tpd_CK_Y_N_fall);
     (B_N => Y_N) = (tpd_B_N_Y_N_rise, tpd_CK_Y_N_fall);
     (negedge CK => (Y_N : 1'b0)) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+    $setup(negedge A, posedge CK, 0.013, notifier);
+    $setup(negedge A_N, posedge CK, 0.013, notifier);
+    $setup(negedge B, posedge CK, 0.013, notifier);
+    $setup(negedge B_N, posedge CK, 0.067, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -72,6 +137,41 @@ module ddpl_buf_x1 (A, A_N, CK, Y, Y_N
 `ifdef USE_POWER_PINS
   inout VDD, VSS;
 `endif
+  // constraint arcs (the Liberty's setup_rising / hold_rising at the point below)
+  reg notifier;
+  reg viol = 1'b0;     // a violation in this cycle: every output X until CK falls
+  real t_ck = -1.0e9;
+  localparam real TSU_A = 0.064;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_A = -0.014;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_a = -1.0e9, t_fall_a = -1.0e9;
+  localparam real TSU_A_N = 0.064;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_A_N = -0.014;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_a_n = -1.0e9, t_fall_a_n = -1.0e9;
+  task violation(input [8*8-1:0] kind, input [8*8-1:0] rail);
+    begin
+      notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
+      $display("UDPL VIOLATION %0s ddpl_buf_x1 %0s %0.3f %m", kind, rail, $realtime);
+    end
+  endtask
+  always @(notifier) viol = 1'b1;
+  always @(negedge CK) viol = 1'b0;
+  always @(posedge CK) begin
+    t_ck = $realtime;
+    if (t_fall_a > $realtime - TSU_A) violation("setup", "A");
+    if (A === 1'b1 && t_rise_a < $realtime + THD_A) violation("hold", "A");
+    if (t_fall_a_n > $realtime - TSU_A_N) violation("setup", "A_N");
+    if (A_N === 1'b1 && t_rise_a_n < $realtime + THD_A_N) violation("hold", "A_N");
+  end
+  always @(negedge A) t_fall_a = $realtime;
+  always @(posedge A) begin
+    t_rise_a = $realtime;
+    if (CK === 1'b1 && THD_A > 0.0 && $realtime - t_ck < THD_A) violation("hold", "A");
+  end
+  always @(negedge A_N) t_fall_a_n = $realtime;
+  always @(posedge A_N) begin
+    t_rise_a_n = $realtime;
+    if (CK === 1'b1 && THD_A_N > 0.0 && $realtime - t_ck < THD_A_N) violation("hold", "A_N");
+  end
   reg y_q;           // Y: 1 once A has risen in evaluation
   initial #0 if (CK === 1'b0) y_q = 1'b0;   // unknown until CK is seen low
   always @(CK or A)
@@ -81,7 +181,8 @@ module ddpl_buf_x1 (A, A_N, CK, Y, Y_N
       else if (A !== 1'b0 && y_q !== 1'b1) y_q = 1'bx;
     end
     else y_q = 1'bx;
-  buf g_y (Y, y_q);
+  wire y_qv = viol ? 1'bx : y_q;
+  buf g_y (Y, y_qv);
   reg y_n_q;           // Y_N: 1 once A_N has risen in evaluation
   initial #0 if (CK === 1'b0) y_n_q = 1'b0;   // unknown until CK is seen low
   always @(CK or A_N)
@@ -91,7 +192,8 @@ module ddpl_buf_x1 (A, A_N, CK, Y, Y_N
       else if (A_N !== 1'b0 && y_n_q !== 1'b1) y_n_q = 1'bx;
     end
     else y_n_q = 1'bx;
-  buf g_y_n (Y_N, y_n_q);
+  wire y_n_qv = viol ? 1'bx : y_n_q;
+  buf g_y_n (Y_N, y_n_qv);
   specify
     specparam tpd_A_Y_rise = 0.257;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
     specparam tpd_CK_Y_fall = 0.364;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
@@ -101,6 +203,8 @@ module ddpl_buf_x1 (A, A_N, CK, Y, Y_N
     (negedge CK => (Y : 1'b0)) = (tpd_A_Y_rise, tpd_CK_Y_fall);
     (A_N => Y_N) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
     (negedge CK => (Y_N : 1'b0)) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+    $setup(negedge A, posedge CK, 0.064, notifier);
+    $setup(negedge A_N, posedge CK, 0.064, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -117,6 +221,41 @@ module ddpl_buf_x2 (A, A_N, CK, Y, Y_N
 `ifdef USE_POWER_PINS
   inout VDD, VSS;
 `endif
+  // constraint arcs (the Liberty's setup_rising / hold_rising at the point below)
+  reg notifier;
+  reg viol = 1'b0;     // a violation in this cycle: every output X until CK falls
+  real t_ck = -1.0e9;
+  localparam real TSU_A = 0.075;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_A = -0.014;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_a = -1.0e9, t_fall_a = -1.0e9;
+  localparam real TSU_A_N = 0.075;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_A_N = -0.014;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_a_n = -1.0e9, t_fall_a_n = -1.0e9;
+  task violation(input [8*8-1:0] kind, input [8*8-1:0] rail);
+    begin
+      notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
+      $display("UDPL VIOLATION %0s ddpl_buf_x2 %0s %0.3f %m", kind, rail, $realtime);
+    end
+  endtask
+  always @(notifier) viol = 1'b1;
+  always @(negedge CK) viol = 1'b0;
+  always @(posedge CK) begin
+    t_ck = $realtime;
+    if (t_fall_a > $realtime - TSU_A) violation("setup", "A");
+    if (A === 1'b1 && t_rise_a < $realtime + THD_A) violation("hold", "A");
+    if (t_fall_a_n > $realtime - TSU_A_N) violation("setup", "A_N");
+    if (A_N === 1'b1 && t_rise_a_n < $realtime + THD_A_N) violation("hold", "A_N");
+  end
+  always @(negedge A) t_fall_a = $realtime;
+  always @(posedge A) begin
+    t_rise_a = $realtime;
+    if (CK === 1'b1 && THD_A > 0.0 && $realtime - t_ck < THD_A) violation("hold", "A");
+  end
+  always @(negedge A_N) t_fall_a_n = $realtime;
+  always @(posedge A_N) begin
+    t_rise_a_n = $realtime;
+    if (CK === 1'b1 && THD_A_N > 0.0 && $realtime - t_ck < THD_A_N) violation("hold", "A_N");
+  end
   reg y_q;           // Y: 1 once A has risen in evaluation
   initial #0 if (CK === 1'b0) y_q = 1'b0;   // unknown until CK is seen low
   always @(CK or A)
@@ -126,7 +265,8 @@ module ddpl_buf_x2 (A, A_N, CK, Y, Y_N
       else if (A !== 1'b0 && y_q !== 1'b1) y_q = 1'bx;
     end
     else y_q = 1'bx;
-  buf g_y (Y, y_q);
+  wire y_qv = viol ? 1'bx : y_q;
+  buf g_y (Y, y_qv);
   reg y_n_q;           // Y_N: 1 once A_N has risen in evaluation
   initial #0 if (CK === 1'b0) y_n_q = 1'b0;   // unknown until CK is seen low
   always @(CK or A_N)
@@ -136,7 +276,8 @@ module ddpl_buf_x2 (A, A_N, CK, Y, Y_N
       else if (A_N !== 1'b0 && y_n_q !== 1'b1) y_n_q = 1'bx;
     end
     else y_n_q = 1'bx;
-  buf g_y_n (Y_N, y_n_q);
+  wire y_n_qv = viol ? 1'bx : y_n_q;
+  buf g_y_n (Y_N, y_n_qv);
   specify
     specparam tpd_A_Y_rise = 0.184;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
     specparam tpd_CK_Y_fall = 0.308;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
@@ -146,6 +287,8 @@ module ddpl_buf_x2 (A, A_N, CK, Y, Y_N
     (negedge CK => (Y : 1'b0)) = (tpd_A_Y_rise, tpd_CK_Y_fall);
     (A_N => Y_N) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
     (negedge CK => (Y_N : 1'b0)) = (tpd_A_N_Y_N_rise, tpd_CK_Y_N_fall);
+    $setup(negedge A, posedge CK, 0.075, notifier);
+    $setup(negedge A_N, posedge CK, 0.075, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -162,6 +305,61 @@ module ddpl_xor2_x1 (A, A_N, B, B_N, CK, Y, Y_N
 `ifdef USE_POWER_PINS
   inout VDD, VSS;
 `endif
+  // constraint arcs (the Liberty's setup_rising / hold_rising at the point below)
+  reg notifier;
+  reg viol = 1'b0;     // a violation in this cycle: every output X until CK falls
+  real t_ck = -1.0e9;
+  localparam real TSU_A = 0.013;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_A = -0.331;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_a = -1.0e9, t_fall_a = -1.0e9;
+  localparam real TSU_A_N = 0.013;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_A_N = -0.331;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_a_n = -1.0e9, t_fall_a_n = -1.0e9;
+  localparam real TSU_B = 0.013;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_B = -0.331;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_b = -1.0e9, t_fall_b = -1.0e9;
+  localparam real TSU_B_N = 0.013;  // setup_rising fall_constraint at 0.0186 ns, 0.0186 ns
+  localparam real THD_B_N = -0.331;  // hold_rising rise_constraint at 0.0186 ns, 0.0186 ns
+  real t_rise_b_n = -1.0e9, t_fall_b_n = -1.0e9;
+  task violation(input [8*8-1:0] kind, input [8*8-1:0] rail);
+    begin
+      notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
+      $display("UDPL VIOLATION %0s ddpl_xor2_x1 %0s %0.3f %m", kind, rail, $realtime);
+    end
+  endtask
+  always @(notifier) viol = 1'b1;
+  always @(negedge CK) viol = 1'b0;
+  always @(posedge CK) begin
+    t_ck = $realtime;
+    if (t_fall_a > $realtime - TSU_A) violation("setup", "A");
+    if (A === 1'b1 && t_rise_a < $realtime + THD_A) violation("hold", "A");
+    if (t_fall_a_n > $realtime - TSU_A_N) violation("setup", "A_N");
+    if (A_N === 1'b1 && t_rise_a_n < $realtime + THD_A_N) violation("hold", "A_N");
+    if (t_fall_b > $realtime - TSU_B) violation("setup", "B");
+    if (B === 1'b1 && t_rise_b < $realtime + THD_B) violation("hold", "B");
+    if (t_fall_b_n > $realtime - TSU_B_N) violation("setup", "B_N");
+    if (B_N === 1'b1 && t_rise_b_n < $realtime + THD_B_N) violation("hold", "B_N");
+  end
+  always @(negedge A) t_fall_a = $realtime;
+  always @(posedge A) begin
+    t_rise_a = $realtime;
+    if (CK === 1'b1 && THD_A > 0.0 && $realtime - t_ck < THD_A) violation("hold", "A");
+  end
+  always @(negedge A_N) t_fall_a_n = $realtime;
+  always @(posedge A_N) begin
+    t_rise_a_n = $realtime;
+    if (CK === 1'b1 && THD_A_N > 0.0 && $realtime - t_ck < THD_A_N) violation("hold", "A_N");
+  end
+  always @(negedge B) t_fall_b = $realtime;
+  always @(posedge B) begin
+    t_rise_b = $realtime;
+    if (CK === 1'b1 && THD_B > 0.0 && $realtime - t_ck < THD_B) violation("hold", "B");
+  end
+  always @(negedge B_N) t_fall_b_n = $realtime;
+  always @(posedge B_N) begin
+    t_rise_b_n = $realtime;
+    if (CK === 1'b1 && THD_B_N > 0.0 && $realtime - t_ck < THD_B_N) violation("hold", "B_N");
+  end
   wire y_net = (A & B_N) | (A_N & B);   // the evaluation network of Y
   reg y_q;           // Y: 1 once its network has closed in evaluation
   initial #0 if (CK === 1'b0) y_q = 1'b0;   // unknown until CK is seen low
@@ -172,7 +370,8 @@ module ddpl_xor2_x1 (A, A_N, B, B_N, CK, Y, Y_N
       else if (y_net !== 1'b0 && y_q !== 1'b1) y_q = 1'bx;
     end
     else y_q = 1'bx;
-  buf g_y (Y, y_q);
+  wire y_qv = viol ? 1'bx : y_q;
+  buf g_y (Y, y_qv);
   wire y_n_net = (A & B) | (A_N & B_N);   // the evaluation network of Y_N
   reg y_n_q;           // Y_N: 1 once its network has closed in evaluation
   initial #0 if (CK === 1'b0) y_n_q = 1'b0;   // unknown until CK is seen low
@@ -183,18 +382,19 @@ module ddpl_xor2_x1 (A, A_N, B, B_N, CK, Y, Y_N
       else if (y_n_net !== 1'b0 && y_n_q !== 1'b1) y_n_q = 1'bx;
     end
     else y_n_q = 1'bx;
-  buf g_y_n (Y_N, y_n_q);
+  wire y_n_qv = viol ? 1'bx : y_n_q;
+  buf g_y_n (Y_N, y_n_qv);
   specify
-    specparam tpd_A_Y_rise = 0.268;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
-    specparam tpd_A_N_Y_rise = 0.268;  // cell_rise A_N -> Y at 0.174 ns, 0.039 pF
-    specparam tpd_B_Y_rise = 0.262;  // cell_rise B -> Y at 0.174 ns, 0.039 pF
-    specparam tpd_B_N_Y_rise = 0.264;  // cell_rise B_N -> Y at 0.174 ns, 0.039 pF
-    specparam tpd_CK_Y_fall = 0.391;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
-    specparam tpd_A_Y_N_rise = 0.259;  // cell_rise A -> Y_N at 0.174 ns, 0.039 pF
-    specparam tpd_A_N_Y_N_rise = 0.259;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
-    specparam tpd_B_Y_N_rise = 0.258;  // cell_rise B -> Y_N at 0.174 ns, 0.039 pF
-    specparam tpd_B_N_Y_N_rise = 0.256;  // cell_rise B_N -> Y_N at 0.174 ns, 0.039 pF
-    specparam tpd_CK_Y_N_fall = 0.386;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_A_Y_rise = 0.269;  // cell_rise A -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_A_N_Y_rise = 0.271;  // cell_rise A_N -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_B_Y_rise = 0.267;  // cell_rise B -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_B_N_Y_rise = 0.262;  // cell_rise B_N -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_fall = 0.388;  // cell_fall CK -> Y at 0.174 ns, 0.039 pF
+    specparam tpd_A_Y_N_rise = 0.268;  // cell_rise A -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_A_N_Y_N_rise = 0.269;  // cell_rise A_N -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_B_Y_N_rise = 0.271;  // cell_rise B -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_B_N_Y_N_rise = 0.262;  // cell_rise B_N -> Y_N at 0.174 ns, 0.039 pF
+    specparam tpd_CK_Y_N_fall = 0.388;  // cell_fall CK -> Y_N at 0.174 ns, 0.039 pF
     (A => Y) = (tpd_A_Y_rise, tpd_CK_Y_fall);
     (A_N => Y) = (tpd_A_N_Y_rise, tpd_CK_Y_fall);
     (B => Y) = (tpd_B_Y_rise, tpd_CK_Y_fall);
@@ -205,6 +405,10 @@ module ddpl_xor2_x1 (A, A_N, B, B_N, CK, Y, Y_N
     (B => Y_N) = (tpd_B_Y_N_rise, tpd_CK_Y_N_fall);
     (B_N => Y_N) = (tpd_B_N_Y_N_rise, tpd_CK_Y_N_fall);
     (negedge CK => (Y_N : 1'b0)) = (tpd_A_Y_N_rise, tpd_CK_Y_N_fall);
+    $setup(negedge A, posedge CK, 0.013, notifier);
+    $setup(negedge A_N, posedge CK, 0.013, notifier);
+    $setup(negedge B, posedge CK, 0.013, notifier);
+    $setup(negedge B_N, posedge CK, 0.013, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -183,7 +183,8 @@ test inputs written here are in `tests/cases/`, broken layouts are made by `test
   header; UNMET.md).
 - **Figures at 0.174 ns / 39 fF** (typ; slow): ddpl_and2_x1 B→Y 236; 362 ps, A→Y 249; 376,
   B_N→Y_N 272; 404 ps (the slowest arc), CK→Y fall 434; 654 ps; ddpl_xor2_x1 rail→output
-  256-268; 384-401 ps, CK→Y fall 391; 582 ps; ddpl_buf_x1 A→Y 257; 381 ps, CK→Y fall 364; 548 ps.
+  262-271; 392-410 ps, CK→Y fall 388; 583 ps; ddpl_buf_x1 A→Y 257; 380 ps, CK→Y fall 364; 548 ps;
+  ddpl_buf_x2 A→Y 184; 263 ps, CK→Y fall 308; 448 ps.
 
 ## Characterisation (cellsynth/char, bench/indep)
 
