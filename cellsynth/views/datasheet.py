@@ -353,7 +353,9 @@ def render(cell, lib_dir=None, balance=None, beside_json=None):
     L += ["| " + " | ".join(r) + " |" for r in rows[1:]]
     L += ["", "A bit is the order of the two rails: the rail that rises first carries it, the "
           f"other rises about delta ({spec()['ddpl']['delta_ps']} ps) later; both rails "
-          "evaluate and precharge every cycle. Inputs must be low while CK is low (no footer).",
+          "evaluate and precharge every cycle. Inputs must be low while CK is low (no footer): "
+          "each input rail's setup_rising (fall) and hold_rising (rise) arcs to CK in the "
+          "Liberty check it.",
           ""]
     # corners
     hdr = []
@@ -511,7 +513,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     if a.balance_summary:
         BALANCE_SUMMARY.parent.mkdir(parents=True, exist_ok=True)
-        BALANCE_SUMMARY.write_text(json.dumps(balance_summary(), indent=1) + "\n")
+        gates = GATES_JSON if GATES_JSON.exists() else GATES_CI_JSON    # the full sweep if made
+        BALANCE_SUMMARY.write_text(json.dumps(balance_summary(BALANCE_JSON, gates), indent=1) + "\n")
         print(f"datasheet: wrote {BALANCE_SUMMARY}")
         return 0
     if not a.cells:
