@@ -9,7 +9,7 @@ DDPL (delay-based dual-rail precharge logic) cell, Y = A (BUF); NOT = Y and Y_N 
 | area | 3.84 x 3.78 = 14.52 um² (8 devices) | 1.92 x 3.78 = 7.258 um² |
 | delay, output rise | 257.4 / 257.4 ps (rail -> output, evaluation) | 214.3 ps |
 | delay, output fall | 364.1 / 364.1 ps (CK fall -> output, precharge, chain condition) | 198.5 ps |
-| internal energy per operation (Liberty) | 44.65 fJ per DDPL cycle, whatever the data | 11.52 fJ per full cycle (rise 5.736, fall 5.781) |
+| internal energy per operation (Liberty) | 44.37 fJ per DDPL cycle, whatever the data | 11.52 fJ per full cycle (rise 5.736, fall 5.781) |
 | energy per cycle, balance bench (27 C, C_L1 2 fF, MF 3) | 34.18 fJ (NED 1.91e-05, NSD 9.53e-06) | 0.001807-13.51 fJ by data (NED 1, NSD 1.05) |
 | beside-kit bench (typ, kit-driven edges, 39 fF; reports/beside_kit.md) | A->Y rise (first) 203.8 ps, CK->Y fall 211.0 ps; 23.48 fJ per cycle | A->X fall 152.9 ps, A->X rise 169.9 ps; 15.19 fJ per full cycle |
 
@@ -17,8 +17,8 @@ DDPL (delay-based dual-rail precharge logic) cell, Y = A (BUF); NOT = Y and Y_N 
 
 | pin | direction | capacitance typ rise / fall [fF] | range typ (every case) [fF] | slow rise / fall [fF] | fast rise / fall [fF] |
 |---|---|---|---|---|---|
-| A | input | 1.497 / 1.332 | 1.091-1.517 | 1.439 / 1.274 | 1.559 / 1.395 |
-| A_N | input | 1.497 / 1.332 | 1.091-1.517 | 1.438 / 1.274 | 1.558 / 1.395 |
+| A | input | 1.497 / 1.332 | 1.091-1.517 | 1.439 / 1.275 | 1.559 / 1.395 |
+| A_N | input | 1.497 / 1.332 | 1.091-1.517 | 1.438 / 1.275 | 1.558 / 1.395 |
 | CK | input (clock) | 2.798 / 3.33 | 2.749-3.427 | 2.71 / 3.238 | 2.898 / 3.429 |
 | Y | output | max load 300 | | | |
 | Y_N | output | max load 300 | | | |
@@ -34,7 +34,7 @@ DDPL (delay-based dual-rail precharge logic) cell, Y = A (BUF); NOT = Y and Y_N 
 | 1 | - | rises | - | rises after A_N |
 | 1 | 1 | 1 | 1 | 1 (end of evaluation; the order of the rises is the bit) |
 
-A bit is the order of the two rails: the rail that rises first carries it, the other rises about delta (500 ps) later; both rails evaluate and precharge every cycle. Inputs must be low while CK is low (no footer).
+A bit is the order of the two rails: the rail that rises first carries it, the other rises about delta (500 ps) later; both rails evaluate and precharge every cycle. Inputs must be low while CK is low (no footer): each input rail's setup_rising (fall) and hold_rising (rise) arcs to CK in the Liberty check it.
 
 ## Delays and energies at three corners (0.174 ns input transition, 39 fF load)
 
@@ -44,19 +44,19 @@ Liberty (views/lib) at the table point typ 0.174 ns / 39 fF, slow 0.174 ns / 39 
 |---|---|---|---|
 | A -> Y rise: delay [ps] | 257.4 | 380.5 | 171.5 |
 | A -> Y rise: transition 20-80 % [ps] | 228.4 | 353.4 | 146.7 |
-| A -> Y rise: internal energy [fJ] | 6.176 | 4.951 | 7.583 |
+| A -> Y rise: internal energy [fJ] | 6.038 | 4.839 | 7.416 |
 | CK -> Y fall: delay [ps] | 364.1 | 548.0 | 255.9 |
 | CK -> Y fall: transition 20-80 % [ps] | 189.1 | 315.9 | 128.0 |
 | CK -> Y fall: internal energy [fJ] | 16.44 | 13.27 | 19.66 |
 | A_N -> Y_N rise: delay [ps] | 257.4 | 380.5 | 171.5 |
 | A_N -> Y_N rise: transition 20-80 % [ps] | 228.4 | 353.4 | 146.7 |
-| A_N -> Y_N rise: internal energy [fJ] | 6.176 | 4.951 | 7.583 |
+| A_N -> Y_N rise: internal energy [fJ] | 6.038 | 4.839 | 7.416 |
 | CK -> Y_N fall: delay [ps] | 364.1 | 548.0 | 255.9 |
 | CK -> Y_N fall: transition 20-80 % [ps] | 189.1 | 315.9 | 128.0 |
 | CK -> Y_N fall: internal energy [fJ] | 16.44 | 13.27 | 19.66 |
-| CK rise, hidden (no output switches) [fJ] | -0.5859 | -0.3901 | -0.8591 |
+| CK rise, hidden (no output switches) [fJ] | -0.586 | -0.3903 | -0.8594 |
 | leakage (mean of the static states) [pW] | 145.7 | 700.8 | 270.7 |
-| internal energy per DDPL cycle (20 ns, sum of the above) [fJ] | 44.65 | 36.06 | 53.63 |
+| internal energy per DDPL cycle (20 ns; the above, each evaluation arc and input hidden rise weighted by its share of the rail orders, as the Liberty header closes it) [fJ] | 44.37 | 35.83 | 53.29 |
 
 Both rail orders on the beside-kit bench (typ, 18.1 ps input edges, 39 fF, rails low before CK falls): A->Y rise (first) 203.8 ps; A->Y rise (second) 203.6 ps; A_N->Y_N rise (first) 203.8 ps; A_N->Y_N rise (second) 203.6 ps; CK->Y fall 211.0 ps; CK->Y_N fall 211.0 ps.
 

@@ -9,7 +9,7 @@ DDPL (delay-based dual-rail precharge logic) cell, Y = A (BUF); NOT = Y and Y_N 
 | area | 4.8 x 3.78 = 18.14 um² (8 devices) | 2.4 x 3.78 = 9.072 um² |
 | delay, output rise | 183.9 / 183.9 ps (rail -> output, evaluation) | 190.4 ps |
 | delay, output fall | 307.5 / 307.5 ps (CK fall -> output, precharge, chain condition) | 185.9 ps |
-| internal energy per operation (Liberty) | 66.69 fJ per DDPL cycle, whatever the data | 19.82 fJ per full cycle (rise 9.924, fall 9.891) |
+| internal energy per operation (Liberty) | 66.68 fJ per DDPL cycle, whatever the data | 19.82 fJ per full cycle (rise 9.924, fall 9.891) |
 | beside-kit bench (typ, kit-driven edges, 39 fF; reports/beside_kit.md) | A->Y rise (first) 130.0 ps, CK->Y fall 151.6 ps; 36.76 fJ per cycle | A->X fall 127.6 ps, A->X rise 129.8 ps; 26 fJ per full cycle |
 
 ## Pins
@@ -17,7 +17,7 @@ DDPL (delay-based dual-rail precharge logic) cell, Y = A (BUF); NOT = Y and Y_N 
 | pin | direction | capacitance typ rise / fall [fF] | range typ (every case) [fF] | slow rise / fall [fF] | fast rise / fall [fF] |
 |---|---|---|---|---|---|
 | A | input | 2.041 / 1.74 | 1.41-2.058 | 1.96 / 1.661 | 2.128 / 1.826 |
-| A_N | input | 2.041 / 1.74 | 1.41-2.058 | 1.959 / 1.661 | 2.127 / 1.826 |
+| A_N | input | 2.041 / 1.74 | 1.41-2.058 | 1.959 / 1.661 | 2.128 / 1.827 |
 | CK | input (clock) | 2.605 / 3.415 | 2.572-3.529 | 2.484 / 3.285 | 2.74 / 3.554 |
 | Y | output | max load 300 | | | |
 | Y_N | output | max load 300 | | | |
@@ -33,7 +33,7 @@ DDPL (delay-based dual-rail precharge logic) cell, Y = A (BUF); NOT = Y and Y_N 
 | 1 | - | rises | - | rises after A_N |
 | 1 | 1 | 1 | 1 | 1 (end of evaluation; the order of the rises is the bit) |
 
-A bit is the order of the two rails: the rail that rises first carries it, the other rises about delta (500 ps) later; both rails evaluate and precharge every cycle. Inputs must be low while CK is low (no footer).
+A bit is the order of the two rails: the rail that rises first carries it, the other rises about delta (500 ps) later; both rails evaluate and precharge every cycle. Inputs must be low while CK is low (no footer): each input rail's setup_rising (fall) and hold_rising (rise) arcs to CK in the Liberty check it.
 
 ## Delays and energies at three corners (0.174 ns input transition, 39 fF load)
 
@@ -43,19 +43,19 @@ Liberty (views/lib) at the table point typ 0.174 ns / 39 fF, slow 0.174 ns / 39 
 |---|---|---|---|
 | A -> Y rise: delay [ps] | 183.9 | 262.6 | 127.2 |
 | A -> Y rise: transition 20-80 % [ps] | 117.5 | 181.5 | 76.3 |
-| A -> Y rise: internal energy [fJ] | 9.458 | 7.548 | 11.7 |
+| A -> Y rise: internal energy [fJ] | 9.454 | 7.545 | 11.7 |
 | CK -> Y fall: delay [ps] | 307.5 | 448.4 | 219.5 |
 | CK -> Y fall: transition 20-80 % [ps] | 101.8 | 168.6 | 68.9 |
 | CK -> Y fall: internal energy [fJ] | 24.49 | 19.59 | 29.65 |
 | A_N -> Y_N rise: delay [ps] | 183.9 | 262.6 | 127.2 |
 | A_N -> Y_N rise: transition 20-80 % [ps] | 117.5 | 181.5 | 76.3 |
-| A_N -> Y_N rise: internal energy [fJ] | 9.458 | 7.548 | 11.7 |
+| A_N -> Y_N rise: internal energy [fJ] | 9.454 | 7.545 | 11.7 |
 | CK -> Y_N fall: delay [ps] | 307.5 | 448.4 | 219.5 |
 | CK -> Y_N fall: transition 20-80 % [ps] | 101.8 | 168.6 | 68.9 |
 | CK -> Y_N fall: internal energy [fJ] | 24.49 | 19.59 | 29.65 |
-| CK rise, hidden (no output switches) [fJ] | -1.215 | -0.8795 | -1.653 |
+| CK rise, hidden (no output switches) [fJ] | -1.215 | -0.8796 | -1.654 |
 | leakage (mean of the static states) [pW] | 256.8 | 1254 | 481.8 |
-| internal energy per DDPL cycle (20 ns, sum of the above) [fJ] | 66.69 | 53.43 | 81.06 |
+| internal energy per DDPL cycle (20 ns; the above, each evaluation arc and input hidden rise weighted by its share of the rail orders, as the Liberty header closes it) [fJ] | 66.68 | 53.42 | 81.05 |
 
 Both rail orders on the beside-kit bench (typ, 18.7 ps input edges, 39 fF, rails low before CK falls): A->Y rise (first) 130.0 ps; A->Y rise (second) 130.0 ps; A_N->Y_N rise (first) 130.0 ps; A_N->Y_N rise (second) 130.0 ps; CK->Y fall 151.6 ps; CK->Y_N fall 151.6 ps.
 
