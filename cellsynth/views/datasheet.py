@@ -400,7 +400,7 @@ def render(cell, lib_dir=None, balance=None, beside_json=None):
               + "; ".join(f"{a} {ps(v['delay']['mean'] * 1e9)} ps" for a, v in o["arcs"].items())
               + ".", ""]
     # balance
-    L += ["## Power balance (balance bench, reports/balance_" + f"{cell}.md)", "",
+    L += ["## Power balance (balance bench; reports/balance.md, reports/balance_gates.md)", "",
           f"Extracted cell, every input through a kit {spec()['balance']['input_driver']}, "
           f"{spec()['balance']['section']}, {spec()['balance']['vdd_v']:g} V; C_L1 = "
           f"{spec()['balance']['c_l1_ff']:g} fF on one rail and MF x C_L1 on the other, both ways; "

@@ -76,7 +76,7 @@ Liberty (views/lib) at the table point typ 0.174 ns / 39 fF, slow 0.174 ns / 39 
 
 Both rail orders on the beside-kit bench (typ, 27.1 ps input edges, 39 fF, rails low before CK falls): A_N|B->Y rise (second) 209.5 ps; A_N|B->Y_N rise (first) 213.9 ps; A_N|B_N->Y_N rise (first) 221.2 ps; A_N|B_N->Y_N rise (second) 192.3 ps; A|B->Y rise (first) 210.2 ps; A|B->Y rise (second) 208.9 ps; A|B_N->Y rise (second) 188.4 ps; A|B_N->Y_N rise (first) 223.9 ps; CK->Y fall 327.0 ps; CK->Y_N fall 327.3 ps.
 
-## Power balance (balance bench, reports/balance_ddpl_and2_x1.md)
+## Power balance (balance bench; reports/balance.md, reports/balance_gates.md)
 
 Extracted cell, every input through a kit sg13g2_buf_1, mos_tt, 1.2 V; C_L1 = 2 fF on one rail and MF x C_L1 on the other, both ways; E per cycle over every input transition, repeated.
 

@@ -60,7 +60,7 @@ Liberty (views/lib) at the table point typ 0.174 ns / 39 fF, slow 0.174 ns / 39 
 
 Both rail orders on the beside-kit bench (typ, 18.1 ps input edges, 39 fF, rails low before CK falls): A->Y rise (first) 203.8 ps; A->Y rise (second) 203.6 ps; A_N->Y_N rise (first) 203.8 ps; A_N->Y_N rise (second) 203.6 ps; CK->Y fall 211.0 ps; CK->Y_N fall 211.0 ps.
 
-## Power balance (balance bench, reports/balance_ddpl_buf_x1.md)
+## Power balance (balance bench; reports/balance.md, reports/balance_gates.md)
 
 Extracted cell, every input through a kit sg13g2_buf_1, mos_tt, 1.2 V; C_L1 = 2 fF on one rail and MF x C_L1 on the other, both ways; E per cycle over every input transition, repeated.
 

@@ -59,7 +59,7 @@ Liberty (views/lib) at the table point typ 0.174 ns / 39 fF, slow 0.174 ns / 39 
 
 Both rail orders on the beside-kit bench (typ, 18.7 ps input edges, 39 fF, rails low before CK falls): A->Y rise (first) 130.0 ps; A->Y rise (second) 130.0 ps; A_N->Y_N rise (first) 130.0 ps; A_N->Y_N rise (second) 130.0 ps; CK->Y fall 151.6 ps; CK->Y_N fall 151.6 ps.
 
-## Power balance (balance bench, reports/balance_ddpl_buf_x2.md)
+## Power balance (balance bench; reports/balance.md, reports/balance_gates.md)
 
 Extracted cell, every input through a kit sg13g2_buf_1, mos_tt, 1.2 V; C_L1 = 2 fF on one rail and MF x C_L1 on the other, both ways; E per cycle over every input transition, repeated.
 

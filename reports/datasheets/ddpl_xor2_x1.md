@@ -82,7 +82,7 @@ Liberty (views/lib) at the table point typ 0.174 ns / 39 fF, slow 0.174 ns / 39 
 
 Both rail orders on the beside-kit bench (typ, 28.5 ps input edges, 39 fF, rails low before CK falls): A_N|B->Y rise (first) 234.1 ps; A_N|B->Y_N rise (second) 209.0 ps; A_N|B_N->Y rise (second) 202.3 ps; A_N|B_N->Y_N rise (first) 223.9 ps; A|B->Y rise (second) 209.2 ps; A|B->Y_N rise (first) 234.4 ps; A|B_N->Y rise (first) 224.1 ps; A|B_N->Y_N rise (second) 202.4 ps; CK->Y fall 284.4 ps; CK->Y_N fall 284.4 ps.
 
-## Power balance (balance bench, reports/balance_ddpl_xor2_x1.md)
+## Power balance (balance bench; reports/balance.md, reports/balance_gates.md)
 
 Extracted cell, every input through a kit sg13g2_buf_1, mos_tt, 1.2 V; C_L1 = 2 fF on one rail and MF x C_L1 on the other, both ways; E per cycle over every input transition, repeated.
 
