@@ -494,12 +494,18 @@ def failures(res):
 
 def unmet_listed(cell, failure, rows=None):
     """Is this failure of the gate a figure listed as not yet met (a row of UNMET.md that names
-    the cell, 'symmetry' and the pair or coupling, e.g. `A_N/A`)?"""
+    the cell and 'symmetry' in its first column and the pair or coupling, e.g. `A_N/A`)?"""
+    what = re.match(r"(?:pair|cross-half coupling) (\S+?):?\s", failure + " ").group(1)
+    return any(f"`{what}`" in r for r in unmet_rows(cell, rows))
+
+
+def unmet_rows(cell, rows=None):
+    """The rows of UNMET.md about this cell's symmetry: their first column names the cell and
+    the word symmetry."""
     from . import ROOT
     if rows is None:
         rows = [r for r in (ROOT / "UNMET.md").read_text().splitlines() if r.startswith("|")]
-    what = re.match(r"(?:pair|cross-half coupling) (\S+?):?\s", failure + " ").group(1)
-    return any(cell in r and "symmetry" in r.lower() and f"`{what}`" in r for r in rows)
+    return [r for r in rows if cell in r.split("|")[1] and "symmetry" in r.split("|")[1].lower()]
 
 
 # ---------------------------------------------------------------------------------- reports

@@ -285,9 +285,7 @@ def test_every_dual_rail_suite_cell_meets_the_pair_gate(cell, tmp_path):
     # a failure passes only as a figure not yet met: UNMET.md names the cell and the pair
     assert [f for f in res["failures"] if not symmetry.unmet_listed(cell, f)] == [], res["failures"]
     # and a row of UNMET.md that lists one of this cell's pairs still fails (else remove it)
-    rows = [r for r in (ROOT / "UNMET.md").read_text().splitlines()
-            if r.startswith("|") and cell in r and "symmetry" in r.lower()]
-    for r in rows:
+    for r in symmetry.unmet_rows(cell):
         for name in re.findall(r"`(\S+/\S+)`", r):
             assert any(f.startswith(f"pair {name}:") for f in res["failures"]), \
                 f"{cell} {name} now meets the gate: remove it from UNMET.md"
@@ -318,6 +316,10 @@ def test_unmet_listing_needs_the_cell_symmetry_and_the_pair():
     assert not symmetry.unmet_listed("ddpl_and2_x1", f, rows)
     assert not symmetry.unmet_listed("ddpl_xor2_x1", f.replace("A_N/A", "Y/Y_N"), rows)
     assert not symmetry.unmet_listed("ddpl_xor2_x1", f, [rows[0].replace("symmetry", "balance")])
+    # a row about another cell that mentions this one does not list it
+    other = ["| symmetry of ddpl_xor2_x1 | x | `A_N/A`; ddpl_and2_x1's pairs are reported |"]
+    assert not symmetry.unmet_listed("ddpl_and2_x1", f, other)
+    assert symmetry.unmet_rows("ddpl_and2_x1", other) == []
     c = "cross-half coupling XY-XYN (dynamic nodes): 11.00 aF > 10 aF"
     assert not symmetry.unmet_listed("ddpl_xor2_x1", c, rows)
     assert symmetry.unmet_listed("ddpl_xor2_x1", c, [rows[0] + " `XY-XYN` |"])
